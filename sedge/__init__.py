@@ -1,0 +1,5 @@
+"""Cell-layout synthesiser for IHP SG13G2."""
+
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
