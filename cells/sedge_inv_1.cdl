@@ -1,0 +1,6 @@
+* sedge_inv_1: Y = !A, drive of sg13g2_inv_1
+.SUBCKT sedge_inv_1 Y A VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+.ENDS

@@ -1,0 +1,23 @@
+import argparse
+import sys
+
+from sedge import build, rules, template
+
+COMMANDS = {
+    "rules": rules.main,
+    "template": template.main,
+    "build": build.main,
+    "lef": build.lef_main,
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m sedge")
+    parser.add_argument("command", choices=sorted(COMMANDS))
+    parser.add_argument("arguments", nargs=argparse.REMAINDER, help="options of the command")
+    options = parser.parse_args(argv)
+    return COMMANDS[options.command](options.arguments)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,106 @@
+from pathlib import Path
+
+import klayout.db as db
+
+from sedge.route import Geometry, Routed, Shape, contacts
+from sedge.template import Template
+
+# the kit's layer numbers
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "m1_pin": (8, 2), "m1_text": (8, 25),
+    "psd": (14, 0), "via1": (19, 0), "m2": (10, 0), "nwell": (31, 0), "boundary": (189, 4),
+}
+
+
+def special(kind: str, name: str, template: Template):
+    """Rails-only cells: the tap with its well and substrate ties, and the fill."""
+    g = Geometry(template)
+    rules = template.rules
+    sites = {"tap": 2, "fill": 1}[kind]
+    width = sites * g.site
+    shapes = []
+    if kind == "tap":
+        centre = width // 2
+        half = g.cont // 2 + g.cont_in_activ
+        psd_edge, nwell_edge = g.u(template.psd["edge"]), g.u(template.nwell["edge"])
+        psd_space, psd_over = g.u(rules.value("pSD.b")), g.u(rules.value("pSD.c"))
+        ptap = (g.n_top - g.n_max, psd_edge - psd_space - psd_over)
+        ntap = (nwell_edge + g.u(rules.value("NW.e")), g.p_bottom + g.p_max)
+        for (low, high), net, kind_of_row in ((ptap, "VSS", "n"), (ntap, "VDD", "p")):
+            shapes.append(Shape("activ", net, centre - half, centre + half, low, high, (), "tie"))
+            rows = _pack(g, low, high, from_top=kind_of_row == "n")
+            for bottom, top in rows:
+                shapes.append(Shape("cont", net, centre - g.cont // 2, centre + g.cont // 2, bottom, top, (), "tie_contact"))
+            if net == "VSS":
+                shapes.append(Shape("m1", net, centre - g.wire // 2, centre + g.wire // 2, 0, rows[-1][1] + g.m1_endcap, (), "strap"))
+            else:
+                shapes.append(Shape("m1", net, centre - g.wire // 2, centre + g.wire // 2, rows[0][0] - g.m1_endcap, g.height, (), "strap"))
+        shapes.append(Shape("psd", "VSS", centre - half - psd_over, centre + half + psd_over, 0, ptap[1] + psd_over, (), "tie_implant"))
+    return Routed(name, g.unit, width, sites, shapes, {}, {}, {}, 0, 0.0)
+
+
+def _pack(g: Geometry, low, high, from_top):
+    step = g.cont + g.cont_space
+    count = (high - low - 2 * g.cont_in_activ + g.cont_space) // step
+    if count < 1:
+        raise ValueError("tie diffusion holds no contact")
+    rows = []
+    for index in range(count):
+        if from_top:
+            top = high - g.cont_in_activ - index * step
+            rows.append((top - g.cont, top))
+        else:
+            bottom = low + g.cont_in_activ + index * step
+            rows.append((bottom, bottom + g.cont))
+    return sorted(rows)
+
+
+def draw(routed: Routed, template: Template, ports, power="VDD", ground="VSS", tap=False) -> db.Layout:
+    g = Geometry(template)
+    unit = routed.unit
+    layout = db.Layout()
+    layout.dbu = 0.001
+    scale = int(round(unit / layout.dbu))
+    cell = layout.create_cell(routed.cell)
+    layer = {name: layout.layer(*numbers) for name, numbers in LAYERS.items()}
+    width, height = routed.width, g.height
+
+    def box(x_lo, y_lo, x_hi, y_hi):
+        return db.Box(x_lo * scale, y_lo * scale, x_hi * scale, y_hi * scale)
+
+    metal = {}
+    for shape in routed.shapes:
+        region = db.Region(box(shape.x_lo, shape.y_lo, shape.x_hi, shape.y_hi))
+        cell.shapes(layer[shape.layer]).insert(region)
+        if shape.layer == "m1":
+            metal.setdefault(shape.net, db.Region()).insert(region)
+
+    # rails, wells, implant, outline
+    for net, y in ((ground, 0), (power, height)):
+        rail = box(0, y - g.rail // 2, width, y + g.rail // 2)
+        cell.shapes(layer["m1"]).insert(rail)
+        metal.setdefault(net, db.Region()).insert(rail)
+    cell.shapes(layer["nwell"]).insert(box(0, g.u(template.nwell["edge"]), width, g.u(template.nwell["top"])))
+    if not tap:
+        cell.shapes(layer["psd"]).insert(box(0, g.u(template.psd["edge"]), width, g.u(template.psd["top"])))
+    cell.shapes(layer["boundary"]).insert(box(0, 0, width, height))
+
+    # pins and labels
+    for net in ports:
+        if net not in metal:
+            raise ValueError(f"{routed.cell}: port {net} has no Metal1")
+        merged = metal[net].merged()
+        cell.shapes(layer["m1_pin"]).insert(merged)
+        if net in (power, ground):
+            x, y = width // 2, 0 if net == ground else height
+        else:
+            x, y = routed.pins[net]
+        cell.shapes(layer["m1_text"]).insert(db.Text(net, db.Trans(db.Vector(x * scale, y * scale))))
+    return layout
+
+
+def write_gds(layout: db.Layout, path: Path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    layout.write(str(path), options)
