@@ -37,7 +37,7 @@ def build_cell(name, template, build=BUILD, cells=ROOT / "cells"):
     kind = cell.source.get("kind", "")
     geometry = Geometry(template)
     if kind in ("tap", "fill"):
-        routed = draw.special(kind, name, template)
+        routed = draw.special(kind, name, template, cell.source.get("width_sites", 1))
         report = {"cell": name, "sites": routed.sites}
     else:
         placement, routed, cuts = synthesise(cell, template)

@@ -12,30 +12,42 @@ LAYERS = {
 }
 
 
-def special(kind: str, name: str, template: Template):
+def special(kind: str, name: str, template: Template, sites: int):
     """Rails-only cells: the tap with its well and substrate ties, and the fill."""
     g = Geometry(template)
     rules = template.rules
-    sites = {"tap": 2, "fill": 1}[kind]
     width = sites * g.site
     shapes = []
     if kind == "tap":
         centre = width // 2
         half = g.cont // 2 + g.cont_in_activ
-        psd_edge, nwell_edge = g.u(template.psd["edge"]), g.u(template.nwell["edge"])
-        psd_space, psd_over = g.u(rules.value("pSD.b")), g.u(rules.value("pSD.c"))
-        ptap = (g.n_top - g.n_max, psd_edge - psd_space - psd_over)
-        ntap = (nwell_edge + g.u(rules.value("NW.e")), g.p_bottom + g.p_max)
-        for (low, high), net, kind_of_row in ((ptap, "VSS", "n"), (ntap, "VDD", "p")):
+        psd_edge, psd_top = g.u(template.psd["edge"]), g.u(template.psd["top"])
+        nwell_edge = g.u(template.nwell["edge"])
+        psd_space, psd_over = g.u(rules.value("pSD.b")), g.u(rules.value("pSD.c1"))
+        # the substrate tie's implant stays half of pSD.b off the row edge, so that ties of
+        # flipped rows keep pSD.b between them
+        psd_bottom = -(-psd_space // 2)
+        ptap = (psd_bottom + psd_over, psd_edge - psd_space - psd_over)
+        side = g.u(rules.value("pSD.a"))
+        ntap = (nwell_edge + g.u(rules.value("NW.e")), min(g.p_bottom + g.p_max, psd_top - side - g.u(rules.value("pSD.d1"))))
+        for (low, high), net, from_top in ((ptap, "VSS", True), (ntap, "VDD", False)):
             shapes.append(Shape("activ", net, centre - half, centre + half, low, high, (), "tie"))
-            rows = _pack(g, low, high, from_top=kind_of_row == "n")
+            rows = _pack(g, low, high, from_top)
             for bottom, top in rows:
                 shapes.append(Shape("cont", net, centre - g.cont // 2, centre + g.cont // 2, bottom, top, (), "tie_contact"))
             if net == "VSS":
                 shapes.append(Shape("m1", net, centre - g.wire // 2, centre + g.wire // 2, 0, rows[-1][1] + g.m1_endcap, (), "strap"))
             else:
                 shapes.append(Shape("m1", net, centre - g.wire // 2, centre + g.wire // 2, rows[0][0] - g.m1_endcap, g.height, (), "strap"))
-        shapes.append(Shape("psd", "VSS", centre - half - psd_over, centre + half + psd_over, 0, ptap[1] + psd_over, (), "tie_implant"))
+        shapes.append(Shape("psd", "VSS", centre - half - psd_over, centre + half + psd_over, psd_bottom, ptap[1] + psd_over, (), "tie_implant"))
+        # The PMOS row implant runs round the well tie on three sides. The sides give the
+        # neighbours' PMOS their pSD.c, and the band along the rail meets the flipped row's
+        # implant without a neck. Each is pSD.a wide because a tap may end a row.
+        if width - 2 * side - 2 * half < 2 * g.u(rules.value("pSD.d1")):
+            raise ValueError(f"{name}: {sites} sites leave the well tie too close to the row implant")
+        for low, high in ((0, side), (width - side, width)):
+            shapes.append(Shape("psd", "", low, high, psd_edge, psd_top, (), "row_implant"))
+        shapes.append(Shape("psd", "", 0, width, psd_top - side, psd_top, (), "row_implant"))
     return Routed(name, g.unit, width, sites, shapes, {}, {}, {}, 0, 0.0)
 
 

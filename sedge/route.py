@@ -64,6 +64,8 @@ class Geometry:
         self.activ_space = u(rules.value("Act.b"))
         self.m1_space = u(rules.value("M1.b"))
         self.m1_endcap = u(rules.value("M1.c1"))
+        self.m1_area = rules.value("M1.d")
+        self.poly_to_activ = u(rules.value("Gat.d"))
         self.wire = u(template.wire)
         self.rail = u(template.rails["width"])
         self.pad = tuple(u(value) for value in template.wires["pin_pad"])
@@ -202,6 +204,13 @@ def route(cell: Cell, placement: Placement, template: Template, limit=ROUTE_LIMI
         high = g.p_bottom + g.u(devices["p"].width) + g.endcap if "p" in devices else g.n_top + g.endcap
         line_span[k] = (low, high)
         shapes.append(Shape("poly", net, x[k] - g.half_gate, x[k] + g.half_gate, low, high, (), "gate"))
+        # parts of the line off its own diffusion, which Gat.d keeps from other diffusion
+        own = sorted((g.n_top - g.u(device.width), g.n_top) if kind == "n" else (g.p_bottom, g.p_bottom + g.u(device.width))
+                     for kind, device in devices.items())
+        edges = [low] + [value for pair in own for value in pair] + [high]
+        for start, end in zip(edges[0::2], edges[1::2]):
+            if end > start:
+                shapes.append(Shape("poly", net, x[k] - g.half_gate, x[k] + g.half_gate, start, end, (), "endcap"))
 
     # routing choices of each signal net
     signal = [net for net in cell.nets() if net not in rails]
@@ -221,6 +230,13 @@ def route(cell: Cell, placement: Placement, template: Template, limit=ROUTE_LIMI
             y = g.tracks[t]
             shapes.append(Shape("m1", net, left - g.wire // 2, right + g.wire // 2, y - g.wire // 2, y + g.wire // 2,
                                 (literal,), "trunk"))
+
+        # a net of gates alone gets trunk enough for M1.d
+        if not any(term[0] == net for term in terminals):
+            pad_x, pad_y = g.pad[0] * g.unit, g.pad[1] * g.unit
+            wire_um = g.wire * g.unit
+            least = (g.m1_area - pad_x * pad_y) / wire_um + pad_x - wire_um
+            model.Add(right - left >= math.ceil(least / g.unit - 1e-9))
 
         # diffusion drops
         for term_net, kind, side, strip_lo, strip_hi, _ in terminals:
@@ -320,14 +336,19 @@ def route(cell: Cell, placement: Placement, template: Template, limit=ROUTE_LIMI
         model.Add(shape.x_hi <= width - margin[shape.layer]).OnlyEnforceIf(list(shape.when))
 
     # spacing between nets
-    spacing = {"m1": g.m1_space, "poly": g.poly_space, "cont": g.cont_space}
+    spacing = {("m1", "m1"): g.m1_space, ("poly", "poly"): g.poly_space, ("cont", "cont"): g.cont_space,
+               ("activ", "poly"): g.poly_to_activ}
+    loose = {"endcap", "gate_stub", "jumper", "poly_pad"}
     for index, first in enumerate(shapes):
         for second in shapes[index + 1:]:
-            if first.layer != second.layer or first.layer not in spacing or first.net == second.net:
+            layers = tuple(sorted((first.layer, second.layer)))
+            if layers not in spacing or first.net == second.net:
                 continue
-            space = spacing[first.layer]
+            if layers == ("activ", "poly") and (first.role if first.layer == "poly" else second.role) not in loose:
+                continue
+            space = spacing[layers]
             gap = max(first.y_lo - second.y_hi, second.y_lo - first.y_hi)
-            if gap >= space:
+            if gap >= space or (layers == ("activ", "poly") and gap == 0):
                 continue
             apart = space if gap <= 0 else math.ceil(math.sqrt(space * space - gap * gap) - 1e-9)
             when = list(first.when) + list(second.when)
