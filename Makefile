@@ -25,7 +25,10 @@ lef: build/lef/sedge.lef
 rules:
 	$(PYTHON) -m sedge rules
 
-test: pytest signoff
+# each stage prints its wall time for the CI log
+test: lef
+	@start=$$(date +%s); $(PYTHON) -m pytest -q tests || exit 1; echo "stage pytest $$(($$(date +%s) - start)) s"
+	@start=$$(date +%s); signoff run signoff/sedge.toml || exit 1; echo "stage signoff $$(($$(date +%s) - start)) s"
 
 pytest: lef
 	$(PYTHON) -m pytest -q tests
