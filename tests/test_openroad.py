@@ -7,8 +7,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-CASE = ROOT / "tests/cases/openroad"
-SCRIPT = CASE / "place.tcl"
+SCRIPT = Path(__file__).resolve().parent / "cases/openroad/place.tcl"
 LIBRARY = ROOT / "lef/sedge.lef"
 TEMPLATE = ROOT / "tech/row.toml"
 TECH_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
@@ -88,7 +87,7 @@ def expected_taps(rows, distance, tap_width):
     for index, (orient, left, _, right, _) in enumerate(rows):
         steps = 1 if index in (0, len(rows) - 1) else 2
         pitch = tap_width * (steps * distance // tap_width)
-        x = pitch // steps if steps == 1 or orient == "R0" else pitch
+        x = pitch // 2 if steps == 2 and orient == "R0" else pitch
         while left + x < right - tap_width:
             count += 1
             x += pitch
@@ -105,29 +104,30 @@ def test_library_places(tmp_path):
     units, rows, instances = read_report(log)
     assert units and rows, log
     masters = [master for _, master, *_ in instances]
+    widths = {master: right - left for _, master, _, left, _, right, _ in instances}
     assert sorted(master for master in masters if master in LOGIC) == LOGIC, log
 
-    # every instance is placed inside a row
+    # every instance sits in a row
     for name, master, status, left, bottom, right, top in instances:
         assert status in ("PLACED", "LOCKED", "FIXED"), f"{name} is {status}"
-        assert any(row[1] <= left and right <= row[3] and (row[2], row[4]) == (bottom, top)
-                   for row in rows), f"{name} ({master}) is outside the rows"
+        assert any(row_left <= left and right <= row_right and (row_bottom, row_top) == (bottom, top)
+                   for _, row_left, row_bottom, row_right, row_top in rows), f"{name} ({master}) is off the rows"
 
     # counts
     distance = round(read_template()["taps"]["distance"] * units)
-    tap_width = next(right - left for _, master, _, left, _, right, _ in instances if master == TAP)
-    site_width = next(right - left for _, master, _, left, _, right, _ in instances if master == FILL)
-    taps = expected_taps(rows, distance, tap_width)
+    taps = expected_taps(rows, distance, widths[TAP])
     assert masters.count(TAP) == taps, log
     assert len(instances) - masters.count(FILL) == len(LOGIC) + taps, log
 
     # fill closes every gap
-    row_sites = sum(row[3] - row[1] for row in rows) // site_width
-    used_sites = sum(right - left for _, master, _, left, _, right, _ in instances if master != FILL) // site_width
+    row_sites = sum(right - left for _, left, _, right, _ in rows) // widths[FILL]
+    used_sites = sum(widths[master] for master in masters if master != FILL) // widths[FILL]
     assert masters.count(FILL) == row_sites - used_sites, log
 
 
 def test_unknown_site_rejected(tmp_path):
+    # the LEF reader only warns about an unknown site, and the error comes later from the
+    # placer, so the damaged macro must be one that the netlist uses
     text = LIBRARY.read_text()
     start = text.index("MACRO sedge_inv_1")
     damaged = tmp_path / "damaged.lef"

@@ -16,15 +16,14 @@ foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
 place_pins -hor_layers Metal3 -ver_layers Metal2
 
 # taps
-# tapcell starts the first tap one distance in from the row end, so the endcaps are
-# what hold the row ends
+# tapcell puts its first tap one distance in from the row start, so the tap cell also
+# goes in as the endcap to cover the row ends
 tapcell -tapcell_master sedge_tap_1 -endcap_master sedge_tap_1 -distance $::env(SEDGE_TAP_DISTANCE)
 
 # placement
 global_placement
 detailed_placement
 filler_placement sedge_fill_1
-place_inst -name inv -location {2.0 3.5}
 check_placement -verbose
 
 # report
@@ -36,7 +35,8 @@ foreach row [$block getRows] {
 }
 foreach inst [$block getInsts] {
   set box [$inst getBBox]
-  puts "instance [$inst getName] [[$inst getMaster] getName] [$inst getPlacementStatus]\
-    [$box xMin] [$box yMin] [$box xMax] [$box yMax]"
+  set master [[$inst getMaster] getName]
+  set status [$inst getPlacementStatus]
+  puts "instance [$inst getName] $master $status [$box xMin] [$box yMin] [$box xMax] [$box yMax]"
 }
 puts "sedge placement finished"
