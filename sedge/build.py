@@ -35,6 +35,8 @@ def build_cell(name, template, build=BUILD, cells=ROOT / "cells"):
     cell = load_cell(name, cells)
     check_function(cell)
     kind = cell.source.get("kind", "")
+    if cell.objective != "area":
+        raise SolveError(f"{name}: objective {cell.objective!r} is not built yet; only area solves exist")
     geometry = Geometry(template)
     if kind in ("tap", "fill"):
         routed = draw.special(kind, name, template, cell.source.get("width_sites", 1))

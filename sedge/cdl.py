@@ -75,7 +75,20 @@ def _size(text, where):
     scale = {"": 1e6, "u": 1, "n": 1e-3, "p": 1e-6, "m": 1e3}
     if not match or match.group(2).lower() not in scale:
         raise CellError(f"{where}: size {text!r} is not a number")
-    return round(float(match.group(1)) * scale[match.group(2).lower()], 6)
+    size = round(float(match.group(1)) * scale[match.group(2).lower()], 6)
+    if size <= 0:
+        raise CellError(f"{where}: size {text!r} is not positive")
+    return size
+
+
+def _count(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise CellError(f"{where}: count {text!r} is not a number") from None
+    if value != int(value):
+        raise CellError(f"{where}: count {text!r} is not whole")
+    return int(value)
 
 
 def read_cdl(path: Path, kit: str = "ihp-sg13g2") -> Cell:
@@ -95,7 +108,7 @@ def read_cdl(path: Path, kit: str = "ihp-sg13g2") -> Cell:
         elif text:
             lines.append((number, text))
 
-    cell, devices = None, []
+    cell, devices, ended = None, [], False
     for number, text in lines:
         where = f"{path.name}:{number}"
         words = text.split()
@@ -109,12 +122,16 @@ def read_cdl(path: Path, kit: str = "ihp-sg13g2") -> Cell:
         elif head == ".ENDS":
             if not cell:
                 raise CellError(f"{where}: .ENDS before .SUBCKT")
+            ended = True
             break
         elif head.startswith("M"):
             if not cell:
                 raise CellError(f"{where}: device outside the subcircuit")
             nets = [word for word in words[1:] if "=" not in word]
-            params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+            pairs = [word.lower().split("=", 1) for word in words[1:] if "=" in word]
+            params = dict(pairs)
+            if len(params) != len(pairs):
+                raise CellError(f"{where}: a parameter is given twice")
             if len(nets) != 5:
                 raise CellError(f"{where}: a MOS line needs four nets and a model")
             model = nets[4]
@@ -122,14 +139,17 @@ def read_cdl(path: Path, kit: str = "ihp-sg13g2") -> Cell:
                 raise CellError(f"{where}: unknown device model {model!r} for kit {kit}")
             if "w" not in params or "l" not in params:
                 raise CellError(f"{where}: w and l are needed")
-            if params.get("m", "1") != "1" or params.get("ng", "1") != "1":
-                raise CellError(f"{where}: draw fingers as separate devices (m and ng must be 1)")
+            for count in ("m", "ng", "nf"):
+                if _count(params.get(count, "1"), where) != 1:
+                    raise CellError(f"{where}: draw fingers as separate devices ({count} must be 1)")
             devices.append(Device(words[0], nets[0], nets[1], nets[2], nets[3], model, models[model],
                                   _size(params["w"], where), _size(params["l"], where)))
         else:
             raise CellError(f"{where}: line not understood: {text!r}")
     if not cell:
         raise CellError(f"{path.name}: no .SUBCKT")
+    if not ended:
+        raise CellError(f"{path.name}: no .ENDS")
     for device in devices:
         for net in (device.drain, device.gate, device.source, device.bulk):
             if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", net):

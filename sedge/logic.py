@@ -144,6 +144,8 @@ def _settled(cell, drive, values):
     strength = {}
     for net, level in drive.items():
         strength.setdefault(find(net), set()).add(level)
+    if any(len(levels) > 1 for levels in strength.values()):
+        return False
     for net, level in values.items():
         reached = strength.get(find(net), set())
         if reached != {level}:

@@ -68,6 +68,13 @@ def load_template(path: Path | None = None, rules: Rules | None = None) -> Templ
 
 def check(template: Template):
     """Raise TemplateError on the first value that breaks a rule."""
+    try:
+        _check(template)
+    except KeyError as missing:
+        raise TemplateError(f"row template: no value {missing}") from None
+
+
+def _check(template: Template):
     data, rule = template.data, template.rules.value
     grid = template.rules.grid
 
@@ -85,10 +92,11 @@ def check(template: Template):
     except KeyError as missing:
         raise TemplateError(f"row template: no section {missing}") from None
 
-    for section in ("row", "rails", "wires", "columns", "nmos", "pmos", "nwell", "psd", "site", "metal2"):
+    for section in ("row", "rails", "wires", "columns", "nmos", "pmos", "nwell", "psd", "site", "metal2", "taps"):
         for key, value in data[section].items():
-            if isinstance(value, float):
-                on_grid(f"{section}.{key}", value)
+            for item in value if isinstance(value, list) else [value]:
+                if isinstance(item, float):
+                    on_grid(f"{section}.{key}", item)
 
     pitch, height = row["track_pitch"], row["height"]
     need(math.isclose(height, pitch * row["tracks"]), "height is not tracks times the track pitch")
@@ -144,7 +152,8 @@ def check(template: Template):
     need(math.isclose(metal2["pitch"], site["width"]) and math.isclose(metal2["offset"], site["width"] / 2),
          "Metal2 tracks are not offset half a site")
     need(metal2["pitch"] >= rule("M2.a") + rule("M2.b") - 1e-9, "Metal2 pitch under M2.a + M2.b")
-    need(taps["distance"] / 2 <= min(rule("LU.a"), rule("LU.b")), "tap distance breaks LU.a or LU.b")
+    need(math.hypot(taps["distance"] / 2, height) <= min(rule("LU.a"), rule("LU.b")),
+         "tap distance breaks LU.a or LU.b")
 
 
 def main(argv=None):

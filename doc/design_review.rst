@@ -1,0 +1,95 @@
+Design review findings
+======================
+
+The findings of the first review of the plan, held before any design work, are R1 to R10. The cases of a second review, S1 to S3, were found by reading the plan and the specification, and none of them was simulated.
+
+A finding is covered when the test or run in its row exists and runs in ``make test``. It is not covered yet when the part that its test needs is not built, and the rows of ``signoff/pending`` that stand for that part are named. An open finding has no agreed fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 26 6 24 18 14
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1. The rule reader cannot find the rules that a transistor needs.
+     - ``sedge rules``, then drawing ``sedge_inv_1``. Gat.c, Cnt.f, NW.c, NW.d, pSD.c, pSD.d, M1.c1, V1.c1 and M2.c1 have no comment or ``drc_rules`` read in the main rule files and appear only as ``output(...)`` lines of ``sg13g2_maximal.drc``. M2.c exists only as the generic ``Mn_c``. A reader of the main rule files alone stops every build.
+     - high
+     - ``sedge.rules`` reads the JSON values, the main rule files and the maximal deck, expands the ``Mn`` and ``Vn`` keys to each metal and via, and keeps the three values of M1.e under one name. A missing rule, a value that is not a number, a deck line that it cannot parse, or two sources that disagree raise ``RuleError``.
+     - ``tests/test_rules.py``, with a missing rule, garbled values, unparsed deck lines, rules found only in the JSON and only in the maximal deck, disagreeing values with either source the larger, Gat.c, Cnt.f, LU.b and the three values of M1.e, every rule of ``sedge.rules.USED`` resolving on the installed PDK, and the committed table equal to a fresh read. The installed deck has two rules whose sources disagree, AFil.b (JSON 1.0, maximal deck 0.42) and GFil.j (JSON 20.0, maximal deck 0.18). The generator uses neither, and both raise ``RuleError`` if asked for.
+     - covered
+   * - R2. Yosys cannot map the glue logic of the Booth block onto the library.
+     - ``assign z = a & s;`` beside structural xor2 and mux2 instances, mapped with a Liberty of inv, buf, xor2, xnor2 and mux2 only. ABC's ``&nf`` aborts on an assertion in ``Nf_ManCutMatch``. With a nand2 cell added, the same netlist maps.
+     - high
+     - The block generator writes the Booth selection as instances of library cells, and ``sedge_nand2_1`` and ``sedge_nor2_1`` join the library before the Booth block.
+     - A test that maps one AND gate in Yosys with the library's Liberty and checks the netlist.
+     - not covered yet (the nand2 cell and the Booth block, ``library:cell:sedge_nand2_1`` and ``block:booth8_reduction``)
+   * - R3. The PDK's power-grid script breaks DRC on the 3.36 um row.
+     - The routed check of the first block. The PDK's ``pdn.tcl`` draws 0.44 um Metal1 followpins, so a 0.16 um wire on track 1 lies 0.12 um from the followpin, under M1.b (0.18), and the followpin is wide metal, so M1.e (0.22) applies. Every cell passes alone and the routed GDS fails.
+     - high
+     - The block platform has its own ``pdn.tcl``, whose followpin width is the rail width of ``tech/row.toml``.
+     - A block-flow test that the followpin width equals the rail width of the LEF, and the routed check of ``signoff run``.
+     - not covered yet (the block flow, ``block:central_cells``, ``block:booth8_reduction`` and ``sedge:routed``)
+   * - R4. Enumerating every route of ``sedge_xor2_1`` cannot finish.
+     - ``solver:enumerator:sedge_xor2_1`` with a Steiner routing model. One two-terminal net has 575,780,564 simple routes on 7 by 7 nodes and about 10^21 on the 7 by 16 grid of an 8-site xor2, so the run times out. A reduced Steiner model with one CP-SAT worker proved nothing on xor2 within 60 deterministic units. Placements of equal cost can also lead the enumerator to route a different placement from the solver's.
+     - high
+     - Routing is a finite trunk-and-drop model that CP-SAT and the enumerator share. The enumerator routes the solver's placement and every placement of equal cost, counts its candidates before it starts, and fails past a stated limit.
+     - The enumerator on ``sedge_inv_1`` and ``sedge_xor2_1`` in CI, a test that a candidate count past the limit fails, and a test with two placements of equal cost.
+     - not covered yet (the enumerator, ``solver:enumerator:sedge_inv_1`` and ``solver:enumerator:sedge_xor2_1``)
+   * - R5. The planted multiplexer fault cannot fail logic.
+     - A0 and A1 swapped in ``cells/sedge_mux2_1.cdl``. With the function held only in the schematic, Liberty and Verilog follow the swap and logic passes. The same slip in ordinary work would pass every check.
+     - high
+     - The function of every output is stated in ``cells/CELL.toml``, and the Liberty function and Verilog model are written from it alone. The build of a fault remakes only the GDS of the patched cell.
+     - ``tests/test_logic.py`` compares each stated function with the switch-level function of the schematic and fails on a mismatch, and ``sedge build`` stops on the same check. The two schematic faults of ``signoff run``.
+     - not covered yet (``sedge_mux2_1`` and ``sedge_fa_1`` are not built, so their faults are not planted, ``fault:mux2_swapped_inputs`` and ``fault:fa_carry_cut``)
+   * - R6. Internal power subtracts the load's C V² on falling outputs too.
+     - The energy item of the arcs check of ``sedge_inv_1``, A to Y. VDD does not charge the load on a falling output, so each fall entry comes out near minus C V² (about -0.43 pJ at 0.3 pF and 1.2 V) against the PDK's 0.001 to 0.011 pJ. At 1 fF the rise plus fall energy is off by a factor of 1.9, past the 1.35 that sign-off allows. The wildcard rows ``sedge:arcs:*`` and ``sedge:liberty:*`` would hide it.
+     - medium
+     - The load's C V² is subtracted only on the edge that VDD charges. The wildcard rows are narrowed to the cells without Liberty as each cell gets one.
+     - A test of one internal-power point against a calculated value, and the arcs check of ``signoff run`` once the rows are narrowed.
+     - not covered yet (the characteriser, ``sedge:arcs:*`` and ``sedge:liberty:*``)
+   * - R7. CI does not end within 60 minutes.
+     - ``.ci/run`` on a clean clone. The first plan's stage budgets added up to 57 minutes on 8 cores, and ``signoff run`` cannot end before its longest bench (34.6 minutes for three compressor pairs at 2 ns), so the run takes at least 66 minutes. The rule-value fault rebuilt every cell, and on 2 cores ngspice alone needs about 93 minutes.
+     - high
+     - At most two compressor pairs per deck at 1.5 ns (R10), side states probed instead of tabulated (R9), the rule-value fault rebuilding only ``sedge_inv_1``, and a budget of 45 minutes on 8 cores. A 2-core machine needs a change of design before a move.
+     - The wall time of each stage, which ``.ci/run`` prints on every landing and which is recorded in the closing note of each landing.
+     - covered
+   * - R8. One gate-contact track cannot hold a split-poly column, and two stacked contact pads break the area goals.
+     - The transmission gates of ``sedge_mux2_1`` and ``sedge_cmp42_1`` need a PMOS gate on S and an NMOS gate on S-bar in one column. Two pads stacked in a column widen the gap to 1.28 um, which takes ``sedge_inv_4`` to 7 sites (11.29 um² against 9.6768) and ``sedge_buf_2`` to 6 sites (9.68 um² against 8.064). The contacted pitch is 0.51 um, not the 0.48 um site, and a 0.29 um rail leaves a Via1 pad on track 1 only 0.17 um away.
+     - high
+     - The template keeps the 0.51 um column pitch and a 0.27 um rail, both checked on load. The gap between the diffusion rows (NMOS top 1.02 um, PMOS bottom 1.92 um) is set by Cnt.e and by M1.b between a gate-contact pad and the diffusion strips, and it holds two Metal1 tracks (3 and 4, at 1.26 and 1.68 um). A gate contact may sit on either track, but two contacts never share a column because their poly pads would be closer than Gat.b. A PMOS and an NMOS still share a column only on one gate net, and transmission gates are drawn cross-coupled. The second track costs no height, unlike the stacked pads, and ``sedge_buf_2`` needs it because its inner net crosses the input's gate contact between the output strap and its own drain.
+     - ``tests/test_template.py`` (a 0.275 um rail fails). ``signoff run`` drc, lvs, abutment and area goals for ``sedge_inv_1`` (3 sites, 4.8384 um²) and ``sedge_buf_2`` (5 sites, 8.064 um²), both at their goals.
+     - not covered yet (``sedge_inv_4`` and ``sedge_mux2_1``, ``library:cell:sedge_inv_4`` and ``library:cell:sedge_mux2_1``)
+   * - R9. Tabulating every side state of the compressor overruns the budget.
+     - The arcs of ``sedge_cmp42_1`` at both corners. Its 21 arcs allow 144 side states in all, and tabulating each on a 7 by 7 table at both corners takes 14,112 transients, about 4.6 CPU-hours at 1.18 s each.
+     - medium
+     - Every allowed side state is probed at two table points and only the slowest is tabulated, with a largest time step of 5 ps. The characteriser prints its transient count.
+     - A test that the slowest state is chosen when the delays differ, in both orders, the arcs check of ``signoff run``, and the printed count and stage time.
+     - not covered yet (the characteriser, ``sedge:arcs:*``)
+   * - R10. The compressor bench overruns the locked 30-minute run limit.
+     - A deck with three compressor pairs and 1024 vectors at 2 ns. The step must be 5 ps (10 ps already moves supply energy by 0.076 %, and 20 ps aborts with "Timestep too small"), and a pair then costs 0.34 s of one thread per ns of stimulus, so the deck takes 34.6 minutes.
+     - high
+     - One vector every 1.5 ns, kept only if the worst slow-corner delay settles within half of it, and at most two pairs per deck. The comparison is split into ``cmp42_objective``, ``cmp42_arrangement`` and ``cmp42_kit``, about 17 minutes each. A test compares 64 vectors at 5 ps and at 2 ps.
+     - The spec rows of ``signoff run`` and the bench run times in CI.
+     - not covered yet (the study benches, ``study:bench:cmp42_arrangement``, ``study:bench:cmp42_kit``, ``study:bench:gates_vs_kit`` and ``sedge:spec:cmp42_energy_gain``)
+   * - S1. The study energy leaves out the charge that transmission-gate cells draw through their inputs.
+     - ``sedge_mux2_1`` as a plain transmission-gate multiplexer, with S = 0 and A0 rising. The A0 source charges the internal node and the output load through the open gate, and VDD delivers almost nothing, while a PDK cell charges the same load from its counted supply. The energy ratio can meet 0.8 with no lower total energy, the transmission-gate XORs of the compressor gain over static CMOS in the same way, and the ideal source hides the heavier input load from the delay. This affects the rows ``mux2_energy_vs_kit``, ``cmp42_energy_vs_kit`` and ``cmp42_mux_vs_cmos_energy``.
+     - high
+     - Every bench input is driven through ``sedge_inv_1`` for every cell compared, the supply energy of those drivers is counted with the cell's, and delay is measured from the drivers' inputs.
+     - The study benches of ``signoff run``.
+     - not covered yet (the study benches, ``study:bench:gates_vs_kit``, ``study:bench:cmp42_kit``, ``study:bench:cmp42_arrangement`` and ``sedge:spec:cmp42_energy_gain``)
+   * - S2. Nothing isolates the data pins of a transmission-gate cell from its output.
+     - A multiplexer of two transmission gates and a select inverter, with ``sedge_inv_1`` driving A0, S = 0 and 50 fF on X. The driver charges its own wire, the pin and the 50 fF through the gate, but Liberty gives A0 one fixed capacitance and the A0-to-X table was measured from a stiff ramp. Timing analysis never loads the driver with the 50 fF and reports too short a delay, chained multiplexers or compressors add to the error, and every arc still matches its own re-simulation.
+     - high
+     - Every output of a cell is driven by its own static inverter or buffer stage, with no conducting path from an input pin to an output pin in any input state. The switch-level evaluator checks this on the schematic.
+     - The switch-level check, added with the first cell that has transmission gates.
+     - not covered yet (``sedge_mux2_1`` and ``sedge_cmp42_1``, ``library:cell:sedge_mux2_1`` and ``library:cell:sedge_cmp42_1``)
+   * - S3. The internal power of a multi-output cell is counted once for each output that switches.
+     - ``sedge_cmp42_1`` with B = 1, C = 0, D = 0 and X1IN = 1, and A rising. The input sum goes from 2 to 3, so S and X1OUT rise and CO falls. The cell draws one supply energy E, but a table of supply energy per arc puts E into A to S, A to X1OUT and A to CO, less only each arc's load energy, and a power tool reports about 3E. The full adder gives about 2E whenever S and CO both switch, and every single arc still agrees with its own re-simulation.
+     - medium
+     - The internal energy of each event is divided among the outputs that switch, so that their tables sum to it once.
+     - One full-adder event and one compressor event tested against the total supply energy.
+     - not covered yet (the characteriser, ``sedge_fa_1`` and ``sedge_cmp42_1``, ``sedge:liberty:*``, ``sedge:arcs:*``, ``library:cell:sedge_fa_1`` and ``library:cell:sedge_cmp42_1``)
