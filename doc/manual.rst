@@ -113,7 +113,7 @@ The template is ``tech/row.toml``. Loading it checks every value against the rul
      - none
    * - tap distance
      - 36.0
-     - half of it within LU.a and LU.b
+     - half of it along the row, with a row height across, within LU.a and LU.b
      - LU.a 20, LU.b 20
 
 Cells
@@ -171,7 +171,7 @@ Every cell has Metal1 pins only. The pad of each signal pin covers a Metal2 trac
 Taps
 ----
 
-The logic cells contain no well or substrate ties. ``sedge_tap_1`` holds both, a substrate tie in its own pSD strapped to VSS and a well tie in the NWell strapped to VDD. OpenROAD's tapcell inserts it at a distance of 36 um, and loading the template checks that half of that distance is within LU.a and LU.b (20 um).
+The logic cells contain no well or substrate ties. ``sedge_tap_1`` holds both, a substrate tie in its own pSD strapped to VSS and a well tie in the NWell strapped to VDD. OpenROAD's tapcell inserts it at a distance of 36 um, and loading the template checks that half of that distance along the row, with one row height across, is within LU.a and LU.b (20 um).
 
 The tap is 3 sites wide. Its well tie sits in a hole of the PMOS-row implant, whose two sides and band along the VDD rail are each pSD.a (0.31 um) wide. A tap can therefore end a row and still leave a legal implant, and the band meets the implant of the flipped row above without a pSD neck. At two sites the well tie would come closer than pSD.d1 (0.03 um) to the sides of the hole. The implant of the substrate tie stops half of pSD.b short of the VSS edge, so the ties of flipped rows keep pSD.b between them.
 

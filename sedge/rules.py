@@ -22,7 +22,7 @@ USED = (
     "M1.a", "M1.b", "M1.c", "M1.c1", "M1.d", "M1.e",
     "V1.a", "V1.b", "V1.c", "V1.c1",
     "M2.a", "M2.b", "M2.c", "M2.c1",
-    "pSD.a", "pSD.b", "pSD.c", "pSD.d", "pSD.d1", "pSD.i", "pSD.j",
+    "pSD.a", "pSD.b", "pSD.c", "pSD.c1", "pSD.d", "pSD.d1", "pSD.i", "pSD.j",
     "NW.a", "NW.b", "NW.c", "NW.d", "NW.e", "NW.f",
     "LU.a", "LU.b",
 )

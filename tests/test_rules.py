@@ -1,10 +1,12 @@
 import functools
 import json
+import re
 import shutil
 from pathlib import Path
 
 import pytest
 
+from sedge import ROOT
 from sedge import rules as rules_module
 from sedge.rules import NOTE, TABLE, USED, RuleError, Rules, deck_dir, load_rules, read_deck, write_table
 
@@ -176,3 +178,11 @@ def test_committed_table():
     committed = json.loads(TABLE.read_text())
     assert committed.pop("generated") == NOTE
     assert committed == kit
+
+
+def test_code_asks_only_for_listed_rules():
+    asked = set()
+    for source in (ROOT / "sedge").glob("*.py"):
+        asked |= set(re.findall(r'(?:rule|value|extra)\("([A-Za-z0-9]+\.[A-Za-z0-9.]+)"', source.read_text()))
+    assert asked, "no rule request found in the code"
+    assert asked <= set(USED), f"asked for but not in USED: {sorted(asked - set(USED))}"
