@@ -29,9 +29,6 @@ class Device:
     width: float
     length: float
 
-    def other(self, terminal_net):
-        return self.source if terminal_net == self.drain else self.drain
-
 
 @dataclass
 class Cell:

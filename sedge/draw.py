@@ -2,7 +2,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from sedge.route import Geometry, Routed, Shape, contacts
+from sedge.route import Geometry, Routed, Shape, pack
 from sedge.template import Template
 
 # the kit's layer numbers
@@ -32,7 +32,7 @@ def special(kind: str, name: str, template: Template, sites: int):
         ntap = (nwell_edge + g.u(rules.value("NW.e")), min(g.p_bottom + g.p_max, psd_top - side - g.u(rules.value("pSD.d1"))))
         for (low, high), net, from_top in ((ptap, "VSS", True), (ntap, "VDD", False)):
             shapes.append(Shape("activ", net, centre - half, centre + half, low, high, (), "tie"))
-            rows = _pack(g, low, high, from_top)
+            rows = pack(g, low, high, from_top)
             for bottom, top in rows:
                 shapes.append(Shape("cont", net, centre - g.cont // 2, centre + g.cont // 2, bottom, top, (), "tie_contact"))
             if net == "VSS":
@@ -48,23 +48,7 @@ def special(kind: str, name: str, template: Template, sites: int):
         for low, high in ((0, side), (width - side, width)):
             shapes.append(Shape("psd", "", low, high, psd_edge, psd_top, (), "row_implant"))
         shapes.append(Shape("psd", "", 0, width, psd_top - side, psd_top, (), "row_implant"))
-    return Routed(name, g.unit, width, sites, shapes, {}, {}, {}, 0, 0.0)
-
-
-def _pack(g: Geometry, low, high, from_top):
-    step = g.cont + g.cont_space
-    count = (high - low - 2 * g.cont_in_activ + g.cont_space) // step
-    if count < 1:
-        raise ValueError("tie diffusion holds no contact")
-    rows = []
-    for index in range(count):
-        if from_top:
-            top = high - g.cont_in_activ - index * step
-            rows.append((top - g.cont, top))
-        else:
-            bottom = low + g.cont_in_activ + index * step
-            rows.append((bottom, bottom + g.cont))
-    return sorted(rows)
+    return Routed(name, g.unit, width, sites, shapes, {}, {}, 0, 0.0)
 
 
 def draw(routed: Routed, template: Template, ports, power="VDD", ground="VSS", tap=False) -> db.Layout:

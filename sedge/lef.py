@@ -56,8 +56,7 @@ def cell_lef(gds: Path, name: str, directions: dict, ports: list, template, kind
         if port not in texts:
             raise ValueError(f"{name}: port {port} has no label")
         point = texts[port]
-        shapes = db.Region([polygon for polygon in pins.merged().each() if polygon.inside(db.Point(point.x, point.y))
-                            or polygon.bbox().contains(db.Point(point.x, point.y))])
+        shapes = db.Region([polygon for polygon in pins.merged().each() if polygon.inside(db.Point(point.x, point.y))])
         if shapes.is_empty():
             raise ValueError(f"{name}: label {port} is not on a pin shape")
         direction, use = USES[directions[port]]

@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from ortools.sat.python import cp_model
 
@@ -35,11 +35,9 @@ class Routed:
     sites: int
     shapes: list
     trunks: dict          # net: (track, left, right)
-    drops: dict           # net: summed drop length
     pins: dict            # net: (x, y) of the Via1 landing
     objective: int
     work: float
-    columns: list = field(default_factory=list)
 
 
 class Geometry:
@@ -91,32 +89,35 @@ class Geometry:
         return int(round(steps))
 
 
-def contacts(geometry: Geometry, kind, width, signal):
-    """Contact rows (bottom, top) of one diffusion column, packed from the gap side."""
+def pack(geometry: Geometry, low, high, from_top, keep_low=None, keep_high=None):
+    """Contact rows (bottom, top) in a diffusion from low to high, packed from one end. A row
+    whose Metal1 end cap would pass keep_low or keep_high is left out."""
     g = geometry
-    if kind == "n":
-        low, high = g.n_top - width, g.n_top
-    else:
-        low, high = g.p_bottom, g.p_bottom + width
-    found = []
     step = g.cont + g.cont_space
-    index = 0
-    while True:
-        if kind == "n":
+    found = []
+    for index in range(max(0, (high - low) // step + 1)):
+        if from_top:
             top = high - g.cont_in_activ - index * step
             bottom = top - g.cont
-            if bottom < low + g.cont_in_activ or (signal and bottom - g.m1_endcap < g.rail_clear):
-                break
         else:
             bottom = low + g.cont_in_activ + index * step
             top = bottom + g.cont
-            if top > high - g.cont_in_activ or (signal and top + g.m1_endcap > g.height - g.rail_clear):
-                break
+        if bottom < low + g.cont_in_activ or top > high - g.cont_in_activ:
+            break
+        if (keep_low is not None and bottom - g.m1_endcap < keep_low) or (keep_high is not None and top + g.m1_endcap > keep_high):
+            break
         found.append((bottom, top))
-        index += 1
     if not found:
-        raise SolveError(f"a {width * g.unit:.3f} um wide diffusion holds no contact")
+        raise SolveError(f"a {(high - low) * g.unit:.3f} um diffusion holds no contact")
     return sorted(found)
+
+
+def contacts(geometry: Geometry, kind, width, signal):
+    """Contact rows of one diffusion column, packed from the gap side; signal strips keep M1.b from the rails."""
+    g = geometry
+    if kind == "n":
+        return pack(g, g.n_top - width, g.n_top, True, keep_low=g.rail_clear if signal else None)
+    return pack(g, g.p_bottom, g.p_bottom + width, False, keep_high=g.height - g.rail_clear if signal else None)
 
 
 def route(cell: Cell, placement: Placement, template: Template, limit=ROUTE_LIMIT):
@@ -371,7 +372,7 @@ def route(cell: Cell, placement: Placement, template: Template, limit=ROUTE_LIMI
         if all(solver.BooleanValue(literal) for literal in shape.when):
             placed.append(Shape(shape.layer, shape.net, value(shape.x_lo), value(shape.x_hi), shape.y_lo, shape.y_hi,
                                 (), shape.role))
-    trunks, pins, drops = {}, {}, {}
+    trunks, pins = {}, {}
     for net in signal:
         track = next(t for t, literal in track_of[net].items() if solver.BooleanValue(literal))
         left, right = trunk_of[net]
@@ -379,10 +380,9 @@ def route(cell: Cell, placement: Placement, template: Template, limit=ROUTE_LIMI
         if net in pin_of:
             index = next(i for i, literal in pin_of[net].items() if solver.BooleanValue(literal))
             pins[net] = (metal2[index], g.tracks[track])
-        drops[net] = sum(length for owner, literal, length in drop_cost if owner == net and solver.BooleanValue(literal))
     routed_width = solver.Value(width)
-    return Routed(cell.name, g.unit, routed_width, solver.Value(sites), placed, trunks, drops, pins,
-                  int(round(solver.ObjectiveValue())), solver.deterministic_time, [solver.Value(v) for v in x])
+    return Routed(cell.name, g.unit, routed_width, solver.Value(sites), placed, trunks, pins,
+                  int(round(solver.ObjectiveValue())), solver.deterministic_time)
 
 
 def _all(model, literals):

@@ -47,11 +47,6 @@ class Template:
     def p_bottom(self):
         return self.data["pmos"]["bottom"]
 
-    def metal2_tracks(self, width):
-        pitch, offset = self.data["metal2"]["pitch"], self.data["metal2"]["offset"]
-        count = int(round((width - offset) / pitch)) + 1
-        return [round(offset + index * pitch, 6) for index in range(count) if offset + index * pitch < width]
-
 
 def load_template(path: Path | None = None, rules: Rules | None = None) -> Template:
     path = Path(path or TEMPLATE)

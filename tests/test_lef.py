@@ -145,3 +145,22 @@ def test_wrong_size_is_found(built):
     assert text != committed(name)
     found = differences(text, built / "gds" / f"{name}.gds", name, load_cell(name).ports)
     assert len(found) == 1 and found[0].startswith("SIZE")
+
+
+def test_label_off_its_pin_fails(built, template, tmp_path):
+    from sedge.lef import cell_lef
+
+    name = "sedge_inv_1"
+    cell = load_cell(name)
+    layout = db.Layout()
+    layout.read(str(built / "gds" / f"{name}.gds"))
+    top = layout.cell(name)
+    labels = top.shapes(layout.layer(*LABEL_LAYER))
+    for shape in labels.each():
+        if shape.is_text() and shape.text_string == "A":
+            # inside the bounding box of the Y pin but on none of its metal
+            shape.text = db.Text("A", db.Trans(db.Vector(150, 2000)))
+    damaged = tmp_path / f"{name}.gds"
+    layout.write(str(damaged))
+    with pytest.raises(ValueError, match="label A is not on a pin shape"):
+        cell_lef(damaged, name, cell.directions, cell.ports, template)
