@@ -1,17 +1,29 @@
 PYTHON ?= python3
 CELLS := sedge_inv_1 sedge_buf_2 sedge_tie_1 sedge_tap_1 sedge_fill_1
-SOURCES := $(wildcard sedge/*.py) tech/row.toml tech/sg13g2_rules.json
+# cells with outputs, which are extracted and simulated
+LOGIC := sedge_inv_1 sedge_buf_2 sedge_tie_1
+CORNERS := typ_1p20V_25C slow_1p08V_125C
+SYNTHESISER := $(filter-out sedge/characterize.py sedge/spice.py sedge/liberty.py sedge/verilog.py,$(wildcard sedge/*.py))
+SOURCES := $(SYNTHESISER) tech/row.toml tech/sg13g2_rules.json
+CHARACTERISER := sedge/characterize.py sedge/spice.py sedge/logic.py sedge/cdl.py signoff/sedge.limits.toml
 
 GDS := $(CELLS:%=build/gds/%.gds)
+LIBS := $(CORNERS:%=build/lib/sedge_%.lib)
+MODELS := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all cells lef rules template test pytest signoff clean
+.PHONY: all cells lef lib verilog rules template test pytest signoff clean
 
-all: lef
+all: lef lib verilog
 
-template:
+# python packages of requirements.txt, installed where they are missing
+build/requirements.done: requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+	@mkdir -p build && touch $@
+
+template: build/requirements.done
 	$(PYTHON) -m sedge template
 
-build/gds/%.gds: cells/%.cdl cells/%.toml $(SOURCES)
+build/gds/%.gds: cells/%.cdl cells/%.toml $(SOURCES) | build/requirements.done
 	$(PYTHON) -m sedge build $*
 
 cells: template $(GDS)
@@ -21,19 +33,38 @@ build/lef/sedge.lef: $(GDS)
 
 lef: build/lef/sedge.lef
 
+# signoff extracts each cell beside a tap, which its wells need
+build/extracted/done: $(LOGIC:%=build/gds/%.gds) build/gds/sedge_tap_1.gds $(LOGIC:%=cells/%.cdl)
+	signoff extract signoff/sedge.toml $(LOGIC) --out build/extract
+	@touch $@
+
+build/char/done: build/extracted/done $(LOGIC:%=cells/%.toml) $(CHARACTERISER)
+	$(PYTHON) -m sedge characterize $(LOGIC)
+	@touch $@
+
+$(LIBS) &: build/char/done build/lef/sedge.lef sedge/liberty.py
+	$(PYTHON) -m sedge liberty $(CELLS)
+
+lib: $(LIBS)
+
+$(MODELS) &: $(LIBS) sedge/verilog.py
+	$(PYTHON) -m sedge verilog $(CELLS)
+
+verilog: $(MODELS)
+
 # regenerates the committed rule table from the installed kit
-rules:
+rules: build/requirements.done
 	$(PYTHON) -m sedge rules
 
 # each stage prints its wall time for the CI log
-test: lef
+test: all
 	@start=$$(date +%s); $(PYTHON) -m pytest -q tests || exit 1; echo "stage pytest $$(($$(date +%s) - start)) s"
 	@start=$$(date +%s); signoff run signoff/sedge.toml || exit 1; echo "stage signoff $$(($$(date +%s) - start)) s"
 
-pytest: lef
+pytest: all
 	$(PYTHON) -m pytest -q tests
 
-signoff: lef
+signoff: all
 	signoff run signoff/sedge.toml
 
 clean:

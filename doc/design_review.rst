@@ -43,14 +43,14 @@ A finding is covered when the test or run in its row exists and runs in ``make t
      - A0 and A1 swapped in ``cells/sedge_mux2_1.cdl``. With the function held only in the schematic, Liberty and Verilog follow the swap and logic passes. The same slip in ordinary work would pass every check.
      - high
      - The function of every output is stated in ``cells/CELL.toml``, and the Liberty function and Verilog model are written from it alone. The build of a fault remakes only the GDS of the patched cell.
-     - ``tests/test_logic.py`` compares each stated function with the switch-level function of the schematic and fails on a mismatch, and ``sedge build`` stops on the same check. The two schematic faults of ``signoff run``.
+     - ``tests/test_logic.py`` compares each stated function with the switch-level function of the schematic and fails on a mismatch, and ``sedge build`` stops on the same check. ``sedge.liberty`` and ``sedge.verilog`` take every function from ``CELL.toml`` alone (``tests/test_liberty.py``), and the logic check of ``signoff run`` compares both views with the extracted transistors. The two schematic faults of ``signoff run``.
      - not covered yet (``sedge_mux2_1`` and ``sedge_fa_1`` are not built, so their faults are not planted, ``fault:mux2_swapped_inputs`` and ``fault:fa_carry_cut``)
    * - R6. Internal power subtracts the load's C V² on falling outputs too.
      - The energy item of the arcs check of ``sedge_inv_1``, A to Y. VDD does not charge the load on a falling output, so each fall entry comes out near minus C V² (about -0.43 pJ at 0.3 pF and 1.2 V) against the PDK's 0.001 to 0.011 pJ. At 1 fF the rise plus fall energy is off by a factor of 1.9, past the 1.35 that sign-off allows. The wildcard rows ``sedge:arcs:*`` and ``sedge:liberty:*`` would hide it.
      - medium
      - The load's C V² is subtracted only on the edge that VDD charges. The wildcard rows are narrowed to the cells without Liberty as each cell gets one.
-     - A test of one internal-power point against a calculated value, and the arcs check of ``signoff run`` once the rows are narrowed.
-     - not covered yet (the characteriser, ``sedge:arcs:*`` and ``sedge:liberty:*``)
+     - ``tests/test_characterize.py`` computes internal energy by hand for a rising and a falling output, and checks that both energies of the characterised inverter at 0.3 pF are far below C V². The energy items of the arcs check of ``signoff run``, whose rows ``sedge:arcs:*`` and ``sedge:liberty:*`` were removed once every built cell had Liberty.
+     - covered
    * - R7. CI does not end within 60 minutes.
      - ``.ci/run`` on a clean clone. The first plan's stage budgets added up to 57 minutes on 8 cores, and ``signoff run`` cannot end before its longest bench (34.6 minutes for three compressor pairs at 2 ns), so the run takes at least 66 minutes. The rule-value fault rebuilt every cell, and on 2 cores ngspice alone needs about 93 minutes.
      - high
@@ -67,8 +67,8 @@ A finding is covered when the test or run in its row exists and runs in ``make t
      - The arcs of ``sedge_cmp42_1`` at both corners. Its 21 arcs allow 144 side states in all, and tabulating each on a 7 by 7 table at both corners takes 14,112 transients, about 4.6 CPU-hours at 1.18 s each.
      - medium
      - Every allowed side state is probed at two table points and only the slowest is tabulated, with a largest time step of 5 ps. The characteriser prints its transient count.
-     - A test that the slowest state is chosen when the delays differ, in both orders, the arcs check of ``signoff run``, and the printed count and stage time.
-     - not covered yet (the characteriser, ``sedge:arcs:*``)
+     - ``tests/test_characterize.py`` picks the slowest state with unequal delays in both orders. The arcs check of ``signoff run``, the transient count that ``sedge characterize`` prints, and the ``lib`` stage time of ``.ci/run``. No built cell has more than one side state yet, so the probes have only run in the test.
+     - covered
    * - R10. The compressor bench overruns the locked 30-minute run limit.
      - A deck with three compressor pairs and 1024 vectors at 2 ns. The step must be 5 ps (10 ps already moves supply energy by 0.076 %, and 20 ps aborts with "Timestep too small"), and a pair then costs 0.34 s of one thread per ns of stimulus, so the deck takes 34.6 minutes.
      - high
@@ -91,5 +91,5 @@ A finding is covered when the test or run in its row exists and runs in ``make t
      - ``sedge_cmp42_1`` with B = 1, C = 0, D = 0 and X1IN = 1, and A rising. The input sum goes from 2 to 3, so S and X1OUT rise and CO falls. The cell draws one supply energy E, but a table of supply energy per arc puts E into A to S, A to X1OUT and A to CO, less only each arc's load energy, and a power tool reports about 3E. The full adder gives about 2E whenever S and CO both switch, and every single arc still agrees with its own re-simulation.
      - medium
      - The internal energy of each event is divided among the outputs that switch, so that their tables sum to it once.
-     - One full-adder event and one compressor event tested against the total supply energy.
-     - not covered yet (the characteriser, ``sedge_fa_1`` and ``sedge_cmp42_1``, ``sedge:liberty:*``, ``sedge:arcs:*``, ``library:cell:sedge_fa_1`` and ``library:cell:sedge_cmp42_1``)
+     - ``internal_energy`` of ``sedge.characterize`` divides the energy, and ``tests/test_characterize.py`` checks it on made-up numbers for an event in which two outputs switch. One full-adder event and one compressor event tested against the total supply energy.
+     - not covered yet (``sedge_fa_1`` and ``sedge_cmp42_1``, ``library:cell:sedge_fa_1`` and ``library:cell:sedge_cmp42_1``)

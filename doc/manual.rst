@@ -1,7 +1,7 @@
 sedge cell library
 ==================
 
-The sedge library contains standard cells for the IHP SG13G2 PDK on a 3.36 um row of its own. Every cell is laid out by the sedge-forge synthesiser from its transistor schematic, which places and routes the devices with OR-Tools CP-SAT and draws the result with klayout.db. The GDS is written to ``build/gds/`` and the LEF to ``build/lef/``, and the LEF is committed in ``lef/``.
+The sedge library contains standard cells for the IHP SG13G2 PDK on a 3.36 um row of its own. Every cell is laid out by the sedge-forge synthesiser from its transistor schematic, which places and routes the devices with OR-Tools CP-SAT and draws the result with klayout.db. The GDS is written to ``build/gds/`` and the LEF to ``build/lef/``. The characteriser simulates the extracted layout of each cell in ngspice and writes the Liberty files, from which the Verilog models take their delays. The LEF, Liberty and Verilog views are committed in ``lef/``, ``lib/`` and ``verilog/``.
 
 .. list-table::
    :header-rows: 1
@@ -10,13 +10,17 @@ The sedge library contains standard cells for the IHP SG13G2 PDK on a 3.36 um ro
    * - Command
      - Action
    * - ``make``
-     - Builds the GDS and LEF of every cell in ``build/`` and the merged ``sedge.lef``.
+     - Installs the Python packages of ``requirements.txt`` where they are missing, then builds the GDS, LEF, Liberty and Verilog of every cell in ``build/`` and the merged ``sedge.lef``.
+   * - ``make lib``, ``make verilog``
+     - Extracts and characterises the cells and writes ``build/lib/``, or the Verilog models in ``build/verilog/``.
    * - ``make test``
      - Runs pytest and then ``signoff run signoff/sedge.toml``.
    * - ``make rules``
      - Regenerates ``tech/sg13g2_rules.json`` from the DRC deck of the installed PDK (``$PDK_ROOT``).
    * - ``python3 -m sedge build CELL``
      - Builds one cell and writes its solve report to ``build/solve/CELL.json``.
+   * - ``python3 -m sedge characterize CELL ...``
+     - Simulates the extracted netlists in ``build/extracted/`` at every corner (or ``--corner NAME``) and writes ``build/char/CELL/CORNER.json``.
 
 Row template
 ------------
@@ -230,10 +234,101 @@ A placement that does not route is excluded by a cut, and placement is solved ag
    * - prBoundary
      - 189/4
 
+Timing and power views
+----------------------
+
+``signoff extract`` writes the extracted netlist of each cell with its wiring capacitance, and ``sedge.characterize`` simulates that netlist in ngspice with the PDK's PSP models. Each corner of ``signoff/sedge.limits.toml`` gives one Liberty file, ``lib/sedge_CORNER.lib``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 10 10 44
+
+   * - Corner
+     - MOS models
+     - VDD (V)
+     - T (C)
+     - Use
+   * - ``typ_1p20V_25C``
+     - ``mos_tt``
+     - 1.2
+     - 25
+     - typical, and the source of the Verilog delays
+   * - ``slow_1p08V_125C``
+     - ``mos_ss``
+     - 1.08
+     - 125
+     - slow
+
+The thresholds are those of the PDK's Liberty. Delay is measured between the 50 % crossings of input and output, and slew from 20 % to 80 %. The input is a straight ramp whose 20 % to 80 % time is the table's slew, so the whole ramp takes the slew divided by 0.6. The largest time step is 5 ps.
+
+Every table starts from the PDK's index. The slews are 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263 and 2.5074 ns. The loads are 1 fF and then 7.8, 13, 21.6, 36, 60 and 100 % of the output's ``max_capacitance``, which ``[liberty]`` of ``CELL.toml`` states as 0.3 pF per unit of drive, as the PDK does. After the 7 by 7 sweep, a midpoint is added to an interval of either index where a parabola through three neighbouring delays departs from the straight line by more than 2 % and 2 ps, at most two per index. In the committed tables every arc gained two slews, and up to two loads at the small-load end, where the delay bends most at slow input slews.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Liberty item
+     - Method
+   * - arcs
+     - Every input to every output whose function depends on it. The side states that let the input through are found from the stated function. Each is probed at the two ends of the table (first slew and load, last slew and load), and only the slowest is tabulated. Where the slowest differs between the two probes, both are tabulated and each point takes the larger delay. The timing group has no ``when``, so its tables hold the slowest allowed state.
+   * - timing sense
+     - From the stated function: positive or negative unate where every side state agrees, otherwise non-unate.
+   * - pin capacitance
+     - Charge that the input source delivers over a whole window, once the cell has settled, divided by VDD, for a rising and a falling input. The largest over every state of the other inputs is kept, at a slew of 0.174 ns and the second load.
+   * - internal power
+     - Energy from VDD in the window of one input edge, less the leakage of that time. The load's C V² comes off only on a rising output, the one edge on which VDD charges it. When several outputs switch in one event, the rest is divided among them.
+   * - leakage
+     - Power from VDD and from every input source in each input state, at the operating point. An input held high supplies the gate current of the cell, so that current counts too. ``cell_leakage_power`` is the mean of the states.
+
+Each window lasts the input ramp and then 1 ns plus 12 ns times the share of ``max_capacitance`` loaded. Every output must end each window, and the operating point of every input state, within 0.5 % of VDD of the level that the stated function gives, or the characterisation of that cell stops with the output, the level and the input state. A simulation error or a measurement that does not resolve also stops it. One ngspice process runs each arc's sweep with one thread in its own folder under ``build/char/``, and the processes run in parallel up to the core count. The characteriser prints the number of transients that each cell and corner needed.
+
+Tie, tap and fill cells have no timing. The tie cell has its outputs' functions and its leakage. The tap and fill cells have their area and supply pins and are ``dont_touch`` and ``dont_use``, and the fill is ``is_filler_cell``.
+
+The Verilog models in ``verilog/`` hold the stated function and a ``specify`` block. Each path delay is the typical table's value at a slew of 0.0966 ns and a load of 7.8 % of ``max_capacitance`` (0.0234 pF for ``sedge_inv_1``), which are points of every table. The models have no supply ports, like the PDK's.
+
+The figures below are read from the committed ``lib/sedge_typ_1p20V_25C.lib``, written by ``make lib`` in the landing that added the characteriser, beside the PDK's ``sg13g2_stdcell_typ_1p20V_25C.lib``, at a slew of 0.0966 ns and a load of 23.4 fF (inverter) or 46.8 fF (buffer). Energies are the internal power of the rising and the falling output.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 14 14 22 18
+
+   * - Cell
+     - Rise, fall delay (ps)
+     - Rise, fall slew (ps)
+     - Input (fF)
+     - Energy rise, fall (fJ)
+     - Leakage (pW)
+   * - ``sedge_inv_1``
+     - 115.2, 102.8
+     - 101.7, 76.7
+     - 3.10
+     - 3.86, -0.42
+     - 58.0
+   * - ``sg13g2_inv_1``
+     - 127.4, 117.9
+     - 110.2, 88.9
+     - 2.87
+     - 1.71, 1.75
+     - 63.0
+   * - ``sedge_buf_2``
+     - 147.8, 142.1
+     - 102.0, 79.5
+     - 2.91
+     - 6.48, 11.06
+     - 166.8
+   * - ``sg13g2_buf_2``
+     - 164.7, 160.1
+     - 104.5, 82.6
+     - 2.62
+     - 10.18, 10.05
+     - 181.5
+
+The falling-output energy of the inverter is negative at fast input slews because the rising input couples charge into VDD through the PMOS gate while VDD delivers almost nothing. The rise and fall energies of one input cycle sum to 3.45 fJ for ``sedge_inv_1`` against 3.46 fJ for ``sg13g2_inv_1``.
+
 Parts not built yet
 -------------------
 
-The central arithmetic cells, the characteriser, the models, the study benches and the blocks are not built, and ``signoff/pending`` lists each of them. Three requirements are fixed for those parts now.
+The central arithmetic cells, the study benches and the blocks are not built, and ``signoff/pending`` lists each of them. Three requirements are fixed for those parts now.
 
 Study testbenches
    Every input of a study testbench must be driven through a ``sedge_inv_1`` for every cell compared, the references built from PDK cells included. The supply energy of those drivers is counted with the cell's, and delay is measured from the drivers' inputs. A transmission-gate cell passes charge from its inputs to its load, which an ideal source would supply out of sight of the energy figure. (``study:bench:gates_vs_kit``, ``study:bench:cmp42_kit``, ``study:bench:cmp42_arrangement``, ``sedge:spec:cmp42_energy_gain``)
@@ -242,4 +337,4 @@ Output stages
    Every output of a cell must be driven by its own static inverter or buffer stage, with no conducting path from an input pin to an output pin in any input state. Without it, the load of a transmission-gate output falls on the driver of a data pin, which Liberty timing does not see. The switch-level evaluator will check the rule on the schematic when the first such cell is added. (``library:cell:sedge_mux2_1``, ``library:cell:sedge_cmp42_1``)
 
 Internal energy of multi-output cells
-   The characteriser must divide the internal energy of each event among the outputs that switch in it, so that their internal-power tables sum to that energy once. One full-adder event and one compressor event are to be tested against the total supply energy. (``sedge:liberty:*``, ``sedge:arcs:*``, ``library:cell:sedge_fa_1``, ``library:cell:sedge_cmp42_1``)
+   The characteriser divides the internal energy of each event among the outputs that switch in it, so that their internal-power tables sum to that energy once. Its test uses made-up numbers, because no built cell has two outputs that switch together. One full-adder event and one compressor event are to be tested against the total supply energy when those cells are built. (``library:cell:sedge_fa_1``, ``library:cell:sedge_cmp42_1``)

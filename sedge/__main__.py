@@ -1,13 +1,16 @@
 import argparse
 import sys
 
-from sedge import build, rules, template
+from sedge import build, characterize, liberty, rules, template, verilog
 
 COMMANDS = {
     "rules": rules.main,
     "template": template.main,
     "build": build.main,
     "lef": build.lef_main,
+    "characterize": characterize.main,
+    "liberty": liberty.main,
+    "verilog": verilog.main,
 }
 
 

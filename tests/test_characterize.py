@@ -1,0 +1,358 @@
+import json
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from sedge import ROOT
+from sedge.cdl import Cell, load_cell
+from sedge.characterize import CharacterisationError, arcs, bends, characterise, internal_energy, need, slowest
+from sedge.spice import Corner, SpiceError, load_corners, models, read_extracted, run
+
+CASES = Path(__file__).resolve().parent / "cases/characterize"
+INVERTER = "sedge_inv_1"
+TAP = "sedge_tap_1"
+TYPICAL = "typ_1p20V_25C"
+
+# sg13g2_moslv_parm.lib, mos_tt, with pre_layout=0 as the extracted devices carry it.
+# toxovo equals toxo, epsroxo is 3.9 and cfrw is the outer fringe of a 1 um wide gate.
+EPSILON_OXIDE = 3.9 * 8.8541878e-12
+CARDS = {
+    "sg13_lv_nmos": {"toxo": 2.2404e-9, "lov": 2.9423e-8 - 9e-9, "cfrw": 2e-16,
+                     "lap": 2.9423e-8, "dlq": -1.3721e-8 - 2e-8, "lvaro": 0.0, "lvarl": 0.0},
+    "sg13_lv_pmos": {"toxo": 1.9704e-9, "lov": 2.5254e-8 - 8.85e-9, "cfrw": 1e-16,
+                     "lap": 2.5254e-8, "dlq": -9.5922e-8 - 3e-8, "lvaro": 9.695e-8, "lvarl": -0.03438},
+}
+
+
+def pdk():
+    # fail rather than skip, so a machine without the kit cannot pass
+    if "PDK_ROOT" not in os.environ:
+        pytest.fail("PDK_ROOT is not set")
+    return Path(os.environ["PDK_ROOT"])
+
+
+def tool(name):
+    binary = shutil.which(name)
+    if binary is None:
+        pytest.fail(f"{name} is not on PATH")
+    return binary
+
+
+def typical():
+    return load_corners(names=[TYPICAL])[0]
+
+
+@pytest.fixture(scope="session")
+def extracted(built, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("characterised")
+    config = folder / "signoff.toml"
+    config.write_text(f'kind = "cells"\nkit = "ihp-sg13g2"\n\n[library]\n'
+                      f'cells = ["{INVERTER}", "{TAP}"]\n'
+                      f'layout = "{built}/gds/{{cell}}.gds"\n'
+                      f'schematic = "{ROOT}/cells/{{cell}}.cdl"\n'
+                      f'tap = "{TAP}"\n')
+    result = subprocess.run([tool("signoff"), "extract", str(config), INVERTER,
+                             "--out", str(folder / "out"), "--to", str(folder / "extracted")],
+                            cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0 or not (folder / "extracted" / f"{INVERTER}.spice").is_file():
+        pytest.fail(f"signoff extract {INVERTER} failed:\n{result.stdout}{result.stderr}")
+    return folder
+
+
+@pytest.fixture(scope="session")
+def characterised(extracted):
+    return characterise([INVERTER], [typical()], build=extracted)[0]
+
+
+def point(arc, table, slew, load):
+    return arc[table][arc["index_1"].index(slew)][arc["index_2"].index(load)]
+
+
+def test_written_file_holds_the_figures(characterised, extracted):
+    written = json.loads((extracted / "char" / INVERTER / f"{TYPICAL}.json").read_text())
+    assert written == characterised
+    assert written["corner"] == TYPICAL and written["vdd"] == 1.2
+
+
+# timing against a plain deck
+
+def test_delay_and_slew_match_a_plain_deck(characterised, extracted, tmp_path):
+    slew, load = 0.0966, 0.0234
+    ramp = slew / 0.6
+    root = pdk()
+    (tmp_path / ".spiceinit").write_text(f"osdi '{root}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'\n")
+    (tmp_path / "deck.sp").write_text(f"""* {INVERTER} delay and slew at one table point
+.lib '{root}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib' mos_tt
+.include '{extracted}/extracted/{INVERTER}.spice'
+.temp 25
+Vdd VDD 0 1.2
+Vss VSS 0 0
+Va A 0 PWL(0 0 0.1n 0 {0.1 + ramp:.6f}n 1.2 2n 1.2 {2 + ramp:.6f}n 0)
+Cload Y 0 {load}p
+X1 Y A VDD VSS {INVERTER}
+.tran 1p 4n 0 1p
+.meas tran fall_delay trig v(A) val=0.6 rise=1 targ v(Y) val=0.6 fall=1
+.meas tran fall_slew trig v(Y) val=0.96 fall=1 targ v(Y) val=0.24 fall=1
+.meas tran rise_delay trig v(A) val=0.6 fall=1 targ v(Y) val=0.6 rise=1
+.meas tran rise_slew trig v(Y) val=0.24 rise=1 targ v(Y) val=0.96 rise=1
+.end
+""")
+    result = subprocess.run([tool("ngspice"), "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            env=dict(os.environ, OMP_NUM_THREADS="1", HOME=str(tmp_path)))
+    found = {name: float(value) * 1e9
+             for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", result.stdout, re.MULTILINE)}
+    names = ("fall_delay", "fall_slew", "rise_delay", "rise_slew")
+    if result.returncode != 0 or not all(name in found for name in names):
+        pytest.fail(f"plain deck did not measure:\n{result.stdout}{result.stderr}")
+
+    arc = characterised["arcs"][0]
+    assert point(arc, "cell_fall", slew, load) == pytest.approx(found["fall_delay"], rel=0.01)
+    assert point(arc, "fall_transition", slew, load) == pytest.approx(found["fall_slew"], rel=0.01)
+    assert point(arc, "cell_rise", slew, load) == pytest.approx(found["rise_delay"], rel=0.01)
+    assert point(arc, "rise_transition", slew, load) == pytest.approx(found["rise_slew"], rel=0.01)
+
+
+# pin capacitance against a hand calculation
+
+def gate_capacitance(cell, pin):
+    """Gate charge per volt of the devices on one pin, in pF.
+
+    Each gate gets its channel at the oxide capacitance over the capacitive channel length of the
+    model, and overlap plus outer fringe on both sides. Bias dependence and the Miller gain on the
+    drain side are left out. The cards shorten the capacitive length to L + lvaro (1 + lvarl 1um / L)
+    - 2 lap + dlq, about 37 nm (nmos) and 25 nm (pmos) at l = 0.13 um, so the drawn area would
+    overstate the pin by about two."""
+    total = 0.0
+    for device in cell.devices:
+        if device.gate != pin:
+            continue
+        card = CARDS[device.model]
+        width, length = device.width * 1e-6, device.length * 1e-6
+        oxide = EPSILON_OXIDE / card["toxo"]
+        channel = length + card["lvaro"] * (1 + card["lvarl"] * 1e-6 / length) - 2 * card["lap"] + card["dlq"]
+        overlap = oxide * card["lov"] + card["cfrw"] / 1e-6
+        total += oxide * width * channel + 2 * overlap * width
+    return total * 1e12
+
+
+def wiring(netlist, net):
+    total = 0.0
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("Cw") and net in words[1:3]:
+            total += float(words[3])
+    return total * 1e12
+
+
+def test_pin_capacitance_matches_device_sizes(characterised, extracted):
+    cell = load_cell(INVERTER)
+    wire = wiring(extracted / "extracted" / f"{INVERTER}.spice", "A")
+    assert wire > 0
+    hand = gate_capacitance(cell, "A") + wire
+    pin = characterised["pins"]["A"]
+    for measured in (pin["rise_capacitance"], pin["fall_capacitance"]):
+        assert abs(measured / hand - 1) < 0.35, (measured, hand)
+
+
+# internal power
+
+def test_internal_energy_by_hand():
+    assert internal_energy(0.05, {"Y": "rise"}, {"Y": 0.0234}, 1.2) == pytest.approx(0.05 - 0.0234 * 1.44)
+    assert internal_energy(0.004, {"Y": "fall"}, {"Y": 0.0234}, 1.2) == pytest.approx(0.004)
+    assert internal_energy(0.1, {"Q": "rise", "QN": "fall"}, {"Q": 0.01, "QN": 0.02}, 1.2) == \
+        pytest.approx((0.1 - 0.01 * 1.44) / 2)
+    assert internal_energy(0.1, {"Q": "rise", "QN": "rise"}, {"Q": 0.01, "QN": 0.02}, 1.2) == \
+        pytest.approx((0.1 - 0.03 * 1.44) / 2)
+
+
+def test_event_without_switching_output_fails():
+    with pytest.raises(CharacterisationError):
+        internal_energy(0.01, {}, {"Y": 0.0234}, 1.2)
+
+
+def test_load_energy_comes_off_the_rising_edge(characterised):
+    # a swapped edge leaves about +0.43 pJ on one table and -0.43 pJ on the other
+    arc = characterised["arcs"][0]
+    assert arc["index_2"][-1] == 0.3
+    assert 0.3 * 1.2 ** 2 == pytest.approx(0.432)
+    for table in ("rise_power", "fall_power"):
+        assert all(abs(row[-1]) < 0.05 for row in arc[table]), table
+
+
+# side states
+
+LOW, HIGH = (("B", 0),), (("B", 1),)
+
+
+@pytest.mark.parametrize("order", [(LOW, HIGH), (HIGH, LOW)])
+def test_slowest_state_everywhere_is_alone(order):
+    delays = {LOW: [0.1, 0.5], HIGH: [0.2, 0.9]}
+    assert slowest({state: delays[state] for state in order}) == [HIGH]
+
+
+@pytest.mark.parametrize("order", [(LOW, HIGH), (HIGH, LOW)])
+def test_crossing_states_are_both_kept(order):
+    delays = {LOW: [0.3, 0.5], HIGH: [0.1, 0.9]}
+    assert slowest({state: delays[state] for state in order}) == [LOW, HIGH]
+
+
+def test_slowest_rejects_bad_probes():
+    with pytest.raises(CharacterisationError):
+        slowest({})
+    with pytest.raises(CharacterisationError):
+        slowest({LOW: [0.1], HIGH: [0.1, 0.2]})
+
+
+# added table points
+
+def test_straight_line_adds_nothing():
+    index = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
+    assert bends(index, [[0.02 + 0.35 * slew for slew in index]]) == []
+
+
+def test_kink_adds_its_neighbouring_midpoints():
+    assert bends([0, 1, 2, 3, 4], [[0.1, 0.1, 0.1, 0.2, 0.3]]) == [1.5, 2.5]
+
+
+def test_largest_bends_are_kept():
+    # slope steps of 0.1 at x = 2 and 0.2 at x = 4
+    curve = [0.1, 0.1, 0.1, 0.2, 0.3, 0.6, 0.9]
+    index = list(range(len(curve)))
+    assert bends(index, [curve], most=2) == [3.5, 4.5]
+    assert bends(index, [curve[::-1]], most=2) == [1.5, 2.5]
+    assert len(bends(index, [curve], most=1)) == 1
+    assert len(bends(index, [curve], most=4)) == 4
+
+
+# arcs
+
+def test_inverter_arc():
+    (arc,) = arcs(load_cell(INVERTER))
+    assert (arc.input, arc.output, arc.sense, arc.states) == ("A", "Y", "negative_unate", [()])
+
+
+def test_buffer_arc():
+    (arc,) = arcs(load_cell("sedge_buf_2"))
+    assert (arc.input, arc.output, arc.sense) == ("A", "X", "positive_unate")
+
+
+def test_xor_arcs():
+    cell = Cell("xor", ["Y", "A", "B", "VDD", "VSS"], [],
+                directions={"Y": "output", "A": "input", "B": "input", "VDD": "power", "VSS": "ground"},
+                functions={"Y": "A ^ B"})
+    found = arcs(cell)
+    assert [(arc.input, arc.output, arc.sense) for arc in found] == [("A", "Y", "non_unate"), ("B", "Y", "non_unate")]
+    assert found[0].states == [LOW, HIGH]
+    assert found[0].rising == {LOW: "rise", HIGH: "fall"}
+    assert found[1].rising == {(("A", 0),): "rise", (("A", 1),): "fall"}
+
+
+# failing inputs
+
+PORTS = ["Y", "A", "VDD", "VSS"]
+
+
+def garbled(tmp_path, old, new):
+    text = (CASES / f"{INVERTER}.spice").read_text()
+    assert old in text, old
+    path = tmp_path / f"{INVERTER}.spice"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_clean_netlist_reads():
+    path = CASES / f"{INVERTER}.spice"
+    assert read_extracted(path, INVERTER, PORTS) == path
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("Cw0 A VSS", "Vjunk A VSS", "line not understood"),
+    (".subckt sedge_inv_1 Y A VDD VSS", ".subckt sedge_inv_1 A Y VDD VSS", "differ from the schematic"),
+    (".ends sedge_inv_1\n", "", "no .ends"),
+])
+def test_garbled_netlist_fails(tmp_path, old, new, message):
+    with pytest.raises(SpiceError, match=message):
+        read_extracted(garbled(tmp_path, old, new), INVERTER, PORTS)
+
+
+def test_upper_case_dot_lines_read(tmp_path):
+    path = garbled(tmp_path, ".ends sedge_inv_1\n", ".ENDS sedge_inv_1\n")
+    assert read_extracted(path, INVERTER, PORTS) == path
+
+
+def test_missing_model_file_fails(tmp_path):
+    with pytest.raises(SpiceError, match="missing model file"):
+        models(typical(), root=tmp_path)
+
+
+def test_process_outside_the_kit_fails():
+    with pytest.raises(SpiceError, match="no section mos_nokit"):
+        models(Corner("nokit", "nokit", 1.2, 25), root=pdk())
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(SpiceError, match="no corner nokit"):
+        load_corners(names=["nokit"])
+
+
+def test_garbled_limits_fail(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[corner]\nname = "typ_1p20V_25C"\n')
+    with pytest.raises(SpiceError):
+        load_corners(path)
+    with pytest.raises(SpiceError, match="no limits file"):
+        load_corners(tmp_path / "absent.toml")
+
+
+def test_single_corner_table_fails_cleanly(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[corner]\nname = "typ_1p20V_25C"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\n')
+    with pytest.raises(SpiceError):
+        load_corners(path)
+
+
+def test_missing_max_capacitance_fails(extracted, tmp_path):
+    cells, build = tmp_path / "cells", tmp_path / "build"
+    cells.mkdir()
+    (build / "extracted").mkdir(parents=True)
+    shutil.copy(ROOT / "cells" / f"{INVERTER}.cdl", cells)
+    source = (ROOT / "cells" / f"{INVERTER}.toml").read_text()
+    assert "max_capacitance = 0.3\n" in source
+    (cells / f"{INVERTER}.toml").write_text(source.replace("max_capacitance = 0.3\n", ""))
+    shutil.copy(extracted / "extracted" / f"{INVERTER}.spice", build / "extracted")
+    with pytest.raises(CharacterisationError, match="max_capacitance"):
+        characterise([INVERTER], [typical()], build=build, cells=cells)
+
+
+def test_output_against_its_stated_function_fails(extracted, tmp_path):
+    cells, build = tmp_path / "cells", tmp_path / "build"
+    cells.mkdir()
+    (build / "extracted").mkdir(parents=True)
+    shutil.copy(ROOT / "cells" / f"{INVERTER}.cdl", cells)
+    source = (ROOT / "cells" / f"{INVERTER}.toml").read_text()
+    assert 'Y = "!A"' in source
+    (cells / f"{INVERTER}.toml").write_text(source.replace('Y = "!A"', 'Y = "A"'))
+    shutil.copy(extracted / "extracted" / f"{INVERTER}.spice", build / "extracted")
+    with pytest.raises(CharacterisationError, match="the stated function gives"):
+        characterise([INVERTER], [typical()], build=build, cells=cells)
+
+
+def test_unresolved_measurement_fails():
+    with pytest.raises(CharacterisationError, match="did not resolve"):
+        need({"s0": {"w1_supply": -1e-15}}, "s0", "w1_Y_delay", INVERTER)
+
+
+def test_printed_measurement_without_value_fails(tmp_path):
+    deck = "* empty measurement\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho \"sedge s0 missing\"\n.endc\n.end\n"
+    with pytest.raises(SpiceError, match="did not resolve"):
+        run(deck, tmp_path, models(typical(), root=pdk())[2])
+
+
+def test_simulation_error_fails(tmp_path):
+    deck = "* unknown subcircuit\nX1 a b nothing\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(SpiceError, match="ngspice failed"):
+        run(deck, tmp_path, models(typical(), root=pdk())[2])

@@ -4,8 +4,10 @@ sedge-forge is a cell-layout synthesiser for the IHP SG13G2 process and the stan
 that it builds. Each cell starts as a CDL schematic with a generator source that states the
 function of every output. OR-Tools CP-SAT places and routes the transistors on a 3.36 um row of
 eight 0.42 um tracks (site `sedge_core`, 0.48 um), klayout.db draws the layout on the kit's layers,
-and the LEF abstract is written from the GDS. The first family is the arithmetic cells of a
-multiplier's partial-product tree.
+and the LEF abstract is written from the GDS. ngspice runs on the extracted layout give the Liberty
+files of the typical (tt, 1.2 V, 25 C) and slow (ss, 1.08 V, 125 C) corners, and the Verilog models
+take their delays from the typical one. The first family is the arithmetic cells of a multiplier's
+partial-product tree.
 
 ## Cells
 
@@ -17,17 +19,20 @@ multiplier's partial-product tree.
 | `sedge_tap_1` | well and substrate ties | 3 |
 | `sedge_fill_1` | row fill | 1 |
 
-The widths are those of the committed `lef/` files. `doc/manual.rst` describes the row template
-and the synthesiser, and `doc/design_review.rst` lists the known faults of the design and what
+The widths are those of the committed `lef/` files. The committed views are `lef/`, `lib/` and
+`verilog/`, each written by the build. `doc/manual.rst` describes the row template,
+the synthesiser and the characterisation, and `doc/design_review.rst` lists the known faults of the design and what
 covers each.
 
 ## Use
 
-    make         # builds the library: build/gds, build/lef and the merged build/lef/sedge.lef
+    make         # installs missing Python packages, builds build/gds, build/lef, build/lib, build/verilog
     make test    # pytest, then the sign-off run
 
-The build needs Python 3.11 with the packages of `requirements.txt`, the IHP SG13G2 kit under
-`$PDK_ROOT`, and the tools that `make test` calls: OpenROAD, KLayout, Magic, Netgen and ngspice.
+The build needs Python 3.11 (`make` installs the packages of `requirements.txt` where they are
+missing), the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, and the `signoff` command, whose
+`signoff extract` writes the netlists that are characterised. `make test` also calls OpenROAD,
+KLayout, Magic, Netgen and Icarus Verilog.
 `make rules` rewrites the committed rule table `tech/sg13g2_rules.json` from the kit's DRC deck.
 
 ## Sign-off
