@@ -49,7 +49,7 @@ A finding is covered when the test or run in its row exists and runs in ``make t
      - The energy item of the arcs check of ``sedge_inv_1``, A to Y. VDD does not charge the load on a falling output, so each fall entry comes out near minus C V² (about -0.43 pJ at 0.3 pF and 1.2 V) against the PDK's 0.001 to 0.011 pJ. At 1 fF the rise plus fall energy is off by a factor of 1.9, past the 1.35 that sign-off allows. The wildcard rows ``sedge:arcs:*`` and ``sedge:liberty:*`` would hide it.
      - medium
      - The load's C V² is subtracted only on the edge that VDD charges. The wildcard rows are narrowed to the cells without Liberty as each cell gets one.
-     - ``tests/test_characterize.py`` computes internal energy by hand for a rising and a falling output, and checks that both energies of the characterised inverter at 0.3 pF are far below C V². The energy items of the arcs check of ``signoff run``, whose rows ``sedge:arcs:*`` and ``sedge:liberty:*`` were removed once every built cell had Liberty.
+     - ``tests/test_characterize.py`` compares internal energy with values worked out in the test for a rising and a falling output, and checks that both energies of the characterised inverter at 0.3 pF are far below C V². The energy items of the arcs check of ``signoff run``, whose rows ``sedge:arcs:*`` and ``sedge:liberty:*`` were removed once every built cell had Liberty.
      - covered
    * - R7. CI does not end within 60 minutes.
      - ``.ci/run`` on a clean clone. The first plan's stage budgets added up to 57 minutes on 8 cores, and ``signoff run`` cannot end before its longest bench (34.6 minutes for three compressor pairs at 2 ns), so the run takes at least 66 minutes. The rule-value fault rebuilt every cell, and on 2 cores ngspice alone needs about 93 minutes.

@@ -139,7 +139,7 @@ class Deck:
     """One ngspice run: the cell, its supplies and inputs, and a list of transients or operating points."""
 
     def __init__(self, cell, corner, netlist, library, section, pin=None, loaded=None, max_capacitance=None):
-        self.cell, self.corner, self.pin, self.loaded = cell, corner, pin, loaded
+        self.cell, self.corner, self.pin = cell, corner, pin
         self.max_capacitance = max_capacitance
         self.count = 0
         self.expected = {}
@@ -227,6 +227,14 @@ class Deck:
         self.count += 1
         return {"first": first, "second": second, "stop": stop, "ramp": ramp, "outputs": outputs}
 
+    def run(self, folder, osdi):
+        results = run(self.text(), folder, osdi)
+        for tag, keys in self.expected.items():
+            missing = [key for key in keys if key not in results.get(tag, {})]
+            if missing:
+                raise CharacterisationError(f"{folder}: {tag} did not resolve {', '.join(missing)}")
+        return results
+
     def text(self):
         return "\n".join(self.lines + [".control", *self.control, ".endc", ".end", ""])
 
@@ -268,7 +276,7 @@ def leakage(job):
     vectors = [dict(zip(cell.inputs, levels)) for levels in itertools.product((0, 1), repeat=len(cell.inputs))]
     for state, vector in enumerate(vectors):
         deck.operating_point(f"s{state}", vector)
-    results = run(deck.text(), job.folder / "leakage", job.osdi)
+    results = deck.run(job.folder / "leakage", job.osdi)
     states = []
     for state, vector in enumerate(vectors):
         tag = f"s{state}"
@@ -356,7 +364,7 @@ def probe(job, arc, leak):
         for point, (slew_at, load_at) in enumerate(PROBES):
             tag = f"s{state}p{point}"
             timings[tag] = deck.transient(tag, side, slews[slew_at], table_loads[load_at], [arc.output])
-    results = run(deck.text(), job.folder / f"probe_{arc.name}", job.osdi)
+    results = deck.run(job.folder / f"probe_{arc.name}", job.osdi)
     delays = {"rise": {}, "fall": {}}
     for state, side in enumerate(arc.states):
         for point, (slew_at, load_at) in enumerate(PROBES):
@@ -377,7 +385,7 @@ def sweep(job, arc, states, slews, table_loads, leak, name):
             for column, load in enumerate(table_loads):
                 tag = f"s{state}r{row}c{column}"
                 timings[tag] = deck.transient(tag, side, slew, load, [arc.output])
-    results = run(deck.text(), job.folder / name, job.osdi)
+    results = deck.run(job.folder / name, job.osdi)
     tables = {}
     for edge in ("rise", "fall"):
         delay = [[None] * len(table_loads) for _ in slews]
@@ -452,7 +460,7 @@ def pin_capacitance(job, pin, leak):
     loaded = cell.outputs[0] if cell.outputs else None
     deck = Deck(cell, corner, job.netlist, job.library, job.section, pin, loaded, job.max_capacitance)
     timings = {f"s{state}": deck.transient(f"s{state}", side, slew, load) for state, side in enumerate(sides)}
-    results = run(deck.text(), job.folder / f"pin_{pin}", job.osdi)
+    results = deck.run(job.folder / f"pin_{pin}", job.osdi)
     rise, fall = [], []
     for state, side in enumerate(sides):
         tag = f"s{state}"

@@ -9,7 +9,7 @@ import pytest
 
 from sedge import ROOT
 from sedge.cdl import Cell, load_cell
-from sedge.characterize import CharacterisationError, arcs, bends, characterise, internal_energy, need, slowest
+from sedge.characterize import CharacterisationError, Deck, arcs, bends, characterise, internal_energy, need, slowest
 from sedge.spice import Corner, SpiceError, load_corners, models, read_extracted, run
 
 CASES = Path(__file__).resolve().parent / "cases/characterize"
@@ -315,28 +315,27 @@ def test_single_corner_table_fails_cleanly(tmp_path):
         load_corners(path)
 
 
-def test_missing_max_capacitance_fails(extracted, tmp_path):
+def edited_copy(extracted, tmp_path, old, new):
+    """A build folder with the extracted inverter, and its sources with one edit."""
     cells, build = tmp_path / "cells", tmp_path / "build"
     cells.mkdir()
     (build / "extracted").mkdir(parents=True)
     shutil.copy(ROOT / "cells" / f"{INVERTER}.cdl", cells)
     source = (ROOT / "cells" / f"{INVERTER}.toml").read_text()
-    assert "max_capacitance = 0.3\n" in source
-    (cells / f"{INVERTER}.toml").write_text(source.replace("max_capacitance = 0.3\n", ""))
+    assert old in source
+    (cells / f"{INVERTER}.toml").write_text(source.replace(old, new))
     shutil.copy(extracted / "extracted" / f"{INVERTER}.spice", build / "extracted")
+    return cells, build
+
+
+def test_missing_max_capacitance_fails(extracted, tmp_path):
+    cells, build = edited_copy(extracted, tmp_path, "max_capacitance = 0.3\n", "")
     with pytest.raises(CharacterisationError, match="max_capacitance"):
         characterise([INVERTER], [typical()], build=build, cells=cells)
 
 
 def test_output_against_its_stated_function_fails(extracted, tmp_path):
-    cells, build = tmp_path / "cells", tmp_path / "build"
-    cells.mkdir()
-    (build / "extracted").mkdir(parents=True)
-    shutil.copy(ROOT / "cells" / f"{INVERTER}.cdl", cells)
-    source = (ROOT / "cells" / f"{INVERTER}.toml").read_text()
-    assert 'Y = "!A"' in source
-    (cells / f"{INVERTER}.toml").write_text(source.replace('Y = "!A"', 'Y = "A"'))
-    shutil.copy(extracted / "extracted" / f"{INVERTER}.spice", build / "extracted")
+    cells, build = edited_copy(extracted, tmp_path, 'Y = "!A"', 'Y = "A"')
     with pytest.raises(CharacterisationError, match="the stated function gives"):
         characterise([INVERTER], [typical()], build=build, cells=cells)
 
@@ -356,3 +355,13 @@ def test_simulation_error_fails(tmp_path):
     deck = "* unknown subcircuit\nX1 a b nothing\n.control\nop\n.endc\n.end\n"
     with pytest.raises(SpiceError, match="ngspice failed"):
         run(deck, tmp_path, models(typical(), root=pdk())[2])
+
+
+def test_measurement_that_never_printed_fails(tmp_path):
+    library, section, osdi = models(typical(), root=pdk())
+    deck = Deck(load_cell(INVERTER), typical(), CASES / f"{INVERTER}.spice", library, section)
+    deck.operating_point("s0", {"A": 0})
+    assert deck.run(tmp_path / "complete", osdi)["s0"]["Y"] == pytest.approx(1.2, abs=0.01)
+    deck.expected["s0"].append("absent")
+    with pytest.raises(CharacterisationError, match="did not resolve absent"):
+        deck.run(tmp_path / "short", osdi)
