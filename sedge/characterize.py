@@ -290,7 +290,8 @@ def leakage(job):
 
 
 def window(cell, corner, results, tag, pin, side, timing, label, leak):
-    """Output edges, supply energy less leakage, and input capacitance of one switching window."""
+    """Measured output edges, the edges the function gives, supply energy less leakage, and input
+    capacitance of one switching window."""
     vector = dict(side)
     before = {**vector, pin: 0 if label == "w1" else 1}
     after = {**vector, pin: 1 - before[pin]}
@@ -314,7 +315,9 @@ def window(cell, corner, results, tag, pin, side, timing, label, leak):
     energy = supply - leak_pw * (end - start) * 1e-9
     charge = need(results, tag, f"{label}_input", where) * 1e12
     capacitance = (-charge if edge == "rise" else charge) / corner.vdd
-    return found, energy, capacitance
+    switching = {output: "rise" if levels_after[output] else "fall"
+                 for output in cell.outputs if levels_before[output] != levels_after[output]}
+    return found, switching, energy, capacitance
 
 
 def key(vector):
@@ -338,15 +341,11 @@ def table_point(job, results, tag, arc, side, timing, load, leak):
     vector = dict(side)
     capacitances = {output: load if output == arc.output else FIRST_LOAD for output in cell.outputs}
     edges = {}
-    for label, level in (("w1", 0), ("w2", 1)):
-        found, energy, _ = window(cell, corner, results, tag, arc.input, side, timing, label, leak)
+    for label in ("w1", "w2"):
+        found, switching, energy, _ = window(cell, corner, results, tag, arc.input, side, timing, label, leak)
         if arc.output not in found:
             raise CharacterisationError(f"{cell.name} at {corner.name}: {arc.output} did not switch as {arc.input} "
                                         f"toggled with {vector}")
-        before = expected_levels(cell, {**vector, arc.input: level})
-        after = expected_levels(cell, {**vector, arc.input: 1 - level})
-        switching = {output: "rise" if after[output] else "fall"
-                     for output in cell.outputs if before[output] != after[output]}
         data = found[arc.output]
         edges[data["edge"]] = {"delay": data["delay"], "slew": data["slew"],
                                "energy": internal_energy(energy, switching, capacitances, corner.vdd)}
@@ -464,8 +463,8 @@ def pin_capacitance(job, pin, leak):
     rise, fall = [], []
     for state, side in enumerate(sides):
         tag = f"s{state}"
-        _, _, up = window(cell, corner, results, tag, pin, side, timings[tag], "w1", leak)
-        _, _, down = window(cell, corner, results, tag, pin, side, timings[tag], "w2", leak)
+        _, _, _, up = window(cell, corner, results, tag, pin, side, timings[tag], "w1", leak)
+        _, _, _, down = window(cell, corner, results, tag, pin, side, timings[tag], "w2", leak)
         rise.append(up)
         fall.append(down)
     return {"rise_capacitance": max(rise), "fall_capacitance": max(fall), "transients": deck.count}

@@ -70,19 +70,9 @@ def expression(tree):
 
 
 def function(text):
+    # only a top-level operator opens the expression with a bracket, so it can go
     result = expression(parse_function(text))
-    if result.startswith("(") and result.endswith(")") and balanced(result[1:-1]):
-        return result[1:-1]
-    return result
-
-
-def balanced(text):
-    depth = 0
-    for character in text:
-        depth += {"(": 1, ")": -1}.get(character, 0)
-        if depth < 0:
-            return False
-    return depth == 0
+    return result[1:-1] if result.startswith("(") else result
 
 
 def when(vector):

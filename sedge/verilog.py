@@ -3,7 +3,7 @@ from pathlib import Path
 
 from sedge import ROOT
 from sedge.cdl import CellError, load_cell
-from sedge.characterize import LOAD_SHARES, SLEWS
+from sedge.characterize import SLEWS, loads
 from sedge.liberty import PREFIX, LibertyError, lookup, read
 from sedge.logic import parse_function
 from sedge.spice import SpiceError, load_corners
@@ -13,7 +13,7 @@ BUILD = ROOT / "build"
 # specify delays are the typical tables' values at the kit's second slew point and the first load
 # past 1 fF, which is 7.8 % of the output's max_capacitance
 SPECIFY_SLEW = SLEWS[1]
-SPECIFY_LOAD_SHARE = LOAD_SHARES[0]
+SPECIFY_LOAD = 1
 
 
 def expression(tree):
@@ -48,7 +48,7 @@ def delays(typical, cell):
         if not timing:
             continue
         try:
-            load = round(float(pin.attributes["max_capacitance"]) * SPECIFY_LOAD_SHARE, 5)
+            load = loads(float(pin.attributes["max_capacitance"]))[SPECIFY_LOAD]
         except (KeyError, ValueError):
             raise LibertyError(f"{cell.name}: pin {output} has timing and no max_capacitance") from None
         for group in timing:

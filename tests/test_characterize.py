@@ -9,7 +9,7 @@ import pytest
 
 from sedge import ROOT
 from sedge.cdl import Cell, load_cell
-from sedge.characterize import CharacterisationError, Deck, arcs, bends, characterise, internal_energy, need, slowest
+from sedge.characterize import CharacterisationError, Deck, arcs, bends, characterise, check_level, internal_energy, need, slowest
 from sedge.spice import Corner, SpiceError, load_corners, models, read_extracted, run
 
 CASES = Path(__file__).resolve().parent / "cases/characterize"
@@ -365,3 +365,27 @@ def test_measurement_that_never_printed_fails(tmp_path):
     deck.expected["s0"].append("absent")
     with pytest.raises(CharacterisationError, match="did not resolve absent"):
         deck.run(tmp_path / "short", osdi)
+
+
+@pytest.mark.parametrize("rise, added", [(0.0159, []), (0.0161, [0.5, 1.5])])
+def test_bend_just_past_the_floor(rise, added):
+    # the parabola leaves each interval's midpoint by rise / 8 ns, against the 2 ps floor
+    assert bends([0, 1, 2], [[0.0, 0.0, rise]]) == added
+
+
+@pytest.mark.parametrize("rise, added", [(1.59, []), (1.61, [0.5])])
+def test_bend_just_past_the_share(rise, added):
+    # rise / 8 against 2 % of 10 ns on the first interval; the second lies higher, so its bar is higher
+    assert bends([0, 1, 2], [[10.0, 10.0, 10.0 + rise]]) == added
+
+
+@pytest.mark.parametrize("offset, fails", [(0.0059, False), (0.0061, True)])
+def test_output_level_just_past_the_settled_share(offset, fails):
+    # 0.5 % of 1.2 V is 6 mV
+    cell, corner = load_cell(INVERTER), typical()
+    if fails:
+        with pytest.raises(CharacterisationError, match="the stated function gives 1"):
+            check_level(cell, corner, "Y", 1.2 - offset, 1, "at the end")
+    else:
+        check_level(cell, corner, "Y", 1.2 - offset, 1, "at the end")
+        check_level(cell, corner, "Y", offset, 0, "at the end")
