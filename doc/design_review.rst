@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The findings of the first review of the plan, held before any design work, are R1 to R10. The cases of a second review, S1 to S3, were found by reading the plan and the specification, and none of them was simulated.
+The findings of the first review of the plan, held before any design work, are R1 to R15, and the table holds those that the design has acted on. The cases of a second review, S1 to S3, were found by reading the plan and the specification, and none of them was simulated.
 
 A finding is covered when the test or run in its row exists and runs in ``make test``. It is not covered yet when the part that its test needs is not built, and the rows of ``signoff/pending`` that stand for that part are named. An open finding has no agreed fix.
 
@@ -75,6 +75,24 @@ A finding is covered when the test or run in its row exists and runs in ``make t
      - One vector every 1.5 ns, kept only if the worst slow-corner delay settles within half of it, and at most two pairs per deck. The comparison is split into ``cmp42_objective``, ``cmp42_arrangement`` and ``cmp42_kit``, about 17 minutes each. A test compares 64 vectors at 5 ps and at 2 ps.
      - The spec rows of ``signoff run`` and the bench run times in CI.
      - not covered yet (the study benches, ``study:bench:cmp42_arrangement``, ``study:bench:cmp42_kit``, ``study:bench:gates_vs_kit`` and ``sedge:spec:cmp42_energy_gain``)
+   * - R11. One-contact strips break M1.d on series stacks.
+     - The PDK's XOR topology as ``sedge_xor2_1``. The inner nodes of the NMOS and PMOS series stacks are shared strips with no other terminal. A one-contact strip is 0.16 by 0.26 um, 0.0416 um² against M1.d (0.09 um²), and a least-wire objective prefers it.
+     - high
+     - The Metal1 area of every net, strips included, is a constraint of the routing model, counted from a lower bound that leaves out every overlap. After the solve, ``sedge build`` measures every merged net against M1.d and stops on a shortfall.
+     - ``tests/test_route.py``: the inner strip of a NAND2 whose Metal1 is that strip alone takes two contacts and meets M1.d, and with the area constraint removed the same solve takes one contact and fails it. drc of ``sedge_xor2_1`` in ``signoff run``.
+     - covered
+   * - R13. Relaxation alone rejects the tie cell.
+     - ``sedge_tie_1``. HI and LO drive each other's keepers and no gate sits on a rail, so relaxation leaves both held while they drive gates.
+     - high
+     - Held gate-driving nets on a feedback loop are tried at 0 and 1, at most four of them, and exactly one self-consistent assignment must remain.
+     - ``tests/test_logic.py``: the tie cell passes, a cross-coupled pair with no drive (two consistent states) fails, a ring of three inverters (none) fails, four tried nets pass and five fail, and the build of ``sedge_tie_1``.
+     - covered
+   * - R15. The stated routing freedoms do not hold for transmission gates and narrow fingers.
+     - A cross-coupled transmission-gate pair, whose data nets alternate around it and cannot cross in Metal1 and poly at the contacted pitch. Track 2 over a one-contact VSS strap keeps M1.b only on NMOS fingers of 0.72 um or more, 0.01 um short on the XOR's 0.55 um pull-downs.
+     - medium
+     - Jumpers carry gate nets only. The router takes every track freedom from the drawn strips of each finger. A jog in a spread gap, or a Metal2 strap that ``CELL.toml`` allows, links two trunks of a net.
+     - ``tests/test_route.py`` for the track part: track 2 over a one-contact VSS strap is free on a 0.74 um finger and blocked on a 0.55 um one, track 1 over a one-contact NMOS signal strip and tracks 6 and 7 over a one-contact PMOS signal strip are free, and a second contact blocks track 1 and track 6 (track 7 only at the third). The freedoms come from the spacing test that the router states between shapes.
+     - covered for the track part. The pair is not covered yet (``sedge_mux2_1``, ``library:cell:sedge_mux2_1``)
    * - S1. The study energy leaves out the charge that transmission-gate cells draw through their inputs.
      - ``sedge_mux2_1`` as a plain transmission-gate multiplexer, with S = 0 and A0 rising. The A0 source charges the internal node and the output load through the open gate, and VDD delivers almost nothing, while a PDK cell charges the same load from its counted supply. The energy ratio can meet 0.8 with no lower total energy, the transmission-gate XORs of the compressor gain over static CMOS in the same way, and the ideal source hides the heavier input load from the delay. This affects the rows ``mux2_energy_vs_kit``, ``cmp42_energy_vs_kit`` and ``cmp42_mux_vs_cmos_energy``.
      - high
@@ -84,9 +102,9 @@ A finding is covered when the test or run in its row exists and runs in ``make t
    * - S2. Nothing isolates the data pins of a transmission-gate cell from its output.
      - A multiplexer of two transmission gates and a select inverter, with ``sedge_inv_1`` driving A0, S = 0 and 50 fF on X. The driver charges its own wire, the pin and the 50 fF through the gate, but Liberty gives A0 one fixed capacitance and the A0-to-X table was measured from a stiff ramp. Timing analysis never loads the driver with the 50 fF and reports too short a delay, chained multiplexers or compressors add to the error, and every arc still matches its own re-simulation.
      - high
-     - Every output of a cell is driven by its own static inverter or buffer stage, with no conducting path from an input pin to an output pin in any input state. The switch-level evaluator checks this on the schematic.
-     - The switch-level check, added with the first cell that has transmission gates.
-     - not covered yet (``sedge_mux2_1`` and ``sedge_cmp42_1``, ``library:cell:sedge_mux2_1`` and ``library:cell:sedge_cmp42_1``)
+     - Every output of a cell is driven by its own static inverter or buffer stage, with no conducting path from an input pin to an output pin in any input state. The switch-level evaluator checks this on the schematic, and ``sedge build`` stops on a path.
+     - ``tests/test_logic.py``: a transmission-gate multiplexer whose data pins reach X is reported with the pins and the input state, and every library cell passes.
+     - covered for the check. Its first transmission-gate cells are not built yet (``library:cell:sedge_mux2_1`` and ``library:cell:sedge_cmp42_1``)
    * - S3. The internal power of a multi-output cell is counted once for each output that switches.
      - ``sedge_cmp42_1`` with B = 1, C = 0, D = 0 and X1IN = 1, and A rising. The input sum goes from 2 to 3, so S and X1OUT rise and CO falls. The cell draws one supply energy E, but a table of supply energy per arc puts E into A to S, A to X1OUT and A to CO, less only each arc's load energy, and a power tool reports about 3E. The full adder gives about 2E whenever S and CO both switch, and every single arc still agrees with its own re-simulation.
      - medium

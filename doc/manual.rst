@@ -125,6 +125,8 @@ Cells
 
 Each cell has two sources in ``cells/``. ``CELL.cdl`` is the schematic, with sg13_lv_nmos and sg13_lv_pmos devices and VDD and VSS as the last ports. ``CELL.toml`` states the function of every output as a Boolean expression (``Y = "!A"``), the direction of every port and the objective of the solve. ``sedge build`` stops when a stated function differs from the switch-level function of the schematic.
 
+The switch-level evaluator gives every net the value 0, 1 or held for each input vector. It starts from the rails and the inputs and relaxes the conducting paths until nothing changes, so its cost grows with the number of devices: the 64-device, 39-net compressor case of ``tests/cases/logic/`` settles within 8 relaxation steps for every vector. A net that no conducting path reaches is held, which is normal for the inner node of a series stack. Where relaxation leaves gate-driving nets on a feedback loop held, as in ``sedge_tie_1``, whose outputs drive each other's keepers, those nets (at most 4) are tried at 0 and 1, and exactly one self-consistent assignment must remain. An output or a gate-driving net that is held or driven to both levels, several consistent assignments, or none, stop the build with the net and the input vector. A second check stops the build where a conducting path joins an input pin to an output pin in some input state.
+
 Widths are the SIZE of the committed LEF, and areas are those widths times the 3.36 um row height. All gates are 0.13 um long, and device widths are in um.
 
 .. list-table::
@@ -155,6 +157,12 @@ Widths are the SIZE of the committed LEF, and areas are those widths times the 3
      - 4
      - 6.4512
      - two output devices and two diode-connected keepers of 0.30 that hold HI and LO from power-up
+   * - ``sedge_xor2_1``
+     - X = A ^ B
+     - as ``sg13g2_xor2_1``
+     - 8
+     - 12.9024
+     - NOR stage NMOS 0.55 and PMOS 1.0, output pull-down three NMOS of 0.74, pull-up three PMOS of 1.12 with the NOR-gated device at VDD
    * - ``sedge_tap_1``
      - none
      - none
@@ -168,9 +176,11 @@ Widths are the SIZE of the committed LEF, and areas are those widths times the 3
      - 1.6128
      - rails, well and implant only
 
-The areas of ``sedge_inv_1``, ``sedge_buf_2``, ``sedge_tie_1`` and ``sedge_fill_1`` equal their goals in ``signoff/sedge.limits.toml``.
+The areas of ``sedge_inv_1``, ``sedge_buf_2``, ``sedge_tie_1``, ``sedge_xor2_1`` and ``sedge_fill_1`` equal their goals in ``signoff/sedge.limits.toml``.
 
-Every cell has Metal1 pins only. The pad of each signal pin covers a Metal2 track crossing where a Via1 lands legally. In the LEF the rails are USE POWER and USE GROUND with SHAPE ABUTMENT, all other Metal1 is OBS, the tap is CLASS CORE WELLTAP and the fill is CLASS CORE SPACER.
+``sedge_xor2_1`` has the static CMOS topology of ``sg13g2_xor2_1``, X = !(nor_ab | A & B), with the PDK cell's device widths. Its pull-up stack is ordered with the nor_ab device at VDD and the parallel A and B devices at X, so that both networks take the gate order B, A, nor_ab, B, A and the cell has five columns. In the PDK's order the PMOS network has no single chain of shared diffusion, and the cell needs six columns. Five columns fit in 7 sites, but the routing of the only five-column placement (and its mirror image) is proved infeasible at 7 sites in all three stages. At 8 sites it is proved infeasible without Metal2 and routes with one Metal2 strap, which joins the NMOS and PMOS parts of X because X and nor_ab each join an NMOS strip to a PMOS strip in different slots and the input trunks must cross them.
+
+Every cell has Metal1 pins only. The pad of each signal pin covers a Metal2 track crossing where a Via1 lands legally. In the LEF the rails are USE POWER and USE GROUND with SHAPE ABUTMENT, all other Metal1, Via1 and Metal2 is OBS, the tap is CLASS CORE WELLTAP and the fill is CLASS CORE SPACER. ``sedge_xor2_1`` holds one Metal2 strap, which takes its Metal2 track from block routing over the cell.
 
 Taps
 ----
@@ -182,13 +192,38 @@ The tap is 3 sites wide. Its well tie sits in a hole of the PMOS-row implant, wh
 Synthesiser
 -----------
 
-Placement assigns every device a column and an orientation in a CP-SAT model. A column holds at most one PMOS, in the upper diffusion row, and one NMOS, in the lower row, and the two share a column only when their gates are the same net. Devices in adjacent columns of a row share diffusion, so their touching terminals must be on one net, and a diffusion break is made by leaving a column empty. The model minimises the number of columns and breaks ties by a fixed column order and the fewest flips.
+Placement assigns every device a column and an orientation in a CP-SAT model. A column holds at most one PMOS, in the upper diffusion row, and one NMOS, in the lower row, and the two share a column only when their gates are the same net. Devices in adjacent columns of a row share diffusion, so their touching terminals must be on one net, and a diffusion break is made by leaving a column empty in that row. No column is empty in both rows. The model minimises the number of columns, then the columns spanned by each signal net, and breaks the remaining ties by a fixed column order and the fewest flips. Devices that could swap places without changing the layout (same type, gate, terminals and size) take their columns in schematic order, so the solver need not rule out their permutations.
 
-Routing takes one placement and solves its geometry in a second CP-SAT model. Every signal net gets one Metal1 trunk on one of tracks 1 to 7, and every diffusion terminal reaches it by a vertical Metal1 drop from its contact strip. The gate contacts of a net sit on one of the two gap tracks, each within a bounded offset of its gate line. A net with gates in several columns may instead take a single contact and a GatPoly jumper along the contact track. Every pin owns a pad on its trunk at a Metal2 track crossing. The column positions are variables of the same model, at least one contacted pitch apart, so the routing solve also compacts the cell.
+Routing takes one placement at one width and solves its geometry in a second CP-SAT model. Every shape follows an anchor: a column centre, or a strip that two neighbouring columns share. Anchors are at least half a contacted pitch apart, and the model may spread them into the width that is left over. The choices of the model are these.
 
-Every shape is enabled by the choices that it depends on. Two shapes of different nets that would come closer than the spacing rule of their layer exclude each other, with the spacing taken from the rule table (M1.b, Gat.b, Cnt.b, and Gat.d from GatPoly off its own device to other diffusion). Signal Metal1 keeps M1.b from the rails, and Metal1, GatPoly and Activ keep half of their layer's spacing from the cell edges, so abutted cells meet the rules. The objective is the width in sites first and the Metal1 wire length second. Every synthesised cell so far states the area objective.
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
 
-A placement that does not route is excluded by a cut, and placement is solved again. Both models run with one worker, a fixed seed and a deterministic-time limit, so a layout is the same on every machine. A solve that ends short of a proved optimum or proved infeasibility stops the build. The objective that the routing solver reports must also equal the cost that ``sedge.cost`` computes from the routed shapes, or the build stops.
+   * - Choice
+     - Range
+   * - contacts of a strip
+     - one up to as many as the narrower finger holds, signal strips packed from the gap side and rail straps from the rail side
+   * - trunk of a net
+     - one Metal1 trunk on tracks 1 to 7, or two trunks on different tracks joined by a link
+   * - link of two trunks
+     - the bar of a strip of the net, a vertical in a spread gap between two anchors (a jog), or a Metal2 strap where the cell's source allows it
+   * - gate contact
+     - on track 3 or 4, at the gate line or one contact shift to either side, with a drop to the trunk's track
+   * - GatPoly jumper
+     - along a run of neighbouring gate columns of one net, on a gap track, after which the run needs one gate contact
+   * - pin
+     - a Via1 pad on a trunk of the port's net, centred on a Metal2 track
+
+A terminal reaches its trunk by a vertical bar from its strip or a drop from its gate contact, so whether a track can pass over a diffusion row follows from the drawn strips of each finger. Over a one-contact NMOS signal strip track 1 is free, and over a one-contact PMOS signal strip tracks 6 and 7 are free. A second PMOS contact takes track 6, and a third takes track 7. Track 2 passes over a one-contact VSS strap only on an NMOS finger of 0.72 um or more, so the 0.55 um pull-downs of ``sedge_xor2_1`` block it. A VDD strap blocks tracks 6 and 7 on every PMOS finger.
+
+Two shapes exclude each other, or force their anchors apart, only when they can come closer than the spacing rule of their layers (M1.b, Gat.b, Cnt.b, and Gat.d from GatPoly off its own device to other diffusion). The pairs are found among shapes near each other in x, so the model grows with the columns and tracks and not with the square of all shapes. Shapes of one net that do not touch keep the same distance, because the PDK's deck checks notches too, unless they both cross the band of the trunk that joins them. The Metal1 of every net, its strips included, meets M1.d, with its area counted from a lower bound that leaves out every overlap. An inner node of a series stack, whose Metal1 is one strip, therefore holds two contacts. Signal Metal1 keeps M1.b from the rails, and every layer keeps half of its spacing from the cell edges, so abutted cells meet the rules. After the solve, ``sedge build`` checks the spacing of every pair of drawn shapes of different nets and the M1.d area of every merged net, and the drawing closes each net's Metal1 by half of M1.b to fill the notch that a taller pad leaves beside a bar of its own net.
+
+The objective is the width in sites first and the length of all Metal1 and Metal2 wire second, each shape counted along its run less its end caps. Every synthesised cell so far states the area objective.
+
+A placement is routed in three stages, each tried only when the one before is proved infeasible, because each multiplies the size of the model: trunks linked on their own strips only (plain), then also by jogs (spread), then also by Metal2 straps on the Metal2 tracks that ``[metal2]`` of ``CELL.toml`` lists (metal2). A placement that no stage routes is excluded with its mirror image, which routes the same because the Metal2 grid is symmetric in a whole-site cell, and placement is solved again. Every width is tried with up to 20 placements before the next width, starting from the narrowest that the first placement's columns allow. Both models run with one worker, a fixed seed and a deterministic-time limit, so a layout is the same on every machine. A solve that ends short of a proved optimum or proved infeasibility stops the build, as does a cell that no width up to two sites past the narrowest routes. The objective that the routing solver reports must also equal the cost that ``sedge.cost`` computes from the routed shapes, or the build stops.
+
+The build prints, and ``build/solve/CELL.json`` records, the width, the placements excluded, the model size (variables and constraints) and deterministic work of every placement and routing solve, the stage that routed, and each net's trunks and wire length.
 
 .. list-table::
    :header-rows: 1
@@ -203,11 +238,11 @@ A placement that does not route is excluded by a cut, and placement is solved ag
    * - placement limit
      - 20 deterministic units
    * - routing limit
-     - 60 deterministic units
+     - 60 deterministic units for each stage
    * - placements tried
-     - 20
+     - 20 at each width
    * - widths tried
-     - the narrowest that the columns allow, up to 3 sites more
+     - the narrowest that the columns allow, up to 2 sites more
    * - routing objective
      - 1,000,000 per site plus the wire length in 0.005 um grid steps
 
@@ -227,6 +262,10 @@ A placement that does not route is excluded by a cut, and placement is solved ag
      - 6/0
    * - Metal1, pin, text
      - 8/0, 8/2, 8/25
+   * - Via1
+     - 19/0
+   * - Metal2
+     - 10/0
    * - pSD
      - 14/0
    * - NWell
@@ -270,7 +309,7 @@ Every table starts from the PDK's index. The slews are 0.0186, 0.0966, 0.174, 0.
    * - Liberty item
      - Method
    * - arcs
-     - Every input to every output whose function depends on it. The side states that let the input through are found from the stated function. Each is probed at the two ends of the table (first slew and load, last slew and load), and only the slowest is tabulated. Where the slowest differs between the two probes, both are tabulated and each point takes the larger delay. The timing group has no ``when``, so its tables hold the slowest allowed state.
+     - Every input to every output whose function depends on it. The side states that let the input through are found from the stated function. Each is probed at the two ends of the table (first slew and load, last slew and load), and only the slowest is tabulated. Where the slowest differs between the two probes, both are tabulated and each point takes the larger delay. For a unate input the timing group has no ``when``, so its tables hold the slowest allowed state. A non-unate input gets one group for each side state, with that state as ``when``.
    * - timing sense
      - From the stated function: positive or negative unate where every side state agrees, otherwise non-unate.
    * - pin capacitance
@@ -286,35 +325,35 @@ Tie, tap and fill cells have no timing. The tie cell has its outputs' functions 
 
 The Verilog models in ``verilog/`` hold the stated function and a ``specify`` block. Each path delay is the typical table's value at a slew of 0.0966 ns and a load of 7.8 % of ``max_capacitance`` (0.0234 pF for ``sedge_inv_1``), which are points of every table. The models have no supply ports, like the PDK's.
 
-The figures below are read from the committed ``lib/sedge_typ_1p20V_25C.lib``, written by ``make lib`` in the landing that added the characteriser, beside the PDK's ``sg13g2_stdcell_typ_1p20V_25C.lib``, at a slew of 0.0966 ns and a load of 23.4 fF (inverter) or 46.8 fF (buffer). Energies are the internal power of the rising and the falling output.
+The figures below are read from the committed ``lib/sedge_typ_1p20V_25C.lib``, written by ``make lib`` in the landing that added the router's contact choices and ``sedge_xor2_1``, beside the PDK's ``sg13g2_stdcell_typ_1p20V_25C.lib``, at a slew of 0.0966 ns and a load of 23.4 fF (inverter and XOR) or 46.8 fF (buffer). Energies are the internal power of the rising and the falling output. The XOR rows are the arcs from A, under each state of B.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 14 14 14 22 18
+   :widths: 22 14 14 12 20 18
 
-   * - Cell
+   * - Cell, arc
      - Rise, fall delay (ps)
      - Rise, fall slew (ps)
      - Input (fF)
      - Energy rise, fall (fJ)
      - Leakage (pW)
    * - ``sedge_inv_1``
-     - 115.2, 102.8
-     - 101.7, 76.7
-     - 3.10
-     - 3.86, -0.42
+     - 114.7, 102.4
+     - 101.0, 76.1
+     - 3.04
+     - 3.70, -0.55
      - 58.0
    * - ``sg13g2_inv_1``
-     - 127.4, 117.9
+     - 127.4, 117.8
      - 110.2, 88.9
      - 2.87
      - 1.71, 1.75
      - 63.0
    * - ``sedge_buf_2``
-     - 147.8, 142.1
-     - 102.0, 79.5
-     - 2.91
-     - 6.48, 11.06
+     - 147.0, 141.2
+     - 102.1, 79.4
+     - 2.93
+     - 6.45, 10.91
      - 166.8
    * - ``sg13g2_buf_2``
      - 164.7, 160.1
@@ -322,8 +361,32 @@ The figures below are read from the committed ``lib/sedge_typ_1p20V_25C.lib``, w
      - 2.62
      - 10.18, 10.05
      - 181.5
+   * - ``sedge_xor2_1``, A when !B
+     - 240.4, 168.2
+     - 214.5, 90.7
+     - 5.51
+     - 6.30, 11.49
+     - 165.3
+   * - ``sg13g2_xor2_1``, A when !B
+     - 241.8, 179.1
+     - 210.5, 86.6
+     - 5.75
+     - 6.97, 8.62
+     - 184.8
+   * - ``sedge_xor2_1``, A when B
+     - 204.2, 157.8
+     - 221.6, 144.0
+     - 5.51
+     - 8.34, -1.16
+     - 165.3
+   * - ``sg13g2_xor2_1``, A when B
+     - 223.8, 176.4
+     - 219.6, 153.3
+     - 5.75
+     - 5.18, 4.73
+     - 184.8
 
-The falling-output energy of the inverter is negative at fast input slews because the rising input couples charge into VDD through the PMOS gate while VDD delivers almost nothing. The rise and fall energies of one input cycle sum to 3.45 fJ for ``sedge_inv_1`` against 3.46 fJ for ``sg13g2_inv_1``.
+The falling-output energy of the inverter is negative at fast input slews because the rising input couples charge into VDD through the PMOS gate while VDD delivers almost nothing. The rise and fall energies of one input cycle sum to 3.15 fJ for ``sedge_inv_1`` against 3.46 fJ for ``sg13g2_inv_1``. A non-unate input, such as A of ``sedge_xor2_1``, gets one timing group and one internal-power group for each state of the other inputs, each unate under its ``when`` and ``sdf_cond``, and its Verilog paths are conditional (``if (B == 1'b1) (A => X) = ...``).
 
 Parts not built yet
 -------------------
@@ -334,7 +397,7 @@ Study testbenches
    Every input of a study testbench must be driven through a ``sedge_inv_1`` for every cell compared, the references built from PDK cells included. The supply energy of those drivers is counted with the cell's, and delay is measured from the drivers' inputs. A transmission-gate cell passes charge from its inputs to its load, which an ideal source would supply out of sight of the energy figure. (``study:bench:gates_vs_kit``, ``study:bench:cmp42_kit``, ``study:bench:cmp42_arrangement``, ``sedge:spec:cmp42_energy_gain``)
 
 Output stages
-   Every output of a cell must be driven by its own static inverter or buffer stage, with no conducting path from an input pin to an output pin in any input state. Without it, the load of a transmission-gate output falls on the driver of a data pin, which Liberty timing does not see. The switch-level evaluator will check the rule on the schematic when the first such cell is added. (``library:cell:sedge_mux2_1``, ``library:cell:sedge_cmp42_1``)
+   Every output of a cell must be driven by its own static inverter or buffer stage, with no conducting path from an input pin to an output pin in any input state. Without it, the load of a transmission-gate output falls on the driver of a data pin, which Liberty timing does not see. ``sedge build`` checks the rule on the schematic with the switch-level evaluator. (``library:cell:sedge_mux2_1``, ``library:cell:sedge_cmp42_1``)
 
 Internal energy of multi-output cells
    The characteriser divides the internal energy of each event among the outputs that switch in it, so that their internal-power tables sum to that energy once. Its test uses made-up numbers, because no built cell has two outputs that switch together. One full-adder event and one compressor event are to be tested against the total supply energy when those cells are built. (``library:cell:sedge_fa_1``, ``library:cell:sedge_cmp42_1``)

@@ -6,9 +6,9 @@ from sedge import ROOT
 from sedge import cost as costs
 from sedge import draw, lef
 from sedge.cdl import CellError, load_cell
-from sedge.logic import check_function
-from sedge.place import SolveError, place
-from sedge.route import Geometry, route
+from sedge.logic import check_function, check_paths
+from sedge.place import SolveError, mirrored, place
+from sedge.route import EXTRA_SITES, ROUTE_LIMIT, STAGES, Geometry, Router, Shape, least_sites, spacing
 from sedge.rules import RuleError, load_rules
 from sedge.template import TemplateError, load_template
 
@@ -18,22 +18,73 @@ ROUNDS = 20
 
 
 def synthesise(cell, template, rounds=ROUNDS):
-    """Place and route in turn, excluding each placement that does not route."""
-    excluded = []
-    for _ in range(rounds):
-        placement = place(cell, excluded)
-        if placement is None:
-            raise SolveError(f"{cell.name}: no placement routes")
-        routed = route(cell, placement, template)
-        if routed is not None:
-            return placement, routed, len(excluded)
-        excluded.append(placement.key())
-    raise SolveError(f"{cell.name}: none of {rounds} placements routes")
+    """Place and route in turn at the least width first. At each width a placement that does not
+    route is excluded with its mirror image, up to a fixed count of rounds; then the next width
+    is tried. Returns the placement, the routed cell and the record of every round."""
+    record = []
+    first = place(cell)
+    if first is None:
+        raise SolveError(f"{cell.name}: no placement exists")
+    narrowest = least_sites(cell, first, template)
+    for sites in range(narrowest, narrowest + EXTRA_SITES + 1):
+        excluded = []
+        for attempt in range(rounds):
+            placement = place(cell, excluded)
+            if placement is None or least_sites(cell, placement, template) > sites:
+                break
+            # Metal2 straps only where the source allows them and Metal1 and poly are proved infeasible
+            for stage in STAGES if cell.source.get("metal2") else STAGES[:-1]:
+                routed, size, work = Router(cell, placement, template, sites, stage).solve(ROUTE_LIMIT)
+                record.append({"sites": sites, "placement": attempt, "columns": placement.count, "stage": stage,
+                               "place_model": placement.size, "place_work": round(placement.work, 4),
+                               "route_model": size, "route_work": round(work, 4), "routed": routed is not None})
+                if routed is not None:
+                    return placement, routed, record
+            excluded.extend({placement.key(), mirrored(cell, placement).key()})
+    raise SolveError(f"{cell.name}: no placement routes within {EXTRA_SITES} sites of the narrowest "
+                     f"({narrowest}), trying {rounds} placements at each width")
+
+
+def check_spacing(routed, template):
+    """No two drawn shapes of different nets break a spacing rule of the routing model."""
+    geometry = Geometry(template)
+    shapes = sorted(routed.shapes, key=lambda shape: shape.x_lo)
+    reach = max(geometry.m1_space, geometry.poly_space, geometry.cont_space, geometry.poly_to_activ)
+    for index, first in enumerate(shapes):
+        for second in shapes[index + 1:]:
+            if second.x_lo > first.x_hi + reach:
+                break
+            if first.net == second.net:
+                continue
+            apart = spacing(geometry, first, second)
+            if apart is not None and max(first.x_lo - second.x_hi, second.x_lo - first.x_hi) < apart:
+                raise SolveError(f"{routed.cell}: {first.role} of {first.net} and {second.role} of {second.net} "
+                                 f"are closer than their spacing rule near x = {first.x_hi * routed.unit:.3f} um")
+
+
+def check_area(routed, cell, template):
+    """Every net's merged Metal1, rails included, meets M1.d."""
+    least = template.rules.value("M1.d")
+    geometry = Geometry(template)
+    metal = {}
+    for net, y in ((cell.ground, 0), (cell.power, geometry.height)):
+        metal[net] = [Shape("m1", net, 0, routed.width, y - geometry.rail // 2, y + geometry.rail // 2)]
+    for shape in routed.shapes:
+        if shape.layer == "m1":
+            metal.setdefault(shape.net, []).append(shape)
+    unit = routed.unit
+    for net, shapes in metal.items():
+        region = draw.region(shapes)
+        for polygon in region.each():
+            area = polygon.area() * unit * unit
+            if area < least - 1e-9:
+                raise SolveError(f"{routed.cell}: Metal1 of {net} is {area:.4f} um2, under M1.d ({least} um2)")
 
 
 def build_cell(name, template, build=BUILD, cells=ROOT / "cells"):
     cell = load_cell(name, cells)
     check_function(cell)
+    check_paths(cell)
     kind = cell.source.get("kind", "")
     if cell.objective != "area":
         raise SolveError(f"{name}: objective {cell.objective!r} is not built yet; only area solves exist")
@@ -42,13 +93,18 @@ def build_cell(name, template, build=BUILD, cells=ROOT / "cells"):
         routed = draw.special(kind, name, template, cell.source.get("width_sites", 1))
         report = {"cell": name, "sites": routed.sites}
     else:
-        placement, routed, cuts = synthesise(cell, template)
+        placement, routed, record = synthesise(cell, template)
         evaluated = costs.cost(routed, geometry.wire)
         if evaluated != routed.objective:
             raise SolveError(f"{name}: solver objective {routed.objective} differs from the evaluated cost {evaluated}")
+        check_spacing(routed, template)
+        check_area(routed, cell, template)
         report = {"cell": name, "sites": routed.sites, "width_um": round(routed.width * routed.unit, 3),
-                  "columns": placement.columns, "flips": placement.flips, "excluded_placements": cuts,
-                  "place_work": round(placement.work, 4), "route_work": round(routed.work, 4),
+                  "columns": placement.columns, "flips": placement.flips, "excluded_placements": len({(item["sites"], item["placement"]) for item in record}) - 1,
+                  "stage": record[-1]["stage"],
+                  "rounds": record, "place_model": placement.size, "route_model": routed.size,
+                  "place_work": round(sum(item["place_work"] for item in record), 4),
+                  "route_work": round(sum(item["route_work"] for item in record), 4),
                   "objective": routed.objective, "trunks": routed.trunks,
                   "wire_um": {net: round(length * routed.unit, 3)
                               for net, length in costs.wire_length(routed, geometry.wire).items()}}
@@ -60,6 +116,17 @@ def build_cell(name, template, build=BUILD, cells=ROOT / "cells"):
     (build / "solve").mkdir(parents=True, exist_ok=True)
     (build / "solve" / f"{name}.json").write_text(json.dumps(report, indent=1, sort_keys=True) + "\n")
     return report
+
+
+def summary(report):
+    """One line of the build log: width, then the model size and work of each step."""
+    if "rounds" not in report:
+        return f"{report['cell']}: {report['sites']} sites"
+    place_model, route_model = report["place_model"], report["route_model"]
+    return (f"{report['cell']}: {report['sites']} sites, {report['excluded_placements']} placements excluded; "
+            f"placement {place_model['variables']} variables, {place_model['constraints']} constraints, "
+            f"work {report['place_work']}; routing {route_model['variables']} variables, "
+            f"{route_model['constraints']} constraints, work {report['route_work']} in {len(report['rounds'])} solves")
 
 
 def merge_lef(names, template, build=BUILD):
@@ -79,7 +146,7 @@ def main(argv=None):
         template = load_template()
         for name in options.cells:
             report = build_cell(name, template)
-            print(f"{name}: {report['sites']} sites" + (f", route work {report['route_work']}" if "route_work" in report else ""))
+            print(summary(report))
     except (CellError, SolveError, RuleError, TemplateError, ValueError) as error:
         raise SystemExit(f"sedge build: {error}")
     return 0

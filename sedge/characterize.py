@@ -55,6 +55,7 @@ class Arc:
     output: str
     states: list
     rising: dict
+    when: tuple = None
 
     @property
     def sense(self):
@@ -67,11 +68,17 @@ class Arc:
 
     @property
     def name(self):
-        return f"{self.input}_{self.output}"
+        if self.when is None:
+            return f"{self.input}_{self.output}"
+        return f"{self.input}_{self.output}_" + "".join(f"{name}{level}" for name, level in self.when)
 
 
 def arcs(cell):
-    """Every input to output arc with the side states that let the input through."""
+    """Every input to output arc with the side states that let the input through.
+
+    The states of a unate input share one arc. A non-unate input gives one arc for each of its
+    states, with that state as its when, so that every arc is unate and its rise and fall tables
+    each come from one input edge."""
     trees = stated(cell)
     found = []
     for output in cell.outputs:
@@ -85,8 +92,13 @@ def arcs(cell):
                 if low != high:
                     states.append(side)
                     rising[side] = "rise" if high else "fall"
-            if states:
-                found.append(Arc(pin, output, states, rising))
+            if not states:
+                continue
+            arc = Arc(pin, output, states, rising)
+            if arc.sense == "non_unate":
+                found += [Arc(pin, output, [side], {side: rising[side]}, side) for side in states]
+            else:
+                found.append(arc)
     return found
 
 
@@ -441,6 +453,7 @@ def characterise_arc(job, arc, leak):
         count += more
         table_loads, tables = merge(table_loads, added_loads, tables, extra, 1)
     return {"input": arc.input, "output": arc.output, "sense": arc.sense,
+            "when": None if arc.when is None else dict(arc.when),
             "states": {edge: [dict(side) for side in states[edge]] for edge in states},
             "index_1": slews, "index_2": table_loads,
             "added_slews": added_slews, "added_loads": added_loads,

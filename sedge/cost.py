@@ -1,23 +1,18 @@
-from sedge.route import WIDTH_WEIGHT, Routed
+from sedge.route import HORIZONTAL, WIDTH_WEIGHT, WIRE_ROLES, Routed
 
 
 def wire_length(routed: Routed, wire: int):
-    """Metal1 length of each signal net in grid units: trunks, and drops past their diffusion strips."""
+    """Metal1 length of each net in grid units: every wire shape along its run, less one wire
+    width for its two half-width end caps."""
     lengths = {}
-    strips = [shape for shape in routed.shapes if shape.role == "strip"]
     for shape in routed.shapes:
-        if shape.role == "trunk":
-            length = shape.x_hi - shape.x_lo - wire
-        elif shape.role == "drop":
-            strip = next((strip for strip in strips if (strip.net, strip.x_lo, strip.x_hi) == (shape.net, shape.x_lo, shape.x_hi)
-                          and shape.y_lo <= strip.y_lo and strip.y_hi <= shape.y_hi), None)
-            height = shape.y_hi - shape.y_lo
-            length = height - (strip.y_hi - strip.y_lo) if strip else height - wire
-        else:
+        if shape.layer not in ("m1", "m2") or shape.role not in WIRE_ROLES:
             continue
-        if length < 0:
-            raise ValueError(f"{routed.cell}: {shape.role} of {shape.net} has a negative length")
-        lengths[shape.net] = lengths.get(shape.net, 0) + length
+        run = shape.x_hi - shape.x_lo if shape.role in HORIZONTAL else shape.y_hi - shape.y_lo
+        across = shape.y_hi - shape.y_lo if shape.role in HORIZONTAL else shape.x_hi - shape.x_lo
+        if shape.layer == "m1" and (across != wire or run < wire):
+            raise ValueError(f"{routed.cell}: {shape.role} of {shape.net} is not a wire of width {wire}")
+        lengths[shape.net] = lengths.get(shape.net, 0) + run - (wire if shape.layer == "m1" else across)
     return lengths
 
 

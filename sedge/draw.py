@@ -36,9 +36,11 @@ def special(kind: str, name: str, template: Template, sites: int):
             for bottom, top in rows:
                 shapes.append(Shape("cont", net, centre - g.cont // 2, centre + g.cont // 2, bottom, top, (), "tie_contact"))
             if net == "VSS":
-                shapes.append(Shape("m1", net, centre - g.wire // 2, centre + g.wire // 2, 0, rows[-1][1] + g.m1_endcap, (), "strap"))
+                top = max(row[1] for row in rows)
+                shapes.append(Shape("m1", net, centre - g.wire // 2, centre + g.wire // 2, 0, top + g.m1_endcap, (), "strap"))
             else:
-                shapes.append(Shape("m1", net, centre - g.wire // 2, centre + g.wire // 2, rows[0][0] - g.m1_endcap, g.height, (), "strap"))
+                bottom = min(row[0] for row in rows)
+                shapes.append(Shape("m1", net, centre - g.wire // 2, centre + g.wire // 2, bottom - g.m1_endcap, g.height, (), "strap"))
         shapes.append(Shape("psd", "VSS", centre - half - psd_over, centre + half + psd_over, psd_bottom, ptap[1] + psd_over, (), "tie_implant"))
         # The PMOS row implant runs round the well tie on three sides. The sides give the
         # neighbours' PMOS their pSD.c, and the band along the rail meets the flipped row's
@@ -67,15 +69,20 @@ def draw(routed: Routed, template: Template, ports, power="VDD", ground="VSS", t
     metal = {}
     for shape in routed.shapes:
         region = db.Region(box(shape.x_lo, shape.y_lo, shape.x_hi, shape.y_hi))
-        cell.shapes(layer[shape.layer]).insert(region)
         if shape.layer == "m1":
             metal.setdefault(shape.net, db.Region()).insert(region)
+        else:
+            cell.shapes(layer[shape.layer]).insert(region)
 
     # rails, wells, implant, outline
     for net, y in ((ground, 0), (power, height)):
-        rail = box(0, y - g.rail // 2, width, y + g.rail // 2)
-        cell.shapes(layer["m1"]).insert(rail)
-        metal.setdefault(net, db.Region()).insert(rail)
+        metal.setdefault(net, db.Region()).insert(box(0, y - g.rail // 2, width, y + g.rail // 2))
+    # Each net's Metal1 is closed by half of M1.b: a pad or bar that stands out of a trunk next to
+    # another shape of the same net leaves a notch narrower than M1.b, and this fills it.
+    closing = (g.m1_space * scale + 1) // 2
+    for net in metal:
+        metal[net] = metal[net].merged().sized(closing).sized(-closing)
+        cell.shapes(layer["m1"]).insert(metal[net])
     cell.shapes(layer["nwell"]).insert(box(0, g.u(template.nwell["edge"]), width, g.u(template.nwell["top"])))
     if not tap:
         cell.shapes(layer["psd"]).insert(box(0, g.u(template.psd["edge"]), width, g.u(template.psd["top"])))
@@ -93,6 +100,14 @@ def draw(routed: Routed, template: Template, ports, power="VDD", ground="VSS", t
             x, y = routed.pins[net]
         cell.shapes(layer["m1_text"]).insert(db.Text(net, db.Trans(db.Vector(x * scale, y * scale))))
     return layout
+
+
+def region(shapes, scale=1):
+    """Merged region of shapes in grid units."""
+    found = db.Region()
+    for shape in shapes:
+        found.insert(db.Box(shape.x_lo * scale, shape.y_lo * scale, shape.x_hi * scale, shape.y_hi * scale))
+    return found.merged()
 
 
 def write_gds(layout: db.Layout, path: Path):

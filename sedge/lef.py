@@ -49,6 +49,7 @@ def cell_lef(gds: Path, name: str, directions: dict, ports: list, template, kind
             if shape.is_text():
                 texts[shape.text_string] = shape.text.trans.disp
     pins = region("m1_pin")
+    listed = db.Region()
     lines = [f"MACRO {name}", f"  CLASS {CLASSES.get(kind, 'CORE')} ;", "  ORIGIN 0 0 ;", f"  FOREIGN {name} 0 0 ;",
              f"  SIZE {boundary.width() * dbu:.3f} BY {boundary.height() * dbu:.3f} ;", "  SYMMETRY X Y ;",
              f"  SITE {template.site['name']} ;"]
@@ -59,13 +60,15 @@ def cell_lef(gds: Path, name: str, directions: dict, ports: list, template, kind
         shapes = db.Region([polygon for polygon in pins.merged().each() if polygon.inside(db.Point(point.x, point.y))])
         if shapes.is_empty():
             raise ValueError(f"{name}: label {port} is not on a pin shape")
+        listed += shapes
         direction, use = USES[directions[port]]
         lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
         if use in ("POWER", "GROUND"):
             lines.append("    SHAPE ABUTMENT ;")
         lines += ["    PORT", "      LAYER Metal1 ;"] + [f"        {rect}" for rect in _rectangles(shapes, dbu)]
         lines += ["    END", f"  END {port}"]
-    obstruction = {"Metal1": region("m1") - pins, "Via1": region("via1"), "Metal2": region("m2")}
+    # a piece of a port's net that Metal1 does not join to the labelled pin is an obstruction
+    obstruction = {"Metal1": region("m1") - listed, "Via1": region("via1"), "Metal2": region("m2")}
     if any(not shapes.is_empty() for shapes in obstruction.values()):
         lines.append("  OBS")
         for layer, shapes in obstruction.items():

@@ -79,6 +79,11 @@ def when(vector):
     return "&".join(name if level else f"!{name}" for name, level in vector.items())
 
 
+def sdf_condition(vector):
+    # the Verilog models write the same text in their specify conditions, which SDF COND must match
+    return " && ".join(f"{name} == 1'b{level}" for name, level in vector.items())
+
+
 def fmt(value):
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise LibertyError(f"{value!r} is not a number")
@@ -125,6 +130,13 @@ def check_range(name, arc, max_capacitance, max_transition):
                            f"max_capacitance {max_capacitance} pF or max_transition {max_transition} ns")
 
 
+def check_state(cell, arc):
+    others = [name for name in cell.inputs if name != arc["input"]]
+    if sorted(arc["when"]) != sorted(others) or any(level not in (0, 1) for level in arc["when"].values()):
+        raise LibertyError(f"{cell.name}: {arc['input']} to {arc['output']} is conditioned on {arc['when']}, "
+                           f"which is not one state of {', '.join(others) or 'no other input'}")
+
+
 def cell_group(cell, data, area):
     """One cell; data is the characteriser's result, or None for a cell with no logic."""
     lines = [f"area : {fmt(area)};"]
@@ -163,12 +175,17 @@ def cell_group(cell, data, area):
         for arc in timing:
             check_range(cell.name, arc, data["max_capacitance"], data["max_transition"])
             shape = f"{len(arc['index_1'])}x{len(arc['index_2'])}"
+            state, sdf = [], []
+            if arc.get("when"):
+                check_state(cell, arc)
+                state = [f'when : "{when(arc["when"])}";']
+                sdf = [f'sdf_cond : "{sdf_condition(arc["when"])}";']
             group = [f'related_pin : "{arc["input"]}";', f"timing_sense : {arc['sense']};",
-                     "timing_type : combinational;"]
+                     "timing_type : combinational;", *state, *sdf]
             for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 group += table(name, f"delay_{shape}", arc["index_1"], arc["index_2"], arc[name])
             body += ["timing () {", *indent(group), "}"]
-            power = [f'related_pin : "{arc["input"]}";']
+            power = [f'related_pin : "{arc["input"]}";', *state]
             for name in ("rise_power", "fall_power"):
                 power += table(name, f"power_{shape}", arc["index_1"], arc["index_2"], arc[name])
             body += ["internal_power () {", *indent(power), "}"]

@@ -20,6 +20,7 @@ class Placement:
     count: int             # columns in use
     objective: int
     work: float            # deterministic time spent
+    size: dict = None
 
     def key(self):
         return tuple(sorted((name, self.columns[name], self.flips[name]) for name in self.columns))
@@ -79,25 +80,86 @@ def place(cell: Cell, exclude=(), limit=PLACE_LIMIT):
             if upper.gate != lower.gate:
                 model.Add(column[upper.name] != column[lower.name])
 
+    # Interchangeable devices take their columns in schematic order. Without this the solver
+    # has to rule out every permutation of identical fingers before it can prove the optimum.
+    for same in interchangeable(devices):
+        for first, second in zip(same, same[1:]):
+            model.Add(column[first.name] < column[second.name])
+
     count = model.NewIntVar(1, span, "columns")
     model.AddMaxEquality(count, [column[device.name] + 1 for device in devices])
+
+    # no empty column, which a placement one column narrower would always beat
+    for position in range(span):
+        here = []
+        for device in devices:
+            at = model.NewBoolVar("")
+            model.Add(column[device.name] == position).OnlyEnforceIf(at)
+            model.Add(column[device.name] != position).OnlyEnforceIf(at.Not())
+            here.append(at)
+        model.AddBoolOr(here).OnlyEnforceIf(_below(model, count, position))
 
     for placement in exclude:
         model.AddBoolOr([literal for name, col, flipped in placement
                          for literal in _differs(model, column[name], col, flip[name], flipped)])
 
-    # fewest columns, then a fixed order among ties
+    # the columns each signal net spans, an estimate of its wire
+    spans = []
+    for net in cell.nets():
+        if net in (cell.power, cell.ground):
+            continue
+        touching = [column[device.name] for device in devices if net in (device.gate, device.drain, device.source)]
+        low = model.NewIntVar(0, span - 1, "")
+        high = model.NewIntVar(0, span - 1, "")
+        model.AddMinEquality(low, touching)
+        model.AddMaxEquality(high, touching)
+        spans.append(high - low)
+
+    # fewest columns, then least spanned, then a fixed order among ties
     order = sum((index + 1) * column[device.name] for index, device in enumerate(devices))
     order_bound = sum((index + 1) * (span - 1) for index in range(len(devices))) + 1
     flips = sum(flip.values())
-    model.Minimize(count * order_bound * (len(devices) + 1) + order * (len(devices) + 1) + flips)
+    tie = order_bound * (len(devices) + 1)
+    spread = len(spans) * (span - 1) + 1
+    model.Minimize(count * spread * tie + sum(spans) * tie + order * (len(devices) + 1) + flips)
 
     solver, status = run_solver(model, limit, f"{cell.name}: placement")
     if status == cp_model.INFEASIBLE:
         return None
     return Placement({name: solver.Value(var) for name, var in column.items()},
                      {name: bool(solver.Value(var)) for name, var in flip.items()},
-                     solver.Value(count), int(round(solver.ObjectiveValue())), solver.deterministic_time)
+                     solver.Value(count), int(round(solver.ObjectiveValue())), solver.deterministic_time,
+                     model_size(model))
+
+
+def interchangeable(devices):
+    """Devices that can swap places without changing the layout, in schematic order."""
+    classes = {}
+    for device in devices:
+        terminals = tuple(sorted((device.drain, device.source)))
+        classes.setdefault((device.kind, device.gate, terminals, device.width, device.length), []).append(device)
+    return list(classes.values())
+
+
+def mirrored(cell: Cell, placement: Placement):
+    """The placement read from the right, which routes exactly as the placement does because the
+    Metal2 grid is symmetric in a whole-site cell. Interchangeable devices are put back in
+    schematic order, as the placement model orders them."""
+    last = placement.count - 1
+    columns = {name: last - column for name, column in placement.columns.items()}
+    flips = {name: not flipped for name, flipped in placement.flips.items()}
+    for same in interchangeable(cell.devices):
+        spots = sorted((columns[device.name], flips[device.name]) for device in same)
+        for device, (column, flipped) in zip(same, spots):
+            columns[device.name], flips[device.name] = column, flipped
+    return Placement(columns, flips, placement.count, placement.objective, 0.0, placement.size)
+
+
+def _below(model, count, position):
+    inside = model.NewBoolVar("")
+    model.Add(count >= position + 1).OnlyEnforceIf(inside)
+    model.Add(count <= position).OnlyEnforceIf(inside.Not())
+    return inside
 
 
 def _differs(model, column, value, flip, flipped):
@@ -105,3 +167,8 @@ def _differs(model, column, value, flip, flipped):
     model.Add(column != value).OnlyEnforceIf(differs)
     model.Add(column == value).OnlyEnforceIf(differs.Not())
     return [differs, flip.Not() if flipped else flip]
+
+
+def model_size(model):
+    proto = model.Proto()
+    return {"variables": len(proto.variables), "constraints": len(proto.constraints)}

@@ -1,29 +1,41 @@
+import bisect
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from ortools.sat.python import cp_model
 
 from sedge.cdl import Cell
-from sedge.place import Placement, SolveError, run_solver
+from sedge.place import Placement, SolveError, model_size, run_solver
 from sedge.template import Template
 
 # deterministic time of one routing solve, in CP-SAT's own units
 ROUTE_LIMIT = 60.0
-# widest cell tried, in sites past the narrowest that the columns allow
-EXTRA_SITES = 3
 WIDTH_WEIGHT = 1_000_000
+# widest cell tried, in sites past the narrowest that the columns allow
+EXTRA_SITES = 2
+# Routing models in the order tried on a placement: trunks linked on their own strips only, then
+# also by jogs in spread gaps, then also by Metal2 straps where the cell's source allows them.
+# Each is tried only once the one before is proved infeasible, because each multiplies the size.
+STAGES = ("plain", "spread", "metal2")
+# Metal1 roles that count as wire, and the one that runs along the row
+WIRE_ROLES = {"trunk", "bar", "strap", "drop", "link", "m2_strap"}
+HORIZONTAL = {"trunk"}
 
 
 @dataclass
 class Shape:
     layer: str
     net: str
-    x_lo: object
-    x_hi: object
+    x_lo: int
+    x_hi: int
     y_lo: int
     y_hi: int
     when: tuple = ()
     role: str = ""
+    # anchors that the two x edges follow: column k is anchor 2k, a shared strip between
+    # columns k and k + 1 is anchor 2k + 1
+    ref_lo: int | None = None
+    ref_hi: int | None = None
 
 
 @dataclass
@@ -34,10 +46,11 @@ class Routed:
     width: int
     sites: int
     shapes: list
-    trunks: dict          # net: (track, left, right)
+    trunks: dict          # net: [(track, left, right)], one or two segments
     pins: dict            # net: (x, y) of the Via1 landing
     objective: int
     work: float
+    size: dict = field(default_factory=dict)
 
 
 class Geometry:
@@ -81,6 +94,11 @@ class Geometry:
         self.contact_tracks = list(template.gap["contact_tracks"])
         self.metal2_offset = u(template.metal2["offset"])
         self.metal2_pitch = u(template.metal2["pitch"])
+        self.via = u(rules.value("V1.a"))
+        self.m2_enclosure = u(rules.value("M2.c"))
+        self.m2_endcap = u(rules.value("M2.c1"))
+        # M1.d in grid units squared
+        self.least_area = math.ceil(self.m1_area / self.unit ** 2 - 1e-6)
 
     def u(self, value):
         steps = value / self.template.rules.grid
@@ -90,8 +108,8 @@ class Geometry:
 
 
 def pack(geometry: Geometry, low, high, from_top, keep_low=None, keep_high=None):
-    """Contact rows (bottom, top) in a diffusion from low to high, packed from one end. A row
-    whose Metal1 end cap would pass keep_low or keep_high is left out."""
+    """Contact rows (bottom, top) in a diffusion from low to high, packed from one end and listed
+    from that end. A row whose Metal1 end cap would pass keep_low or keep_high is left out."""
     g = geometry
     step = g.cont + g.cont_space
     found = []
@@ -109,287 +127,994 @@ def pack(geometry: Geometry, low, high, from_top, keep_low=None, keep_high=None)
         found.append((bottom, top))
     if not found:
         raise SolveError(f"a {(high - low) * g.unit:.3f} um diffusion holds no contact")
-    return sorted(found)
+    return found
 
 
-def contacts(geometry: Geometry, kind, width, signal):
-    """Contact rows of one diffusion column, packed from the gap side; signal strips keep M1.b from the rails."""
+def finger_span(geometry: Geometry, kind, width):
     g = geometry
+    return (g.n_top - width, g.n_top) if kind == "n" else (g.p_bottom, g.p_bottom + width)
+
+
+def strip_rows(geometry: Geometry, kind, width, rail):
+    """Contact rows of a diffusion strip, nearest first to where its Metal1 leaves: the gap for a
+    signal strip, the rail for a strap."""
+    g = geometry
+    low, high = finger_span(g, kind, width)
+    if rail:
+        return pack(g, low, high, from_top=kind == "p")
     if kind == "n":
-        return pack(g, g.n_top - width, g.n_top, True, keep_low=g.rail_clear if signal else None)
-    return pack(g, g.p_bottom, g.p_bottom + width, False, keep_high=g.height - g.rail_clear if signal else None)
+        return pack(g, low, high, from_top=True, keep_low=g.rail_clear)
+    return pack(g, low, high, from_top=False, keep_high=g.height - g.rail_clear)
 
 
-def route(cell: Cell, placement: Placement, template: Template, limit=ROUTE_LIMIT):
-    """Columns, wires and contacts of one placement at least width, then least wire; None when infeasible."""
-    g = Geometry(template)
-    model = cp_model.CpModel()
-    rails = {cell.power, cell.ground}
-    by_column = {}
+def strip_metal(geometry: Geometry, kind, rows, rail):
+    """Metal1 of a strip over the given contact rows: (low, high)."""
+    g = geometry
+    low, high = min(row[0] for row in rows) - g.m1_endcap, max(row[1] for row in rows) + g.m1_endcap
+    if rail:
+        return (0, high) if kind == "n" else (low, g.height)
+    return low, high
+
+
+def spacing(geometry: Geometry, first, second):
+    """Least distance in x that two shapes need, or None where their layers or rows keep them
+    apart whatever their x."""
+    g = geometry
+    layers = tuple(sorted((first.layer, second.layer)))
+    rule = {("m1", "m1"): g.m1_space, ("poly", "poly"): g.poly_space, ("cont", "cont"): g.cont_space,
+            ("activ", "poly"): g.poly_to_activ}.get(layers)
+    if rule is None:
+        return None
+    if layers == ("activ", "poly"):
+        poly = first if first.layer == "poly" else second
+        if poly.role not in ("endcap", "gate_stub", "jumper", "poly_pad"):
+            return None
+    gap = max(first.y_lo - second.y_hi, second.y_lo - first.y_hi)
+    if gap >= rule or (layers == ("activ", "poly") and gap == 0):
+        return None
+    return rule if gap <= 0 else math.ceil(math.sqrt(rule * rule - gap * gap) - 1e-9)
+
+
+def free_tracks(geometry: Geometry, kind, width, contacts, rail):
+    """Tracks whose wire may pass over a strip of the given contact count in a finger, packed
+    as the router packs it: the same spacing test that the router states between shapes."""
+    g = geometry
+    rows = strip_rows(g, kind, width, rail)[:contacts]
+    low, high = strip_metal(g, kind, rows, rail)
+    strip = Shape("m1", "strip", 0, g.wire, low, high)
+    return [track for track, y in g.tracks.items()
+            if spacing(g, strip, Shape("m1", "trunk", 0, g.wire, y - g.wire // 2, y + g.wire // 2)) is None]
+
+
+# columns and diffusion
+
+@dataclass
+class Terminal:
+    net: str
+    kind: str           # n or p
+    x: int              # nominal, with column k centred at k pitches
+    ref: int            # anchor that the strip follows
+    width: int          # narrowest finger on the strip
+    rail: bool
+
+
+def tag(shape, ref_lo, ref_hi=None):
+    shape.ref_lo, shape.ref_hi = ref_lo, ref_lo if ref_hi is None else ref_hi
+    return shape
+
+
+def diffusion(cell: Cell, placement: Placement, g: Geometry, x):
+    """Activ of every device and the strips between and beside the gates. Shapes follow anchors:
+    column k is anchor 2k and a strip shared by columns k and k + 1 is anchor 2k + 1."""
     for device in cell.devices:
-        by_column.setdefault(placement.columns[device.name], {})[device.kind] = device
-    count = placement.count
-    for device in cell.devices:
-        limit_width = g.n_max if device.kind == "n" else g.p_max
-        if g.u(device.width) > limit_width:
+        if g.u(device.width) > (g.n_max if device.kind == "n" else g.p_max):
             raise SolveError(f"{cell.name}: {device.name} is wider than the {device.kind.upper()}MOS row")
-
-    narrow = g.pitch * (count - 1) + 2 * (g.half_pitch + g.diffusion_end) + g.activ_space
-    least_sites = max(1, math.ceil(narrow / g.site))
-    most_sites = least_sites + EXTRA_SITES
-    sites = model.NewIntVar(least_sites, most_sites, "sites")
-    width = model.NewIntVar(0, most_sites * g.site, "width")
-    model.Add(width == sites * g.site)
-    span = most_sites * g.site
-
-    x = [model.NewIntVar(0, span, f"x{k}") for k in range(count)]
-    for k in range(count - 1):
-        model.Add(x[k + 1] - x[k] >= g.pitch)
-
-    shapes = []
-
-    # diffusion terminals, strips and activ
-    terminals = []       # (net, kind, x expression, strip bottom, strip top)
+    shapes, terminals = [], []
+    rails = {cell.power, cell.ground}
     for kind in ("n", "p"):
         row = sorted((device for device in cell.devices if device.kind == kind), key=lambda d: placement.columns[d.name])
         ends = {}
         for device in row:
             k = placement.columns[device.name]
-            ends[device.name] = [x[k] - g.half_pitch, x[k] + g.half_pitch]
+            ends[device.name] = [(2 * k, x[k] - g.half_pitch), (2 * k, x[k] + g.half_pitch)]
         for first, second in zip(row, row[1:]):
             i, j = placement.columns[first.name], placement.columns[second.name]
             if j == i + 1:
-                slot = model.NewIntVar(0, span, f"slot_{kind}{i}")
-                model.Add(slot >= x[i] + g.half_pitch)
-                model.Add(slot <= x[j] - g.half_pitch)
-                ends[first.name][1] = slot
-                ends[second.name][0] = slot
-            else:
-                model.Add((x[j] - g.half_pitch - g.diffusion_end) - (x[i] + g.half_pitch + g.diffusion_end) >= g.activ_space)
-        seen = {}
+                ends[first.name][1] = ends[second.name][0] = (2 * i + 1, x[i] + g.half_pitch)
+        slots = {}
         for device in row:
-            low, high = ((g.n_top - g.u(device.width), g.n_top) if kind == "n"
-                         else (g.p_bottom, g.p_bottom + g.u(device.width)))
-            left, right = ends[device.name]
-            shapes.append(Shape("activ", device.name, left - g.diffusion_end, right + g.diffusion_end, low, high, (), "activ"))
-            for side, net in ((left, placement.left(device)), (right, placement.right(device))):
-                key = id(side)
-                if key in seen:
-                    seen[key][1] = min(seen[key][1], g.u(device.width))
+            low, high = finger_span(g, kind, g.u(device.width))
+            (left_ref, left), (right_ref, right) = ends[device.name]
+            shapes.append(tag(Shape("activ", device.name, left - g.diffusion_end, right + g.diffusion_end, low, high, (), "activ"),
+                              left_ref, right_ref))
+            for (ref, side), net in (((left_ref, left), placement.left(device)), ((right_ref, right), placement.right(device))):
+                if side in slots:
+                    if slots[side][0] != net:
+                        raise SolveError(f"{cell.name}: strip at {side} joins {slots[side][0]} and {net}")
+                    slots[side][1] = min(slots[side][1], g.u(device.width))
                 else:
-                    seen[key] = [net, g.u(device.width), side]
-        for net, size, side in seen.values():
-            rows = contacts(g, kind, size, net not in rails)
-            strip_lo, strip_hi = rows[0][0] - g.m1_endcap, rows[-1][1] + g.m1_endcap
-            terminals.append((net, kind, side, strip_lo, strip_hi, rows))
-            if net in rails:
-                if (kind == "n") != (net == cell.ground):
-                    raise SolveError(f"{cell.name}: {net} reaches the wrong diffusion row")
-                low, high = (0, strip_hi) if net == cell.ground else (strip_lo, g.height)
-                shapes.append(Shape("m1", net, side - g.wire // 2, side + g.wire // 2, low, high, (), "strap"))
-            else:
-                shapes.append(Shape("m1", net, side - g.wire // 2, side + g.wire // 2, strip_lo, strip_hi, (), "strip"))
-            for bottom, top in rows:
-                shapes.append(Shape("cont", net, side - g.cont // 2, side + g.cont // 2, bottom, top, (), "diffusion_contact"))
+                    slots[side] = [net, g.u(device.width), ref]
+        for side, (net, size, ref) in sorted(slots.items()):
+            if net in rails and (kind == "n") != (net == cell.ground):
+                raise SolveError(f"{cell.name}: {net} reaches the wrong diffusion row")
+            terminals.append(Terminal(net, kind, side, ref, size, net in rails))
+    return shapes, terminals
 
-    # gate lines
-    gate_columns = {}
-    line_span = {}
+
+def gate_lines(cell: Cell, placement: Placement, g: Geometry, x):
+    """Poly of every column; {net: [column]} and each line's vertical span."""
+    shapes, columns, spans = [], {}, {}
+    by_column = {}
+    for device in cell.devices:
+        by_column.setdefault(placement.columns[device.name], {})[device.kind] = device
     for k, devices in sorted(by_column.items()):
         nets = {device.gate for device in devices.values()}
         if len(nets) != 1:
             raise SolveError(f"{cell.name}: column {k} holds gates of {sorted(nets)}")
         net = nets.pop()
-        gate_columns.setdefault(net, []).append(k)
+        columns.setdefault(net, []).append(k)
         low = g.n_top - g.u(devices["n"].width) - g.endcap if "n" in devices else g.p_bottom - g.endcap
         high = g.p_bottom + g.u(devices["p"].width) + g.endcap if "p" in devices else g.n_top + g.endcap
-        line_span[k] = (low, high)
-        shapes.append(Shape("poly", net, x[k] - g.half_gate, x[k] + g.half_gate, low, high, (), "gate"))
+        spans[k] = (low, high)
+        shapes.append(tag(Shape("poly", net, x[k] - g.half_gate, x[k] + g.half_gate, low, high, (), "gate"), 2 * k))
         # parts of the line off its own diffusion, which Gat.d keeps from other diffusion
-        own = sorted((g.n_top - g.u(device.width), g.n_top) if kind == "n" else (g.p_bottom, g.p_bottom + g.u(device.width))
-                     for kind, device in devices.items())
+        own = sorted(finger_span(g, kind, g.u(device.width)) for kind, device in devices.items())
         edges = [low] + [value for pair in own for value in pair] + [high]
         for start, end in zip(edges[0::2], edges[1::2]):
             if end > start:
-                shapes.append(Shape("poly", net, x[k] - g.half_gate, x[k] + g.half_gate, start, end, (), "endcap"))
+                shapes.append(tag(Shape("poly", net, x[k] - g.half_gate, x[k] + g.half_gate, start, end, (), "endcap"), 2 * k))
+    return shapes, columns, spans
 
-    # routing choices of each signal net
-    signal = [net for net in cell.nets() if net not in rails]
-    track_of, contact_of, jumper_of, pin_of, trunk_of = {}, {}, {}, {}, {}
-    drop_cost = []
-    metal2 = [g.metal2_offset + index * g.metal2_pitch for index in range(span // g.metal2_pitch + 1)
-              if g.metal2_offset + index * g.metal2_pitch < span]
-    for net in signal:
-        choose = {t: model.NewBoolVar(f"{net}_t{t}") for t in g.tracks}
-        model.AddExactlyOne(choose.values())
-        track_of[net] = choose
-        left = model.NewIntVar(0, span, f"{net}_left")
-        right = model.NewIntVar(0, span, f"{net}_right")
-        model.Add(left <= right)
-        trunk_of[net] = (left, right)
-        for t, literal in choose.items():
-            y = g.tracks[t]
-            shapes.append(Shape("m1", net, left - g.wire // 2, right + g.wire // 2, y - g.wire // 2, y + g.wire // 2,
-                                (literal,), "trunk"))
 
-        # a net of gates alone gets trunk enough for M1.d
-        if not any(term[0] == net for term in terminals):
-            pad_x, pad_y = g.pad[0] * g.unit, g.pad[1] * g.unit
-            wire_um = g.wire * g.unit
-            least = (g.m1_area - pad_x * pad_y) / wire_um + pad_x - wire_um
-            model.Add(right - left >= math.ceil(least / g.unit - 1e-9))
+# routing choices
 
-        # diffusion drops
-        for term_net, kind, side, strip_lo, strip_hi, _ in terminals:
-            if term_net != net:
-                continue
-            model.Add(left <= side)
-            model.Add(right >= side)
-            for t, literal in choose.items():
-                y = g.tracks[t]
-                low, high = min(strip_lo, y - g.wire // 2), max(strip_hi, y + g.wire // 2)
-                if (low, high) != (strip_lo, strip_hi):
-                    shapes.append(Shape("m1", net, side - g.wire // 2, side + g.wire // 2, low, high, (literal,), "drop"))
-                    drop_cost.append((net, literal, (high - low) - (strip_hi - strip_lo)))
+@dataclass
+class Option:
+    """One choice with fixed shapes: a strip's contact count and track, a gate contact, a link."""
+    net: str
+    shapes: list
+    cost: int
+    area: int
+    x: int | None = None          # nominal x where the trunk must reach
+    ref: int | None = None        # anchor that x follows
+    track: int | None = None
+    literal: object = None
+    place: object = None
 
-        # gate contacts, one a gate or one on a poly jumper
-        columns = gate_columns.get(net, [])
-        if columns:
-            on_track = {tc: model.NewBoolVar(f"{net}_c{tc}") for tc in g.contact_tracks}
-            model.AddExactlyOne(on_track.values())
-            contact_of[net] = on_track
-            jumper = model.NewBoolVar(f"{net}_jumper") if len(columns) > 1 else None
-            jumper_of[net] = jumper
-            placements = []
-            for k in columns:
-                centre = model.NewIntVar(0, span, f"{net}_cx{k}")
-                model.Add(centre >= x[k] - g.contact_shift)
-                model.Add(centre <= x[k] + g.contact_shift)
-                placements.append(((jumper.Not(),) if jumper is not None else (), centre))
-            if jumper is not None:
-                centre = model.NewIntVar(0, span, f"{net}_cxj")
-                model.Add(centre >= x[columns[0]] - g.contact_shift)
-                model.Add(centre <= x[columns[-1]] + g.contact_shift)
-                placements.append(((jumper,), centre))
-            for tc, contact_literal in on_track.items():
-                y = g.tracks[tc]
-                for when, centre in placements:
-                    both = _all(model, (contact_literal, *when))
-                    model.Add(left <= centre).OnlyEnforceIf(both)
-                    model.Add(right >= centre).OnlyEnforceIf(both)
-                    half_poly = g.cont // 2 + g.poly_over_cont
-                    shapes.append(Shape("cont", net, centre - g.cont // 2, centre + g.cont // 2,
-                                        y - g.cont // 2, y + g.cont // 2, (both,), "gate_contact"))
-                    shapes.append(Shape("poly", net, centre - half_poly, centre + half_poly,
-                                        y - half_poly, y + half_poly, (both,), "poly_pad"))
-                    half_pad = g.cont // 2 + g.m1_endcap
-                    shapes.append(Shape("m1", net, centre - half_pad, centre + half_pad,
-                                        y - g.cont // 2, y + g.cont // 2, (both,), "contact_pad"))
-                    for t, literal in choose.items():
-                        if t == tc:
-                            continue
-                        low, high = sorted((y, g.tracks[t]))
-                        all_three = _all(model, (both, literal))
-                        shapes.append(Shape("m1", net, centre - g.wire // 2, centre + g.wire // 2,
-                                            low - g.wire // 2, high + g.wire // 2, (all_three,), "drop"))
-                        drop_cost.append((net, all_three, high - low))
-                if jumper is not None:
-                    both = _all(model, (contact_literal, jumper))
-                    shapes.append(Shape("poly", net, x[columns[0]] - g.half_gate, x[columns[-1]] + g.half_gate,
-                                        y - g.cont // 2, y + g.cont // 2, (both,), "jumper"))
-                # single-row gates reach down or up to the contact track
-                for k in columns:
-                    low, high = line_span[k]
-                    reach_low, reach_high = min(low, y - g.cont // 2), max(high, y + g.cont // 2)
-                    if (reach_low, reach_high) != (low, high):
-                        shapes.append(Shape("poly", net, x[k] - g.half_gate, x[k] + g.half_gate,
-                                            reach_low, reach_high, (contact_literal,), "gate_stub"))
 
-        # pin pad at a Metal2 crossing of the trunk
-        if net in cell.ports:
-            where = {index: model.NewBoolVar(f"{net}_m{index}") for index, _ in enumerate(metal2)}
-            model.AddExactlyOne(where.values())
-            pin_of[net] = where
-            for index, literal in where.items():
-                centre = metal2[index]
-                model.Add(left <= centre).OnlyEnforceIf(literal)
-                model.Add(right >= centre).OnlyEnforceIf(literal)
-                model.Add(width >= centre + g.pad[0] // 2 + g.m1_space // 2).OnlyEnforceIf(literal)
-                if centre - g.pad[0] // 2 < g.m1_space // 2:
-                    model.Add(literal == 0)
-                for t, track_literal in choose.items():
-                    y = g.tracks[t]
-                    both = _all(model, (literal, track_literal))
-                    shapes.append(Shape("m1", net, centre - g.pad[0] // 2, centre + g.pad[0] // 2,
-                                        y - g.pad[1] // 2, y + g.pad[1] // 2, (both,), "pin_pad"))
+@dataclass
+class Segment:
+    net: str
+    covers: list                  # places whose x the trunk spans
+    attach: list                  # places that drop to this trunk
+    tracks: dict = field(default_factory=dict)
+    left: object = None
+    right: object = None
+    active: object = None
+    first: tuple = (0, 0)         # (anchor, offset) that every arrangement reaches past
+    last: tuple = (0, 0)
+    hull: tuple = (0, 0)
+    pin: object = None
+    reaches: int | None = None    # anchor that the trunk surely reaches, toward its jog
+    pads: list = field(default_factory=list)   # (x, literal) of Via1 pads taller than the trunk
 
-    # rails keep their M1.b
-    for shape in shapes:
-        if shape.layer == "m1" and shape.net not in rails:
-            if shape.y_lo < g.rail_clear or shape.y_hi > g.height - g.rail_clear:
-                model.AddBoolOr([literal.Not() for literal in shape.when] or [model.NewConstant(0)])
 
-    # cell edges
-    margin = {"m1": g.m1_space // 2, "poly": g.poly_space // 2, "activ": g.activ_space - g.activ_space // 2,
-              "cont": 0}
-    for shape in shapes:
-        model.Add(shape.x_lo >= margin[shape.layer]).OnlyEnforceIf(list(shape.when))
-        model.Add(shape.x_hi <= width - margin[shape.layer]).OnlyEnforceIf(list(shape.when))
+@dataclass
+class Jog:
+    """A vertical link between two trunks of a net, standing in the gap after an anchor."""
+    net: str
+    gap: int
+    x: object
+    active: object
+    touch: dict = field(default_factory=dict)     # track: the link reaches its band
+    cross: dict = field(default_factory=dict)     # lower track: the link runs up to the next
+    pairs: dict = field(default_factory=dict)
 
-    # spacing between nets
-    spacing = {("m1", "m1"): g.m1_space, ("poly", "poly"): g.poly_space, ("cont", "cont"): g.cont_space,
-               ("activ", "poly"): g.poly_to_activ}
-    loose = {"endcap", "gate_stub", "jumper", "poly_pad"}
-    for index, first in enumerate(shapes):
-        for second in shapes[index + 1:]:
-            layers = tuple(sorted((first.layer, second.layer)))
-            if layers not in spacing or first.net == second.net:
-                continue
-            if layers == ("activ", "poly") and (first.role if first.layer == "poly" else second.role) not in loose:
-                continue
-            space = spacing[layers]
-            gap = max(first.y_lo - second.y_hi, second.y_lo - first.y_hi)
-            if gap >= space or (layers == ("activ", "poly") and gap == 0):
-                continue
-            apart = space if gap <= 0 else math.ceil(math.sqrt(space * space - gap * gap) - 1e-9)
-            when = list(first.when) + list(second.when)
-            order = model.NewBoolVar("")
-            model.Add(first.x_hi + apart <= second.x_lo).OnlyEnforceIf(when + [order])
-            model.Add(second.x_hi + apart <= first.x_lo).OnlyEnforceIf(when + [order.Not()])
 
-    wire = sum(right - left for left, right in trunk_of.values()) + sum(literal * length for _, literal, length in drop_cost)
-    model.Minimize(sites * WIDTH_WEIGHT + wire)
+def vertical(g: Geometry, net, x, low, high, role, ref):
+    return tag(Shape("m1", net, x - g.wire // 2, x + g.wire // 2, low, high, (), role), ref)
 
-    solver, status = run_solver(model, limit, f"{cell.name}: routing")
-    if status == cp_model.INFEASIBLE:
+
+def strip_options(g: Geometry, terminal: Terminal, tracks):
+    """(contacts, track) choices of a strip; track None where the net has no trunk."""
+    rows = strip_rows(g, terminal.kind, terminal.width, terminal.rail)
+    sets = [rows[:count] for count in range(1, len(rows) + 1)]
+    if not terminal.rail:
+        low, high = finger_span(g, terminal.kind, terminal.width)
+        try:
+            far = pack(g, low, high, from_top=terminal.kind == "p", keep_low=g.rail_clear, keep_high=g.height - g.rail_clear)
+        except SolveError:
+            far = []
+        sets += [far[:count] for count in range(1, len(far) + 1) if sorted(far[:count]) not in [sorted(s) for s in sets]]
+    options = []
+    for chosen in sets:
+        low, high = strip_metal(g, terminal.kind, chosen, terminal.rail)
+        contacts = [tag(Shape("cont", terminal.net, terminal.x - g.cont // 2, terminal.x + g.cont // 2, bottom, top, (),
+                              "diffusion_contact"), terminal.ref) for bottom, top in chosen]
+        for track in tracks:
+            if track is None:
+                bar = (low, high)
+            else:
+                y = g.tracks[track]
+                bar = (min(low, y - g.wire // 2), max(high, y + g.wire // 2))
+            role = "strap" if terminal.rail else "bar"
+            length = bar[1] - bar[0]
+            # area counted on the strip's own side of the gap only, so that bars of both rows
+            # at one slot are never counted twice
+            middle = (g.n_top + g.p_bottom) // 2
+            own = (bar[0], min(bar[1], middle)) if terminal.kind == "n" else (max(bar[0], middle), bar[1])
+            area = max(0, own[1] - own[0]) * g.wire
+            if track is not None and own[0] <= g.tracks[track] <= own[1]:
+                area -= g.wire * g.wire
+            options.append(Option(terminal.net, [vertical(g, terminal.net, terminal.x, *bar, role, terminal.ref), *contacts],
+                                  length - g.wire, area, terminal.x, terminal.ref, track, place=terminal))
+    return options
+
+
+def gate_contact(g: Geometry, net, centre, contact_track, track, ref):
+    """Poly pad, contact and Metal1 pad on a gap track, with the drop to the trunk's track."""
+    y = g.tracks[contact_track]
+    half_poly = g.cont // 2 + g.poly_over_cont
+    half_pad = g.cont // 2 + g.m1_endcap
+    shapes = [Shape("cont", net, centre - g.cont // 2, centre + g.cont // 2, y - g.cont // 2, y + g.cont // 2, (), "gate_contact"),
+              Shape("poly", net, centre - half_poly, centre + half_poly, y - half_poly, y + half_poly, (), "poly_pad"),
+              Shape("m1", net, centre - half_pad, centre + half_pad, y - g.cont // 2, y + g.cont // 2, (), "contact_pad")]
+    cost = area = 0
+    if track != contact_track:
+        low, high = sorted((y, g.tracks[track]))
+        shapes.append(Shape("m1", net, centre - g.wire // 2, centre + g.wire // 2, low - g.wire // 2, high + g.wire // 2, (), "drop"))
+        cost = high - low
+        area = (2 * half_pad - g.wire) * g.wire + (high - low - g.wire) * g.wire
+    return [tag(shape, ref) for shape in shapes], cost, area
+
+
+def gate_stub(g: Geometry, net, x_column, span, contact_track, ref):
+    """Poly from a line that stops in its own row to the contact track, or None."""
+    low, high = span
+    y = g.tracks[contact_track]
+    if y - g.cont // 2 < low:
+        reach = (y - g.cont // 2, low)
+    elif y + g.cont // 2 > high:
+        reach = (high, y + g.cont // 2)
+    else:
         return None
-
-    def value(expression):
-        return solver.Value(expression) if not isinstance(expression, int) else expression
-
-    placed = []
-    for shape in shapes:
-        if all(solver.BooleanValue(literal) for literal in shape.when):
-            placed.append(Shape(shape.layer, shape.net, value(shape.x_lo), value(shape.x_hi), shape.y_lo, shape.y_hi,
-                                (), shape.role))
-    trunks, pins = {}, {}
-    for net in signal:
-        track = next(t for t, literal in track_of[net].items() if solver.BooleanValue(literal))
-        left, right = trunk_of[net]
-        trunks[net] = (track, solver.Value(left), solver.Value(right))
-        if net in pin_of:
-            index = next(i for i, literal in pin_of[net].items() if solver.BooleanValue(literal))
-            pins[net] = (metal2[index], g.tracks[track])
-    routed_width = solver.Value(width)
-    return Routed(cell.name, g.unit, routed_width, solver.Value(sites), placed, trunks, pins,
-                  int(round(solver.ObjectiveValue())), solver.deterministic_time)
+    return tag(Shape("poly", net, x_column - g.half_gate, x_column + g.half_gate, *reach, (), "gate_stub"), ref)
 
 
-def _all(model, literals):
-    literals = [literal for literal in literals if literal is not None]
-    if len(literals) == 1:
-        return literals[0]
-    both = model.NewBoolVar("")
-    model.AddBoolAnd(literals).OnlyEnforceIf(both)
-    model.AddBoolOr([literal.Not() for literal in literals]).OnlyEnforceIf(both.Not())
-    return both
+class Router:
+    """The trunk-and-drop model of one placement. Shapes are built at nominal positions, with
+    column k centred at k pitches, and each follows its anchor in the model."""
+
+    def __init__(self, cell: Cell, placement: Placement, template: Template, sites=None, stage="plain"):
+        if stage not in STAGES:
+            raise SolveError(f"{cell.name}: no routing stage {stage!r}")
+        self.cell = cell
+        self.stage = stage
+        metal2 = stage == "metal2"
+        self.wanted = sites
+        self.placement = placement
+        self.g = g = Geometry(template)
+        self.rails = {cell.power, cell.ground}
+        self.count = placement.count
+        self.x = [k * g.pitch for k in range(self.count)]
+        self.nominal = [(r // 2) * g.pitch + (r % 2) * g.half_pitch for r in range(2 * self.count - 1)]
+        activ, self.terminals = diffusion(cell, placement, g, self.x)
+        poly, self.gate_columns, self.spans = gate_lines(cell, placement, g, self.x)
+        self.fixed = activ + poly
+        self.model = cp_model.CpModel()
+        self.options = []
+        self.segments = []
+        self.jogs = []
+        self.jog_cost = []
+        self.places = {}
+        self.joinable = {}
+        self.metal2_straps = {}
+        self.strap_tracks = list(cell.source.get("metal2", {}).get("tracks", [])) if metal2 else []
+        self.gate_net = {k: net for net, columns in self.gate_columns.items() for k in columns}
+        self.pins = {}
+        self.margin = {"m1": g.m1_space // 2, "poly": g.poly_space // 2, "cont": 0,
+                       "activ": g.activ_space - g.activ_space // 2, "m2": g.u(template.rules.value("M2.b")) // 2, "via1": 0}
+
+    # cell width and column centres
+
+    def columns(self):
+        """Cell width and the anchors: columns at least a pitch apart, shared strips at least half
+        a contacted pitch from both gates."""
+        g, model = self.g, self.model
+        last = len(self.nominal) - 1
+        low = min(shape.x_lo - self.nominal[shape.ref_lo] - self.margin[shape.layer] for shape in self.fixed if shape.ref_lo == 0)
+        self.edge_right = max(shape.x_hi - self.nominal[shape.ref_hi] + self.margin[shape.layer]
+                              for shape in self.fixed if shape.ref_hi == last)
+        narrow = self.nominal[last] - low + self.edge_right
+        self.least_sites = max(1, math.ceil(narrow / g.site))
+        self.sites = self.least_sites if self.wanted is None else self.wanted
+        if self.sites < self.least_sites:
+            raise SolveError(f"{self.cell.name}: {self.count} columns need {self.least_sites} sites, not {self.sites}")
+        self.width = self.span = self.sites * g.site
+        # room that the columns may spread into
+        self.slack = self.width - narrow
+        self.lowest = [position - low for position in self.nominal]
+        # a cell x lies at this nominal x, or up to the slack left of it
+        self.shift = low
+        self.anchor = [model.NewIntVar(lowest, lowest + self.slack, f"anchor{r}") for r, lowest in enumerate(self.lowest)]
+        for k in range(self.count - 1):
+            model.Add(self.anchor[2 * k + 1] - self.anchor[2 * k] >= g.half_pitch)
+            model.Add(self.anchor[2 * k + 2] - self.anchor[2 * k + 1] >= g.pitch - g.half_pitch)
+        model.Add(self.anchor[last] + self.edge_right <= self.width)
+
+    def at(self, ref, nominal):
+        """Model expression of a nominal x that follows an anchor."""
+        return self.anchor[ref] + (nominal - self.nominal[ref])
+
+    # nets and their trunks
+
+    def signal_nets(self):
+        return [net for net in self.cell.nets() if net not in self.rails]
+
+    def net_terminals(self, net):
+        return [terminal for terminal in self.terminals if terminal.net == net]
+
+    def runs(self, net):
+        """Runs of neighbouring gate columns of a net, which a poly jumper can join."""
+        found = []
+        for k in self.gate_columns.get(net, []):
+            if found and found[-1][-1] == k - 1:
+                found[-1].append(k)
+            else:
+                found.append([k])
+        return [tuple(run) for run in found if len(run) > 1]
+
+    def topologies(self, net):
+        """Split of every trunk arrangement of a net: None for one trunk, a strip whose bar links
+        two trunks, or ("gap", anchor) for a link in the gap after that anchor."""
+        strips = sorted(self.net_terminals(net), key=lambda terminal: terminal.x)
+        columns = self.gate_columns.get(net, [])
+        xs = sorted([terminal.x for terminal in strips] + [self.x[k] for k in columns])
+        found = [None]
+        # a link stands on a strip with terminals of the net on both sides
+        for strip in strips:
+            if xs[0] < strip.x < xs[-1]:
+                found.append(strip)
+        # or in the gap after an anchor, which the columns spread to hold it
+        anchors = [strip.ref for strip in strips] + [2 * k for k in columns]
+        if self.stage != "plain":
+            found.extend(("gap", gap) for gap in range(min(anchors), max(anchors)))
+        # or on a Metal2 strap that the cell's source allows, between a trunk for the NMOS side
+        # and one for the PMOS side, with the gate contacts on either
+        kinds = {strip.kind for strip in strips}
+        for index in self.strap_tracks:
+            for gates in ("n", "p"):
+                sides = kinds | ({gates} if columns else set())
+                if sides == {"n", "p"}:
+                    found.append(("strap", index, gates))
+        return found
+
+    def needs_trunk(self, net):
+        places = len(self.net_terminals(net)) + len(self.gate_columns.get(net, []))
+        return places > 1 or net in self.cell.ports
+
+    def build(self):
+        g, model = self.g, self.model
+        self.columns()
+        for terminal in self.terminals:
+            if terminal.rail:
+                self.add_exactly_one(strip_options(g, terminal, [None]))
+        for net in self.signal_nets():
+            if self.needs_trunk(net):
+                self.trunks(net)
+            else:
+                terminal, = self.net_terminals(net)
+                self.add_exactly_one(strip_options(g, terminal, [None]))
+        self.forbid_outside()
+        self.conflicts()
+        self.least_area()
+        wire = sum(option.cost * option.literal for option in self.options if option.cost)
+        wire += sum(segment.right - segment.left for segment in self.segments)
+        wire += sum(length * literal for literal, length in self.jog_cost)
+        model.Minimize(self.sites * WIDTH_WEIGHT + wire)
+
+    def add_exactly_one(self, options):
+        for option in options:
+            option.literal = self.model.NewBoolVar("")
+            self.options.append(option)
+        self.model.AddExactlyOne(option.literal for option in options)
+
+    def trunks(self, net):
+        model = self.model
+        strips = self.net_terminals(net)
+        places = strips + [("column", k) for k in self.gate_columns.get(net, [])]
+        for run in self.runs(net):
+            self.jumper(net, run)
+
+        def anchor_of(place):
+            return place.ref if isinstance(place, Terminal) else 2 * place[1]
+
+        choices = []
+        for split in self.topologies(net):
+            topology = model.NewBoolVar("")
+            choices.append(topology)
+            if split is None:
+                parts = [Segment(net, places, places)]
+            elif isinstance(split, Terminal):
+                others = [place for place in places if place is not split]
+                left = [split] + [place for place in others if anchor_of(place) <= split.ref]
+                right = [split] + [place for place in others if anchor_of(place) > split.ref]
+                parts = [Segment(net, left, left), Segment(net, right, right[1:])]
+            elif split[0] == "strap":
+                low = [place for place in places if (place.kind if isinstance(place, Terminal) else split[2]) == "n"]
+                high = [place for place in places if place not in low]
+                parts = [Segment(net, low, low), Segment(net, high, high)]
+            else:
+                left = [place for place in places if anchor_of(place) <= split[1]]
+                right = [place for place in places if anchor_of(place) > split[1]]
+                parts = [Segment(net, left, left), Segment(net, right, right)]
+            for segment in parts:
+                self.segment(segment, topology)
+            if isinstance(split, Terminal):
+                self.link(net, parts, split)
+            elif split is not None and split[0] == "strap":
+                self.strap(net, parts, split[1], topology)
+            elif split is not None:
+                # the left trunk reaches the gap's first anchor and the right one its second
+                parts[0].reaches, parts[1].reaches = split[1], split[1] + 1
+                self.jog(net, parts, split[1], topology)
+        model.AddExactlyOne(choices)
+        self.join_places(net)
+        if net in self.cell.ports:
+            self.pin(net, [segment for segment in self.segments if segment.net == net])
+
+    def segment(self, segment, topology):
+        g, model = self.g, self.model
+        segment.active = topology
+        segment.tracks = {track: model.NewBoolVar("") for track in g.tracks}
+        segment.left = model.NewIntVar(0, self.span, "")
+        segment.right = model.NewIntVar(0, self.span, "")
+        model.Add(sum(segment.tracks.values()) == topology)
+        model.Add(segment.left <= segment.right)
+        model.Add(segment.left == 0).OnlyEnforceIf(topology.Not())
+        model.Add(segment.right == 0).OnlyEnforceIf(topology.Not())
+        self.segments.append(segment)
+
+    def link(self, net, parts, split):
+        """The two trunks on different tracks, joined by a vertical over the split strip."""
+        g, model = self.g, self.model
+        first, second = parts
+        pairs = {(one, two): model.NewBoolVar("") for one in g.tracks for two in g.tracks if one != two}
+        for track in g.tracks:
+            model.Add(first.tracks[track] == sum(literal for (one, _), literal in pairs.items() if one == track))
+            model.Add(second.tracks[track] == sum(literal for (_, two), literal in pairs.items() if two == track))
+        for (one, two), literal in pairs.items():
+            low, high = sorted((g.tracks[one], g.tracks[two]))
+            shape = vertical(g, net, split.x, low - g.wire // 2, high + g.wire // 2, "link", split.ref)
+            # its area is left out of M1.d, since it may run inside the split strip's own bar
+            self.options.append(Option(net, [shape], high - low, 0, split.x, split.ref, None, literal))
+        for segment in parts:
+            model.Add(segment.left <= self.at(split.ref, split.x)).OnlyEnforceIf(segment.active)
+            model.Add(segment.right >= self.at(split.ref, split.x)).OnlyEnforceIf(segment.active)
+
+    def jog(self, net, parts, gap, topology):
+        """The two trunks on different tracks, joined by a vertical in the gap after an anchor."""
+        g, model = self.g, self.model
+        first, second = parts
+        jog = Jog(net, gap, model.NewIntVar(0, self.span, ""), topology)
+        model.Add(jog.x >= self.anchor[gap]).OnlyEnforceIf(topology)
+        model.Add(jog.x <= self.anchor[gap + 1]).OnlyEnforceIf(topology)
+        model.Add(jog.x == 0).OnlyEnforceIf(topology.Not())
+        pairs = {(one, two): model.NewBoolVar("") for one in g.tracks for two in g.tracks if one != two}
+        for track in g.tracks:
+            model.Add(first.tracks[track] == sum(literal for (one, _), literal in pairs.items() if one == track))
+            model.Add(second.tracks[track] == sum(literal for (_, two), literal in pairs.items() if two == track))
+        tracks = sorted(g.tracks)
+        for track in tracks:
+            jog.touch[track] = model.NewBoolVar("")
+            model.Add(jog.touch[track] == sum(literal for (one, two), literal in pairs.items()
+                                              if min(one, two) <= track <= max(one, two)))
+        for lower, upper in zip(tracks, tracks[1:]):
+            jog.cross[lower] = model.NewBoolVar("")
+            model.Add(jog.cross[lower] == sum(literal for (one, two), literal in pairs.items()
+                                              if min(one, two) <= lower and upper <= max(one, two)))
+        jog.pairs = pairs
+        for segment in parts:
+            model.Add(segment.right >= jog.x).OnlyEnforceIf(segment.active)
+            model.Add(segment.left <= jog.x).OnlyEnforceIf(segment.active)
+        self.jogs.append(jog)
+        self.jog_cost.extend((literal, abs(g.tracks[one] - g.tracks[two])) for (one, two), literal in pairs.items())
+
+    def strap(self, net, parts, index, topology):
+        """A Metal2 strap on one Metal2 track from the lower trunk up to the upper one, with a
+        Via1 pad on each."""
+        g, model = self.g, self.model
+        low, high = parts
+        x = g.metal2_offset + g.metal2_pitch * index
+        half_pad = g.pad[0] // 2
+        for segment in parts:
+            model.Add(segment.left - g.wire // 2 <= x - half_pad).OnlyEnforceIf(topology)
+            model.Add(segment.right + g.wire // 2 >= x + half_pad).OnlyEnforceIf(topology)
+            segment.pads.append((x, topology))
+        pairs = {}
+        tracks = sorted(g.tracks)
+        for one in tracks:
+            for two in tracks:
+                # M2.d holds for a strap over at least two track pitches
+                if two >= one + 2:
+                    pairs[one, two] = model.NewBoolVar("")
+        for track in tracks:
+            model.Add(low.tracks[track] == sum(literal for (one, _), literal in pairs.items() if one == track))
+            model.Add(high.tracks[track] == sum(literal for (_, two), literal in pairs.items() if two == track))
+        via, enclosure, endcap = g.via, g.m2_enclosure, g.m2_endcap
+        for (one, two), literal in pairs.items():
+            shapes = []
+            for track in (one, two):
+                y = g.tracks[track]
+                shapes.append(Shape("m1", net, x - half_pad, x + half_pad, y - g.pad[1] // 2, y + g.pad[1] // 2, (), "via_pad"))
+                shapes.append(Shape("via1", net, x - via // 2, x + via // 2, y - via // 2, y + via // 2, (), "via"))
+            bottom, top = g.tracks[one] - via // 2 - endcap, g.tracks[two] + via // 2 + endcap
+            shapes.append(Shape("m2", net, x - via // 2 - enclosure, x + via // 2 + enclosure, bottom, top, (), "m2_strap"))
+            self.options.append(Option(net, shapes, top - bottom - (via + 2 * enclosure), 0, literal=literal))
+        self.metal2_straps.setdefault(index, []).append(topology)
+
+    def jumper(self, net, run):
+        """A poly jumper on one gap track along a run of the net's gate columns; the run then needs
+        a gate contact on one of its columns only."""
+        g, model = self.g, self.model
+        chosen = []
+        for track in g.contact_tracks:
+            y = g.tracks[track]
+            shapes = [tag(Shape("poly", net, self.x[run[0]] - g.half_gate, self.x[run[-1]] + g.half_gate,
+                                y - g.cont // 2, y + g.cont // 2, (), "jumper"), 2 * run[0], 2 * run[-1])]
+            for k in run:
+                stub = gate_stub(g, net, self.x[k], self.spans[k], track, 2 * k)
+                if stub:
+                    shapes.append(stub)
+            option = Option(net, shapes, 0, 0, literal=model.NewBoolVar(""))
+            self.options.append(option)
+            chosen.append(option.literal)
+        model.AddAtMostOne(chosen)
+        for k in run:
+            self.joinable[k] = (run, chosen)
+
+    def place_options(self, place):
+        """Choices of one place, made once and shared by every arrangement that holds it: a strip's
+        contact count and track, or a gate contact's track, shift and trunk track."""
+        key = id(place) if isinstance(place, Terminal) else place
+        if key in self.places:
+            return self.places[key]
+        g = self.g
+        if isinstance(place, Terminal):
+            options = strip_options(g, place, list(g.tracks))
+        else:
+            columns, fixed = ([place[1]], None) if place[0] == "column" else (list(place[1]), place[2])
+            net = self.gate_net[columns[0]]
+            options = []
+            for k in columns:
+                for contact_track in ([fixed] if fixed is not None else g.contact_tracks):
+                    stub = None if fixed is not None else gate_stub(g, net, self.x[k], self.spans[k], contact_track, 2 * k)
+                    for shift in (-g.contact_shift, 0, g.contact_shift):
+                        centre = self.x[k] + shift
+                        for track in g.tracks:
+                            shapes, cost, area = gate_contact(g, net, centre, contact_track, track, 2 * k)
+                            options.append(Option(net, shapes + ([stub] if stub else []), cost, area, centre, 2 * k, track))
+        for option in options:
+            option.place = place
+            option.literal = self.model.NewBoolVar("")
+            self.options.append(option)
+        self.places[key] = options
+        return options
+
+    def join_places(self, net):
+        """Each place drops to the track of the trunk that it attaches to, and every trunk spans
+        the places that it covers."""
+        model = self.model
+        segments = [segment for segment in self.segments if segment.net == net]
+        seen = {}
+        for segment in segments:
+            for place in segment.covers:
+                options = self.place_options(place)
+                seen[id(options)] = (place, options)
+                if isinstance(place, Terminal):
+                    model.Add(segment.left <= self.at(place.ref, place.x)).OnlyEnforceIf(segment.active)
+                    model.Add(segment.right >= self.at(place.ref, place.x)).OnlyEnforceIf(segment.active)
+                else:
+                    for option in options:
+                        model.Add(segment.left <= self.at(option.ref, option.x)).OnlyEnforceIf([option.literal, segment.active])
+                        model.Add(segment.right >= self.at(option.ref, option.x)).OnlyEnforceIf([option.literal, segment.active])
+        runs = {}
+        for place, options in seen.values():
+            holders = [segment for segment in segments if any(item is place for item in segment.attach)]
+            for track in self.g.tracks:
+                model.Add(sum(option.literal for option in options if option.track == track)
+                          <= sum(segment.tracks[track] for segment in holders))
+            used = sum(option.literal for option in options)
+            if isinstance(place, tuple) and place[1] in self.joinable:
+                run, jumpers = self.joinable[place[1]]
+                model.Add(used + sum(jumpers) >= 1)
+                runs.setdefault(run, []).append(used)
+            else:
+                model.Add(used == 1)
+        # a jumpered run still needs one contact
+        for uses in runs.values():
+            model.Add(sum(uses) >= 1)
+
+    def pin(self, net, segments):
+        """A pad over a Metal2 track on one trunk of the net."""
+        g, model = self.g, self.model
+        half = g.pad[0] // 2
+        index = model.NewIntVar(0, self.span // g.metal2_pitch, f"{net}_metal2")
+        centre = model.NewIntVar(0, self.span, f"{net}_pin")
+        model.Add(centre == g.metal2_offset + g.metal2_pitch * index)
+        model.Add(centre - half >= self.margin["m1"])
+        model.Add(centre + half <= self.width - self.margin["m1"])
+        for segment in segments:
+            segment.pin = model.NewBoolVar("")
+            model.AddImplication(segment.pin, segment.active)
+            model.Add(segment.left - g.wire // 2 <= centre - half).OnlyEnforceIf(segment.pin)
+            model.Add(segment.right + g.wire // 2 >= centre + half).OnlyEnforceIf(segment.pin)
+            segment.pads.append((centre, segment.pin))
+        model.AddExactlyOne(segment.pin for segment in segments)
+        self.pins[net] = centre
+
+    # rules
+
+    def forbid_outside(self):
+        """Shapes past the cell edges or into a rail's spacing are never chosen."""
+        g, model = self.g, self.model
+        for option in self.options:
+            for shape in option.shapes:
+                if shape.layer == "m1" and shape.net not in self.rails and (shape.y_lo < g.rail_clear or shape.y_hi > g.height - g.rail_clear):
+                    model.Add(option.literal == 0)
+                    break
+                if shape.ref_lo is None:
+                    if shape.x_lo < self.margin.get(shape.layer, 0) or shape.x_hi > self.width - self.margin.get(shape.layer, 0):
+                        model.Add(option.literal == 0)
+                        break
+                    continue
+                self.inside(shape, [option.literal])
+        for shape in self.fixed:
+            self.inside(shape, [])
+        for segment in self.segments:
+            model.Add(segment.left - g.wire // 2 >= self.margin["m1"]).OnlyEnforceIf(segment.active)
+            model.Add(segment.right + g.wire // 2 <= self.width - self.margin["m1"]).OnlyEnforceIf(segment.active)
+
+    def inside(self, shape, enforce):
+        """Keeps a shape off the cell edges, stated only where the anchors alone do not."""
+        margin = self.margin[shape.layer]
+        if self.lowest[shape.ref_lo] + shape.x_lo - self.nominal[shape.ref_lo] < margin:
+            self.model.Add(self.at(shape.ref_lo, shape.x_lo) >= margin).OnlyEnforceIf(enforce)
+        if shape.x_hi - self.nominal[-1] > self.edge_right - margin:
+            self.model.Add(self.at(shape.ref_hi, shape.x_hi) <= self.width - margin).OnlyEnforceIf(enforce)
+
+    def spacing(self, first, second):
+        return spacing(self.g, first, second)
+
+    def joined(self, shape, option, other, other_option):
+        """Two Metal1 shapes of one net that both cross the band of the trunk they drop to, which
+        fills the space between them."""
+        if shape.layer != "m1" or other.layer != "m1" or option is None or other_option is None or shape.net != other.net:
+            return False
+        if option.place is None or other_option.place is None or option.track is None or option.track != other_option.track:
+            return False
+        y = self.g.tracks[option.track]
+        low, high = y - self.g.wire // 2, y + self.g.wire // 2
+        return all(item.y_lo <= low and item.y_hi >= high for item in (shape, other))
+
+    def conflicts(self):
+        """Pairs of choices that cannot stand together, found only among shapes near each other."""
+        g, model = self.g, self.model
+        reach = max(g.m1_space, g.poly_space, g.cont_space, g.poly_to_activ)
+        # shapes fixed to the cell (Metal2 straps and their pads) are kept clear by their trunks
+        placed = [(shape, option) for option in self.options for shape in option.shapes if shape.ref_lo is not None]
+        placed += [(shape, None) for shape in self.fixed]
+        placed.sort(key=lambda item: item[0].x_lo)
+        starts = [shape.x_lo for shape, _ in placed]
+        self.clauses = self.spreads = 0
+        done = set()
+        for index, (shape, option) in enumerate(placed):
+            for other, other_option in placed[index + 1:bisect.bisect_right(starts, shape.x_hi + reach)]:
+                if option is not None and other_option is not None and (option is other_option or (
+                        option.place is not None and option.place is other_option.place)):
+                    continue
+                apart = self.spacing(shape, other)
+                if apart is None or self.joined(shape, option, other, other_option):
+                    continue
+                self.separate(shape, option, other, other_option, apart, done)
+
+        # trunks against the Metal1 of other nets, against pads, and against each other
+        for segment in self.segments:
+            self.reach(segment)
+        metal = [(shape, option) for option in self.options for shape in option.shapes
+                 if shape.layer == "m1" and shape.ref_lo is not None]
+        bands = {track: Shape("m1", "", 0, 0, y - g.wire // 2, y + g.wire // 2) for track, y in g.tracks.items()}
+        pads = {track: Shape("m1", "", 0, 0, y - g.pad[1] // 2, y + g.pad[1] // 2) for track, y in g.tracks.items()}
+        for segment in self.segments:
+            on_tracks = {}
+            for shape, option in metal:
+                if shape.net == segment.net or shape.x_hi < segment.hull[0] or shape.x_lo > segment.hull[1]:
+                    continue
+                # tracks that need the same distance share one literal
+                by_apart = {}
+                for track in g.tracks:
+                    apart = self.spacing(bands[track], shape)
+                    if apart is not None:
+                        by_apart.setdefault(apart, []).append(track)
+                    # a pad reaches further than its trunk wherever it needs the larger distance
+                    pad_apart = self.spacing(pads[track], shape) if segment.pads else None
+                    if pad_apart is not None and (apart is None or pad_apart > apart):
+                        for centre, literal in segment.pads:
+                            self.pad_clear(centre, [segment.tracks[track], literal], shape, option, pad_apart)
+                for apart, tracks in by_apart.items():
+                    key = tuple(tracks)
+                    if key not in on_tracks:
+                        if len(tracks) == 1:
+                            on_tracks[key] = segment.tracks[tracks[0]]
+                        else:
+                            on_tracks[key] = model.NewBoolVar("")
+                            model.Add(on_tracks[key] == sum(segment.tracks[track] for track in tracks))
+                    self.keep_clear(segment, on_tracks[key], shape, option, apart)
+        for index, first in enumerate(self.segments):
+            for second in self.segments[index + 1:]:
+                if first.net != second.net and first.hull[0] <= second.hull[1] and second.hull[0] <= first.hull[1]:
+                    for track in g.tracks:
+                        self.trunks_apart(first, second, track)
+
+        for literals in self.metal2_straps.values():
+            model.AddAtMostOne(literals)
+
+        # jogs against the Metal1 beside their gap, other nets' trunks, and each other
+        by_gap = {}
+        for jog in self.jogs:
+            self.jog_clear(jog, metal)
+            by_gap.setdefault(jog.gap, []).append(jog)
+        for jogs in by_gap.values():
+            if len({jog.net for jog in jogs}) > 1:
+                for track in g.tracks:
+                    model.Add(sum(jog.touch[track] for jog in jogs) <= 1)
+
+    def separate(self, shape, option, other, other_option, apart, done):
+        """Two shapes of different columns are held apart by the columns' distance; shapes that
+        follow one column, or span each other's, either clash or never do."""
+        model = self.model
+        enforce = [item.literal for item in (option, other_option) if item is not None]
+        if shape.ref_hi < other.ref_lo or other.ref_hi < shape.ref_lo:
+            left, right = (shape, other) if shape.ref_hi < other.ref_lo else (other, shape)
+            need = apart + (left.x_hi - self.nominal[left.ref_hi]) - (right.x_lo - self.nominal[right.ref_lo])
+            least = self.nominal[right.ref_lo] - self.nominal[left.ref_hi]
+            if shape.net == other.net:
+                # one net: shapes that touch at the least pitch must not open a notch
+                touching = least <= need - apart and max(shape.y_lo - other.y_hi, other.y_lo - shape.y_hi) <= 0
+                if not touching and least >= need:
+                    return
+                if touching:
+                    stays = model.NewBoolVar("")
+                    distance = self.anchor[right.ref_lo] - self.anchor[left.ref_hi]
+                    model.Add(distance <= need - apart).OnlyEnforceIf(enforce + [stays])
+                    model.Add(distance >= need).OnlyEnforceIf(enforce + [stays.Not()])
+                    self.spreads += 1
+                    return
+            if least >= need:
+                return
+            if need - least <= self.slack:
+                model.Add(self.anchor[right.ref_lo] - self.anchor[left.ref_hi] >= need).OnlyEnforceIf(enforce)
+                self.spreads += 1
+                return
+        gap = max(shape.x_lo - other.x_hi, other.x_lo - shape.x_hi)
+        if shape.net == other.net:
+            touching = gap <= 0 and max(shape.y_lo - other.y_hi, other.y_lo - shape.y_hi) <= 0
+            if touching or gap >= apart:
+                return
+        elif gap >= apart:
+            return
+        key = tuple(sorted((id(option), id(other_option))))
+        if key in done:
+            return
+        done.add(key)
+        # between two fixed shapes this empty clause makes the placement unroutable
+        model.AddBoolOr([literal.Not() for literal in enforce])
+        self.clauses += 1
+
+    def jog_clear(self, jog, metal):
+        g, model = self.g, self.model
+        half = g.wire // 2
+        reach = g.contact_shift + g.cont // 2 + g.m1_endcap + g.m1_space + g.wire
+        low, high = self.nominal[jog.gap] - reach, self.nominal[jog.gap + 1] + reach
+        tracks = sorted(g.tracks)
+        items = [(jog.touch[track], Shape("m1", jog.net, 0, 0, g.tracks[track] - half, g.tracks[track] + half))
+                 for track in tracks]
+        items += [(jog.cross[lower], Shape("m1", jog.net, 0, 0, g.tracks[lower] + half, g.tracks[upper] - half))
+                  for lower, upper in zip(tracks, tracks[1:])]
+        near = {}
+        for shape, option in metal:
+            if shape.net == jog.net or shape.x_hi < low or shape.x_lo > high:
+                continue
+            # one literal for the parts of the link that come within each distance of the shape
+            by_apart = {}
+            for index, (literal, part) in enumerate(items):
+                apart = self.spacing(part, shape)
+                if apart is not None:
+                    by_apart.setdefault(apart, []).append(index)
+            for apart, indices in by_apart.items():
+                key = tuple(indices)
+                if key not in near:
+                    if len(indices) == 1:
+                        near[key] = items[indices[0]][0]
+                    else:
+                        near[key] = model.NewBoolVar("")
+                        model.AddMaxEquality(near[key], [items[index][0] for index in indices])
+                enforce = [near[key], option.literal]
+                if shape.ref_hi <= jog.gap:
+                    model.Add(jog.x - half >= self.at(shape.ref_hi, shape.x_hi) + apart).OnlyEnforceIf(enforce)
+                else:
+                    model.Add(jog.x + half <= self.at(shape.ref_lo, shape.x_lo) - apart).OnlyEnforceIf(enforce)
+        gap = g.wire + g.m1_space
+        for segment in self.segments:
+            if segment.net == jog.net:
+                continue
+            can_left, can_right = segment.last[0] <= jog.gap, segment.first[0] > jog.gap
+            for track, literal in segment.tracks.items():
+                enforce = [literal, jog.touch[track]]
+                if can_left and can_right:
+                    side = model.NewBoolVar("")
+                    model.Add(segment.right + gap <= jog.x).OnlyEnforceIf(enforce + [side])
+                    model.Add(jog.x + gap <= segment.left).OnlyEnforceIf(enforce + [side.Not()])
+                elif can_left:
+                    model.Add(segment.right + gap <= jog.x).OnlyEnforceIf(enforce)
+                elif can_right:
+                    model.Add(jog.x + gap <= segment.left).OnlyEnforceIf(enforce)
+                else:
+                    model.AddBoolOr([item.Not() for item in enforce])
+
+    def reach(self, segment):
+        """Where an active trunk must pass: past first and up to last in every arrangement, as
+        (column, offset); and the nominal span it may reach."""
+        g = self.g
+        spans = {}
+        for place in segment.covers:
+            if isinstance(place, Terminal):
+                spans[id(place)] = [(place.ref, place.x - self.nominal[place.ref], place.x)]
+            else:
+                spans[id(place)] = [(option.ref, option.x - self.nominal[option.ref], option.x) for option in self.place_options(place)]
+        if not spans:
+            raise SolveError(f"{self.cell.name}: a trunk of {segment.net} reaches nothing")
+        xs = [position[2] for positions in spans.values() for position in positions]
+        optional = {id(place) for place in segment.covers if isinstance(place, tuple) and place[1] in self.joinable}
+        # a trunk over a jumpered run reaches at least one of the run's columns
+        runs = {}
+        for place in segment.covers:
+            if id(place) in optional:
+                runs.setdefault(self.joinable[place[1]][0], []).extend(spans[id(place)])
+        sure = [positions for key, positions in spans.items() if key not in optional] + list(runs.values())
+        if segment.reaches is not None:
+            point = (segment.reaches, 0, self.nominal[segment.reaches])
+            sure.append([point])
+            xs.append(point[2])
+        for centre, _ in segment.pads:
+            if isinstance(centre, int):
+                xs.extend((centre + self.shift - self.slack, centre + self.shift))
+        segment.first = min(max(positions) for positions in sure)[:2]
+        segment.last = max(min(positions) for positions in sure)[:2]
+        extent = g.metal2_pitch + g.pad[0]
+        segment.hull = (min(xs) - extent, max(xs) + extent)
+
+    def before(self, shape_end, point, apart):
+        """True when a shape ending at (column, offset) can stand apart to the left of point."""
+        column, offset = shape_end
+        return column < point[0] or (column == point[0] and offset + apart <= point[1])
+
+    def keep_clear(self, segment, literal, shape, option, apart):
+        """A trunk stops short of a shape on a side that it can reach; one that must pass it excludes it."""
+        model, half = self.model, self.g.wire // 2
+        enforce = [literal] + ([option.literal] if option is not None else [])
+        end = (shape.ref_hi, shape.x_hi - self.nominal[shape.ref_hi])
+        start = (shape.ref_lo, shape.x_lo - self.nominal[shape.ref_lo])
+        # trunk on the right of the shape, or on its left
+        can_right = self.before(end, segment.first, apart + half)
+        can_left = self.before((segment.last[0], segment.last[1] + apart + half), start, 0)
+
+        def right_of(literals):
+            model.Add(segment.left - half >= self.at(shape.ref_hi, shape.x_hi) + apart).OnlyEnforceIf(literals)
+
+        def left_of(literals):
+            model.Add(segment.right + half <= self.at(shape.ref_lo, shape.x_lo) - apart).OnlyEnforceIf(literals)
+
+        if can_right and can_left:
+            side = model.NewBoolVar("")
+            right_of(enforce + [side])
+            left_of(enforce + [side.Not()])
+        elif can_right:
+            right_of(enforce)
+        elif can_left:
+            left_of(enforce)
+        else:
+            model.AddBoolOr([item.Not() for item in enforce])
+
+    def pad_clear(self, centre, literals, shape, option, apart):
+        """A Via1 pad, taller than its trunk, stays apart from a shape that the trunk itself may pass."""
+        model, half = self.model, self.g.pad[0] // 2
+        enforce = literals + ([option.literal] if option is not None else [])
+        side = model.NewBoolVar("")
+        model.Add(centre - half >= self.at(shape.ref_hi, shape.x_hi) + apart).OnlyEnforceIf(enforce + [side])
+        model.Add(centre + half <= self.at(shape.ref_lo, shape.x_lo) - apart).OnlyEnforceIf(enforce + [side.Not()])
+
+    def trunks_apart(self, first, second, track):
+        model, g = self.model, self.g
+        gap = g.m1_space + g.wire
+        enforce = [first.tracks[track], second.tracks[track]]
+        first_left = self.before((first.last[0], first.last[1] + gap), second.first, 0)
+        second_left = self.before((second.last[0], second.last[1] + gap), first.first, 0)
+        if first_left and second_left:
+            side = model.NewBoolVar("")
+            model.Add(first.right + gap <= second.left).OnlyEnforceIf(enforce + [side])
+            model.Add(second.right + gap <= first.left).OnlyEnforceIf(enforce + [side.Not()])
+        elif first_left:
+            model.Add(first.right + gap <= second.left).OnlyEnforceIf(enforce)
+        elif second_left:
+            model.Add(second.right + gap <= first.left).OnlyEnforceIf(enforce)
+        else:
+            model.AddBoolOr([item.Not() for item in enforce])
+
+    def least_area(self):
+        """Every net's Metal1 meets M1.d, counted without the overlaps of its shapes."""
+        g, model = self.g, self.model
+        for net in self.signal_nets():
+            terms = [option.area * option.literal for option in self.options if option.net == net and option.area]
+            terms += [(segment.right - segment.left) * g.wire + g.wire * g.wire * segment.active
+                      for segment in self.segments if segment.net == net]
+            model.Add(sum(terms) >= g.least_area)
+
+    # solution
+
+    def solve(self, limit):
+        self.build()
+        size = model_size(self.model)
+        solver, status = run_solver(self.model, limit, f"{self.cell.name}: routing")
+        if status == cp_model.INFEASIBLE:
+            return None, size, solver.deterministic_time
+        g = self.g
+        anchor = [solver.Value(variable) for variable in self.anchor]
+
+        def placed(shape):
+            if shape.ref_lo is None:
+                return Shape(shape.layer, shape.net, shape.x_lo, shape.x_hi, shape.y_lo, shape.y_hi, (), shape.role)
+            low = anchor[shape.ref_lo] + shape.x_lo - self.nominal[shape.ref_lo]
+            high = anchor[shape.ref_hi] + shape.x_hi - self.nominal[shape.ref_hi]
+            return Shape(shape.layer, shape.net, low, high, shape.y_lo, shape.y_hi, (), shape.role)
+
+        shapes = [placed(shape) for shape in self.fixed]
+        for option in self.options:
+            if solver.BooleanValue(option.literal):
+                shapes.extend(placed(shape) for shape in option.shapes)
+        trunks, pins = {}, {}
+        for segment in self.segments:
+            if not solver.BooleanValue(segment.active):
+                continue
+            track = next(t for t, literal in segment.tracks.items() if solver.BooleanValue(literal))
+            left, right = solver.Value(segment.left), solver.Value(segment.right)
+            y = g.tracks[track]
+            shapes.append(Shape("m1", segment.net, left - g.wire // 2, right + g.wire // 2, y - g.wire // 2, y + g.wire // 2, (), "trunk"))
+            trunks.setdefault(segment.net, []).append((track, left, right))
+            if segment.pin is not None and solver.BooleanValue(segment.pin):
+                x = solver.Value(self.pins[segment.net])
+                pins[segment.net] = (x, y)
+                shapes.append(Shape("m1", segment.net, x - g.pad[0] // 2, x + g.pad[0] // 2, y - g.pad[1] // 2, y + g.pad[1] // 2,
+                                    (), "pin_pad"))
+        for jog in self.jogs:
+            if solver.BooleanValue(jog.active):
+                (one, two), = [pair for pair, literal in jog.pairs.items() if solver.BooleanValue(literal)]
+                low, high = sorted((g.tracks[one], g.tracks[two]))
+                x = solver.Value(jog.x)
+                shapes.append(Shape("m1", jog.net, x - g.wire // 2, x + g.wire // 2, low - g.wire // 2, high + g.wire // 2, (), "link"))
+        routed = Routed(self.cell.name, g.unit, self.width, self.sites, shapes, trunks, pins,
+                        int(round(solver.ObjectiveValue())), solver.deterministic_time, size)
+        return routed, size, solver.deterministic_time
+
+
+def least_sites(cell: Cell, placement: Placement, template: Template):
+    """Narrowest whole-site width that a placement's columns allow."""
+    router = Router(cell, placement, template)
+    router.columns()
+    return router.least_sites
+
+
+def route(cell: Cell, placement: Placement, template: Template, sites=None, limit=ROUTE_LIMIT, stage="plain"):
+    """Wires and contacts of one placement at the given width (its least by default), least wire
+    first; None when that width does not route."""
+    return Router(cell, placement, template, sites, stage).solve(limit)[0]

@@ -37,7 +37,9 @@ def assignment(output, text):
 
 
 def delays(typical, cell):
-    """{(input, output): (rise, fall)} in ns from the typical Liberty."""
+    """{(input, output, condition): (rise, fall)} in ns from the typical Liberty.
+
+    The condition is the sdf_cond of a timing group with a when, and None for a group without."""
     groups = typical.named("cell", cell.name)
     if len(groups) != 1:
         raise LibertyError(f"the typical Liberty has {len(groups)} cells {cell.name}")
@@ -56,11 +58,16 @@ def delays(typical, cell):
             if related not in cell.inputs:
                 raise LibertyError(f"{cell.name}: timing of {output} from {related!r}, which is no input")
             where = f"{cell.name} {related} to {output}"
+            condition = group.attributes.get("sdf_cond")
+            if ("when" in group.attributes) != (condition is not None):
+                raise LibertyError(f"{where}: when and sdf_cond are not given together")
+            if condition is not None:
+                where += f" if {condition}"
             rise = lookup(group.one("cell_rise"), SPECIFY_SLEW, load, where)
             fall = lookup(group.one("cell_fall"), SPECIFY_SLEW, load, where)
-            if (related, output) in found:
+            if (related, output, condition) in found:
                 raise LibertyError(f"{where}: more than one timing group")
-            found[related, output] = (rise, fall)
+            found[related, output, condition] = (rise, fall)
     return found
 
 
@@ -75,8 +82,9 @@ def model(cell, timing, source):
         lines += [assignment(output, cell.functions[output]) for output in cell.outputs]
     if timing:
         lines += ["", "  specify"]
-        lines += [f"    ({related} => {output}) = ({rise:.3f}, {fall:.3f});"
-                  for (related, output), (rise, fall) in timing.items()]
+        for (related, output, condition), (rise, fall) in timing.items():
+            path = f"({related} => {output}) = ({rise:.3f}, {fall:.3f});"
+            lines.append(f"    if ({condition}) {path}" if condition else f"    {path}")
         lines.append("  endspecify")
     lines += ["endmodule", "`endcelldefine", ""]
     return "\n".join(lines)

@@ -7,13 +7,14 @@ from pathlib import Path
 
 import pytest
 
-from sedge import ROOT
+from sedge import ROOT, characterize, liberty, verilog
 from sedge.cdl import Cell, load_cell
 from sedge.characterize import CharacterisationError, Deck, arcs, bends, characterise, check_level, internal_energy, need, slowest
 from sedge.spice import Corner, SpiceError, load_corners, models, read_extracted, run
 
 CASES = Path(__file__).resolve().parent / "cases/characterize"
 INVERTER = "sedge_inv_1"
+XOR = "sedge_xor2_1"
 TAP = "sedge_tap_1"
 TYPICAL = "typ_1p20V_25C"
 
@@ -25,6 +26,11 @@ CARDS = {
                      "lap": 2.9423e-8, "dlq": -1.3721e-8 - 2e-8, "lvaro": 0.0, "lvarl": 0.0},
     "sg13_lv_pmos": {"toxo": 1.9704e-9, "lov": 2.5254e-8 - 8.85e-9, "cfrw": 1e-16,
                      "lap": 2.5254e-8, "dlq": -9.5922e-8 - 3e-8, "lvaro": 9.695e-8, "lvarl": -0.03438},
+}
+# the same cards with the schematic default pre_layout=1, which drops the shifts of lov and dlq
+SCHEMATIC_CARDS = {
+    "sg13_lv_nmos": {**CARDS["sg13_lv_nmos"], "lov": 2.9423e-8, "dlq": -1.3721e-8},
+    "sg13_lv_pmos": {**CARDS["sg13_lv_pmos"], "lov": 2.5254e-8, "dlq": -9.5922e-8},
 }
 
 
@@ -80,34 +86,52 @@ def test_written_file_holds_the_figures(characterised, extracted):
 
 # timing against a plain deck
 
-def test_delay_and_slew_match_a_plain_deck(characterised, extracted, tmp_path):
-    slew, load = 0.0966, 0.0234
-    ramp = slew / 0.6
+def plain_deck(folder, title, netlist, instance, sources, output, load):
+    """The output level before input A rises at 0.1 ns, and the delays and slews in ns as A rises and
+    falls again at 2 ns."""
     root = pdk()
-    (tmp_path / ".spiceinit").write_text(f"osdi '{root}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'\n")
-    (tmp_path / "deck.sp").write_text(f"""* {INVERTER} delay and slew at one table point
+    (folder / ".spiceinit").write_text(f"osdi '{root}/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'\n")
+    (folder / "deck.sp").write_text(f"""* {title}
 .lib '{root}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib' mos_tt
-.include '{extracted}/extracted/{INVERTER}.spice'
+.include '{netlist}'
 .temp 25
 Vdd VDD 0 1.2
 Vss VSS 0 0
-Va A 0 PWL(0 0 0.1n 0 {0.1 + ramp:.6f}n 1.2 2n 1.2 {2 + ramp:.6f}n 0)
-Cload Y 0 {load}p
-X1 Y A VDD VSS {INVERTER}
+{sources}
+Cload {output} 0 {load}p
+{instance}
 .tran 1p 4n 0 1p
-.meas tran fall_delay trig v(A) val=0.6 rise=1 targ v(Y) val=0.6 fall=1
-.meas tran fall_slew trig v(Y) val=0.96 fall=1 targ v(Y) val=0.24 fall=1
-.meas tran rise_delay trig v(A) val=0.6 fall=1 targ v(Y) val=0.6 rise=1
-.meas tran rise_slew trig v(Y) val=0.24 rise=1 targ v(Y) val=0.96 rise=1
+.meas tran start find v({output}) at=0.1n
+.meas tran first_delay trig v(A) val=0.6 rise=1 targ v({output}) val=0.6 cross=1
+.meas tran first_slew trig v({output}) val=0.24 cross=1 targ v({output}) val=0.96 cross=1
+.meas tran second_delay trig v(A) val=0.6 fall=1 targ v({output}) val=0.6 cross=2
+.meas tran second_slew trig v({output}) val=0.24 cross=2 targ v({output}) val=0.96 cross=2
 .end
 """)
-    result = subprocess.run([tool("ngspice"), "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1", HOME=str(tmp_path)))
-    found = {name: float(value) * 1e9
-             for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", result.stdout, re.MULTILINE)}
-    names = ("fall_delay", "fall_slew", "rise_delay", "rise_slew")
-    if result.returncode != 0 or not all(name in found for name in names):
+    result = subprocess.run([tool("ngspice"), "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder)))
+    printed = {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", result.stdout, re.MULTILINE)}
+    names = ("first_delay", "first_slew", "second_delay", "second_slew")
+    if result.returncode != 0 or not all(name in printed for name in ("start", *names)):
         pytest.fail(f"plain deck did not measure:\n{result.stdout}{result.stderr}")
+    # a falling output crosses 80 % before 20 %, so its slew prints negative
+    return {"start": printed["start"], **{name: abs(printed[name]) * 1e9 for name in names}}
+
+
+def ramp(slew):
+    # the 20 to 80 % time is the slew, so the whole ramp takes slew / 0.6
+    whole = slew / 0.6
+    return f"PWL(0 0 0.1n 0 {0.1 + whole:.6f}n 1.2 2n 1.2 {2 + whole:.6f}n 0)"
+
+
+def test_delay_and_slew_match_a_plain_deck(characterised, extracted, tmp_path):
+    slew, load = 0.0966, 0.0234
+    measured = plain_deck(tmp_path, f"{INVERTER} delay and slew at one table point",
+                          extracted / "extracted" / f"{INVERTER}.spice", f"X1 Y A VDD VSS {INVERTER}",
+                          f"Va A 0 {ramp(slew)}", "Y", load)
+    assert measured["start"] == pytest.approx(1.2, abs=0.01)
+    found = {"fall_delay": measured["first_delay"], "fall_slew": measured["first_slew"],
+             "rise_delay": measured["second_delay"], "rise_slew": measured["second_slew"]}
 
     arc = characterised["arcs"][0]
     assert point(arc, "cell_fall", slew, load) == pytest.approx(found["fall_delay"], rel=0.01)
@@ -118,7 +142,7 @@ X1 Y A VDD VSS {INVERTER}
 
 # pin capacitance against a hand calculation
 
-def gate_capacitance(cell, pin):
+def gate_capacitance(cell, pin, cards=CARDS):
     """Gate charge per volt of the devices on one pin, in pF.
 
     Each gate gets its channel at the oxide capacitance over the capacitive channel length of the
@@ -130,7 +154,7 @@ def gate_capacitance(cell, pin):
     for device in cell.devices:
         if device.gate != pin:
             continue
-        card = CARDS[device.model]
+        card = cards[device.model]
         width, length = device.width * 1e-6, device.length * 1e-6
         oxide = EPSILON_OXIDE / card["toxo"]
         channel = length + card["lvaro"] * (1 + card["lvarl"] * 1e-6 / length) - 2 * card["lap"] + card["dlq"]
@@ -240,15 +264,24 @@ def test_buffer_arc():
     assert (arc.input, arc.output, arc.sense) == ("A", "X", "positive_unate")
 
 
-def test_xor_arcs():
-    cell = Cell("xor", ["Y", "A", "B", "VDD", "VSS"], [],
-                directions={"Y": "output", "A": "input", "B": "input", "VDD": "power", "VSS": "ground"},
-                functions={"Y": "A ^ B"})
-    found = arcs(cell)
-    assert [(arc.input, arc.output, arc.sense) for arc in found] == [("A", "Y", "non_unate"), ("B", "Y", "non_unate")]
-    assert found[0].states == [LOW, HIGH]
-    assert found[0].rising == {LOW: "rise", HIGH: "fall"}
-    assert found[1].rising == {(("A", 0),): "rise", (("A", 1),): "fall"}
+def test_xor_arcs_are_unate_under_each_side_state():
+    found = arcs(load_cell(XOR))
+    assert [(arc.input, arc.when, arc.sense) for arc in found] == [
+        ("A", LOW, "positive_unate"), ("A", HIGH, "negative_unate"),
+        ("B", (("A", 0),), "positive_unate"), ("B", (("A", 1),), "negative_unate")]
+    assert [arc.states for arc in found] == [[arc.when] for arc in found]
+    assert found[1].rising == {HIGH: "fall"}
+    assert [arc.name for arc in found] == ["A_X_B0", "A_X_B1", "B_X_A0", "B_X_A1"]
+
+
+def test_unate_input_keeps_one_arc_over_its_states():
+    cell = Cell("aoi", ["Y", "A", "B", "C", "VDD", "VSS"], [],
+                directions={"Y": "output", "A": "input", "B": "input", "C": "input", "VDD": "power", "VSS": "ground"},
+                functions={"Y": "!(A & B | C)"})
+    found = {arc.input: arc for arc in arcs(cell)}
+    assert found["C"].sense == "negative_unate" and found["C"].when is None
+    assert found["C"].states == [(("A", 0), ("B", 0)), (("A", 0), ("B", 1)), (("A", 1), ("B", 0))]
+    assert found["A"].states == [(("B", 1), ("C", 0))] and found["A"].name == "A_Y"
 
 
 # failing inputs
@@ -389,3 +422,131 @@ def test_output_level_just_past_the_settled_share(offset, fails):
     else:
         check_level(cell, corner, "Y", 1.2 - offset, 1, "at the end")
         check_level(cell, corner, "Y", offset, 0, "at the end")
+
+
+# a two-input, non-unate cell
+
+# the smallest index that still holds the specify point (row and column 1) and PIN_POINT (2, 1)
+XOR_SLEWS = (0.0186, 0.0966, 0.174)
+XOR_SHARES = (0.078, 1.0)
+XOR_POINT = (0.0966, 0.0234)
+
+
+@pytest.fixture(scope="session")
+def xor_build(tmp_path_factory):
+    """sedge_xor2_1 characterised on a short index, with its Liberty and Verilog model.
+
+    The cell has no layout yet, so the netlist is its schematic (cases/characterize/sedge_xor2_1.spice),
+    not an extraction, and the LEF is a stand-in that only gives the Liberty an area."""
+    build = tmp_path_factory.mktemp("xor")
+    (build / "extracted").mkdir()
+    shutil.copy(CASES / f"{XOR}.spice", build / "extracted")
+    (build / "lef").mkdir()
+    (build / "lef" / f"{XOR}.lef").write_text(f"MACRO {XOR}\n  SIZE 5.760 BY 3.360 ;\nEND {XOR}\n")
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(characterize, "SLEWS", XOR_SLEWS)
+        patch.setattr(characterize, "LOAD_SHARES", XOR_SHARES)
+        result = characterise([XOR], [typical()], build=build, workers=4)[0]
+    liberty.write([XOR], [typical()], build=build)
+    verilog.write([XOR], typical(), build=build)
+    return build, result
+
+
+def xor_liberty(build):
+    return liberty.read(build / "lib" / f"sedge_{TYPICAL}.lib").one("cell", XOR)
+
+
+def test_xor_liberty_has_one_unate_group_for_each_side_state(xor_build):
+    pin = xor_liberty(xor_build[0]).one("pin", "X")
+    timing = pin.named("timing")
+    assert [(group.attributes["related_pin"], group.attributes["when"], group.attributes["timing_sense"],
+             group.attributes["sdf_cond"]) for group in timing] == [
+        ("A", "!B", "positive_unate", "B == 1'b0"), ("A", "B", "negative_unate", "B == 1'b1"),
+        ("B", "!A", "positive_unate", "A == 1'b0"), ("B", "A", "negative_unate", "A == 1'b1")]
+    for group in timing:
+        assert [table.kind for table in group.groups] == ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]
+    power = pin.named("internal_power")
+    assert [(group.attributes["related_pin"], group.attributes["when"]) for group in power] == [
+        ("A", "!B"), ("A", "B"), ("B", "!A"), ("B", "A")]
+    for group in power:
+        assert [table.kind for table in group.groups] == ["rise_power", "fall_power"]
+
+
+def test_xor_leakage_has_every_input_state(xor_build):
+    cell = xor_liberty(xor_build[0])
+    states = {group.attributes["when"]: float(group.attributes["value"]) for group in cell.named("leakage_power")}
+    assert list(states) == ["!A&!B", "!A&B", "A&!B", "A&B"]
+    assert all(value > 0 for value in states.values())
+    assert float(cell.attributes["cell_leakage_power"]) == pytest.approx(sum(states.values()) / 4, rel=1e-5)
+
+
+def test_xor_pin_capacitance_matches_device_sizes(xor_build):
+    # the largest over both states of the other input; the stand-in has no wiring
+    cell = load_cell(XOR)
+    pins = xor_liberty(xor_build[0])
+    for name in ("A", "B"):
+        hand = gate_capacitance(cell, name, SCHEMATIC_CARDS)
+        pin = pins.one("pin", name)
+        for measured in (float(pin.attributes["rise_capacitance"]), float(pin.attributes["fall_capacitance"])):
+            assert abs(measured / hand - 1) < 0.35, (name, measured, hand)
+
+
+@pytest.mark.parametrize("level", [0, 1])
+def test_xor_delay_matches_a_plain_deck(xor_build, tmp_path, level):
+    # A rises then falls with B held. With B high, X starts high and falls as A rises, so a swapped
+    # edge or state shows here: the groups of B low and high differ by 3 % in cell_fall, and the rise
+    # and fall of one group by more than 20 %.
+    build, _ = xor_build
+    slew, load = XOR_POINT
+    measured = plain_deck(tmp_path, f"{XOR} with B at {level}", CASES / f"{XOR}.spice",
+                          f"X1 X A B VDD VSS {XOR}", f"Va A 0 {ramp(slew)}\nVb B 0 {1.2 * level}", "X", load)
+    assert measured["start"] == pytest.approx(1.2 * level, abs=0.01)
+    first, second = ("cell_fall", "cell_rise") if level else ("cell_rise", "cell_fall")
+    first_slew, second_slew = ("fall_transition", "rise_transition") if level else ("rise_transition", "fall_transition")
+
+    (group,) = [group for group in xor_liberty(build).one("pin", "X").named("timing")
+                if group.attributes["related_pin"] == "A" and group.attributes["when"] == ("B" if level else "!B")]
+    value = {name: liberty.lookup(group.one(name), slew, load, name) for name in (first, second, first_slew, second_slew)}
+    assert value[first] == pytest.approx(measured["first_delay"], rel=0.01)
+    assert value[second] == pytest.approx(measured["second_delay"], rel=0.01)
+    assert value[first_slew] == pytest.approx(measured["first_slew"], rel=0.01)
+    assert value[second_slew] == pytest.approx(measured["second_slew"], rel=0.01)
+
+
+def test_xor_model_takes_the_delay_of_each_state(xor_build, tmp_path):
+    build, _ = xor_build
+    paths = verilog.delays(liberty.read(build / "lib" / f"sedge_{TYPICAL}.lib"), load_cell(XOR))
+    assert sorted(paths) == [("A", "X", "B == 1'b0"), ("A", "X", "B == 1'b1"),
+                             ("B", "X", "A == 1'b0"), ("B", "X", "A == 1'b1")]
+    # input changes every 5 ns from A = B = 0, each giving one X edge through one path
+    steps = [("a", 1), ("a", 0), ("b", 1), ("a", 1), ("a", 0), ("b", 0), ("a", 1), ("b", 1), ("b", 0)]
+    levels = {"a": 0, "b": 0}
+    expected = []
+    for step, (name, value) in enumerate(steps, 1):
+        levels[name] = value
+        other = "b" if name == "a" else "a"
+        rise, fall = paths[name.upper(), "X", f"{other.upper()} == 1'b{levels[other]}"]
+        output = levels["a"] ^ levels["b"]
+        expected.append((output, round(5 * step + round(rise if output else fall, 3), 3)))
+    bench = tmp_path / "bench.v"
+    bench.write_text("""\
+`timescale 1ns/1ps
+module bench;
+  reg a, b;
+  wire x;
+  sedge_xor2_1 gate (.X(x), .A(a), .B(b));
+  always @(x) if ($realtime > 1) $display("X %b %.3f", x, $realtime);
+  initial begin
+    a = 0;
+    b = 0;
+""" + "".join(f"    #5 {name} = {value};\n" for name, value in steps) + """\
+    #5 $finish;
+  end
+endmodule
+""")
+    binary = tmp_path / "bench.vvp"
+    subprocess.run([tool("iverilog"), "-gspecify", "-o", str(binary), str(bench), str(build / "verilog" / f"{XOR}.v")],
+                   check=True)
+    result = subprocess.run([tool("vvp"), "-n", str(binary)], capture_output=True, text=True, check=True)
+    seen = [(int(level), float(time)) for level, time in re.findall(r"^X (\S) (\S+)$", result.stdout, re.MULTILINE)]
+    assert seen == expected

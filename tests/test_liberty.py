@@ -20,6 +20,23 @@ def grid(base):
     return [[round(base + 0.1 * row + 0.01 * column, 4) for column in range(len(LOADS))] for row in range(len(SLEWS))]
 
 
+def xor_data():
+    """Made-up figures of sedge_xor2_1 with one arc for each side state, as the characteriser gives them."""
+    found = []
+    for number, (pin, side, sense) in enumerate([("A", "B", "positive_unate"), ("A", "B", "negative_unate"),
+                                                 ("B", "A", "positive_unate"), ("B", "A", "negative_unate")]):
+        level = number % 2
+        found.append({"input": pin, "output": "X", "sense": sense, "when": {side: level},
+                      "index_1": SLEWS, "index_2": LOADS,
+                      "cell_rise": grid(1.0 + number), "rise_transition": grid(2.0), "cell_fall": grid(1.5 + number),
+                      "fall_transition": grid(4.0), "rise_power": grid(0.5), "fall_power": grid(0.25)})
+    vectors = [{"A": a, "B": b} for a in (0, 1) for b in (0, 1)]
+    return inverter_data(cell="sedge_xor2_1", arcs=found,
+                         leakage=[{"when": vector, "power_pw": 100.0, "supply_pw": 100.0} for vector in vectors],
+                         pins={"A": {"rise_capacitance": 0.006, "fall_capacitance": 0.0058},
+                               "B": {"rise_capacitance": 0.0054, "fall_capacitance": 0.0053}})
+
+
 def inverter_data(**changes):
     arc = {"input": "A", "output": "Y", "sense": "negative_unate", "index_1": SLEWS, "index_2": LOADS,
            "cell_rise": grid(1.0), "rise_transition": grid(2.0), "cell_fall": grid(3.0),
@@ -37,6 +54,8 @@ def inverter_data(**changes):
 def folder(tmp_path):
     """A build folder holding the committed LEF and made-up characterisation of the inverter."""
     shutil.copytree(ROOT / "lef", tmp_path / "lef")
+    # sedge_xor2_1 has no layout yet, so its area is made up too
+    (tmp_path / "lef" / "sedge_xor2_1.lef").write_text("MACRO sedge_xor2_1\n  SIZE 5.760 BY 3.360 ;\nEND sedge_xor2_1\n")
     return tmp_path
 
 
@@ -78,6 +97,29 @@ def test_inverter_written_and_read_back(folder):
     power = pin.one("internal_power")
     assert lookup(power.one("fall_power"), 0.0186, 0.001, "power") == pytest.approx(0.25)
     assert float(cell.one("pin", "A").attributes["capacitance"]) == pytest.approx(0.003)
+
+
+def test_xor_groups_carry_their_side_state(folder):
+    store(folder, xor_data())
+    cell = parse(library(["sedge_xor2_1"], TYPICAL, build=folder)).one("cell", "sedge_xor2_1")
+    pin = cell.one("pin", "X")
+    assert pin.attributes["function"] == "A^B"
+    assert [(group.attributes["related_pin"], group.attributes["when"], group.attributes["sdf_cond"],
+             group.attributes["timing_sense"]) for group in pin.named("timing")] == [
+        ("A", "!B", "B == 1'b0", "positive_unate"), ("A", "B", "B == 1'b1", "negative_unate"),
+        ("B", "!A", "A == 1'b0", "positive_unate"), ("B", "A", "A == 1'b1", "negative_unate")]
+    assert [group.attributes["when"] for group in pin.named("internal_power")] == ["!B", "B", "!A", "A"]
+    assert [group.attributes["when"] for group in cell.named("leakage_power")] == ["!A&!B", "!A&B", "A&!B", "A&B"]
+    assert float(cell.one("pin", "B").attributes["capacitance"]) == pytest.approx(0.0054)
+
+
+@pytest.mark.parametrize("state", [{"A": 1}, {"B": 1, "C": 0}, {"B": 2}])
+def test_when_that_is_no_state_of_the_other_inputs_fails(folder, state):
+    data = xor_data()
+    data["arcs"][0]["when"] = state
+    store(folder, data)
+    with pytest.raises(LibertyError, match="not one state"):
+        library(["sedge_xor2_1"], TYPICAL, build=folder)
 
 
 def test_stated_max_capacitance_past_the_simulated_loads_fails(folder):
@@ -189,7 +231,7 @@ def test_specify_delays_come_from_the_stated_point(folder):
     store(folder, inverter_data())
     typical = parse(library(["sedge_inv_1"], TYPICAL, build=folder))
     # 0.0966 ns is row 1, and 7.8 % of 0.3 pF is 0.0234 pF, column 1
-    assert delays(typical, load_cell("sedge_inv_1")) == {("A", "Y"): (pytest.approx(1.11), pytest.approx(3.11))}
+    assert delays(typical, load_cell("sedge_inv_1")) == {("A", "Y", None): (pytest.approx(1.11), pytest.approx(3.11))}
 
 
 def test_specify_point_missing_from_the_table_fails(folder):
@@ -236,8 +278,28 @@ endmodule
     assert "DONE" in result.stdout and "FAIL" not in result.stdout
 
 
+def test_xor_specify_paths_are_conditional(folder):
+    store(folder, xor_data())
+    typical = parse(library(["sedge_xor2_1"], TYPICAL, build=folder))
+    timing = delays(typical, load_cell("sedge_xor2_1"))
+    assert timing == {("A", "X", "B == 1'b0"): (pytest.approx(1.11), pytest.approx(1.61)),
+                      ("A", "X", "B == 1'b1"): (pytest.approx(2.11), pytest.approx(2.61)),
+                      ("B", "X", "A == 1'b0"): (pytest.approx(3.11), pytest.approx(3.61)),
+                      ("B", "X", "A == 1'b1"): (pytest.approx(4.11), pytest.approx(4.61))}
+    text = model(load_cell("sedge_xor2_1"), timing, "lib/sedge_typ_1p20V_25C.lib")
+    assert "assign X = A ^ B;" in text
+    assert "    if (B == 1'b1) (A => X) = (2.110, 2.610);\n" in text
+
+
+def test_when_without_sdf_cond_fails(folder):
+    store(folder, xor_data())
+    text = library(["sedge_xor2_1"], TYPICAL, build=folder).replace("sdf_cond : \"B == 1'b1\";", "")
+    with pytest.raises(LibertyError, match="not given together"):
+        delays(parse(text), load_cell("sedge_xor2_1"))
+
+
 def test_model_text():
-    text = model(load_cell("sedge_inv_1"), {("A", "Y"): (0.1154, 0.1031)}, "lib/sedge_typ_1p20V_25C.lib")
+    text = model(load_cell("sedge_inv_1"), {("A", "Y", None): (0.1154, 0.1031)}, "lib/sedge_typ_1p20V_25C.lib")
     assert "module sedge_inv_1 (Y, A);" in text
     assert "assign Y = ~A;" in text
     assert "(A => Y) = (0.115, 0.103);" in text

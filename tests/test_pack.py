@@ -1,7 +1,7 @@
 import pytest
 
 from sedge.place import SolveError
-from sedge.route import Geometry, contacts, pack
+from sedge.route import Geometry, pack, strip_rows
 from sedge.template import load_template
 
 
@@ -24,7 +24,7 @@ def test_rows_start_at_the_named_end(geometry):
     height = 3 * (g.cont + g.cont_space)
     top_first = pack(g, 0, height, True)
     bottom_first = pack(g, 0, height, False)
-    assert top_first[-1][1] == height - g.cont_in_activ
+    assert top_first[0][1] == height - g.cont_in_activ
     assert bottom_first[0][0] == g.cont_in_activ
     assert top_first != bottom_first
 
@@ -37,8 +37,8 @@ def test_keep_limits_drop_rows(geometry):
     assert pack(g, 0, 200, False, keep_high=last_cap - 1) == rows[:-1]
     first_cap = rows[0][0] - g.m1_endcap
     top_rows = pack(g, 0, 200, True)
-    assert pack(g, 0, 200, True, keep_low=top_rows[0][0] - g.m1_endcap) == top_rows
-    assert pack(g, 0, 200, True, keep_low=top_rows[0][0] - g.m1_endcap + 1) == top_rows[1:]
+    assert pack(g, 0, 200, True, keep_low=top_rows[-1][0] - g.m1_endcap) == top_rows
+    assert pack(g, 0, 200, True, keep_low=top_rows[-1][0] - g.m1_endcap + 1) == top_rows[:-1]
     assert first_cap >= 0
 
 
@@ -51,6 +51,6 @@ def test_no_room_fails(geometry):
 def test_signal_strip_keeps_off_the_rail(geometry):
     g = geometry
     for kind, width in (("n", g.n_max), ("p", g.p_max)):
-        for bottom, top in contacts(g, kind, width, True):
+        for bottom, top in strip_rows(g, kind, width, False):
             assert bottom - g.m1_endcap >= g.rail_clear
             assert top + g.m1_endcap <= g.height - g.rail_clear

@@ -4,7 +4,7 @@ import pytest
 
 from sedge.cdl import load_cell
 from sedge.cost import cost
-from sedge.place import PLACE_LIMIT, SolveError, place
+from sedge.place import PLACE_LIMIT, SolveError, mirrored, place
 from sedge.route import ROUTE_LIMIT, Geometry, route
 
 UNPROVED = r"ended (FEASIBLE|UNKNOWN) within its deterministic limit"
@@ -28,7 +28,7 @@ def test_tiny_placement_limit_stops():
 def test_tiny_routing_limit_stops(solved, template, name):
     cell, placement, _ = solved(name)
     with pytest.raises(SolveError, match=UNPROVED):
-        route(cell, placement, template, limit=0.01)
+        route(cell, placement, template, limit=0.001)
 
 
 # objective against the evaluator
@@ -65,10 +65,16 @@ def test_excluded_placement_is_not_repeated(solved):
 
 
 def test_every_placement_excluded_gives_none():
-    # two devices on two columns each, either way round: 16 placements
+    # two devices on columns 0 and 1 with no column empty (0 0, 0 1 or 1 0), either way round: 12
     cell = load_cell("sedge_inv_1")
     found = []
     while (placement := place(cell, exclude=found)) is not None:
         found.append(placement.key())
-        assert len(found) <= 16
-    assert len(set(found)) == 16
+        assert len(found) <= 12
+    assert len(set(found)) == 12
+
+
+def test_mirror_routes_like_its_placement(solved, template):
+    cell, placement, routed = solved("sedge_buf_2")
+    mirror = route(cell, mirrored(cell, placement), template, routed.sites)
+    assert mirror is not None and mirror.objective == routed.objective

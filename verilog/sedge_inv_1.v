@@ -8,7 +8,7 @@ module sedge_inv_1 (Y, A);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.115, 0.103);
+    (A => Y) = (0.115, 0.102);
   endspecify
 endmodule
 `endcelldefine

@@ -1,0 +1,20 @@
+* inverter of eight parallel fingers of each type
+.SUBCKT inv8 Y A VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MN1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MN2 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MN3 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MN4 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MN5 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MN6 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MN7 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MP1 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MP2 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MP3 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MP4 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MP5 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MP6 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MP7 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+.ENDS

@@ -1,0 +1,145 @@
+import json
+
+import pytest
+
+from sedge import ROOT, draw
+from sedge.build import synthesise
+from sedge.cdl import load_cell
+from sedge.cost import cost
+from sedge.place import PLACE_LIMIT, SolveError, place
+from sedge.route import Geometry, Router, free_tracks
+
+CASES = ROOT / "tests/cases/solver"
+
+
+@pytest.fixture(scope="module")
+def geometry(template):
+    return Geometry(template)
+
+
+def um(geometry, value):
+    return geometry.u(value)
+
+
+# track freedoms over one-contact strips, from the drawn geometry
+
+def test_track_2_over_a_vss_strap_needs_a_wide_finger(geometry):
+    g = geometry
+    assert 2 in free_tracks(g, "n", um(g, 0.74), 1, rail=True)
+    assert 2 not in free_tracks(g, "n", um(g, 0.55), 1, rail=True)
+    assert 1 not in free_tracks(g, "n", um(g, 0.74), 1, rail=True)
+
+
+def test_track_1_over_an_nmos_signal_strip(geometry):
+    g = geometry
+    assert 1 in free_tracks(g, "n", g.n_max, 1, rail=False)
+    assert 1 not in free_tracks(g, "n", g.n_max, 2, rail=False)
+
+
+def test_tracks_6_and_7_over_a_pmos_signal_strip(geometry):
+    g = geometry
+    assert {6, 7} <= set(free_tracks(g, "p", g.p_max, 1, rail=False))
+    # a second contact reaches track 6; track 7 stays free until the third
+    assert 6 not in free_tracks(g, "p", g.p_max, 2, rail=False)
+    assert 7 in free_tracks(g, "p", g.p_max, 2, rail=False)
+    assert 7 not in free_tracks(g, "p", g.p_max, 3, rail=False)
+
+
+def test_vdd_strap_blocks_the_outer_pmos_tracks(geometry):
+    g = geometry
+    assert set(free_tracks(g, "p", g.p_max, 1, rail=True)) == {1, 2, 3, 4, 5}
+
+
+# M1.d on a series stack
+
+def inner_metal(routed, net):
+    shapes = [shape for shape in routed.shapes if shape.net == net and shape.layer == "m1"]
+    contacts = [shape for shape in routed.shapes if shape.net == net and shape.layer == "cont"]
+    area = sum(polygon.area() for polygon in draw.region(shapes).each()) * routed.unit ** 2
+    return area, len(contacts)
+
+
+def test_inner_strip_meets_m1_area(template):
+    cell = load_cell("nand2", CASES)
+    routed, _, _ = Router(cell, place(cell), template).solve(60)
+    area, contacts = inner_metal(routed, "mid")
+    assert area >= template.rules.value("M1.d")
+    assert contacts == 2
+
+
+def test_inner_strip_without_the_area_constraint_takes_one_contact(template):
+    # the least-wire solve prefers one contact, so the constraint is what holds M1.d
+    cell = load_cell("nand2", CASES)
+    router = Router(cell, place(cell), template)
+    router.least_area = lambda: None
+    routed, _, _ = router.solve(60)
+    area, contacts = inner_metal(routed, "mid")
+    assert contacts == 1 and area < template.rules.value("M1.d")
+
+
+# split trunks
+
+def test_a_net_that_needs_two_trunks_routes(solved, template):
+    cell, placement, routed = solved("sedge_xor2_1")
+    assert any(len(segments) == 2 for segments in routed.trunks.values())
+    one_trunk = Router(cell, placement, template, routed.sites, "metal2")
+    one_trunk.topologies = lambda net: [None]
+    assert one_trunk.solve(60)[0] is None
+
+
+# cases that stopped the build before
+
+def test_chain_objective_equals_evaluated_cost(template):
+    cell = load_cell("chain4", CASES)
+    _, routed, _ = synthesise(cell, template)
+    assert routed.objective == cost(routed, Geometry(template).wire)
+
+
+def test_identical_fingers_place_within_the_limit(template):
+    cell = load_cell("inv8", CASES)
+    placement = place(cell)
+    assert placement.count == 8 and placement.work < PLACE_LIMIT
+    # one jumper joins the eight gates, so the trunk of A reaches one column of the run only
+    routed, _, _ = Router(cell, placement, template).solve(60)
+    assert routed is not None and routed.sites == 10
+
+
+def test_rounds_limit_stops(template):
+    with pytest.raises(SolveError, match="no placement routes"):
+        synthesise(load_cell("sedge_inv_1"), template, rounds=0)
+    assert synthesise(load_cell("sedge_inv_1"), template, rounds=1)[1].sites == 3
+
+
+# the library cells keep their widths
+
+@pytest.mark.parametrize("name, sites", [("sedge_inv_1", 3), ("sedge_buf_2", 5), ("sedge_tie_1", 4)])
+def test_widths_kept(solved, name, sites):
+    assert solved(name)[2].sites <= sites
+
+
+# solve report
+
+def test_solve_report(built):
+    report = json.loads((built / "solve" / "sedge_xor2_1.json").read_text())
+    assert report["sites"] == 8 and report["stage"] == "metal2"
+    first = report["rounds"][0]
+    assert (first["sites"], first["stage"], first["routed"]) == (7, "plain", False)
+    for item in report["rounds"]:
+        assert item["route_model"]["variables"] > 0 and item["route_model"]["constraints"] > 0
+        assert item["route_work"] >= 0 and item["place_work"] >= 0
+
+
+def test_metal2_needs_the_source(template):
+    cell = load_cell("sedge_inv_1")
+    router = Router(cell, place(cell), template, stage="metal2")
+    assert router.strap_tracks == []
+
+
+# capacity probe
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the placement of the 28-device mirror full adder ends "
+                                       "FEASIBLE, unproved, within the placement limit")
+def test_mirror_full_adder_capacity_probe(template):
+    cell = load_cell("fa_mirror", CASES)
+    _, routed, _ = synthesise(cell, template)
+    assert routed is not None
