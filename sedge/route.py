@@ -950,17 +950,10 @@ class Router:
                 continue
             can_left, can_right = segment.last[0] <= jog.gap, segment.first[0] > jog.gap
             for track, literal in segment.tracks.items():
-                enforce = [literal, jog.touch[track]]
-                if can_left and can_right:
-                    side = model.NewBoolVar("")
-                    model.Add(segment.right + gap <= jog.x).OnlyEnforceIf(enforce + [side])
-                    model.Add(jog.x + gap <= segment.left).OnlyEnforceIf(enforce + [side.Not()])
-                elif can_left:
-                    model.Add(segment.right + gap <= jog.x).OnlyEnforceIf(enforce)
-                elif can_right:
-                    model.Add(jog.x + gap <= segment.left).OnlyEnforceIf(enforce)
-                else:
-                    model.AddBoolOr([item.Not() for item in enforce])
+                self.one_side([literal, jog.touch[track]],
+                              lambda literals, segment=segment: model.Add(segment.right + gap <= jog.x).OnlyEnforceIf(literals),
+                              lambda literals, segment=segment: model.Add(jog.x + gap <= segment.left).OnlyEnforceIf(literals),
+                              can_left, can_right)
 
     def reach(self, segment):
         """Where an active trunk must pass: past first and up to last in every arrangement, as
@@ -999,6 +992,20 @@ class Router:
         column, offset = shape_end
         return column < point[0] or (column == point[0] and offset + apart <= point[1])
 
+    def one_side(self, enforce, first, second, can_first, can_second):
+        """Holds two things apart in x by one of two placements, each stated as a function of its
+        enforcement literals; where neither can hold, the choices in enforce exclude each other."""
+        if can_first and can_second:
+            side = self.model.NewBoolVar("")
+            first(enforce + [side])
+            second(enforce + [side.Not()])
+        elif can_first:
+            first(enforce)
+        elif can_second:
+            second(enforce)
+        else:
+            self.model.AddBoolOr([item.Not() for item in enforce])
+
     def keep_clear(self, segment, literal, shape, option, apart):
         """A trunk stops short of a shape on a side that it can reach; one that must pass it excludes it."""
         model, half = self.model, self.g.wire // 2
@@ -1015,24 +1022,15 @@ class Router:
         def left_of(literals):
             model.Add(segment.right + half <= self.at(shape.ref_lo, shape.x_lo) - apart).OnlyEnforceIf(literals)
 
-        if can_right and can_left:
-            side = model.NewBoolVar("")
-            right_of(enforce + [side])
-            left_of(enforce + [side.Not()])
-        elif can_right:
-            right_of(enforce)
-        elif can_left:
-            left_of(enforce)
-        else:
-            model.AddBoolOr([item.Not() for item in enforce])
+        self.one_side(enforce, right_of, left_of, can_right, can_left)
 
     def pad_clear(self, centre, literals, shape, option, apart):
         """A Via1 pad, taller than its trunk, stays apart from a shape that the trunk itself may pass."""
         model, half = self.model, self.g.pad[0] // 2
-        enforce = literals + ([option.literal] if option is not None else [])
-        side = model.NewBoolVar("")
-        model.Add(centre - half >= self.at(shape.ref_hi, shape.x_hi) + apart).OnlyEnforceIf(enforce + [side])
-        model.Add(centre + half <= self.at(shape.ref_lo, shape.x_lo) - apart).OnlyEnforceIf(enforce + [side.Not()])
+        self.one_side(literals + ([option.literal] if option is not None else []),
+                      lambda enforce: model.Add(centre - half >= self.at(shape.ref_hi, shape.x_hi) + apart).OnlyEnforceIf(enforce),
+                      lambda enforce: model.Add(centre + half <= self.at(shape.ref_lo, shape.x_lo) - apart).OnlyEnforceIf(enforce),
+                      True, True)
 
     def trunks_apart(self, first, second, track):
         model, g = self.model, self.g
@@ -1040,16 +1038,10 @@ class Router:
         enforce = [first.tracks[track], second.tracks[track]]
         first_left = self.before((first.last[0], first.last[1] + gap), second.first, 0)
         second_left = self.before((second.last[0], second.last[1] + gap), first.first, 0)
-        if first_left and second_left:
-            side = model.NewBoolVar("")
-            model.Add(first.right + gap <= second.left).OnlyEnforceIf(enforce + [side])
-            model.Add(second.right + gap <= first.left).OnlyEnforceIf(enforce + [side.Not()])
-        elif first_left:
-            model.Add(first.right + gap <= second.left).OnlyEnforceIf(enforce)
-        elif second_left:
-            model.Add(second.right + gap <= first.left).OnlyEnforceIf(enforce)
-        else:
-            model.AddBoolOr([item.Not() for item in enforce])
+        self.one_side(enforce,
+                      lambda literals: model.Add(first.right + gap <= second.left).OnlyEnforceIf(literals),
+                      lambda literals: model.Add(second.right + gap <= first.left).OnlyEnforceIf(literals),
+                      first_left, second_left)
 
     def least_area(self):
         """Every net's Metal1 meets M1.d, counted without the overlaps of its shapes."""
