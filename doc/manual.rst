@@ -223,7 +223,7 @@ The objective is the width in sites first and the length of all Metal1 and Metal
 
 A placement is routed in three stages, each tried only when the one before is proved infeasible, because each multiplies the size of the model: trunks linked on their own strips only (plain), then also by jogs (spread), then also by Metal2 straps on the Metal2 tracks that ``[metal2]`` of ``CELL.toml`` lists (metal2). A placement that no stage routes is excluded with its mirror image, which routes the same because the Metal2 grid is symmetric in a whole-site cell, and placement is solved again. Every width is tried with up to 20 placements before the next width, starting from the narrowest that the first placement's columns allow. Both models run with one worker, a fixed seed and a deterministic-time limit, so a layout is the same on every machine. A solve that ends short of a proved optimum or proved infeasibility stops the build, as does a cell that no width up to two sites past the narrowest routes. The objective that the routing solver reports must also equal the cost that ``sedge.cost`` computes from the routed shapes, or the build stops.
 
-The build prints, and ``build/solve/CELL.json`` records, the width, the placements excluded, the model size (variables and constraints) and deterministic work of every placement and routing solve, the stage that routed, and each net's trunks and wire length.
+The build prints, and ``build/solve/CELL.json`` records, the width, the placements excluded, the model size (variables and constraints) and deterministic work of every placement that was routed and of each of its routing stages, the stage that routed, and each net's trunks and wire length.
 
 .. list-table::
    :header-rows: 1

@@ -20,7 +20,8 @@ ROUNDS = 20
 def synthesise(cell, template, rounds=ROUNDS):
     """Place and route in turn at the least width first. At each width a placement that does not
     route is excluded with its mirror image, up to a fixed count of rounds; then the next width
-    is tried. Returns the placement, the routed cell and the record of every round."""
+    is tried. Returns the placement, the routed cell and the record of every placement tried,
+    with the routing stages that it went through."""
     record = []
     first = place(cell)
     if first is None:
@@ -28,16 +29,19 @@ def synthesise(cell, template, rounds=ROUNDS):
     narrowest = least_sites(cell, first, template)
     for sites in range(narrowest, narrowest + EXTRA_SITES + 1):
         excluded = []
-        for attempt in range(rounds):
-            placement = place(cell, excluded)
+        for _ in range(rounds):
+            # the first placement of every width is the one already solved
+            placement = place(cell, excluded) if excluded else first
             if placement is None or least_sites(cell, placement, template) > sites:
                 break
+            entry = {"sites": sites, "columns": placement.count, "place_model": placement.size,
+                     "place_work": round(placement.work, 4) if excluded or not record else 0.0, "stages": []}
+            record.append(entry)
             # Metal2 straps only where the source allows them and Metal1 and poly are proved infeasible
             for stage in STAGES if cell.source.get("metal2") else STAGES[:-1]:
                 routed, size, work = Router(cell, placement, template, sites, stage).solve(ROUTE_LIMIT)
-                record.append({"sites": sites, "placement": attempt, "columns": placement.count, "stage": stage,
-                               "place_model": placement.size, "place_work": round(placement.work, 4),
-                               "route_model": size, "route_work": round(work, 4), "routed": routed is not None})
+                entry["stages"].append({"stage": stage, "route_model": size, "route_work": round(work, 4),
+                                        "routed": routed is not None})
                 if routed is not None:
                     return placement, routed, record
             excluded.extend({placement.key(), mirrored(cell, placement).key()})
@@ -100,11 +104,11 @@ def build_cell(name, template, build=BUILD, cells=ROOT / "cells"):
         check_spacing(routed, template)
         check_area(routed, cell, template)
         report = {"cell": name, "sites": routed.sites, "width_um": round(routed.width * routed.unit, 3),
-                  "columns": placement.columns, "flips": placement.flips, "excluded_placements": len({(item["sites"], item["placement"]) for item in record}) - 1,
-                  "stage": record[-1]["stage"],
+                  "columns": placement.columns, "flips": placement.flips, "excluded_placements": len(record) - 1,
+                  "stage": record[-1]["stages"][-1]["stage"],
                   "rounds": record, "place_model": placement.size, "route_model": routed.size,
                   "place_work": round(sum(item["place_work"] for item in record), 4),
-                  "route_work": round(sum(item["route_work"] for item in record), 4),
+                  "route_work": round(sum(stage["route_work"] for item in record for stage in item["stages"]), 4),
                   "objective": routed.objective, "trunks": routed.trunks,
                   "wire_um": {net: round(length * routed.unit, 3)
                               for net, length in costs.wire_length(routed, geometry.wire).items()}}
@@ -126,7 +130,8 @@ def summary(report):
     return (f"{report['cell']}: {report['sites']} sites, {report['excluded_placements']} placements excluded; "
             f"placement {place_model['variables']} variables, {place_model['constraints']} constraints, "
             f"work {report['place_work']}; routing {route_model['variables']} variables, "
-            f"{route_model['constraints']} constraints, work {report['route_work']} in {len(report['rounds'])} solves")
+            f"{route_model['constraints']} constraints, work {report['route_work']} in "
+            f"{sum(len(item['stages']) for item in report['rounds'])} solves")
 
 
 def merge_lef(names, template, build=BUILD):

@@ -123,10 +123,13 @@ def test_solve_report(built):
     report = json.loads((built / "solve" / "sedge_xor2_1.json").read_text())
     assert report["sites"] == 8 and report["stage"] == "metal2"
     first = report["rounds"][0]
-    assert (first["sites"], first["stage"], first["routed"]) == (7, "plain", False)
+    assert first["sites"] == 7 and [stage["routed"] for stage in first["stages"]] == [False, False, False]
+    assert [stage["stage"] for stage in report["rounds"][-1]["stages"]] == ["plain", "spread", "metal2"]
     for item in report["rounds"]:
-        assert item["route_model"]["variables"] > 0 and item["route_model"]["constraints"] > 0
-        assert item["route_work"] >= 0 and item["place_work"] >= 0
+        assert item["place_model"]["variables"] > 0 and item["place_work"] >= 0
+        for stage in item["stages"]:
+            assert stage["route_model"]["variables"] > 0 and stage["route_model"]["constraints"] > 0
+            assert stage["route_work"] >= 0
 
 
 def test_metal2_needs_the_source(template):
