@@ -3,11 +3,11 @@ import json
 import pytest
 
 from sedge import ROOT, draw
-from sedge.build import synthesise
+from sedge.build import check_area, check_spacing, synthesise
 from sedge.cdl import load_cell
 from sedge.cost import cost
 from sedge.place import PLACE_LIMIT, SolveError, place
-from sedge.route import Geometry, Router, free_tracks
+from sedge.route import WIDTH_WEIGHT, Geometry, Routed, Router, Shape, free_tracks
 
 CASES = ROOT / "tests/cases/solver"
 
@@ -136,6 +136,8 @@ def test_metal2_needs_the_source(template):
     cell = load_cell("sedge_inv_1")
     router = Router(cell, place(cell), template, stage="metal2")
     assert router.strap_tracks == []
+    with pytest.raises(SolveError, match="no routing stage"):
+        Router(cell, place(cell), template, stage="nostage")
 
 
 # capacity probe
@@ -146,3 +148,40 @@ def test_mirror_full_adder_capacity_probe(template):
     cell = load_cell("fa_mirror", CASES)
     _, routed, _ = synthesise(cell, template)
     assert routed is not None
+
+
+# checks after the solve
+
+def flat(shapes, width=480):
+    return Routed("probe", 0.005, width, width // 96, shapes, {}, {}, 0, 0.0)
+
+
+def test_spacing_check_just_past_the_rule(geometry, template):
+    g = geometry
+    left = Shape("m1", "a", 100, 100 + g.wire, 300, 400, (), "bar")
+    apart = Shape("m1", "b", 100 + g.wire + g.m1_space, 100 + 2 * g.wire + g.m1_space, 300, 400, (), "bar")
+    check_spacing(flat([left, apart]), template)
+    closer = Shape("m1", "b", apart.x_lo - 1, apart.x_hi - 1, 300, 400, (), "bar")
+    with pytest.raises(SolveError, match="closer than their spacing rule"):
+        check_spacing(flat([left, closer]), template)
+    # shapes of one net are joined, not spaced
+    check_spacing(flat([left, Shape("m1", "a", closer.x_lo, closer.x_hi, 300, 400, (), "bar")]), template)
+
+
+def test_area_check_just_past_m1d(geometry, template):
+    cell = load_cell("sedge_inv_1")
+    height = 3600 // 40
+    assert 40 * height * geometry.unit ** 2 == pytest.approx(template.rules.value("M1.d"))
+    check_area(flat([Shape("m1", "Y", 100, 140, 300, 300 + height, (), "bar")]), cell, template)
+    with pytest.raises(SolveError, match="under M1.d"):
+        check_area(flat([Shape("m1", "Y", 100, 140, 300, 300 + height - 1, (), "bar")]), cell, template)
+
+
+def test_cost_counts_metal2_and_refuses_a_bad_wire(geometry):
+    g = geometry
+    strap = Shape("m2", "X", 100, 140, 100, 500, (), "m2_strap")
+    bar = Shape("m1", "X", 200, 200 + g.wire, 100, 300, (), "bar")
+    assert cost(flat([strap, bar]), g.wire) == 5 * WIDTH_WEIGHT + (400 - 40) + (200 - g.wire)
+    wide = Shape("m1", "X", 200, 201 + g.wire, 100, 300, (), "bar")
+    with pytest.raises(ValueError, match="not a wire"):
+        cost(flat([wide]), g.wire)
