@@ -3,7 +3,7 @@ CELLS := sedge_inv_1 sedge_buf_2 sedge_tie_1 sedge_tap_1 sedge_fill_1 sedge_xor2
 # cells with outputs, which are extracted and simulated
 LOGIC := sedge_inv_1 sedge_buf_2 sedge_tie_1 sedge_xor2_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C
-SYNTHESISER := $(filter-out sedge/characterize.py sedge/spice.py sedge/liberty.py sedge/verilog.py,$(wildcard sedge/*.py))
+SYNTHESISER := $(filter-out sedge/characterize.py sedge/spice.py sedge/liberty.py sedge/verilog.py sedge/platform.py,$(wildcard sedge/*.py))
 SOURCES := $(SYNTHESISER) tech/row.toml tech/sg13g2_rules.json
 CHARACTERISER := sedge/characterize.py sedge/spice.py sedge/logic.py sedge/cdl.py signoff/sedge.limits.toml
 
@@ -11,9 +11,16 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LIBS := $(CORNERS:%=build/lib/sedge_%.lib)
 MODELS := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all cells lef lib verilog rules template test pytest signoff clean
+# block flow: a fixed seed, and a thread count that leaves cores for the other stages
+FLOW_THREADS := 4
+FLOW_SEED := 1
+PLATFORM := build/platform/sedge
+BLOCK := build/block
+BLOCK_RESULTS := $(BLOCK)/flow/results/ihp-sg13g2/central_cells/base
 
-all: lef lib verilog
+.PHONY: all cells lef lib verilog platform block rules template test pytest signoff clean
+
+all: lef lib verilog block
 
 # python packages of requirements.txt, installed where they are missing
 build/requirements.done: requirements.txt
@@ -51,6 +58,25 @@ $(MODELS) &: $(LIBS) sedge/verilog.py
 	$(PYTHON) -m sedge verilog $(CELLS)
 
 verilog: $(MODELS)
+
+$(PLATFORM)/config.mk: build/lef/sedge.lef build/lib/sedge_typ_1p20V_25C.lib $(GDS) $(wildcard block/platform/*.in) sedge/platform.py
+	$(PYTHON) -m sedge platform $(CELLS)
+
+platform: $(PLATFORM)/config.mk
+
+$(BLOCK)/src/central_cells.v: block/central_cells.py
+	$(PYTHON) block/central_cells.py $@
+
+# the flow runs in a fresh folder; its log is printed only when it fails
+$(BLOCK)/6_final.odb $(BLOCK)/6_final.gds $(BLOCK)/6_final.def &: $(PLATFORM)/config.mk $(BLOCK)/src/central_cells.v block/config.mk block/central_cells.sdc
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set"; exit 1; }
+	rm -rf $(BLOCK)/flow && mkdir -p $(BLOCK)/flow
+	cd $(BLOCK)/flow && $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+		SEDGE_ROOT=$(CURDIR) NUM_CORES=$(FLOW_THREADS) OR_SEED=$(FLOW_SEED) > flow.log 2>&1 \
+		|| { tail -40 flow.log; echo "block flow failed, log in $(BLOCK)/flow/flow.log"; exit 1; }
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.def $(BLOCK_RESULTS)/6_final.v $(BLOCK)/
+
+block: $(BLOCK)/6_final.odb
 
 # regenerates the committed rule table from the installed kit
 rules: build/requirements.done

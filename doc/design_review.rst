@@ -31,8 +31,8 @@ A finding is covered when the test or run in its row exists and runs in ``make t
      - The routed check of the first block. The PDK's ``pdn.tcl`` draws 0.44 um Metal1 followpins, so a 0.16 um wire on track 1 lies 0.12 um from the followpin, under M1.b (0.18), and the followpin is wide metal, so M1.e (0.22) applies. Every cell passes alone and the routed GDS fails.
      - high
      - The block platform has its own ``pdn.tcl``, whose followpin width is the rail width of ``tech/row.toml``.
-     - A block-flow test that the followpin width equals the rail width of the LEF, and the routed check of ``signoff run``.
-     - not covered yet (the block flow, ``block:central_cells``, ``block:booth8_reduction`` and ``sedge:routed``)
+     - ``tests/test_platform.py``: the followpin width of the generated ``pdn.tcl`` equals the rail width of the LEF, and widths of 0.275, 0.265 and 0.44 um fail, as do rails of unequal width in either supply. ``python3 -m sedge platform`` makes the same check on every platform it writes. The routed check of ``signoff run`` passes DRC and LVS on the central-cells block. A probe run of that block with 0.44 um followpins, not part of CI, gave 21 M1.b and 21 M1.e violations in the routed check.
+     - covered
    * - R4. Enumerating every route of ``sedge_xor2_1`` cannot finish.
      - ``solver:enumerator:sedge_xor2_1`` with a Steiner routing model. One two-terminal net has 575,780,564 simple routes on 7 by 7 nodes and about 10^21 on the 7 by 16 grid of an 8-site xor2, so the run times out. A reduced Steiner model with one CP-SAT worker proved nothing on xor2 within 60 deterministic units. Placements of equal cost can also lead the enumerator to route a different placement from the solver's.
      - high

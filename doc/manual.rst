@@ -388,10 +388,81 @@ The figures below are read from the committed ``lib/sedge_typ_1p20V_25C.lib``, w
 
 The falling-output energy of the inverter is negative at fast input slews because the rising input couples charge into VDD through the PMOS gate while VDD delivers almost nothing. The rise and fall energies of one input cycle sum to 3.15 fJ for ``sedge_inv_1`` against 3.46 fJ for ``sg13g2_inv_1``. A non-unate input, such as A of ``sedge_xor2_1``, gets one timing group and one internal-power group for each state of the other inputs, each unate under its ``when`` and ``sdf_cond``, and its Verilog paths are conditional (``if (B == 1'b1) (A => X) = ...``).
 
+Using the library in OpenROAD-flow-scripts
+------------------------------------------
+
+``make platform`` writes an ORFS platform for the library into ``build/platform/sedge``. ``python3 -m sedge platform`` fills the templates of ``block/platform/`` with the values of ``tech/row.toml``, copies the library's LEF, typical Liberty and GDS into the platform's ``lef/``, ``lib/`` and ``gds/`` folders, and takes the technology LEF from the PDK. It then checks the Metal1 followpin width against the rails of the LEF, and every signal pin for a Via1 pad on a crossing of the Metal2 and Metal1 tracks and of the Metal2 and Metal3 tracks, and stops on a mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Variable or file
+     - Value
+   * - ``PLACE_SITE``
+     - ``sedge_core``
+   * - ``TECH_LEF``
+     - the PDK's ``sg13g2_tech.lef``
+   * - ``SC_LEF``, ``LIB_FILES``, ``GDS_FILES``
+     - ``lef/sedge.lef``, ``lib/sedge_typ_1p20V_25C.lib`` and ``gds/*.gds`` of the platform
+   * - ``TIEHI_CELL_AND_PORT``, ``TIELO_CELL_AND_PORT``
+     - ``sedge_tie_1 HI``, ``sedge_tie_1 LO``
+   * - ``MIN_BUF_CELL_AND_PORTS``, ``ABC_DRIVER_CELL``
+     - ``sedge_buf_2 A X``, ``sedge_buf_2``
+   * - ``FILL_CELLS``
+     - ``sedge_fill_1``
+   * - ``MIN_ROUTING_LAYER``, ``MAX_ROUTING_LAYER``
+     - Metal2, Metal5
+   * - ``make_tracks.tcl``
+     - Metal1 to Metal5 at 0.48 um in x from an offset of 0.24 um, and at 0.42 um in y from 0
+   * - ``tapcell.tcl``
+     - ``sedge_tap_1`` as tap and row-end cell, at a distance of 36 um
+   * - ``pdn.tcl``
+     - Metal1 followpins 0.27 um wide, and 1.2 um Metal4 stripes at a pitch of 13.44 um carrying the VDD and VSS pins
+   * - ``setRC.tcl``, ``fastroute.tcl``, ``sg13g2.lyt``, ``rcx_patterns.rules``
+     - those of the PDK's ORFS platform in ``$FLOW_HOME/platforms/ihp-sg13g2``
+
+The followpins are as wide as the cells' rails. The PDK's own ``pdn.tcl`` draws 0.44 um followpins, which come within M1.b of a wire on track 1 and are wide metal under M1.e. With them, the central-cells block described below gave 21 M1.b and 21 M1.e violations in the routed check, in a probe run that is not part of CI.
+
+A design uses the platform by setting two variables in its ``config.mk`` and running the flow's Makefile with ``DESIGN_CONFIG`` pointing at that file:
+
+.. code-block:: make
+
+   export PLATFORM = ihp-sg13g2
+   export PLATFORM_DIR = /path/to/sedge-forge/build/platform/sedge
+
+``PLATFORM`` keeps the PDK's name, because the flow reads the GDS layer map from the platform folder of that name in ``$FLOW_HOME``. The tracks are laid from the die origin, so ``DIE_AREA`` should start at the origin and ``CORE_AREA`` at multiples of 0.48 um in x and 3.36 um in y, which keeps each pin pad on a track crossing. The library has no flip-flop, latch or clock buffer, so a design must be combinational or time its ports against a virtual clock. Only the typical corner is in the platform.
+
+The central-cells block
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``block/central_cells.py`` writes the block as a netlist of library cells: a parity tree of 15 XORs over 16 inputs, four XORs that invert each group parity of four inputs under a select bit, and the whole parity through XORs with both tie levels, two inverters and two buffers. Yosys maps nothing in it, because every gate is already an instance. ``block/config.mk`` places it on a core of 84 sites by 8 rows, and ``block/central_cells.sdc`` times it from port to port against a 2.5 ns virtual clock with 20 % of the period at each port. ``make block`` runs the flow in ``build/block/flow`` with ``OR_SEED`` 1 and 4 threads (``FLOW_SEED`` and ``FLOW_THREADS`` of the Makefile) and copies ``6_final.odb``, ``.gds``, ``.def`` and ``.v`` into ``build/block``, where the routed check of ``signoff run`` reads them. Every cell of the library appears there at least twice, and a new cell joins the block in the landing that adds it.
+
+The figures below are from the ``make block`` run of the landing that added the platform.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Value
+   * - Instances (21 taps and 282 fill cells among them)
+     - 357
+   * - Cell area without fill, and core utilisation
+     - 629.0 um², 58.0 %
+   * - Routed wire length (Metal2, Metal3)
+     - 585 um (361 um, 224 um)
+   * - Worst setup and hold slack, typical corner (OpenSTA with the flow's SPEF)
+     - 0.54 ns, 1.17 ns
+   * - KLayout DRC with the PDK's deck, and LVS (``signoff run``)
+     - no violation, 396 devices match
+
+The flow adds a ``sedge_buf_2`` at each of the 27 ports, so the block holds 29 buffers. ``block/config.mk`` turns timing-driven global placement off, because it begins by removing every buffer, those of the netlist included.
+
 Parts not built yet
 -------------------
 
-The central arithmetic cells, the study benches and the blocks are not built, and ``signoff/pending`` lists each of them. Three requirements are fixed for those parts now.
+The central arithmetic cells, the study benches and the partial-product reduction block are not built, and the central-cells block lacks the full adder and the compressor. ``signoff/pending`` lists each of them. Three requirements are fixed for those parts now.
 
 Study testbenches
    Every input of a study testbench must be driven through a ``sedge_inv_1`` for every cell compared, the references built from PDK cells included. The supply energy of those drivers is counted with the cell's, and delay is measured from the drivers' inputs. A transmission-gate cell passes charge from its inputs to its load, which an ideal source would supply out of sight of the energy figure. (``study:bench:gates_vs_kit``, ``study:bench:cmp42_kit``, ``study:bench:cmp42_arrangement``, ``sedge:spec:cmp42_energy_gain``)

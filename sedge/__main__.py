@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from sedge import build, characterize, liberty, rules, template, verilog
+from sedge import build, characterize, liberty, platform, rules, template, verilog
 
 COMMANDS = {
     "rules": rules.main,
@@ -11,6 +11,7 @@ COMMANDS = {
     "characterize": characterize.main,
     "liberty": liberty.main,
     "verilog": verilog.main,
+    "platform": platform.main,
 }
 
 

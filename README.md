@@ -27,13 +27,15 @@ covers each.
 
 ## Use
 
-    make         # installs missing Python packages, builds build/gds, build/lef, build/lib, build/verilog
+    make         # installs missing Python packages, builds the library views and the block
     make test    # pytest, then the sign-off run
 
 The build needs Python 3.11 (`make` installs the packages of `requirements.txt` where they are
 missing), the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, and the `signoff` command, whose
-`signoff extract` writes the netlists that are characterised. `make test` also calls OpenROAD,
-KLayout, Magic, Netgen and Icarus Verilog.
+`signoff extract` writes the netlists that are characterised. The block `central_cells` is placed
+and routed by OpenROAD-flow-scripts from `$FLOW_HOME` on the library's own platform, which the
+build writes into `build/platform/sedge`. `make test` also calls OpenROAD, KLayout, Magic, Netgen
+and Icarus Verilog.
 `make rules` rewrites the committed rule table `tech/sg13g2_rules.json` from the kit's DRC deck.
 
 ## Sign-off
