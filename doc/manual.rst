@@ -448,10 +448,10 @@ The figures below are from the ``make block`` run of the landing that added the 
      - Value
    * - Instances (21 taps and 282 fill cells among them)
      - 357
-   * - Cell area without fill, and core utilisation
+   * - Cell area with the taps and without the fill, and core utilisation
      - 629.0 um², 58.0 %
-   * - Routed wire length (Metal2, Metal3)
-     - 585 um (361 um, 224 um)
+   * - Routed wire length
+     - 586 um (361 um on Metal2, 224 um on Metal3, as the router rounds them)
    * - Worst setup and hold slack, typical corner (OpenSTA with the flow's SPEF)
      - 0.54 ns, 1.17 ns
    * - KLayout DRC with the PDK's deck, and LVS (``signoff run``)
