@@ -14,7 +14,7 @@ MODELS := $(CELLS:%=build/verilog/%.v)
 # block flow: a fixed seed, and a thread count that leaves cores for the other stages
 FLOW_THREADS := 4
 FLOW_SEED := 1
-PLATFORM := build/platform/sedge
+PLATFORM_FOLDER := build/platform/sedge
 BLOCK := build/block
 BLOCK_RESULTS := $(BLOCK)/flow/results/ihp-sg13g2/central_cells/base
 
@@ -59,16 +59,16 @@ $(MODELS) &: $(LIBS) sedge/verilog.py
 
 verilog: $(MODELS)
 
-$(PLATFORM)/config.mk: build/lef/sedge.lef build/lib/sedge_typ_1p20V_25C.lib $(GDS) $(wildcard block/platform/*.in) sedge/platform.py
+$(PLATFORM_FOLDER)/config.mk: build/lef/sedge.lef build/lib/sedge_typ_1p20V_25C.lib $(GDS) $(wildcard block/platform/*.in) sedge/platform.py
 	$(PYTHON) -m sedge platform $(CELLS)
 
-platform: $(PLATFORM)/config.mk
+platform: $(PLATFORM_FOLDER)/config.mk
 
 $(BLOCK)/src/central_cells.v: block/central_cells.py
 	$(PYTHON) block/central_cells.py $@
 
 # the flow runs in a fresh folder; its log is printed only when it fails
-$(BLOCK)/6_final.odb $(BLOCK)/6_final.gds $(BLOCK)/6_final.def &: $(PLATFORM)/config.mk $(BLOCK)/src/central_cells.v block/config.mk block/central_cells.sdc
+$(BLOCK)/6_final.odb $(BLOCK)/6_final.gds $(BLOCK)/6_final.def &: $(PLATFORM_FOLDER)/config.mk $(BLOCK)/src/central_cells.v block/config.mk block/central_cells.sdc
 	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set"; exit 1; }
 	rm -rf $(BLOCK)/flow && mkdir -p $(BLOCK)/flow
 	cd $(BLOCK)/flow && $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \

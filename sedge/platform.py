@@ -62,7 +62,6 @@ def values_for(template, kit_platform, tech_lef):
         "TAP_CELL": template.taps["cell"],
         "TAP_DISTANCE": number(template.taps["distance"]),
         "RAIL_WIDTH": number(template.rails["width"]),
-        "TRACKS": template.row["tracks"],
         "X_PITCH": number(template.metal2["pitch"]),
         "X_OFFSET": number(template.metal2["offset"]),
         "Y_PITCH": number(template.row["track_pitch"]),
@@ -91,7 +90,8 @@ def write_platform(cells, target=TARGET, build=ROOT / "build"):
         if not path.is_file():
             raise PlatformError(f"missing {path}")
 
-    values = values_for(load_template(), kit_platform, tech_lef)
+    template = load_template()
+    values = values_for(template, kit_platform, tech_lef)
     if target.exists():
         shutil.rmtree(target)
     for folder, paths in views.items():
@@ -107,7 +107,7 @@ def write_platform(cells, target=TARGET, build=ROOT / "build"):
     lef = (target / "lef/sedge.lef").read_text()
     try:
         check_followpins((target / "pdn.tcl").read_text(), lef)
-        check_tracks((target / "make_tracks.tcl").read_text(), lef, load_template())
+        check_tracks((target / "make_tracks.tcl").read_text(), lef, template)
     except PlatformError:
         shutil.rmtree(target)
         raise
