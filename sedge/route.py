@@ -409,7 +409,14 @@ class Router:
         self.places = {}
         self.joinable = {}
         self.metal2_straps = {}
-        self.strap_tracks = list(cell.source.get("metal2", {}).get("tracks", [])) if metal2 else []
+        straps = cell.source.get("metal2", {}) if metal2 else {}
+        self.strap_tracks = list(straps.get("tracks", []))
+        # nets that may take a strap, every signal net where the source names none
+        signal = set(cell.nets()) - {cell.power, cell.ground}
+        self.strap_nets = set(straps.get("nets", signal))
+        if not self.strap_nets <= signal:
+            raise SolveError(f"{cell.name}: [metal2] nets names {sorted(self.strap_nets - signal)}, "
+                             f"which are not signal nets of the cell")
         self.gate_net = {k: net for net, columns in self.gate_columns.items() for k in columns}
         self.pins = {}
         self.margin = {"m1": g.m1_space // 2, "poly": g.poly_space // 2, "cont": 0,
@@ -482,7 +489,7 @@ class Router:
         # or on a Metal2 strap that the cell's source allows, between a trunk for the NMOS side
         # and one for the PMOS side, with the gate contacts on either
         kinds = {strip.kind for strip in strips}
-        for index in self.strap_tracks:
+        for index in self.strap_tracks if net in self.strap_nets else []:
             for gates in ("n", "p"):
                 sides = kinds | ({gates} if columns else set())
                 if sides == {"n", "p"}:
@@ -652,11 +659,24 @@ class Router:
             shapes.append(Shape("m2", net, x - via // 2 - enclosure, x + via // 2 + enclosure, bottom, top, (), "m2_strap"))
             self.options.append(Option(net, shapes, top - bottom - (via + 2 * enclosure), 0, literal=literal))
         self.metal2_straps.setdefault(index, []).append(topology)
+        self.island_areas(parts, topology)
+
+    def island_areas(self, parts, topology):
+        """A strap splits its net's Metal1 into two islands, and each meets M1.d on its own, counted
+        from the same lower bound as a whole net."""
+        g, model = self.g, self.model
+        for segment in parts:
+            terms = [option.area * option.literal for place in segment.attach for option in self.place_options(place) if option.area]
+            terms.append((segment.right - segment.left) * g.wire + g.wire * g.wire * segment.active)
+            model.Add(sum(terms) >= g.least_area).OnlyEnforceIf(topology)
 
     def jumper(self, net, run):
         """A poly jumper on one gap track along a run of the net's gate columns; the run then needs
         a gate contact on one of its columns only."""
         g, model = self.g, self.model
+        # a jumper on any other net would cross the gate lines between its ends
+        if tuple(run) not in self.runs(net):
+            raise SolveError(f"{self.cell.name}: a poly jumper of {net} over columns {list(run)} is not a run of its gate lines")
         chosen = []
         for track in g.contact_tracks:
             y = g.tracks[track]

@@ -6,8 +6,8 @@ from sedge import ROOT, draw
 from sedge.build import check_area, check_spacing, synthesise
 from sedge.cdl import load_cell
 from sedge.cost import cost
-from sedge.place import PLACE_LIMIT, SolveError, place
-from sedge.route import WIDTH_WEIGHT, Geometry, Routed, Router, Shape, free_tracks
+from sedge.place import PLACE_LIMIT, Placement, SolveError, place
+from sedge.route import ROUTE_LIMIT, WIDTH_WEIGHT, Geometry, Routed, Router, Shape, free_tracks, least_sites
 
 CASES = ROOT / "tests/cases/solver"
 
@@ -85,6 +85,77 @@ def test_a_net_that_needs_two_trunks_routes(solved, template):
     one_trunk = Router(cell, placement, template, routed.sites, "metal2")
     one_trunk.topologies = lambda net: [None]
     assert one_trunk.solve(60)[0] is None
+
+
+# cross-coupled transmission gates
+
+def column_gates(cell, placement):
+    found = {}
+    for device in cell.devices:
+        found.setdefault(placement.columns[device.name], set()).add(device.gate)
+    return found
+
+
+def test_bare_cross_coupled_pair_routes_on_a_strap(template):
+    # A0 and A1 alternate around the pair (PMOS row A0, S, Y, SN, A1 over NMOS row A1, S, Y, SN, A0)
+    cell = load_cell("tg_pair", CASES)
+    placement = place(cell)
+    assert all(len(gates) == 1 for gates in column_gates(cell, placement).values())
+    assert placement.count == 2
+    sites = least_sites(cell, placement, template)
+    for stage in ("plain", "spread"):
+        assert Router(cell, placement, template, sites, stage).solve(ROUTE_LIMIT)[0] is None
+    routed = Router(cell, placement, template, sites, "metal2").solve(ROUTE_LIMIT)[0]
+    assert routed is not None and routed.sites == sites
+    assert {shape.net for shape in routed.shapes if shape.role == "m2_strap"} == {"A0"}
+    assert routed.objective == cost(routed, Geometry(template).wire)
+    check_spacing(routed, template)
+    check_area(routed, cell, template)
+
+
+def test_pair_islands_meet_m1_area_only_with_their_own_bound(template):
+    # the strap leaves A0 two Metal1 islands, which the bound on the whole net lets fall short
+    cell = load_cell("tg_pair", CASES)
+    placement = place(cell)
+    router = Router(cell, placement, template, least_sites(cell, placement, template), "metal2")
+    router.island_areas = lambda parts, topology: None
+    routed = router.solve(ROUTE_LIMIT)[0]
+    with pytest.raises(SolveError, match="Metal1 of A0 is .* under M1.d"):
+        check_area(routed, cell, template)
+
+
+def test_split_poly_column_is_refused(template):
+    # both devices of the A0 gate in one column would put S and SN on one poly line
+    cell = load_cell("tg_pair", CASES)
+    split = Placement({"MP1": 0, "MN1": 0, "MP2": 1, "MN2": 1}, {"MP1": True, "MN1": True, "MP2": False, "MN2": False},
+                      2, 0, 0.0)
+    with pytest.raises(SolveError, match=r"column 0 holds gates of \['S', 'SN'\]"):
+        Router(cell, split, template)
+
+
+def test_jumper_on_a_data_net_is_refused(template):
+    cell = load_cell("inv8", CASES)
+    router = Router(cell, place(cell), template)
+    router.columns()
+    run, = router.runs("A")
+    router.jumper("A", run)
+    with pytest.raises(SolveError, match="not a run of its gate lines"):
+        router.jumper("Y", run)
+    # in the pair the selects alternate, so no net has a run
+    pair = load_cell("tg_pair", CASES)
+    router = Router(pair, place(pair), template)
+    router.columns()
+    assert [router.runs(net) for net in ("A0", "A1", "Y", "S", "SN")] == [[]] * 5
+    with pytest.raises(SolveError, match="not a run of its gate lines"):
+        router.jumper("S", (0, 1))
+
+
+def test_strap_nets_must_be_signal_nets(template):
+    cell = load_cell("tg_pair", CASES)
+    for named in (["A2"], ["VDD"]):
+        cell.source["metal2"]["nets"] = named
+        with pytest.raises(SolveError, match="not signal nets"):
+            Router(cell, place(cell), template, stage="metal2")
 
 
 # cases that stopped the build before
