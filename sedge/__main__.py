@@ -1,12 +1,13 @@
 import argparse
 import sys
 
-from sedge import build, characterize, liberty, platform, rules, template, verilog
+from sedge import build, characterize, liberty, logic, platform, rules, template, verilog
 
 COMMANDS = {
     "rules": rules.main,
     "template": template.main,
     "build": build.main,
+    "check": logic.main,
     "lef": build.lef_main,
     "characterize": characterize.main,
     "liberty": liberty.main,

@@ -1,8 +1,9 @@
+import argparse
 import itertools
 import re
 from dataclasses import dataclass
 
-from sedge.cdl import Cell, CellError
+from sedge.cdl import Cell, CellError, load_cell
 
 # most gate nets tried at both levels together when relaxation alone leaves them unsettled
 MAX_TRIED_NETS = 4
@@ -379,3 +380,18 @@ def check_paths(cell: Cell):
     if paths:
         port, output, vector = paths[0]
         raise LogicError(f"{cell.name}: input {port} conducts to output {output} at inputs {vector}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m sedge check")
+    parser.add_argument("cells", nargs="+")
+    options = parser.parse_args(argv)
+    try:
+        for name in options.cells:
+            cell = load_cell(name)
+            check_function(cell)
+            check_paths(cell)
+            print(f"{name}: the stated functions hold at switch level, and no input conducts to an output")
+    except CellError as error:
+        raise SystemExit(f"sedge check: {error}")
+    return 0

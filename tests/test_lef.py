@@ -1,4 +1,5 @@
 import re
+import tomllib
 
 import klayout.db as db
 import pytest
@@ -7,7 +8,7 @@ from sedge import ROOT
 from sedge.build import merge_lef
 from sedge.cdl import load_cell
 
-CELLS = sorted(path.stem for path in (ROOT / "cells").glob("*.toml"))
+CELLS = sorted(tomllib.loads((ROOT / "signoff/sedge.toml").read_text())["library"]["cells"])
 PIN_LAYER = (8, 2)
 LABEL_LAYER = (8, 25)
 BOUNDARY_LAYER = (189, 4)

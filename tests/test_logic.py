@@ -1,4 +1,7 @@
 import itertools
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -270,3 +273,31 @@ def test_nested_mux_groups_right():
 def test_constants():
     assert table("1", []) == {(): 1}
     assert table("0 | A & 1", ["A"]) == {(0,): 0, (1,): 1}
+
+
+# the function check as a command, which the multiplexer fault runs
+
+def check_command(folder, *names):
+    return subprocess.run([sys.executable, "-m", "sedge", "check", *names], cwd=folder, capture_output=True, text=True)
+
+
+def test_check_command_passes_on_the_multiplexer():
+    result = check_command(ROOT, "sedge_mux2_1", "sedge_xor2_1")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.count("no input conducts to an output") == 2
+
+
+def test_check_command_fails_on_the_planted_swap(tmp_path):
+    for folder in ("sedge", "cells"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
+    patch = ROOT / "tests/faults/mux2_swapped_inputs.patch"
+    assert patch.read_text().startswith("This is a deliberate test bug")
+    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, check=True, capture_output=True)
+    result = check_command(tmp_path, "sedge_mux2_1")
+    assert result.returncode == 1
+    assert "stated S ? A1 : A0 gives" in result.stderr
+
+
+def test_check_command_fails_on_a_missing_cell():
+    result = check_command(ROOT, "sedge_nocell_1")
+    assert result.returncode == 1 and "no generator source" in result.stderr
