@@ -464,7 +464,8 @@ def characterise_arc(job, arc, leak):
 
 
 def pin_capacitance(job, pin, leak):
-    """Charge over swing of one input pin in every state of the other inputs; the largest is kept."""
+    """Charge over swing of one input pin in every state of the other inputs. The largest is kept
+    for the Liberty, and each state's figures are recorded beside it."""
     cell, corner = job.cell, job.corner
     others = [name for name in cell.inputs if name != pin]
     sides = [tuple(zip(others, levels)) for levels in itertools.product((0, 1), repeat=len(others))]
@@ -473,14 +474,15 @@ def pin_capacitance(job, pin, leak):
     deck = Deck(cell, corner, job.netlist, job.library, job.section, pin, loaded, job.max_capacitance)
     timings = {f"s{state}": deck.transient(f"s{state}", side, slew, load) for state, side in enumerate(sides)}
     results = deck.run(job.folder / f"pin_{pin}", job.osdi)
-    rise, fall = [], []
+    states = []
     for state, side in enumerate(sides):
         tag = f"s{state}"
         _, _, _, up = window(cell, corner, results, tag, pin, side, timings[tag], "w1", leak)
         _, _, _, down = window(cell, corner, results, tag, pin, side, timings[tag], "w2", leak)
-        rise.append(up)
-        fall.append(down)
-    return {"rise_capacitance": max(rise), "fall_capacitance": max(fall), "transients": deck.count}
+        states.append({"when": dict(side), "rise_capacitance": up, "fall_capacitance": down})
+    return {"rise_capacitance": max(state["rise_capacitance"] for state in states),
+            "fall_capacitance": max(state["fall_capacitance"] for state in states),
+            "states": states, "transients": deck.count}
 
 
 def prepare(name, corner, build=BUILD, cells=ROOT / "cells", pdk=None):

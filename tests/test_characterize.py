@@ -156,11 +156,19 @@ def gate_capacitance(cell, pin, cards=CARDS):
             continue
         card = cards[device.model]
         width, length = device.width * 1e-6, device.length * 1e-6
-        oxide = EPSILON_OXIDE / card["toxo"]
-        channel = length + card["lvaro"] * (1 + card["lvarl"] * 1e-6 / length) - 2 * card["lap"] + card["dlq"]
-        overlap = oxide * card["lov"] + card["cfrw"] / 1e-6
-        total += oxide * width * channel + 2 * overlap * width
+        total += channel(card, width, length) + 2 * overlap(card) * width
     return total * 1e12
+
+
+def channel(card, width, length):
+    """Oxide capacitance over the capacitive channel of one device, in F from sizes in m."""
+    capacitive = length + card["lvaro"] * (1 + card["lvarl"] * 1e-6 / length) - 2 * card["lap"] + card["dlq"]
+    return EPSILON_OXIDE / card["toxo"] * width * capacitive
+
+
+def overlap(card):
+    """Overlap and outer fringe of one gate edge, in F per m of width."""
+    return EPSILON_OXIDE / card["toxo"] * card["lov"] + card["cfrw"] / 1e-6
 
 
 def wiring(netlist, net):
@@ -550,3 +558,147 @@ endmodule
     result = subprocess.run([tool("vvp"), "-n", str(binary)], capture_output=True, text=True, check=True)
     seen = [(int(level), float(time)) for level, time in re.findall(r"^X (\S) (\S+)$", result.stdout, re.MULTILINE)]
     assert seen == expected
+
+
+# a pass-gate input
+
+MUX = "sedge_mux2_1"
+
+# sg13g2_moslv_parm.lib, .model sg13g2_lv_nmos_psp and sg13g2_lv_pmos_psp, which mos_tt leaves unscaled.
+# With swjuncap = 3 the model puts cjorbot on the area, cjorgat on the gate edge (w) and cjorsti on
+# the rest of the perimeter. Each part falls with reverse bias as (1 + V / vbir) ** -p.
+JUNCTIONS = {
+    "sg13_lv_nmos": {"cjorbot": 9.7636e-4, "cjorsti": 2.5279e-11, "cjorgat": 3e-11,
+                     "vbirbot": 0.70829, "vbirsti": 0.79368, "vbirgat": 2.0,
+                     "pbot": 0.31309, "psti": 0.27362, "pgat": 0.5424},
+    "sg13_lv_pmos": {"cjorbot": 8.6306e-4, "cjorsti": 3.1915e-11, "cjorgat": 2.7474e-11,
+                     "vbirbot": 0.7686, "vbirsti": 1.7036, "vbirgat": 1.399,
+                     "pbot": 0.3618, "psti": 0.2548, "pgat": 0.6475},
+}
+SCALES = {"u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+SIZES = {"w", "l", "ad", "pd", "as", "ps"}
+
+
+def spice_value(text):
+    if text[-1:] in SCALES:
+        return float(text[:-1]) * SCALES[text[-1]]
+    return float(text)
+
+
+def extracted_devices(netlist):
+    """Terminals, model and sizes (in m and m2) of every device line of an extracted netlist."""
+    found = []
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "Xx":
+            continue
+        try:
+            sizes = {name: spice_value(value) for name, value in (word.split("=") for word in words[6:])}
+        except ValueError:
+            sizes = {}
+        if len(words) < 6 or words[5] not in JUNCTIONS or not SIZES <= set(sizes):
+            raise ValueError(f"{netlist.name}: device line not understood: {line}")
+        found.append({"drain": words[1], "gate": words[2], "source": words[3], "model": words[5], **sizes})
+    return found
+
+
+def junction(card, area, perimeter, width, swing):
+    """Junction charge per volt of one diffusion over a full reverse swing, in F."""
+    total = 0.0
+    for part, size in (("bot", area), ("sti", max(perimeter - width, 0.0)), ("gat", width)):
+        built_in, grading = card[f"vbir{part}"], card[f"p{part}"]
+        charge = built_in / (1 - grading) * ((1 + swing / built_in) ** (1 - grading) - 1)
+        total += card[f"cjor{part}"] * size * charge / swing
+    return total
+
+
+def driven_capacitance(netlist, nets, swing=1.2):
+    """Charge per volt that an input draws while the nets follow it, in pF, by term.
+
+    A device with both diffusions on the nets conducts and adds its whole channel. A gate held
+    off the nets adds the overlap of each of its diffusions on them. A wiring capacitor between
+    two of the nets carries no charge. Bias dependence of channel and overlap is left out."""
+    terms = dict.fromkeys(("gate", "junction", "channel", "overlap", "wiring"), 0.0)
+    for device in extracted_devices(netlist):
+        card, width, length = CARDS[device["model"]], device["w"], device["l"]
+        ends = [end for end, net in (("d", device["drain"]), ("s", device["source"])) if net in nets]
+        for end in ends:
+            terms["junction"] += junction(JUNCTIONS[device["model"]], device[f"a{end}"], device[f"p{end}"], width, swing)
+        if device["gate"] in nets:
+            terms["gate"] += channel(card, width, length) + 2 * overlap(card) * width
+        else:
+            terms["overlap"] += len(ends) * overlap(card) * width
+            if len(ends) == 2:
+                terms["channel"] += channel(card, width, length)
+
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("Cw") and (words[1] in nets) != (words[2] in nets):
+            terms["wiring"] += float(words[3])
+    return {term: value * 1e12 for term, value in terms.items()}
+
+
+@pytest.fixture(scope="session")
+def mux_pin(tmp_path_factory):
+    """Pin A0 of sedge_mux2_1 through the characteriser's own leakage and pin capacitance runs.
+
+    cases/characterize/sedge_mux2_1.spice stands in for the extraction until the layout is routed.
+    The hand figures read their sizes from it, so the extraction can replace it as it is."""
+    netlist = CASES / f"{MUX}.spice"
+    if not netlist.is_file():
+        pytest.fail(f"no netlist of {MUX} at {netlist}")
+    pdk()
+    build = tmp_path_factory.mktemp("mux")
+    (build / "extracted").mkdir()
+    shutil.copy(netlist, build / "extracted")
+    job = characterize.prepare(MUX, typical(), build=build)
+    leak = {characterize.key(state["when"]): state["supply_pw"] for state in characterize.leakage(job)}
+    return characterize.pin_capacitance(job, "A0", leak)
+
+
+def test_pin_records_every_side_state(mux_pin):
+    states = mux_pin["states"]
+    assert [state["when"] for state in states] == [{"A1": 0, "S": 0}, {"A1": 0, "S": 1},
+                                                   {"A1": 1, "S": 0}, {"A1": 1, "S": 1}]
+    assert mux_pin["transients"] == len(states)
+    for edge in ("rise_capacitance", "fall_capacitance"):
+        assert mux_pin[edge] == max(state[edge] for state in states)
+
+
+def test_mux_pin_capacitance_matches_device_sizes(mux_pin):
+    # With S low A0 drives mux through the open pass gate, with S high only its own diffusions.
+    # The hand figures come within 10 % of the stand-in's. The bound of 25 % leaves room for the
+    # coupling of an extraction to switching nets, and still fails a halved or doubled figure.
+    netlist = CASES / f"{MUX}.spice"
+    (selected,) = [state for state in mux_pin["states"] if state["when"] == {"A1": 0, "S": 0}]
+    (deselected,) = [state for state in mux_pin["states"] if state["when"] == {"A1": 0, "S": 1}]
+    for state, nets in ((selected, {"A0", "mux"}), (deselected, {"A0"})):
+        terms = driven_capacitance(netlist, nets)
+        assert terms["wiring"] > 0 and terms["junction"] > 0
+        hand = sum(terms.values())
+        for measured in (state["rise_capacitance"], state["fall_capacitance"]):
+            assert abs(measured / hand - 1) < 0.25, (state["when"], measured, terms)
+    assert deselected["rise_capacitance"] < selected["rise_capacitance"] / 2
+
+
+def test_mux_without_netlist_fails(tmp_path):
+    with pytest.raises(SpiceError, match="no extracted netlist"):
+        characterize.prepare(MUX, typical(), build=tmp_path)
+
+
+@pytest.mark.parametrize("pattern, replacement", [
+    (r" as=\S+", ""),
+    (r" sg13_lv_\w+ .*", ""),
+    (r"\bw=(\S+)", r"w=\1\1"),
+    (r"sg13_lv_", "sg13_hv_"),
+], ids=["no source area", "no model", "two numbers", "unknown model"])
+def test_garbled_mux_device_fails(tmp_path, pattern, replacement):
+    lines = (CASES / f"{MUX}.spice").read_text().splitlines()
+    at = next(index for index, line in enumerate(lines) if line[:1] in "Xx" and "A0" in line.split()[1:4])
+    garbled = re.sub(pattern, replacement, lines[at], count=1)
+    assert garbled != lines[at]
+    lines[at] = garbled
+    path = tmp_path / f"{MUX}.spice"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="device line not understood"):
+        driven_capacitance(path, {"A0"})
