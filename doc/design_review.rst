@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The findings of the first review of the plan, held before any design work, are R1 to R15, and the table holds those that the design has acted on. The cases of a second review, S1 to S3, were found by reading the plan and the specification, and none of them was simulated.
+The findings of the first review of the plan, held before any design work, are R1 to R15, and the table holds those that the design has acted on. The cases of a second review, S1 to S3, were found by reading the plan and the specification, and none of them was simulated. S4 was found by routing the multiplexer in probe runs.
 
 A finding is covered when the test or run in its row exists and runs in ``make test``. It is not covered yet when the part that its test needs is not built, and the rows of ``signoff/pending`` that stand for that part are named. An open finding has no agreed fix.
 
@@ -44,7 +44,7 @@ A finding is covered when the test or run in its row exists and runs in ``make t
      - high
      - The function of every output is stated in ``cells/CELL.toml``, and the Liberty function and Verilog model are written from it alone. The build of a fault remakes only the GDS of the patched cell.
      - ``tests/test_logic.py`` compares each stated function with the switch-level function of the schematic and fails on a mismatch, and ``sedge build`` stops on the same check. ``sedge.liberty`` and ``sedge.verilog`` take every function from ``CELL.toml`` alone (``tests/test_liberty.py``), and the logic check of ``signoff run`` compares both views with the extracted transistors. The two schematic faults of ``signoff run``.
-     - not covered yet (``sedge_mux2_1`` and ``sedge_fa_1`` are not built, so their faults are not planted, ``fault:mux2_swapped_inputs`` and ``fault:fa_carry_cut``)
+     - covered for the multiplexer's schematic by the fault ``mux2_swapped_inputs``, whose layout and views are not built yet (``library:cell:sedge_mux2_1``). Not covered yet for the full adder (``fault:fa_carry_cut``)
    * - R6. Internal power subtracts the load's C V² on falling outputs too.
      - The energy item of the arcs check of ``sedge_inv_1``, A to Y. VDD does not charge the load on a falling output, so each fall entry comes out near minus C V² (about -0.43 pJ at 0.3 pF and 1.2 V) against the PDK's 0.001 to 0.011 pJ. At 1 fF the rise plus fall energy is off by a factor of 1.9, past the 1.35 that sign-off allows. The wildcard rows ``sedge:arcs:*`` and ``sedge:liberty:*`` would hide it.
      - medium
@@ -78,8 +78,8 @@ A finding is covered when the test or run in its row exists and runs in ``make t
    * - R11. One-contact strips break M1.d on series stacks.
      - The PDK's XOR topology as ``sedge_xor2_1``. The inner nodes of the NMOS and PMOS series stacks are shared strips with no other terminal. A one-contact strip is 0.16 by 0.26 um, 0.0416 um² against M1.d (0.09 um²), and a least-wire objective prefers it.
      - high
-     - The Metal1 area of every net, strips included, is a constraint of the routing model, counted from a lower bound that leaves out every overlap. After the solve, ``sedge build`` measures every merged net against M1.d and stops on a shortfall.
-     - ``tests/test_route.py``: the inner strip of a NAND2 whose Metal1 is that strip alone takes two contacts and meets M1.d, and with the area constraint removed the same solve takes one contact and fails it. drc of ``sedge_xor2_1`` in ``signoff run``.
+     - The Metal1 area of every net, strips included, is a constraint of the routing model, counted from a lower bound that leaves out every overlap. A Metal2 strap splits its net into two Metal1 islands, and each island has its own bound. After the solve, ``sedge build`` measures every merged net against M1.d and stops on a shortfall.
+     - ``tests/test_route.py``: the inner strip of a NAND2 whose Metal1 is that strip alone takes two contacts and meets M1.d, and with the area constraint removed the same solve takes one contact and fails it. The bare transmission-gate pair, routed with a strap on A0, meets M1.d on both islands, and with the island bounds removed one island of A0 comes out at 0.0697 um² and fails. drc of ``sedge_xor2_1`` in ``signoff run``.
      - covered
    * - R13. Relaxation alone rejects the tie cell.
      - ``sedge_tie_1``. HI and LO drive each other's keepers and no gate sits on a rail, so relaxation leaves both held while they drive gates.
@@ -87,12 +87,18 @@ A finding is covered when the test or run in its row exists and runs in ``make t
      - Held gate-driving nets on a feedback loop are tried at 0 and 1, at most four of them, and exactly one self-consistent assignment must remain.
      - ``tests/test_logic.py``: the tie cell passes, a cross-coupled pair with no drive (two consistent states) fails, a ring of three inverters (none) fails, four tried nets pass and five fail, and the build of ``sedge_tie_1``.
      - covered
+   * - R14. The planted schematic faults stop the build instead of failing a check.
+     - The data inputs of ``sedge_mux2_1`` swapped in its CDL. ``sedge build`` refuses the schematic on the function check, no GDS is written, and sign-off counts the failed build as no catch.
+     - high
+     - The fault runs the project's own function check, ``python3 -m sedge check sedge_mux2_1``, as its command, with the message that it prints. Nothing in the build is switched off to let a fault through.
+     - The fault ``mux2_swapped_inputs`` of ``signoff run``, and ``tests/test_logic.py``, which runs the command on the clean sources and on a copy with the patch applied.
+     - covered for the multiplexer. Not covered yet for the full adder (``fault:fa_carry_cut``)
    * - R15. The stated routing freedoms do not hold for transmission gates and narrow fingers.
      - A cross-coupled transmission-gate pair, whose data nets alternate around it and cannot cross in Metal1 and poly at the contacted pitch. Track 2 over a one-contact VSS strap keeps M1.b only on NMOS fingers of 0.72 um or more, 0.01 um short on the XOR's 0.55 um pull-downs.
      - medium
      - Jumpers carry gate nets only. The router takes every track freedom from the drawn strips of each finger. A jog in a spread gap, or a Metal2 strap that ``CELL.toml`` allows, links two trunks of a net.
-     - ``tests/test_route.py`` for the track part: track 2 over a one-contact VSS strap is free on a 0.74 um finger and blocked on a 0.55 um one, track 1 over a one-contact NMOS signal strip and tracks 6 and 7 over a one-contact PMOS signal strip are free, and a second contact blocks track 1 and track 6 (track 7 only at the third). The freedoms come from the spacing test that the router states between shapes.
-     - covered for the track part. The pair is not covered yet (``sedge_mux2_1``, ``library:cell:sedge_mux2_1``)
+     - ``tests/test_route.py``: track 2 over a one-contact VSS strap is free on a 0.74 um finger and blocked on a 0.55 um one, track 1 over a one-contact NMOS signal strip and tracks 6 and 7 over a one-contact PMOS signal strip are free, and a second contact blocks track 1 and track 6 (track 7 only at the third). The freedoms come from the spacing test that the router states between shapes. For the pair, ``tests/cases/solver/tg_pair`` is proved unroutable in the plain and spread stages and routes in the Metal2 stage with a strap on A0 only. A placement that puts both devices of one transmission gate in a column is refused for its split poly line, and a poly jumper on a data net, or on a select whose run the other select's line interrupts, is refused.
+     - covered. ``sedge_mux2_1``, the first cell that holds a pair, does not route yet (``library:cell:sedge_mux2_1``)
    * - S1. The study energy leaves out the charge that transmission-gate cells draw through their inputs.
      - ``sedge_mux2_1`` as a plain transmission-gate multiplexer, with S = 0 and A0 rising. The A0 source charges the internal node and the output load through the open gate, and VDD delivers almost nothing, while a PDK cell charges the same load from its counted supply. The energy ratio can meet 0.8 with no lower total energy, the transmission-gate XORs of the compressor gain over static CMOS in the same way, and the ideal source hides the heavier input load from the delay. This affects the rows ``mux2_energy_vs_kit``, ``cmp42_energy_vs_kit`` and ``cmp42_mux_vs_cmos_energy``.
      - high
@@ -103,7 +109,7 @@ A finding is covered when the test or run in its row exists and runs in ``make t
      - A multiplexer of two transmission gates and a select inverter, with ``sedge_inv_1`` driving A0, S = 0 and 50 fF on X. The driver charges its own wire, the pin and the 50 fF through the gate, but Liberty gives A0 one fixed capacitance and the A0-to-X table was measured from a stiff ramp. Timing analysis never loads the driver with the 50 fF and reports too short a delay, chained multiplexers or compressors add to the error, and every arc still matches its own re-simulation.
      - high
      - Every output of a cell is driven by its own static inverter or buffer stage, with no conducting path from an input pin to an output pin in any input state. The switch-level evaluator checks this on the schematic, and ``sedge build`` stops on a path.
-     - ``tests/test_logic.py``: a transmission-gate multiplexer whose data pins reach X is reported with the pins and the input state, and every library cell passes.
+     - ``tests/test_logic.py``: a transmission-gate multiplexer whose data pins reach X is reported with the pins and the input state, and every cell source of ``cells/`` passes, the schematic of ``sedge_mux2_1`` included.
      - covered for the check. Its first transmission-gate cells are not built yet (``library:cell:sedge_mux2_1`` and ``library:cell:sedge_cmp42_1``)
    * - S3. The internal power of a multi-output cell is counted once for each output that switches.
      - ``sedge_cmp42_1`` with B = 1, C = 0, D = 0 and X1IN = 1, and A rising. The input sum goes from 2 to 3, so S and X1OUT rise and CO falls. The cell draws one supply energy E, but a table of supply energy per arc puts E into A to S, A to X1OUT and A to CO, less only each arc's load energy, and a power tool reports about 3E. The full adder gives about 2E whenever S and CO both switch, and every single arc still agrees with its own re-simulation.
@@ -111,3 +117,9 @@ A finding is covered when the test or run in its row exists and runs in ``make t
      - The internal energy of each event is divided among the outputs that switch, so that their tables sum to it once.
      - ``internal_energy`` of ``sedge.characterize`` divides the energy, and ``tests/test_characterize.py`` checks it on made-up numbers for an event in which two outputs switch. One full-adder event and one compressor event tested against the total supply energy.
      - not covered yet (``sedge_fa_1`` and ``sedge_cmp42_1``, ``library:cell:sedge_fa_1`` and ``library:cell:sedge_cmp42_1``)
+   * - S4. The transmission-gate multiplexer does not route at its 10-site goal.
+     - ``sedge_mux2_1`` as a select inverter, a cross-coupled transmission-gate pair and two output inverters, 10 devices in at least 7 columns. The placer's first placements, three gate pairs and four lone devices, did not route at 10 sites, with or without Metal2 straps on A0 and A1. The arrangement with every gate pair in its own column between diffusion breaks needs a column empty in both rows, which the placer never makes. It routed at 11 sites with straps on A0 and A1. At 10 sites its routing model with straps on every net held a routed solution that was not proved within 60 units.
+     - high
+     - open
+     - The probe runs that ``doc/manual.rst`` describes under the multiplexer, none of them in CI.
+     - open (``library:cell:sedge_mux2_1``, ``sedge:goals:sedge_mux2_1.area_um2``)

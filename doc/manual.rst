@@ -127,6 +127,8 @@ Each cell has two sources in ``cells/``. ``CELL.cdl`` is the schematic, with sg1
 
 The switch-level evaluator gives every net the value 0, 1 or held for each input vector. It starts from the rails and the inputs and relaxes the conducting paths until nothing changes, so its cost grows with the number of devices: the 64-device, 39-net compressor case of ``tests/cases/logic/`` settles within 8 relaxation steps for every vector. A net that no conducting path reaches is held, which is normal for the inner node of a series stack. Where relaxation leaves gate-driving nets on a feedback loop held, as in ``sedge_tie_1``, whose outputs drive each other's keepers, those nets (at most 4) are tried at 0 and 1, and exactly one self-consistent assignment must remain. An output or a gate-driving net that is held or driven to both levels, several consistent assignments, or none, stop the build with the net and the input vector. A second check stops the build where a conducting path joins an input pin to an output pin in some input state.
 
+``python3 -m sedge check CELL`` runs these two checks alone, without a solve, and exits with the failing net and input vector. The planted fault ``mux2_swapped_inputs`` of ``signoff/sedge.toml`` runs it, because ``sedge build`` refuses the patched schematic and a build that stops is no catch for sign-off.
+
 Widths are the SIZE of the committed LEF, and areas are those widths times the 3.36 um row height. All gates are 0.13 um long, and device widths are in um.
 
 .. list-table::
@@ -211,17 +213,17 @@ Routing takes one placement at one width and solves its geometry in a second CP-
    * - gate contact
      - on track 3 or 4, at the gate line or one contact shift to either side, with a drop to the trunk's track
    * - GatPoly jumper
-     - along a run of neighbouring gate columns of one net, on a gap track, after which the run needs one gate contact
+     - along a run of neighbouring gate columns of one net, on a gap track, after which the run needs one gate contact. Any other net's jumper would cross the gate lines between its ends, and the router refuses it
    * - pin
      - a Via1 pad on a trunk of the port's net, centred on a Metal2 track
 
 A terminal reaches its trunk by a vertical bar from its strip or a drop from its gate contact, so whether a track can pass over a diffusion row follows from the drawn strips of each finger. Over a one-contact NMOS signal strip track 1 is free, and over a one-contact PMOS signal strip tracks 6 and 7 are free. A second PMOS contact takes track 6, and a third takes track 7. Track 2 passes over a one-contact VSS strap only on an NMOS finger of 0.72 um or more, so the 0.55 um pull-downs of ``sedge_xor2_1`` block it. A VDD strap blocks tracks 6 and 7 on every PMOS finger.
 
-Two shapes exclude each other, or force their anchors apart, only when they can come closer than the spacing rule of their layers (M1.b, Gat.b, Cnt.b, and Gat.d from GatPoly off its own device to other diffusion). The pairs are found among shapes near each other in x, so the model grows with the columns and tracks and not with the square of all shapes. Shapes of one net that do not touch keep the same distance, because the PDK's deck checks notches too, unless they both cross the band of the trunk that joins them. The Metal1 of every net, its strips included, meets M1.d, with its area counted from a lower bound that leaves out every overlap. An inner node of a series stack, whose Metal1 is one strip, therefore holds two contacts. Signal Metal1 keeps M1.b from the rails, and every layer keeps half of its spacing from the cell edges, so abutted cells meet the rules. After the solve, ``sedge build`` checks the spacing of every pair of drawn shapes of different nets and the M1.d area of every merged net, and the drawing closes each net's Metal1 by half of M1.b to fill the notch that a taller pad leaves beside a bar of its own net.
+Two shapes exclude each other, or force their anchors apart, only when they can come closer than the spacing rule of their layers (M1.b, Gat.b, Cnt.b, and Gat.d from GatPoly off its own device to other diffusion). The pairs are found among shapes near each other in x, so the model grows with the columns and tracks and not with the square of all shapes. Shapes of one net that do not touch keep the same distance, because the PDK's deck checks notches too, unless they both cross the band of the trunk that joins them. The Metal1 of every net, its strips included, meets M1.d, with its area counted from a lower bound that leaves out every overlap. An inner node of a series stack, whose Metal1 is one strip, therefore holds two contacts. A Metal2 strap leaves its net two Metal1 islands, one on each trunk, and each island meets M1.d on its own by the same bound. Signal Metal1 keeps M1.b from the rails, and every layer keeps half of its spacing from the cell edges, so abutted cells meet the rules. After the solve, ``sedge build`` checks the spacing of every pair of drawn shapes of different nets and the M1.d area of every merged net, and the drawing closes each net's Metal1 by half of M1.b to fill the notch that a taller pad leaves beside a bar of its own net.
 
 The objective is the width in sites first and the length of all Metal1 and Metal2 wire second, each shape counted along its run less its end caps. Every synthesised cell so far states the area objective.
 
-A placement is routed in three stages, each tried only when the one before is proved infeasible, because each multiplies the size of the model: trunks linked on their own strips only (plain), then also by jogs (spread), then also by Metal2 straps on the Metal2 tracks that ``[metal2]`` of ``CELL.toml`` lists (metal2). A placement that no stage routes is excluded with its mirror image, which routes the same because the Metal2 grid is symmetric in a whole-site cell, and placement is solved again. Every width is tried with up to 20 placements before the next width, starting from the narrowest that the first placement's columns allow. Both models run with one worker, a fixed seed and a deterministic-time limit, so a layout is the same on every machine. A solve that ends short of a proved optimum or proved infeasibility stops the build, as does a cell that no width up to two sites past the narrowest routes. The objective that the routing solver reports must also equal the cost that ``sedge.cost`` computes from the routed shapes, or the build stops.
+A placement is routed in three stages, each tried only when the one before is proved infeasible, because each multiplies the size of the model: trunks linked on their own strips only (plain), then also by jogs (spread), then also by Metal2 straps on the Metal2 tracks that ``[metal2]`` of ``CELL.toml`` lists (metal2). Its ``nets`` key, where given, names the only nets that may take a strap, which keeps the model small. A name that is not a signal net of the cell stops the build. A placement that no stage routes is excluded with its mirror image, which routes the same because the Metal2 grid is symmetric in a whole-site cell, and placement is solved again. Every width is tried with up to 20 placements before the next width, starting from the narrowest that the first placement's columns allow. Both models run with one worker, a fixed seed and a deterministic-time limit, so a layout is the same on every machine. A solve that ends short of a proved optimum or proved infeasibility stops the build, as does a cell that no width up to two sites past the narrowest routes. The objective that the routing solver reports must also equal the cost that ``sedge.cost`` computes from the routed shapes, or the build stops.
 
 The build prints, and ``build/solve/CELL.json`` records, the width, the placements excluded, the model size (variables and constraints) and deterministic work of every placement that was routed and of each of its routing stages, the stage that routed, and each net's trunks and wire length.
 
@@ -313,7 +315,7 @@ Every table starts from the PDK's index. The slews are 0.0186, 0.0966, 0.174, 0.
    * - timing sense
      - From the stated function: positive or negative unate where every side state agrees, otherwise non-unate.
    * - pin capacitance
-     - Charge that the input source delivers over a whole window, once the cell has settled, divided by VDD, for a rising and a falling input. The largest over every state of the other inputs is kept, at a slew of 0.174 ns and the second load.
+     - Charge that the input source delivers over a whole window, once the cell has settled, divided by VDD, for a rising and a falling input. The largest over every state of the other inputs is kept, at a slew of 0.174 ns and the second load. ``build/char/CELL/CORNER.json`` records each state's figures beside it. Where an input passes a transmission gate, the charge includes the node beyond the open gate, loaded as the cell loads it.
    * - internal power
      - Energy from VDD in the window of one input edge, less the leakage of that time. The load's C V² comes off only on a rising output, the one edge on which VDD charges it. When several outputs switch in one event, the rest is divided among them.
    * - leakage
@@ -469,6 +471,11 @@ Study testbenches
 
 Output stages
    Every output of a cell must be driven by its own static inverter or buffer stage, with no conducting path from an input pin to an output pin in any input state. Without it, the load of a transmission-gate output falls on the driver of a data pin, which Liberty timing does not see. ``sedge build`` checks the rule on the schematic with the switch-level evaluator. (``library:cell:sedge_mux2_1``, ``library:cell:sedge_cmp42_1``)
+
+Transmission-gate multiplexer
+   ``cells/sedge_mux2_1.cdl`` holds the schematic: a select inverter, two full-swing transmission gates from A0 and A1 onto an inner node, and two inverters from that node to X. The function check passes, and no input conducts to X. The cell has no layout yet. The gates are drawn cross-coupled, so A0 and A1 alternate around the pair and must cross once. The bare pair of ``tests/cases/solver/tg_pair`` is proved unroutable in Metal1 and poly, and it routes at 4 sites with a Metal2 strap on A0.
+
+   Probe runs of this landing, outside CI, routed the multiplexer at fixed placements. At 10 sites none of the first 21 placements of the placer routed in Metal1 and poly, and none of the first 6 routed with straps allowed on A0 and A1. The placer never leaves a column empty in both rows, so it does not offer the arrangement in which each gate pair shares its column and the select inverter, the transmission gates and the output inverters stand between diffusion breaks. All 24 placements of that arrangement were proved unroutable at 10 sites with straps on A0 and A1. One of them routed at 11 sites. With straps allowed on every net, five of them held a routed solution at 10 sites that the solver did not prove optimal within 60 units, which the build refuses. The runs of that arrangement used a router that also let a poly jumper join the gate lines of one net across an empty column, which this landing does not keep. (``library:cell:sedge_mux2_1``, ``sedge:goals:sedge_mux2_1.area_um2``)
 
 Internal energy of multi-output cells
    The characteriser divides the internal energy of each event among the outputs that switch in it, so that their internal-power tables sum to that energy once. Its test uses made-up numbers, because no built cell has two outputs that switch together. One full-adder event and one compressor event are to be tested against the total supply energy when those cells are built. (``library:cell:sedge_fa_1``, ``library:cell:sedge_cmp42_1``)
