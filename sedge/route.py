@@ -409,8 +409,8 @@ class Router:
         self.places = {}
         self.joinable = {}
         self.metal2_straps = {}
-        straps = cell.source.get("metal2", {}) if metal2 else {}
-        self.strap_tracks = list(straps.get("tracks", []))
+        straps = cell.source.get("metal2", {})
+        self.strap_tracks = list(straps.get("tracks", [])) if metal2 else []
         # nets that may take a strap, every signal net where the source names none
         signal = set(cell.nets()) - {cell.power, cell.ground}
         self.strap_nets = set(straps.get("nets", signal))

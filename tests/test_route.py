@@ -154,8 +154,9 @@ def test_strap_nets_must_be_signal_nets(template):
     cell = load_cell("tg_pair", CASES)
     for named in (["A2"], ["VDD"]):
         cell.source["metal2"]["nets"] = named
-        with pytest.raises(SolveError, match="not signal nets"):
-            Router(cell, place(cell), template, stage="metal2")
+        for stage in ("plain", "metal2"):
+            with pytest.raises(SolveError, match="not signal nets"):
+                Router(cell, place(cell), template, stage=stage)
 
 
 # cases that stopped the build before
