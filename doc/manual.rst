@@ -475,7 +475,7 @@ Output stages
 Transmission-gate multiplexer
    ``cells/sedge_mux2_1.cdl`` holds the schematic: a select inverter, two full-swing transmission gates from A0 and A1 onto an inner node, and two inverters from that node to X. The function check passes, and no input conducts to X. The cell has no layout yet. The gates are drawn cross-coupled, so A0 and A1 alternate around the pair and must cross once. The bare pair of ``tests/cases/solver/tg_pair`` is proved unroutable in Metal1 and poly, and it routes at 4 sites with a Metal2 strap on A0.
 
-   Probe runs of this landing, outside CI, routed the multiplexer at fixed placements. At 10 sites none of the first 21 placements of the placer routed in Metal1 and poly, and none of the first 6 routed with straps allowed on A0 and A1. The placer never leaves a column empty in both rows, so it does not offer the arrangement in which each gate pair shares its column and the select inverter, the transmission gates and the output inverters stand between diffusion breaks. All 24 placements of that arrangement were proved unroutable at 10 sites with straps on A0 and A1. One of them routed at 11 sites. With straps allowed on every net, five of them held a routed solution at 10 sites that the solver did not prove optimal within 60 units, which the build refuses. The runs of that arrangement used a router that also let a poly jumper join the gate lines of one net across an empty column, which this landing does not keep. (``library:cell:sedge_mux2_1``, ``sedge:goals:sedge_mux2_1.area_um2``)
+   Probe runs of this landing, outside CI, routed the multiplexer at fixed placements. At 10 sites none of the first 21 placements of the placer routed in Metal1 and poly, and none of the first 6 routed with straps allowed on A0 and A1. The placer never leaves a column empty in both rows, so it does not offer the arrangement in which each gate pair shares its column and the select inverter, the transmission gates and the output inverters stand between diffusion breaks. All 24 placements of that arrangement were proved unroutable at 10 sites with straps on A0 and A1. One of them routed at 11 sites. With straps allowed on every net, five of them held a routed solution at 10 sites that the solver did not prove optimal within 60 units, which the build refuses. The 10-site runs of that arrangement used a router that also let a poly jumper join the gate lines of one net across an empty column, which this landing does not keep. The 11-site run came before that change and before the island bound of M1.d, and later repeats of it did not end within 10 minutes. (``library:cell:sedge_mux2_1``, ``sedge:goals:sedge_mux2_1.area_um2``)
 
 Internal energy of multi-output cells
    The characteriser divides the internal energy of each event among the outputs that switch in it, so that their internal-power tables sum to that energy once. Its test uses made-up numbers, because no built cell has two outputs that switch together. One full-adder event and one compressor event are to be tested against the total supply energy when those cells are built. (``library:cell:sedge_fa_1``, ``library:cell:sedge_cmp42_1``)
