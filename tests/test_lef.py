@@ -1,5 +1,4 @@
 import re
-import tomllib
 
 import klayout.db as db
 import pytest
@@ -8,7 +7,8 @@ from sedge import ROOT
 from sedge.build import merge_lef
 from sedge.cdl import load_cell
 
-CELLS = sorted(tomllib.loads((ROOT / "signoff/sedge.toml").read_text())["library"]["cells"])
+from conftest import CELLS
+
 PIN_LAYER = (8, 2)
 LABEL_LAYER = (8, 25)
 BOUNDARY_LAYER = (189, 4)
