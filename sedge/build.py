@@ -1,5 +1,7 @@
 import argparse
 import json
+import resource
+import time
 from pathlib import Path
 
 from sedge import ROOT
@@ -23,7 +25,9 @@ def synthesise(cell, template, rounds=ROUNDS):
     is tried. Returns the placement, the routed cell and the record of every placement tried,
     with the routing stages that it went through."""
     record = []
+    start = time.perf_counter()
     first = place(cell)
+    first_wall = time.perf_counter() - start
     if first is None:
         raise SolveError(f"{cell.name}: no placement exists")
     narrowest = least_sites(cell, first, template)
@@ -31,22 +35,34 @@ def synthesise(cell, template, rounds=ROUNDS):
         excluded = []
         for _ in range(rounds):
             # the first placement of every width is the one already solved
+            start = time.perf_counter()
             placement = place(cell, excluded) if excluded else first
+            wall = time.perf_counter() - start if excluded else (first_wall if not record else 0.0)
             if placement is None or least_sites(cell, placement, template) > sites:
                 break
             entry = {"sites": sites, "columns": placement.count, "place_model": placement.size,
-                     "place_work": round(placement.work, 4) if excluded or not record else 0.0, "stages": []}
+                     "place_work": round(placement.work, 4) if excluded or not record else 0.0,
+                     "place_wall_s": round(wall, 3), "stages": []}
             record.append(entry)
             # Metal2 straps only where the source allows them and Metal1 and poly are proved infeasible
             for stage in STAGES if cell.source.get("metal2") else STAGES[:-1]:
+                start = time.perf_counter()
                 routed, size, work = Router(cell, placement, template, sites, stage).solve(ROUTE_LIMIT)
                 entry["stages"].append({"stage": stage, "route_model": size, "route_work": round(work, 4),
+                                        "route_wall_s": round(time.perf_counter() - start, 3),
                                         "routed": routed is not None})
                 if routed is not None:
                     return placement, routed, record
-            excluded.extend({placement.key(), mirrored(cell, placement).key()})
+            excluded.extend(exclusions(cell, placement))
     raise SolveError(f"{cell.name}: no placement routes within {EXTRA_SITES} sites of the narrowest "
                      f"({narrowest}), trying {rounds} placements at each width")
+
+
+def exclusions(cell, placement):
+    """The keys that exclude a placement and its mirror image, in a fixed order. The placement
+    model's search follows the order of its exclusions, so an order that followed Python's string
+    hashing (a set) would change the placements tried from one process to the next."""
+    return list(dict.fromkeys((placement.key(), mirrored(cell, placement).key())))
 
 
 def check_spacing(routed, template):
@@ -109,6 +125,10 @@ def build_cell(name, template, build=BUILD, cells=ROOT / "cells"):
                   "rounds": record, "place_model": placement.size, "route_model": routed.size,
                   "place_work": round(sum(item["place_work"] for item in record), 4),
                   "route_work": round(sum(stage["route_work"] for item in record for stage in item["stages"]), 4),
+                  # wall time and memory vary from machine to machine; the work above does not
+                  "wall_s": round(sum(item["place_wall_s"] + sum(stage["route_wall_s"] for stage in item["stages"])
+                                      for item in record), 3),
+                  "peak_memory_mb": round(resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024, 1),
                   "objective": routed.objective, "trunks": routed.trunks,
                   "wire_um": {net: round(length * routed.unit, 3)
                               for net, length in costs.wire_length(routed, geometry.wire).items()}}
@@ -131,7 +151,8 @@ def summary(report):
             f"placement {place_model['variables']} variables, {place_model['constraints']} constraints, "
             f"work {report['place_work']}; routing {route_model['variables']} variables, "
             f"{route_model['constraints']} constraints, work {report['route_work']} in "
-            f"{sum(len(item['stages']) for item in report['rounds'])} solves")
+            f"{sum(len(item['stages']) for item in report['rounds'])} solves; {report['wall_s']} s, "
+            f"peak memory {report['peak_memory_mb']} MB")
 
 
 def merge_lef(names, template, build=BUILD):

@@ -89,7 +89,10 @@ def place(cell: Cell, exclude=(), limit=PLACE_LIMIT):
     count = model.NewIntVar(1, span, "columns")
     model.AddMaxEquality(count, [column[device.name] + 1 for device in devices])
 
-    # no empty column, which a placement one column narrower would always beat
+    # A column empty in both rows is a diffusion break between two groups, and it costs the
+    # width that the break needs. It stands between two columns in use, never at an end and never
+    # next to another empty column, which a narrower placement would always beat.
+    used = []
     for position in range(span):
         here = []
         for device in devices:
@@ -97,7 +100,20 @@ def place(cell: Cell, exclude=(), limit=PLACE_LIMIT):
             model.Add(column[device.name] == position).OnlyEnforceIf(at)
             model.Add(column[device.name] != position).OnlyEnforceIf(at.Not())
             here.append(at)
-        model.AddBoolOr(here).OnlyEnforceIf(_below(model, count, position))
+        busy = model.NewBoolVar(f"used_{position}")
+        model.AddBoolOr(here).OnlyEnforceIf(busy)
+        model.AddBoolAnd([at.Not() for at in here]).OnlyEnforceIf(busy.Not())
+        used.append(busy)
+    for position in range(span):
+        inside = _below(model, count, position)
+        if position in (0, span - 1):
+            model.AddImplication(inside, used[position])
+        else:
+            # an empty column inside the cell has used neighbours, the right one inside too
+            model.AddBoolOr([used[position], inside.Not()]).OnlyEnforceIf(used[position - 1].Not())
+            model.AddBoolOr([used[position], inside.Not()]).OnlyEnforceIf(used[position + 1].Not())
+            model.AddBoolOr([used[position], inside.Not(), _below(model, count, position + 1)])
+    lines = sum(used)
 
     for placement in exclude:
         model.AddBoolOr([literal for name, col, flipped in placement
@@ -115,13 +131,14 @@ def place(cell: Cell, exclude=(), limit=PLACE_LIMIT):
         model.AddMaxEquality(high, touching)
         spans.append(high - low)
 
-    # fewest columns, then least spanned, then a fixed order among ties
+    # fewest columns, then fewest gate lines (each gate pair in one column), then least spanned,
+    # then a fixed order among ties
     order = sum((index + 1) * column[device.name] for index, device in enumerate(devices))
     order_bound = sum((index + 1) * (span - 1) for index in range(len(devices))) + 1
     flips = sum(flip.values())
     tie = order_bound * (len(devices) + 1)
     spread = len(spans) * (span - 1) + 1
-    model.Minimize(count * spread * tie + sum(spans) * tie + order * (len(devices) + 1) + flips)
+    model.Minimize((count * (span + 1) + lines) * spread * tie + sum(spans) * tie + order * (len(devices) + 1) + flips)
 
     solver, status = run_solver(model, limit, f"{cell.name}: placement")
     if status == cp_model.INFEASIBLE:

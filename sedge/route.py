@@ -97,6 +97,10 @@ class Geometry:
         self.via = u(rules.value("V1.a"))
         self.m2_enclosure = u(rules.value("M2.c"))
         self.m2_endcap = u(rules.value("M2.c1"))
+        # A block's power grid drops a via stack onto the rails wherever a stripe crosses them, and
+        # its Metal2 pad is the rail or a Via1 with its end caps, whichever is taller. Metal2 of a
+        # cell keeps M2.b from that pad wherever the cell is placed.
+        self.m2_rail_clear = max(self.rail // 2, self.via // 2 + self.m2_endcap) + u(rules.value("M2.b"))
         # M1.d in grid units squared
         self.least_area = math.ceil(self.m1_area / self.unit ** 2 - 1e-6)
 
@@ -173,6 +177,12 @@ def spacing(geometry: Geometry, first, second):
     if gap >= rule or (layers == ("activ", "poly") and gap == 0):
         return None
     return rule if gap <= 0 else math.ceil(math.sqrt(rule * rule - gap * gap) - 1e-9)
+
+
+def near_rail_vias(geometry: Geometry, shape):
+    """A Metal2 shape closer than M2.b to the Metal2 pad of a power via on either rail."""
+    g = geometry
+    return shape.layer == "m2" and (shape.y_lo < g.m2_rail_clear or shape.y_hi > g.height - g.m2_rail_clear)
 
 
 def free_tracks(geometry: Geometry, kind, width, contacts, rail):
@@ -776,11 +786,15 @@ class Router:
     # rules
 
     def forbid_outside(self):
-        """Shapes past the cell edges or into a rail's spacing are never chosen."""
+        """Shapes past the cell edges, into a rail's spacing or, in Metal2, into the spacing of a
+        power via on a rail are never chosen."""
         g, model = self.g, self.model
         for option in self.options:
             for shape in option.shapes:
                 if shape.layer == "m1" and shape.net not in self.rails and (shape.y_lo < g.rail_clear or shape.y_hi > g.height - g.rail_clear):
+                    model.Add(option.literal == 0)
+                    break
+                if near_rail_vias(g, shape):
                     model.Add(option.literal == 0)
                     break
                 if shape.ref_lo is None:

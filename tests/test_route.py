@@ -7,7 +7,8 @@ from sedge.build import check_area, check_spacing, synthesise
 from sedge.cdl import load_cell
 from sedge.cost import cost
 from sedge.place import PLACE_LIMIT, Placement, SolveError, place
-from sedge.route import ROUTE_LIMIT, WIDTH_WEIGHT, Geometry, Routed, Router, Shape, free_tracks, least_sites
+from sedge.route import (ROUTE_LIMIT, WIDTH_WEIGHT, Geometry, Routed, Router, Shape, free_tracks, least_sites,
+                         near_rail_vias)
 
 CASES = ROOT / "tests/cases/solver"
 
@@ -102,22 +103,57 @@ def test_bare_cross_coupled_pair_routes_on_a_strap(template):
     placement = place(cell)
     assert all(len(gates) == 1 for gates in column_gates(cell, placement).values())
     assert placement.count == 2
+    # At the least width of 4 sites no stage routes it: a strap would have to land on track 1 or
+    # 7, in the Metal2 spacing of a rail's power via. One site wider the strap stands on tracks 2
+    # to 6.
     sites = least_sites(cell, placement, template)
-    for stage in ("plain", "spread"):
+    assert sites == 4
+    for stage in ("plain", "spread", "metal2"):
         assert Router(cell, placement, template, sites, stage).solve(ROUTE_LIMIT)[0] is None
-    routed = Router(cell, placement, template, sites, "metal2").solve(ROUTE_LIMIT)[0]
-    assert routed is not None and routed.sites == sites
+    for stage in ("plain", "spread"):
+        assert Router(cell, placement, template, sites + 1, stage).solve(ROUTE_LIMIT)[0] is None
+    routed = Router(cell, placement, template, sites + 1, "metal2").solve(ROUTE_LIMIT)[0]
+    assert routed is not None and routed.sites == sites + 1
     assert {shape.net for shape in routed.shapes if shape.role == "m2_strap"} == {"A0"}
     assert routed.objective == cost(routed, Geometry(template).wire)
     check_spacing(routed, template)
     check_area(routed, cell, template)
 
 
-def test_pair_islands_meet_m1_area_only_with_their_own_bound(template):
-    # the strap leaves A0 two Metal1 islands, which the bound on the whole net lets fall short
+def test_metal2_keeps_clear_of_the_rail_vias(template):
+    # A block's power grid puts a via stack on a rail under each stripe, with a Metal2 pad 0.29 um
+    # tall (Via1 and its end caps), so Metal2 of a cell stays M2.b (0.21 um) past it: 0.355 um from
+    # a rail's centre. A Via1 on track 2 ends its Metal2 at 0.695 um and is offered; one on track 1
+    # ends it at 0.275 um, 0.08 um short, and is refused, as is one on track 7 at the top.
+    g = Geometry(template)
+    assert g.m2_rail_clear * g.unit == pytest.approx(0.355)
     cell = load_cell("tg_pair", CASES)
     placement = place(cell)
-    router = Router(cell, placement, template, least_sites(cell, placement, template), "metal2")
+    router = Router(cell, placement, template, least_sites(cell, placement, template) + 1, "metal2")
+    routed = router.solve(ROUTE_LIMIT)[0]
+    metal2 = [option for option in router.options if any(shape.layer == "m2" for shape in option.shapes)]
+    ends = {(shape.y_lo, shape.y_hi) for option in metal2 for shape in option.shapes if shape.layer == "m2"}
+    assert min(low for low, _ in ends) * g.unit == pytest.approx(0.275)
+    assert max(high for _, high in ends) * g.unit == pytest.approx(g.height * g.unit - 0.275)
+    drawn = [shape for shape in routed.shapes if shape.layer == "m2"]
+    assert drawn
+    for shape in drawn:
+        assert g.m2_rail_clear <= shape.y_lo and shape.y_hi <= g.height - g.m2_rail_clear
+    assert not any(near_rail_vias(g, shape) for shape in drawn)
+    # one grid step past the clearance at either rail, and Metal1 is not judged
+    clear, top = g.m2_rail_clear, g.height - g.m2_rail_clear
+    for low, high, near in ((clear, top, False), (clear - 1, top, True), (clear, top + 1, True)):
+        assert near_rail_vias(g, Shape("m2", "A0", 0, 40, low, high)) is near
+    assert not near_rail_vias(g, Shape("m1", "A0", 0, 40, 0, g.height))
+
+
+def test_pair_islands_meet_m1_area_only_with_their_own_bound(template):
+    # The strap leaves A0 two Metal1 islands, which the bound on the whole net lets fall short.
+    # At 6 sites, two past the least, the shorter island comes out at 0.0697 um2 without its own
+    # bound (at 5 sites both islands meet M1.d either way).
+    cell = load_cell("tg_pair", CASES)
+    placement = place(cell)
+    router = Router(cell, placement, template, least_sites(cell, placement, template) + 2, "metal2")
     router.island_areas = lambda parts, topology: None
     routed = router.solve(ROUTE_LIMIT)[0]
     with pytest.raises(SolveError, match="Metal1 of A0 is .* under M1.d"):
@@ -198,10 +234,30 @@ def test_solve_report(built):
     assert first["sites"] == 7 and [stage["routed"] for stage in first["stages"]] == [False, False, False]
     assert [stage["stage"] for stage in report["rounds"][-1]["stages"]] == ["plain", "spread", "metal2"]
     for item in report["rounds"]:
-        assert item["place_model"]["variables"] > 0 and item["place_work"] >= 0
+        assert item["place_model"]["variables"] > 0 and item["place_work"] >= 0 and item["place_wall_s"] >= 0
         for stage in item["stages"]:
             assert stage["route_model"]["variables"] > 0 and stage["route_model"]["constraints"] > 0
-            assert stage["route_work"] >= 0
+            assert stage["route_work"] >= 0 and stage["route_wall_s"] > 0
+    assert report["wall_s"] > 0 and report["peak_memory_mb"] > 0
+
+
+def test_multiplexer_report(built):
+    # The transmission-gate multiplexer at its 10-site goal: every placement at 9 sites and the
+    # first ones at 10 are proved unroutable in all three stages, and the last routes on straps of
+    # the nets that its source allows.
+    report = json.loads((built / "solve" / "sedge_mux2_1.json").read_text())
+    assert report["sites"] == 10 and report["stage"] == "metal2"
+    assert [item["sites"] for item in report["rounds"]] == [9] * 20 + [10] * 5
+    assert report["wall_s"] > 0 and report["peak_memory_mb"] > 0
+    stages = [stage for item in report["rounds"] for stage in item["stages"]]
+    # each figure is rounded to the millisecond
+    assert report["wall_s"] >= sum(stage["route_wall_s"] for stage in stages) - 0.001 * len(stages)
+    for item in report["rounds"][:-1]:
+        assert [stage["routed"] for stage in item["stages"]] == [False, False, False]
+    assert report["rounds"][-1]["stages"][-1]["routed"]
+    # a strap joins an NMOS-side trunk to a PMOS-side one, so each strap net has two trunks
+    split = {net for net, trunks in report["trunks"].items() if len(trunks) == 2}
+    assert {"A1", "mux", "mux_n"} <= split
 
 
 def test_metal2_needs_the_source(template):

@@ -1,12 +1,18 @@
 import copy
+import os
+import subprocess
+import sys
 
 import pytest
 
+from sedge import ROOT
+from sedge.build import exclusions
 from sedge.cdl import load_cell
 from sedge.cost import cost
 from sedge.place import PLACE_LIMIT, SolveError, mirrored, place
 from sedge.route import ROUTE_LIMIT, Geometry, route
 
+CASES = ROOT / "tests/cases/solver"
 UNPROVED = r"ended (FEASIBLE|UNKNOWN) within its deterministic limit"
 
 
@@ -65,13 +71,74 @@ def test_excluded_placement_is_not_repeated(solved):
 
 
 def test_every_placement_excluded_gives_none():
-    # two devices on columns 0 and 1 with no column empty (0 0, 0 1 or 1 0), either way round: 12
+    # two devices on columns 0 and 1 (0 0, 0 1 or 1 0), either way round: 12. Two devices span
+    # at most two columns, so no empty column fits between them.
     cell = load_cell("sedge_inv_1")
     found = []
     while (placement := place(cell, exclude=found)) is not None:
         found.append(placement.key())
         assert len(found) <= 12
     assert len(set(found)) == 12
+
+
+def test_empty_columns_stand_between_used_ones():
+    # Every placement of two inverters within their span of four columns, each taken with its
+    # mirror image. A column empty in both rows is offered between two used ones (0 and 2), never
+    # at an end and never beside a second empty column (0 and 3).
+    cell = load_cell("two_inv", CASES)
+    found, excluded = [], []
+    while (placement := place(cell, exclude=excluded)) is not None:
+        found.append(placement.key())
+        excluded.extend(exclusions(cell, placement))
+        assert len(found) <= 500
+    used = [sorted({column for _, column, _ in key}) for key in found]
+    assert len(found) == len(set(found))
+    assert any(columns == [0, 2] for columns in used)
+    assert any(columns == [0, 2, 3] for columns in used)
+    assert all(columns == list(range(columns[-1] + 1)) or
+               all(column + 1 in columns and column - 1 in columns
+                   for column in range(columns[-1]) if column not in columns) for columns in used)
+    assert [0, 3] not in used
+
+
+def test_groups_stand_between_empty_columns():
+    # The multiplexer's select inverter, transmission-gate pair and output inverters share no
+    # diffusion. Its least count is 7 columns with or without empty ones; the placement holds
+    # each gate pair in one column and leaves the two columns between the groups empty.
+    cell = load_cell("sedge_mux2_1")
+    placement = place(cell)
+    assert placement.count == 7
+    by_column = {}
+    for device in cell.devices:
+        by_column.setdefault(placement.columns[device.name], []).append(device)
+    assert sorted(by_column) == [0, 1, 3, 4, 6]
+    for devices in by_column.values():
+        assert sorted(device.kind for device in devices) == ["n", "p"]
+
+
+PLACEMENTS = """
+import sys
+from sedge.build import exclusions
+from sedge.cdl import load_cell
+from sedge.place import place
+cell, excluded = load_cell("sedge_mux2_1"), []
+for _ in range(8):
+    placement = place(cell, excluded)
+    print(placement.key())
+    excluded.extend(exclusions(cell, placement))
+"""
+
+
+def test_placements_tried_do_not_follow_string_hashing():
+    # The placements that the build tries in turn, from two processes whose string hashing
+    # differs. Equal-cost placements of the multiplexer make the order of exclusions matter.
+    runs = []
+    for seed in ("0", "1"):
+        result = subprocess.run([sys.executable, "-c", PLACEMENTS], cwd=ROOT, capture_output=True, text=True,
+                                env={**os.environ, "PYTHONHASHSEED": seed})
+        assert result.returncode == 0, result.stderr
+        runs.append(result.stdout.splitlines())
+    assert len(runs[0]) == 8 and runs[0] == runs[1]
 
 
 def test_mirror_routes_like_its_placement(solved, template):

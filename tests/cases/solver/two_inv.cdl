@@ -1,0 +1,8 @@
+* two inverters that share no signal net, Y = !A and Z = !B
+.SUBCKT two_inv Y Z A B VDD VSS
+*.PININFO A:I B:I Y:O Z:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_lv_nmos w=0.55u l=0.13u
+MP0 Y A VDD VDD sg13_lv_pmos w=0.84u l=0.13u
+MN1 Z B VSS VSS sg13_lv_nmos w=0.55u l=0.13u
+MP1 Z B VDD VDD sg13_lv_pmos w=0.84u l=0.13u
+.ENDS

@@ -1,0 +1,14 @@
+kit = "ihp-sg13g2"
+objective = "area"
+
+[ports]
+Y = "output"
+Z = "output"
+A = "input"
+B = "input"
+VDD = "power"
+VSS = "ground"
+
+[functions]
+Y = "!A"
+Z = "!B"
