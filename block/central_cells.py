@@ -1,8 +1,9 @@
 """The central-cells block as a netlist of sedge library cells.
 
 A parity tree of XORs over 16 inputs. Each parity of four inputs is inverted
-under a select bit, and the whole parity leaves through XORs with both tie
-levels, inverters and buffers. The flow adds the tap and fill cells.
+under a select bit, two multiplexers each pick one of two such parities under the
+same select bits, and the whole parity leaves through XORs with both tie levels,
+inverters and buffers. The flow adds the tap and fill cells.
 """
 import argparse
 import sys
@@ -49,7 +50,7 @@ class Netlist:
 def central_cells():
     netlist = Netlist("central_cells", [
         ("input", "d", WIDTH), ("input", "s", GROUPS), ("output", "group", GROUPS),
-        ("output", "parity", 1), ("output", "parity_n", 1), ("output", "parity_hi", 1)])
+        ("output", "pick", 2), ("output", "parity", 1), ("output", "parity_n", 1), ("output", "parity_hi", 1)])
 
     def xor(a, b, name):
         netlist.cell("sedge_xor2_1", A=a, B=b, X=netlist.wire(name))
@@ -69,6 +70,10 @@ def central_cells():
     # group parities under their select bits
     for index, parity in enumerate(groups):
         netlist.cell("sedge_xor2_1", A=parity, B=f"s[{index}]", X=f"group[{index}]")
+
+    # parities of four inputs picked in pairs
+    for index in range(GROUPS // 2):
+        netlist.cell("sedge_mux2_1", A0=groups[2 * index], A1=groups[2 * index + 1], S=f"s[{index}]", X=f"pick[{index}]")
 
     # whole parity through each tie level, an inverter and a buffer
     high = netlist.wire("tie_high")

@@ -14,6 +14,7 @@ from sedge.spice import Corner, SpiceError, load_corners, models, read_extracted
 
 CASES = Path(__file__).resolve().parent / "cases/characterize"
 INVERTER = "sedge_inv_1"
+MUX = "sedge_mux2_1"
 XOR = "sedge_xor2_1"
 TAP = "sedge_tap_1"
 TYPICAL = "typ_1p20V_25C"
@@ -57,15 +58,16 @@ def extracted(built, tmp_path_factory):
     folder = tmp_path_factory.mktemp("characterised")
     config = folder / "signoff.toml"
     config.write_text(f'kind = "cells"\nkit = "ihp-sg13g2"\n\n[library]\n'
-                      f'cells = ["{INVERTER}", "{TAP}"]\n'
+                      f'cells = ["{INVERTER}", "{MUX}", "{TAP}"]\n'
                       f'layout = "{built}/gds/{{cell}}.gds"\n'
                       f'schematic = "{ROOT}/cells/{{cell}}.cdl"\n'
                       f'tap = "{TAP}"\n')
-    result = subprocess.run([tool("signoff"), "extract", str(config), INVERTER,
+    result = subprocess.run([tool("signoff"), "extract", str(config), INVERTER, MUX,
                              "--out", str(folder / "out"), "--to", str(folder / "extracted")],
                             cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0 or not (folder / "extracted" / f"{INVERTER}.spice").is_file():
-        pytest.fail(f"signoff extract {INVERTER} failed:\n{result.stdout}{result.stderr}")
+    for name in (INVERTER, MUX):
+        if result.returncode != 0 or not (folder / "extracted" / f"{name}.spice").is_file():
+            pytest.fail(f"signoff extract {name} failed:\n{result.stdout}{result.stderr}")
     return folder
 
 
@@ -562,8 +564,6 @@ endmodule
 
 # a pass-gate input
 
-MUX = "sedge_mux2_1"
-
 # sg13g2_moslv_parm.lib, .model sg13g2_lv_nmos_psp and sg13g2_lv_pmos_psp, which mos_tt leaves unscaled.
 # With swjuncap = 3 the model puts cjorbot on the area, cjorgat on the gate edge (w) and cjorsti on
 # the rest of the perimeter. Each part falls with reverse bias as (1 + V / vbir) ** -p.
@@ -639,19 +639,11 @@ def driven_capacitance(netlist, nets, swing=1.2):
 
 
 @pytest.fixture(scope="session")
-def mux_pin(tmp_path_factory):
-    """Pin A0 of sedge_mux2_1 through the characteriser's own leakage and pin capacitance runs.
-
-    cases/characterize/sedge_mux2_1.spice stands in for the extraction until the layout is routed.
-    The hand figures read their sizes from it, so the extraction can replace it as it is."""
-    netlist = CASES / f"{MUX}.spice"
-    if not netlist.is_file():
-        pytest.fail(f"no netlist of {MUX} at {netlist}")
+def mux_pin(extracted):
+    """Pin A0 of sedge_mux2_1 through the characteriser's own leakage and pin capacitance runs, on
+    the netlist that signoff extract gives of the layout that the build draws."""
     pdk()
-    build = tmp_path_factory.mktemp("mux")
-    (build / "extracted").mkdir()
-    shutil.copy(netlist, build / "extracted")
-    job = characterize.prepare(MUX, typical(), build=build)
+    job = characterize.prepare(MUX, typical(), build=extracted)
     leak = {characterize.key(state["when"]): state["supply_pw"] for state in characterize.leakage(job)}
     return characterize.pin_capacitance(job, "A0", leak)
 
@@ -665,11 +657,12 @@ def test_pin_records_every_side_state(mux_pin):
         assert mux_pin[edge] == max(state[edge] for state in states)
 
 
-def test_mux_pin_capacitance_matches_device_sizes(mux_pin):
+def test_mux_pin_capacitance_matches_device_sizes(mux_pin, extracted):
     # With S low A0 drives mux through the open pass gate, with S high only its own diffusions.
-    # The hand figures come within 10 % of the stand-in's. The bound of 25 % leaves room for the
-    # coupling of an extraction to switching nets, and still fails a halved or doubled figure.
-    netlist = CASES / f"{MUX}.spice"
+    # The hand figures take the drawn gate and diffusion sizes and the wiring capacitors of the
+    # extraction. The bound of 25 % leaves room for the bias dependence that they leave out and
+    # for coupling to nets that switch with A0, and still fails a halved or doubled figure.
+    netlist = extracted / "extracted" / f"{MUX}.spice"
     (selected,) = [state for state in mux_pin["states"] if state["when"] == {"A1": 0, "S": 0}]
     (deselected,) = [state for state in mux_pin["states"] if state["when"] == {"A1": 0, "S": 1}]
     for state, nets in ((selected, {"A0", "mux"}), (deselected, {"A0"})):
@@ -692,8 +685,8 @@ def test_mux_without_netlist_fails(tmp_path):
     (r"\bw=(\S+)", r"w=\1\1"),
     (r"sg13_lv_", "sg13_hv_"),
 ], ids=["no source area", "no model", "two numbers", "unknown model"])
-def test_garbled_mux_device_fails(tmp_path, pattern, replacement):
-    lines = (CASES / f"{MUX}.spice").read_text().splitlines()
+def test_garbled_mux_device_fails(extracted, tmp_path, pattern, replacement):
+    lines = (extracted / "extracted" / f"{MUX}.spice").read_text().splitlines()
     at = next(index for index, line in enumerate(lines) if line[:1] in "Xx" and "A0" in line.split()[1:4])
     garbled = re.sub(pattern, replacement, lines[at], count=1)
     assert garbled != lines[at]
