@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The findings of the first review of the plan, held before any design work, are R1 to R15, and the table holds those that the design has acted on. The cases of a second review, S1 to S3, were found by reading the plan and the specification, and none of them was simulated. S4 was found by routing the multiplexer in probe runs.
+The findings of the first review of the plan, held before any design work, are R1 to R15, and the table holds those that the design has acted on. The cases of a second review, S1 to S3, were found by reading the plan and the specification, and none of them was simulated. S4 and S6 were found by routing the multiplexer in probe runs, and S5 by the routed check of ``signoff run`` on the central-cells block with the multiplexer in it.
 
 A finding is covered when the test or run in its row exists and runs in ``make test``. It is not covered yet when the part that its test needs is not built, and the rows of ``signoff/pending`` that stand for that part are named. An open finding has no agreed fix.
 
@@ -44,7 +44,7 @@ A finding is covered when the test or run in its row exists and runs in ``make t
      - high
      - The function of every output is stated in ``cells/CELL.toml``, and the Liberty function and Verilog model are written from it alone. The build of a fault remakes only the GDS of the patched cell.
      - ``tests/test_logic.py`` compares each stated function with the switch-level function of the schematic and fails on a mismatch, and ``sedge build`` stops on the same check. ``sedge.liberty`` and ``sedge.verilog`` take every function from ``CELL.toml`` alone (``tests/test_liberty.py``), and the logic check of ``signoff run`` compares both views with the extracted transistors. The two schematic faults of ``signoff run``.
-     - covered for the multiplexer's schematic by the fault ``mux2_swapped_inputs``, whose layout and views are not built yet (``library:cell:sedge_mux2_1``). Not covered yet for the full adder (``fault:fa_carry_cut``)
+     - covered for the multiplexer by the fault ``mux2_swapped_inputs``. Not covered yet for the full adder (``fault:fa_carry_cut``)
    * - R6. Internal power subtracts the load's C V² on falling outputs too.
      - The energy item of the arcs check of ``sedge_inv_1``, A to Y. VDD does not charge the load on a falling output, so each fall entry comes out near minus C V² (about -0.43 pJ at 0.3 pF and 1.2 V) against the PDK's 0.001 to 0.011 pJ. At 1 fF the rise plus fall energy is off by a factor of 1.9, past the 1.35 that sign-off allows. The wildcard rows ``sedge:arcs:*`` and ``sedge:liberty:*`` would hide it.
      - medium
@@ -97,8 +97,8 @@ A finding is covered when the test or run in its row exists and runs in ``make t
      - A cross-coupled transmission-gate pair, whose data nets alternate around it and cannot cross in Metal1 and poly at the contacted pitch. Track 2 over a one-contact VSS strap keeps M1.b only on NMOS fingers of 0.72 um or more, 0.01 um short on the XOR's 0.55 um pull-downs.
      - medium
      - Jumpers carry gate nets only. The router takes every track freedom from the drawn strips of each finger. A jog in a spread gap, or a Metal2 strap that ``CELL.toml`` allows, links two trunks of a net.
-     - ``tests/test_route.py``: track 2 over a one-contact VSS strap is free on a 0.74 um finger and blocked on a 0.55 um one, track 1 over a one-contact NMOS signal strip and tracks 6 and 7 over a one-contact PMOS signal strip are free, and a second contact blocks track 1 and track 6 (track 7 only at the third). The freedoms come from the spacing test that the router states between shapes. For the pair, ``tests/cases/solver/tg_pair`` is proved unroutable in the plain and spread stages and routes in the Metal2 stage with a strap on A0 only. A placement that puts both devices of one transmission gate in a column is refused for its split poly line, and a poly jumper on a data net, or on a select whose run the other select's line interrupts, is refused.
-     - covered. ``sedge_mux2_1``, the first cell that holds a pair, does not route yet (``library:cell:sedge_mux2_1``)
+     - ``tests/test_route.py``: track 2 over a one-contact VSS strap is free on a 0.74 um finger and blocked on a 0.55 um one, track 1 over a one-contact NMOS signal strip and tracks 6 and 7 over a one-contact PMOS signal strip are free, and a second contact blocks track 1 and track 6 (track 7 only at the third). The freedoms come from the spacing test that the router states between shapes. For the pair, ``tests/cases/solver/tg_pair`` is proved unroutable in every stage at its least width of 4 sites, where a strap would have to land on track 1 or 7 (S5), and at 5 sites it is proved unroutable in the plain and spread stages and routes in the Metal2 stage with a strap on A0 only. A placement that puts both devices of one transmission gate in a column is refused for its split poly line, and a poly jumper on a data net, or on a select whose run the other select's line interrupts, is refused.
+     - covered. ``sedge_mux2_1``, the first cell that holds a pair, routes at 10 sites with A1 on a strap
    * - S1. The study energy leaves out the charge that transmission-gate cells draw through their inputs.
      - ``sedge_mux2_1`` as a plain transmission-gate multiplexer, with S = 0 and A0 rising. The A0 source charges the internal node and the output load through the open gate, and VDD delivers almost nothing, while a PDK cell charges the same load from its counted supply. The energy ratio can meet 0.8 with no lower total energy, the transmission-gate XORs of the compressor gain over static CMOS in the same way, and the ideal source hides the heavier input load from the delay. This affects the rows ``mux2_energy_vs_kit``, ``cmp42_energy_vs_kit`` and ``cmp42_mux_vs_cmos_energy``.
      - high
@@ -110,7 +110,7 @@ A finding is covered when the test or run in its row exists and runs in ``make t
      - high
      - Every output of a cell is driven by its own static inverter or buffer stage, with no conducting path from an input pin to an output pin in any input state. The switch-level evaluator checks this on the schematic, and ``sedge build`` stops on a path.
      - ``tests/test_logic.py``: a transmission-gate multiplexer whose data pins reach X is reported with the pins and the input state, and every cell source of ``cells/`` passes, the schematic of ``sedge_mux2_1`` included.
-     - covered for the check. Its first transmission-gate cells are not built yet (``library:cell:sedge_mux2_1`` and ``library:cell:sedge_cmp42_1``)
+     - covered for the check and for ``sedge_mux2_1``, whose build passes it. Not covered yet for the compressor (``library:cell:sedge_cmp42_1``)
    * - S3. The internal power of a multi-output cell is counted once for each output that switches.
      - ``sedge_cmp42_1`` with B = 1, C = 0, D = 0 and X1IN = 1, and A rising. The input sum goes from 2 to 3, so S and X1OUT rise and CO falls. The cell draws one supply energy E, but a table of supply energy per arc puts E into A to S, A to X1OUT and A to CO, less only each arc's load energy, and a power tool reports about 3E. The full adder gives about 2E whenever S and CO both switch, and every single arc still agrees with its own re-simulation.
      - medium
@@ -118,8 +118,20 @@ A finding is covered when the test or run in its row exists and runs in ``make t
      - ``internal_energy`` of ``sedge.characterize`` divides the energy, and ``tests/test_characterize.py`` checks it on made-up numbers for an event in which two outputs switch. One full-adder event and one compressor event tested against the total supply energy.
      - not covered yet (``sedge_fa_1`` and ``sedge_cmp42_1``, ``library:cell:sedge_fa_1`` and ``library:cell:sedge_cmp42_1``)
    * - S4. The transmission-gate multiplexer does not route at its 10-site goal.
-     - ``sedge_mux2_1`` as a select inverter, a cross-coupled transmission-gate pair and two output inverters, 10 devices in at least 7 columns. The placer's first placements, three gate pairs and four lone devices, did not route at 10 sites, with or without Metal2 straps on A0 and A1. The arrangement with every gate pair in its own column between diffusion breaks needs a column empty in both rows, which the placer never makes. It routed at 11 sites with straps on A0 and A1. At 10 sites its routing model with straps on every net held a routed solution that was not proved within 60 units.
+     - ``sedge_mux2_1`` as a select inverter, a cross-coupled transmission-gate pair and two output inverters, 10 devices in at least 7 columns. The placer's first placements, three gate pairs and four lone devices, did not route at 10 sites, with or without Metal2 straps on A0 and A1. The arrangement with every gate pair in its own column between diffusion breaks needs a column empty in both rows, which the placer never made.
      - high
-     - open
-     - The probe runs that ``doc/manual.rst`` describes under the multiplexer, none of them in CI.
-     - open (``library:cell:sedge_mux2_1``, ``sedge:goals:sedge_mux2_1.area_um2``)
+     - The placer may leave a column empty in both rows between two used ones, and after the column count it takes the fewest gate lines, so that its first placements hold every gate pair in one column with the groups between breaks. ``cells/sedge_mux2_1.toml`` allows straps on the nets of a routed 10-site solution that a probe run found with straps on every net: A1, mux and mux_n.
+     - ``make`` builds the cell at 10 sites (its solve report: 20 placements proved unroutable at 9 sites, 4 at 10, the fifth routed), ``tests/test_route.py`` reads that report, and ``tests/test_solver.py`` checks the placement of the groups between empty columns and that an empty column never stands at an end or beside another.
+     - covered
+   * - S5. Metal2 of a cell comes within M2.b of a power via on a rail.
+     - ``sedge_mux2_1`` routed at 9 sites with straps whose Via1s stood on tracks 1 and 7, in the central-cells block. Where a Metal4 stripe of the power grid crosses the rails, a via stack puts a Metal2 pad 0.29 um tall on the rail. The pad came 0.13 um from the end of the A0 strap, under the 0.21 um of M2.b. The block's detailed router logged no violation, and the cell's own checks see no rail via.
+     - high
+     - The router refuses any Metal2 of a cell closer than 0.355 um to a rail's centre: half the pad (the taller of the rail and a Via1 with its M2.c1 end caps) plus M2.b. Straps stand between tracks 2 and 6.
+     - ``tests/test_route.py``: the clearance is 0.355 um, a Metal2 shape one grid step into it at either rail is refused and one at it is kept, strap options ending at 0.275 um are built and never drawn, and the bare pair now needs 5 sites. The routed check of ``signoff run`` on the block, which holds two multiplexers.
+     - covered
+   * - S6. The placements that the build tries follow Python's string hashing.
+     - ``sedge_mux2_1``, whose equal-cost placements differ only in flips. The build excluded each failed placement and its mirror image as a set of two keys, whose order follows the process's string hashing, and the placement model's search follows the order of its exclusions. The first eight placements of the multiplexer came out in three different sequences under four hash seeds, so one run could route the cell at 10 sites where another run of the same sources took a different fifth placement.
+     - high
+     - The exclusions of a placement are listed in a fixed order (``exclusions`` of ``sedge.build``).
+     - ``tests/test_solver.py`` takes the first eight placements of the multiplexer as the build does, in two processes with different hash seeds, and compares them.
+     - covered

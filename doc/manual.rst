@@ -165,6 +165,12 @@ Widths are the SIZE of the committed LEF, and areas are those widths times the 3
      - 8
      - 12.9024
      - NOR stage NMOS 0.55 and PMOS 1.0, output pull-down three NMOS of 0.74, pull-up three PMOS of 1.12 with the NOR-gated device at VDD
+   * - ``sedge_mux2_1``
+     - X = S ? A1 : A0
+     - output stage as ``sg13g2_mux2_1``
+     - 10
+     - 16.128
+     - select inverter NMOS 0.55 and PMOS 0.84, two transmission gates of NMOS 0.55 and PMOS 0.84, inner inverter NMOS 0.55 and PMOS 0.84, output inverter NMOS 0.74 and PMOS 1.12
    * - ``sedge_tap_1``
      - none
      - none
@@ -178,11 +184,15 @@ Widths are the SIZE of the committed LEF, and areas are those widths times the 3
      - 1.6128
      - rails, well and implant only
 
-The areas of ``sedge_inv_1``, ``sedge_buf_2``, ``sedge_tie_1``, ``sedge_xor2_1`` and ``sedge_fill_1`` equal their goals in ``signoff/sedge.limits.toml``.
+The areas of ``sedge_inv_1``, ``sedge_buf_2``, ``sedge_tie_1``, ``sedge_xor2_1``, ``sedge_mux2_1`` and ``sedge_fill_1`` equal their goals in ``signoff/sedge.limits.toml``.
 
 ``sedge_xor2_1`` has the static CMOS topology of ``sg13g2_xor2_1``, X = !(nor_ab | A & B), with the PDK cell's device widths. Its pull-up stack is ordered with the nor_ab device at VDD and the parallel A and B devices at X, so that both networks take the gate order B, A, nor_ab, B, A and the cell has five columns. In the PDK's order the PMOS network has no single chain of shared diffusion, and the cell needs six columns. Five columns fit in 7 sites, but the routing of the only five-column placement (and its mirror image) is proved infeasible at 7 sites in all three stages. At 8 sites it is proved infeasible without Metal2 and routes with one Metal2 strap, which joins the NMOS and PMOS parts of X because X and nor_ab each join an NMOS strip to a PMOS strip in different slots and the input trunks must cross them.
 
-Every cell has Metal1 pins only. The pad of each signal pin covers a Metal2 track crossing where a Via1 lands legally. In the LEF the rails are USE POWER and USE GROUND with SHAPE ABUTMENT, all other Metal1, Via1 and Metal2 is OBS, the tap is CLASS CORE WELLTAP and the fill is CLASS CORE SPACER. ``sedge_xor2_1`` holds one Metal2 strap, which takes its Metal2 track from block routing over the cell.
+``sedge_mux2_1`` is a full-swing transmission-gate multiplexer. A select inverter makes s_n from S, the transmission gate of A0 (NMOS on s_n, PMOS on S) or that of A1 (NMOS on S, PMOS on s_n) passes its input onto an inner node, mux, and two inverters drive X from mux, so that no input conducts to X. The gates are drawn cross-coupled: the PMOS of the A0 gate and the NMOS of the A1 gate stand on the S line, and the other two on s_n. The placement holds every gate pair in one column, in the order output inverter, inner inverter, an empty column, the transmission-gate pair, an empty column and the select inverter, 7 columns in all. A0 and A1 alternate around the pair and must cross, which Metal1 and poly cannot do, so ``CELL.toml`` allows straps on A1, mux and mux_n, the nets of a routed 10-site solution that a probe run found with straps allowed on every net. With those three, the build of this landing proved 20 placements unroutable at 9 sites and four at 10 sites, in all three stages, and routed the fifth at 10 sites in 3.8 minutes (75 routing solves, 14.4 units of work). Probe runs of this landing proved the routed placement unroutable at 10 sites with straps on A1 alone, on A1 with mux or with mux_n, and on A0 with mux and mux_n.
+
+The layout was found in probe runs of this landing, outside CI. With the placer of the landing before, which never left a column empty in both rows, none of the first 21 placements at 10 sites routed. With this landing's placer, a placement routed at 9 sites with straps on A0 and mux whose Via1s stood on tracks 1 and 7, and the routed check of the block then failed M2.b between a strap's end and the Metal2 pad of a rail's power via (finding S5 of the design review). With Metal2 kept clear of the rails and straps allowed on every net, one placement held a routed 10-site solution, unproved within 40 units, with straps on A1, mux and mux_n, the nets that ``CELL.toml`` now allows. Those probes took their placements in an order that followed Python's string hashing (finding S6), so which placement came where in them is not repeated by the build.
+
+Every cell has Metal1 pins only. The pad of each signal pin covers a Metal2 track crossing where a Via1 lands legally. In the LEF the rails are USE POWER and USE GROUND with SHAPE ABUTMENT, all other Metal1, Via1 and Metal2 is OBS, the tap is CLASS CORE WELLTAP and the fill is CLASS CORE SPACER. ``sedge_xor2_1`` holds one Metal2 strap and ``sedge_mux2_1`` three, each of which takes its Metal2 track from block routing over the cell.
 
 Taps
 ----
@@ -194,7 +204,7 @@ The tap is 3 sites wide. Its well tie sits in a hole of the PMOS-row implant, wh
 Synthesiser
 -----------
 
-Placement assigns every device a column and an orientation in a CP-SAT model. A column holds at most one PMOS, in the upper diffusion row, and one NMOS, in the lower row, and the two share a column only when their gates are the same net. Devices in adjacent columns of a row share diffusion, so their touching terminals must be on one net, and a diffusion break is made by leaving a column empty in that row. No column is empty in both rows. The model minimises the number of columns, then the columns spanned by each signal net, and breaks the remaining ties by a fixed column order and the fewest flips. Devices that could swap places without changing the layout (same type, gate, terminals and size) take their columns in schematic order, so the solver need not rule out their permutations.
+Placement assigns every device a column and an orientation in a CP-SAT model. A column holds at most one PMOS, in the upper diffusion row, and one NMOS, in the lower row, and the two share a column only when their gates are the same net. Devices in adjacent columns of a row share diffusion, so their touching terminals must be on one net, and a diffusion break is made by leaving a column empty in that row. A column empty in both rows is a break between two groups that share no diffusion, such as the multiplexer's select inverter, transmission gates and output inverters. It costs the same width as the break, so it stands only between two columns in use, never at an end of the cell and never next to another empty column. The model minimises the number of columns, empty ones included, then the number of columns in use (the fewest gate lines, so that each PMOS shares its column with the NMOS of its gate where it can), then the columns spanned by each signal net, and breaks the remaining ties by a fixed column order and the fewest flips. Devices that could swap places without changing the layout (same type, gate, terminals and size) take their columns in schematic order, so the solver need not rule out their permutations.
 
 Routing takes one placement at one width and solves its geometry in a second CP-SAT model. Every shape follows an anchor: a column centre, or a strip that two neighbouring columns share. Anchors are at least half a contacted pitch apart, and the model may spread them into the width that is left over. The choices of the model are these.
 
@@ -223,9 +233,9 @@ Two shapes exclude each other, or force their anchors apart, only when they can 
 
 The objective is the width in sites first and the length of all Metal1 and Metal2 wire second, each shape counted along its run less its end caps. Every synthesised cell so far states the area objective.
 
-A placement is routed in three stages, each tried only when the one before is proved infeasible, because each multiplies the size of the model: trunks linked on their own strips only (plain), then also by jogs (spread), then also by Metal2 straps on the Metal2 tracks that ``[metal2]`` of ``CELL.toml`` lists (metal2). Its ``nets`` key, where given, names the only nets that may take a strap, which keeps the model small. A name that is not a signal net of the cell stops the build. A placement that no stage routes is excluded with its mirror image, which routes the same because the Metal2 grid is symmetric in a whole-site cell, and placement is solved again. Every width is tried with up to 20 placements before the next width, starting from the narrowest that the first placement's columns allow. Both models run with one worker, a fixed seed and a deterministic-time limit, so a layout is the same on every machine. A solve that ends short of a proved optimum or proved infeasibility stops the build, as does a cell that no width up to two sites past the narrowest routes. The objective that the routing solver reports must also equal the cost that ``sedge.cost`` computes from the routed shapes, or the build stops.
+A placement is routed in three stages, each tried only when the one before is proved infeasible, because each multiplies the size of the model: trunks linked on their own strips only (plain), then also by jogs (spread), then also by Metal2 straps on the Metal2 tracks that ``[metal2]`` of ``CELL.toml`` lists (metal2). Its ``nets`` key, where given, names the only nets that may take a strap, which keeps the model small. A strap's Metal2 keeps 0.355 um from the centre of each rail, half the Metal2 pad of a power via on the rail plus M2.b, because a block's power grid drops a via stack onto the rails wherever a stripe crosses them; its Via1s therefore stand on tracks 2 to 6. A name that is not a signal net of the cell stops the build. A placement that no stage routes is excluded with its mirror image, which routes the same because the Metal2 grid is symmetric in a whole-site cell, and placement is solved again. Every width is tried with up to 20 placements before the next width, starting from the narrowest that the first placement's columns allow. Both models run with one worker, a fixed seed and a deterministic-time limit, and the exclusions are listed in a fixed order, so a layout is the same on every machine and in every process. A solve that ends short of a proved optimum or proved infeasibility stops the build, as does a cell that no width up to two sites past the narrowest routes. The objective that the routing solver reports must also equal the cost that ``sedge.cost`` computes from the routed shapes, or the build stops.
 
-The build prints, and ``build/solve/CELL.json`` records, the width, the placements excluded, the model size (variables and constraints) and deterministic work of every placement that was routed and of each of its routing stages, the stage that routed, and each net's trunks and wire length.
+The build prints, and ``build/solve/CELL.json`` records, the width, the placements excluded, the model size (variables and constraints), deterministic work and wall time of every placement that was routed and of each of its routing stages, the stage that routed, each net's trunks and wire length, the wall time of the whole synthesis and the peak resident memory of the build's process. Wall time and memory depend on the machine; the model sizes and the work do not.
 
 .. list-table::
    :header-rows: 1
@@ -327,7 +337,7 @@ Tie, tap and fill cells have no timing. The tie cell has its outputs' functions 
 
 The Verilog models in ``verilog/`` hold the stated function and a ``specify`` block. Each path delay is the typical table's value at a slew of 0.0966 ns and a load of 7.8 % of ``max_capacitance`` (0.0234 pF for ``sedge_inv_1``), which are points of every table. The models have no supply ports, like the PDK's.
 
-The figures below are read from the committed ``lib/sedge_typ_1p20V_25C.lib``, written by ``make lib`` in the landing that added the router's contact choices and ``sedge_xor2_1``, beside the PDK's ``sg13g2_stdcell_typ_1p20V_25C.lib``, at a slew of 0.0966 ns and a load of 23.4 fF (inverter and XOR) or 46.8 fF (buffer). Energies are the internal power of the rising and the falling output. The XOR rows are the arcs from A, under each state of B.
+The figures below are read from the committed ``lib/sedge_typ_1p20V_25C.lib``, written by ``make lib`` in the landing that added the router's contact choices and ``sedge_xor2_1`` (the multiplexer's rows: in the landing that added ``sedge_mux2_1``), beside the PDK's ``sg13g2_stdcell_typ_1p20V_25C.lib``, at a slew of 0.0966 ns and a load of 23.4 fF (inverter and XOR) or 46.8 fF (buffer). Energies are the internal power of the rising and the falling output. The XOR rows are the arcs from A, under each state of B. The multiplexer rows are the arc from A0 and the arcs from S under the two states of A0 and A1 that let S through, with the input capacitance of A0 or S. Rising, A0 charges the inner node and the inverter gate behind it through the open transmission gate from its own driver, which the energy columns, drawn from VDD, do not hold; the driver pays for that in the pin's 7.23 fF, 2.6 times the PDK cell's 2.82 fF (finding S1 of the design review).
 
 .. list-table::
    :header-rows: 1
@@ -387,6 +397,42 @@ The figures below are read from the committed ``lib/sedge_typ_1p20V_25C.lib``, w
      - 5.75
      - 5.18, 4.73
      - 184.8
+   * - ``sedge_mux2_1``, A0 (S low)
+     - 166.7, 156.4
+     - 101.7, 77.7
+     - 7.23
+     - -0.05, 10.57
+     - 187.3
+   * - ``sg13g2_mux2_1``, A0
+     - 182.6, 204.3
+     - 106.8, 93.0
+     - 2.82
+     - 8.81, 8.79
+     - 246.3
+   * - ``sedge_mux2_1``, S when A0 & !A1
+     - 172.7, 159.8
+     - 101.7, 77.7
+     - 5.04
+     - 7.76, 7.56
+     - 187.3
+   * - ``sg13g2_mux2_1``, S when A0 & !A1
+     - 218.2, 238.0
+     - 106.4, 88.4
+     - 5.10
+     - 9.59, 9.78
+     - 246.3
+   * - ``sedge_mux2_1``, S when !A0 & A1
+     - 197.2, 189.1
+     - 101.7, 77.7
+     - 5.04
+     - 1.73, 16.14
+     - 187.3
+   * - ``sg13g2_mux2_1``, S when !A0 & A1
+     - 183.3, 204.8
+     - 106.6, 88.1
+     - 5.10
+     - 9.35, 9.05
+     - 246.3
 
 The falling-output energy of the inverter is negative at fast input slews because the rising input couples charge into VDD through the PMOS gate while VDD delivers almost nothing. The rise and fall energies of one input cycle sum to 3.15 fJ for ``sedge_inv_1`` against 3.46 fJ for ``sg13g2_inv_1``. A non-unate input, such as A of ``sedge_xor2_1``, gets one timing group and one internal-power group for each state of the other inputs, each unate under its ``when`` and ``sdf_cond``, and its Verilog paths are conditional (``if (B == 1'b1) (A => X) = ...``).
 
@@ -438,9 +484,9 @@ A design uses the platform by setting two variables in its ``config.mk`` and run
 The central-cells block
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-``block/central_cells.py`` writes the block as a netlist of library cells: a parity tree of 15 XORs over 16 inputs, four XORs that invert each group parity of four inputs under a select bit, and the whole parity through XORs with both tie levels, two inverters and two buffers. Yosys maps nothing in it, because every gate is already an instance. ``block/config.mk`` places it on a core of 84 sites by 8 rows, and ``block/central_cells.sdc`` times it from port to port against a 2.5 ns virtual clock with 20 % of the period at each port. ``make block`` runs the flow in ``build/block/flow`` with ``OR_SEED`` 1 and 4 threads (``FLOW_SEED`` and ``FLOW_THREADS`` of the Makefile) and copies ``6_final.odb``, ``.gds``, ``.def`` and ``.v`` into ``build/block``, where the routed check of ``signoff run`` reads them. Every cell of the library appears there at least twice, and a new cell joins the block in the landing that adds it.
+``block/central_cells.py`` writes the block as a netlist of library cells: a parity tree of 15 XORs over 16 inputs, four XORs that invert each group parity of four inputs under a select bit, two multiplexers that each pick one of two group parities under the first two select bits, and the whole parity through XORs with both tie levels, two inverters and two buffers. Yosys maps nothing in it, because every gate is already an instance. ``block/config.mk`` places it on a core of 84 sites by 8 rows, and ``block/central_cells.sdc`` times it from port to port against a 2.5 ns virtual clock with 20 % of the period at each port. ``make block`` runs the flow in ``build/block/flow`` with ``OR_SEED`` 1 and 4 threads (``FLOW_SEED`` and ``FLOW_THREADS`` of the Makefile) and copies ``6_final.odb``, ``.gds``, ``.def`` and ``.v`` into ``build/block``, where the routed check of ``signoff run`` reads them. Every cell of the library appears there at least twice, and a new cell joins the block in the landing that adds it.
 
-The figures below are from the ``make block`` run of the landing that added the platform.
+The figures below are from the ``make block`` run and the ``signoff run`` of the landing that added ``sedge_mux2_1``.
 
 .. list-table::
    :header-rows: 1
@@ -448,18 +494,18 @@ The figures below are from the ``make block`` run of the landing that added the 
 
    * - Figure
      - Value
-   * - Instances (21 taps and 282 fill cells among them)
-     - 357
+   * - Instances (21 taps and 252 fill cells among them)
+     - 331
    * - Cell area with the taps and without the fill, and core utilisation
-     - 629.0 um², 58.0 %
+     - 677.4 um², 62.5 %
    * - Routed wire length
-     - 586 um (361 um on Metal2, 224 um on Metal3, as the router rounds them)
+     - 630 um (400 um on Metal2, 226 um on Metal3, as the router rounds them)
    * - Worst setup and hold slack, typical corner (OpenSTA with the flow's SPEF)
-     - 0.54 ns, 1.17 ns
+     - 0.46 ns, 1.18 ns
    * - KLayout DRC with the PDK's deck, and LVS (``signoff run``)
-     - no violation, 396 devices match
+     - no violation, 428 devices match
 
-The flow adds a ``sedge_buf_2`` at each of the 27 ports, so the block holds 29 buffers. ``block/config.mk`` turns timing-driven global placement off, because it begins by removing every buffer, those of the netlist included.
+The flow adds a ``sedge_buf_2`` at each of the 29 ports, so the block holds 31 buffers. ``block/config.mk`` turns timing-driven global placement off, because it begins by removing every buffer, those of the netlist included.
 
 Parts not built yet
 -------------------
@@ -470,12 +516,7 @@ Study testbenches
    Every input of a study testbench must be driven through a ``sedge_inv_1`` for every cell compared, the references built from PDK cells included. The supply energy of those drivers is counted with the cell's, and delay is measured from the drivers' inputs. A transmission-gate cell passes charge from its inputs to its load, which an ideal source would supply out of sight of the energy figure. (``study:bench:gates_vs_kit``, ``study:bench:cmp42_kit``, ``study:bench:cmp42_arrangement``, ``sedge:spec:cmp42_energy_gain``)
 
 Output stages
-   Every output of a cell must be driven by its own static inverter or buffer stage, with no conducting path from an input pin to an output pin in any input state. Without it, the load of a transmission-gate output falls on the driver of a data pin, which Liberty timing does not see. ``sedge build`` checks the rule on the schematic with the switch-level evaluator. (``library:cell:sedge_mux2_1``, ``library:cell:sedge_cmp42_1``)
-
-Transmission-gate multiplexer
-   ``cells/sedge_mux2_1.cdl`` holds the schematic: a select inverter, two full-swing transmission gates from A0 and A1 onto an inner node, and two inverters from that node to X. The function check passes, and no input conducts to X. The cell has no layout yet. The gates are drawn cross-coupled, so A0 and A1 alternate around the pair and must cross once. The bare pair of ``tests/cases/solver/tg_pair`` is proved unroutable in Metal1 and poly, and it routes at 4 sites with a Metal2 strap on A0.
-
-   Probe runs of this landing, outside CI, routed the multiplexer at fixed placements. At 10 sites none of the first 21 placements of the placer routed in Metal1 and poly, and none of the first 6 routed with straps allowed on A0 and A1. The placer never leaves a column empty in both rows, so it does not offer the arrangement in which each gate pair shares its column and the select inverter, the transmission gates and the output inverters stand between diffusion breaks. All 24 placements of that arrangement were proved unroutable at 10 sites with straps on A0 and A1. One of them routed at 11 sites. With straps allowed on every net, five of them held a routed solution at 10 sites that the solver did not prove optimal within 60 units, which the build refuses. The 10-site runs of that arrangement used a router that also let a poly jumper join the gate lines of one net across an empty column, which this landing does not keep. The 11-site run came before that change and before the island bound of M1.d, and later repeats of it did not end within 10 minutes. (``library:cell:sedge_mux2_1``, ``sedge:goals:sedge_mux2_1.area_um2``)
+   Every output of a cell must be driven by its own static inverter or buffer stage, with no conducting path from an input pin to an output pin in any input state. Without it, the load of a transmission-gate output falls on the driver of a data pin, which Liberty timing does not see. ``sedge build`` checks the rule on the schematic with the switch-level evaluator, and ``sedge_mux2_1`` meets it. (``library:cell:sedge_cmp42_1``)
 
 Internal energy of multi-output cells
    The characteriser divides the internal energy of each event among the outputs that switch in it, so that their internal-power tables sum to that energy once. Its test uses made-up numbers, because no built cell has two outputs that switch together. One full-adder event and one compressor event are to be tested against the total supply energy when those cells are built. (``library:cell:sedge_fa_1``, ``library:cell:sedge_cmp42_1``)
