@@ -235,6 +235,8 @@ The objective is the width in sites first and the length of all Metal1 and Metal
 
 A placement is routed in three stages, each tried only when the one before is proved infeasible, because each multiplies the size of the model: trunks linked on their own strips only (plain), then also by jogs (spread), then also by Metal2 straps on the Metal2 tracks that ``[metal2]`` of ``CELL.toml`` lists (metal2). Its ``nets`` key, where given, names the only nets that may take a strap, which keeps the model small. A strap's Metal2 keeps 0.355 um from the centre of each rail, half the Metal2 pad of a power via on the rail plus M2.b, because a block's power grid drops a via stack onto the rails wherever a stripe crosses them; its Via1s therefore stand on tracks 2 to 6. A name that is not a signal net of the cell stops the build. A placement that no stage routes is excluded with its mirror image, which routes the same because the Metal2 grid is symmetric in a whole-site cell, and placement is solved again. Every width is tried with up to 20 placements before the next width, starting from the narrowest that the first placement's columns allow. Both models run with one worker, a fixed seed and a deterministic-time limit, and the exclusions are listed in a fixed order, so a layout is the same on every machine and in every process. A solve that ends short of a proved optimum or proved infeasibility stops the build, as does a cell that no width up to two sites past the narrowest routes. The objective that the routing solver reports must also equal the cost that ``sedge.cost`` computes from the routed shapes, or the build stops.
 
+``sedge.activity`` gives every net its transition probability: the probability that it differs between two independent input vectors with each bit at 0.5. A net that the switch-level evaluator finds at 0 or 1 in every input state gets it exactly from the truth table, as 2 p (1 - p), where p is the share of states in which it is 1. A net that is held in some states, such as the inner node of a series stack, keeps the value that it last had. For such a net the changes are counted along a seeded sequence of 4096 input states, taken as a ring, so the held node of a two-input NAND comes out at 0.337 where its Markov chain gives 1/3. Cells of more than five inputs are refused, as are a floating output, a fight and a net that is held in every state. The weight of a net is its probability times VDD squared over two, at 1.2 V. ``python3 -m sedge activity CELL`` prints both, and the solve report records the probabilities. No objective uses them yet (``solver:energy_objective``).
+
 The build prints, and ``build/solve/CELL.json`` records, the width, the placements excluded, the model size (variables and constraints), deterministic work and wall time of every placement that was routed and of each of its routing stages, the stage that routed, each net's trunks and wire length, the wall time of the whole synthesis and the peak resident memory of the build's process. Wall time and memory depend on the machine; the model sizes and the work do not.
 
 .. list-table::

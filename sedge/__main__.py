@@ -1,13 +1,14 @@
 import argparse
 import sys
 
-from sedge import build, characterize, liberty, logic, platform, rules, template, verilog
+from sedge import activity, build, characterize, liberty, logic, platform, rules, template, verilog
 
 COMMANDS = {
     "rules": rules.main,
     "template": template.main,
     "build": build.main,
     "check": logic.main,
+    "activity": activity.main,
     "lef": build.lef_main,
     "characterize": characterize.main,
     "liberty": liberty.main,

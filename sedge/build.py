@@ -5,6 +5,7 @@ import time
 from pathlib import Path
 
 from sedge import ROOT
+from sedge import activity
 from sedge import cost as costs
 from sedge import draw, lef
 from sedge.cdl import CellError, load_cell
@@ -130,6 +131,8 @@ def build_cell(name, template, build=BUILD, cells=ROOT / "cells"):
                                       for item in record), 3),
                   "peak_memory_mb": round(resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024, 1),
                   "objective": routed.objective, "trunks": routed.trunks,
+                  # not yet a term of the objective (row solver:energy_objective)
+                  "activity": {net: round(value, 4) for net, value in activity.transition_probabilities(cell).items()},
                   "wire_um": {net: round(length * routed.unit, 3)
                               for net, length in costs.wire_length(routed, geometry.wire).items()}}
     layout = draw.draw(routed, template, cell.ports, cell.power, cell.ground, tap=kind == "tap")

@@ -239,6 +239,8 @@ def test_solve_report(built):
             assert stage["route_model"]["variables"] > 0 and stage["route_model"]["constraints"] > 0
             assert stage["route_work"] >= 0 and stage["route_wall_s"] > 0
     assert report["wall_s"] > 0 and report["peak_memory_mb"] > 0
+    # the NOR node is 1 in one input state of four
+    assert report["activity"]["nor_ab"] == 0.375 and report["activity"]["X"] == 0.5
 
 
 def test_multiplexer_report(built):
