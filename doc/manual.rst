@@ -237,6 +237,10 @@ A placement is routed in three stages, each tried only when the one before is pr
 
 ``sedge.activity`` gives every net its transition probability: the probability that it differs between two independent input vectors with each bit at 0.5. A net that the switch-level evaluator finds at 0 or 1 in every input state gets it exactly from the truth table, as 2 p (1 - p), where p is the share of states in which it is 1. A net that is held in some states, such as the inner node of a series stack, keeps the value that it last had. For such a net the changes are counted along a seeded sequence of 4096 input states, taken as a ring, so the held node of a two-input NAND comes out at 0.337 where its Markov chain gives 1/3. Cells of more than five inputs are refused, as are a floating output, a fight and a net that is held in every state. The weight of a net is its probability times VDD squared over two, at 1.2 V. ``python3 -m sedge activity CELL`` prints both, and the solve report records the probabilities. No objective uses them yet (``solver:energy_objective``).
 
+``sedge.capacitance`` reads the capacitance coefficients from the kit at the typical corner. Diffusion takes the junction parameters of the PSP cards ``sg13g2_lv_nmos_psp`` and ``sg13g2_lv_pmos_psp``, scaled by the corner section ``mos_tt``. With ``swjuncap = 3`` the model puts cjorbot on a region's area, cjorgat on its gate edge and cjorsti on the rest of its perimeter, each falling with reverse bias. A region's capacitance is its charge over a 1.2 V swing divided by the swing: for the NMOS 0.818 fF/um² of area, 0.0262 fF/um of gate edge and 0.0219 fF/um of other edge, for the PMOS 0.712, 0.0222 and 0.0297. Wire capacitance to substrate comes from the nominal variant of the kit's Magic extraction rules: Metal1 35.0 aF/um² and 39.6 aF/um of edge, GatPoly 87.4 and 44.5, Metal2 18.2 and 34.8. In the tests an NMOS drain of mostly area and a PMOS drain of mostly side wall, each swung 1.2 V in ngspice with its gate off, draw within 5 % of the charge that the coefficients give, and Magic's extraction of a drawn Metal1 and a drawn GatPoly wire comes within 2 %.
+
+``net_capacitance`` of ``sedge.cost`` reads a routed cell's shapes. Each diffusion region between and beside the gates takes the net of its contacts, or, without a contact, the terminal that its device's other region leaves, and is counted with its area, perimeter and gate edge. Metal1, Metal2 and the GatPoly off the diffusion are wire. For every net of ``sedge_xor2_1`` the diffusion figure equals, within 1 % in the test, the one that the areas and perimeters of Magic's extraction of the drawn GDS give. The solve report records each net's capacitance by part and the weighted capacitance, the sum over nets of transition probability times capacitance, in fF; times VDD squared over two it is the switching energy of a random input change. The objective does not use it yet.
+
 The build prints, and ``build/solve/CELL.json`` records, the width, the placements excluded, the model size (variables and constraints), deterministic work and wall time of every placement that was routed and of each of its routing stages, the stage that routed, each net's trunks and wire length, the wall time of the whole synthesis and the peak resident memory of the build's process. Wall time and memory depend on the machine; the model sizes and the work do not.
 
 .. list-table::

@@ -6,6 +6,7 @@ from pathlib import Path
 
 from sedge import ROOT
 from sedge import activity
+from sedge import capacitance as capacitances
 from sedge import cost as costs
 from sedge import draw, lef
 from sedge.cdl import CellError, load_cell
@@ -13,6 +14,7 @@ from sedge.logic import check_function, check_paths
 from sedge.place import SolveError, mirrored, place
 from sedge.route import EXTRA_SITES, ROUTE_LIMIT, STAGES, Geometry, Router, Shape, least_sites, spacing
 from sedge.rules import RuleError, load_rules
+from sedge.spice import SpiceError
 from sedge.template import TemplateError, load_template
 
 BUILD = ROOT / "build"
@@ -120,6 +122,8 @@ def build_cell(name, template, build=BUILD, cells=ROOT / "cells"):
             raise SolveError(f"{name}: solver objective {routed.objective} differs from the evaluated cost {evaluated}")
         check_spacing(routed, template)
         check_area(routed, cell, template)
+        probabilities = activity.transition_probabilities(cell)
+        capacitance = costs.net_capacitance(routed, cell, capacitances.junctions(), capacitances.wires())
         report = {"cell": name, "sites": routed.sites, "width_um": round(routed.width * routed.unit, 3),
                   "columns": placement.columns, "flips": placement.flips, "excluded_placements": len(record) - 1,
                   "stage": record[-1]["stages"][-1]["stage"],
@@ -132,7 +136,10 @@ def build_cell(name, template, build=BUILD, cells=ROOT / "cells"):
                   "peak_memory_mb": round(resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024, 1),
                   "objective": routed.objective, "trunks": routed.trunks,
                   # not yet a term of the objective (row solver:energy_objective)
-                  "activity": {net: round(value, 4) for net, value in activity.transition_probabilities(cell).items()},
+                  "activity": {net: round(value, 4) for net, value in probabilities.items()},
+                  "capacitance_fF": {net: {part: round(value, 4) for part, value in parts.items()}
+                                     for net, parts in capacitance.items()},
+                  "weighted_capacitance_fF": round(costs.weighted_capacitance(capacitance, probabilities), 4),
                   "wire_um": {net: round(length * routed.unit, 3)
                               for net, length in costs.wire_length(routed, geometry.wire).items()}}
     layout = draw.draw(routed, template, cell.ports, cell.power, cell.ground, tap=kind == "tap")
@@ -176,7 +183,7 @@ def main(argv=None):
         for name in options.cells:
             report = build_cell(name, template)
             print(summary(report))
-    except (CellError, SolveError, RuleError, TemplateError, ValueError) as error:
+    except (CellError, SolveError, RuleError, TemplateError, SpiceError, ValueError) as error:
         raise SystemExit(f"sedge build: {error}")
     return 0
 

@@ -1,3 +1,5 @@
+import shutil
+import subprocess
 import tomllib
 
 import pytest
@@ -37,3 +39,31 @@ def solved(template):
         return found[name]
 
     return solve
+
+
+# cells that the tests extract, beside the tap that their wells need
+EXTRACTED = ["sedge_inv_1", "sedge_xor2_1", "sedge_mux2_1"]
+
+
+@pytest.fixture(scope="session")
+def extracted(built, tmp_path_factory):
+    """signoff extract of the cells of EXTRACTED, as the private build draws them, into
+    FOLDER/extracted; the folder also serves the characteriser as a build folder."""
+    signoff = shutil.which("signoff")
+    if signoff is None:
+        pytest.fail("signoff is not on PATH")
+    folder = tmp_path_factory.mktemp("characterised")
+    config = folder / "signoff.toml"
+    names = ", ".join(f'"{name}"' for name in EXTRACTED + ["sedge_tap_1"])
+    config.write_text(f'kind = "cells"\nkit = "ihp-sg13g2"\n\n[library]\n'
+                      f'cells = [{names}]\n'
+                      f'layout = "{built}/gds/{{cell}}.gds"\n'
+                      f'schematic = "{ROOT}/cells/{{cell}}.cdl"\n'
+                      f'tap = "sedge_tap_1"\n')
+    result = subprocess.run([signoff, "extract", str(config), *EXTRACTED,
+                             "--out", str(folder / "out"), "--to", str(folder / "extracted")],
+                            cwd=ROOT, capture_output=True, text=True)
+    for name in EXTRACTED:
+        if result.returncode != 0 or not (folder / "extracted" / f"{name}.spice").is_file():
+            pytest.fail(f"signoff extract {name} failed:\n{result.stdout}{result.stderr}")
+    return folder

@@ -16,7 +16,6 @@ CASES = Path(__file__).resolve().parent / "cases/characterize"
 INVERTER = "sedge_inv_1"
 MUX = "sedge_mux2_1"
 XOR = "sedge_xor2_1"
-TAP = "sedge_tap_1"
 TYPICAL = "typ_1p20V_25C"
 
 # sg13g2_moslv_parm.lib, mos_tt, with pre_layout=0 as the extracted devices carry it.
@@ -51,24 +50,6 @@ def tool(name):
 
 def typical():
     return load_corners(names=[TYPICAL])[0]
-
-
-@pytest.fixture(scope="session")
-def extracted(built, tmp_path_factory):
-    folder = tmp_path_factory.mktemp("characterised")
-    config = folder / "signoff.toml"
-    config.write_text(f'kind = "cells"\nkit = "ihp-sg13g2"\n\n[library]\n'
-                      f'cells = ["{INVERTER}", "{MUX}", "{TAP}"]\n'
-                      f'layout = "{built}/gds/{{cell}}.gds"\n'
-                      f'schematic = "{ROOT}/cells/{{cell}}.cdl"\n'
-                      f'tap = "{TAP}"\n')
-    result = subprocess.run([tool("signoff"), "extract", str(config), INVERTER, MUX,
-                             "--out", str(folder / "out"), "--to", str(folder / "extracted")],
-                            cwd=ROOT, capture_output=True, text=True)
-    for name in (INVERTER, MUX):
-        if result.returncode != 0 or not (folder / "extracted" / f"{name}.spice").is_file():
-            pytest.fail(f"signoff extract {name} failed:\n{result.stdout}{result.stderr}")
-    return folder
 
 
 @pytest.fixture(scope="session")
