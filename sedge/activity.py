@@ -52,7 +52,9 @@ def transition_probabilities(cell, length=SEQUENCE, seed=SEED):
             draw = random.Random(seed)
             sequence = [draw.randrange(len(states)) for _ in range(length)]
         # the ring: start from the value that the sequence leaves behind
-        last = next(values[index] for index in reversed(sequence) if values[index] is not HELD)
+        last = next((values[index] for index in reversed(sequence) if values[index] is not HELD), HELD)
+        if last is HELD:
+            raise LogicError(f"{cell.name}: {net} is held in every state of the {length}-vector sequence")
         changes = 0
         for index in sequence:
             value = values[index]

@@ -1,3 +1,6 @@
+import klayout.db as db
+
+from sedge import draw
 from sedge.route import HORIZONTAL, WIDTH_WEIGHT, WIRE_ROLES, Routed
 
 
@@ -31,11 +34,9 @@ def diffusion_regions(routed: Routed, cell):
     """[(net, kind, area um2, perimeter um, gate edge um)] of every drawn diffusion region between
     and beside the gates. A region takes the net of the contacts in it; one without a contact (the
     inner node of a series stack) takes the terminal that its device's other region leaves."""
-    from sedge import draw
-
     unit = routed.unit
     devices = {device.name: device for device in cell.devices}
-    gates = [shape for shape in routed.shapes if shape.layer == "poly" and shape.role in GATE_ROLES]
+    gates = draw.region([shape for shape in routed.shapes if shape.layer == "poly" and shape.role in GATE_ROLES])
     contacts = [shape for shape in routed.shapes if shape.layer == "cont" and shape.role == "diffusion_contact"]
     found = []
     for kind in ("n", "p"):
@@ -43,31 +44,34 @@ def diffusion_regions(routed: Routed, cell):
                  and devices[shape.net].kind == kind]
         if not activ:
             continue
-        pieces = list((draw.region(activ) - draw.region(gates)).each())
-        nets = [set() for _ in pieces]
-        for contact in contacts:
-            for index, piece in enumerate(pieces):
-                if piece.bbox().contains(draw.region([contact]).bbox().center()):
-                    nets[index].add(contact.net)
-        # each device's channel and the pieces on its two sides
-        sides = {}
+        pieces = list((draw.region(activ) - gates).each())
+        nets = [{contact.net for contact in contacts
+                 if piece.inside(db.Point((contact.x_lo + contact.x_hi) // 2, (contact.y_lo + contact.y_hi) // 2))}
+                for piece in pieces]
+        # each device's channel, and the pieces that touch it on its left and right
+        channels, sides = [], {}
         for shape in activ:
-            channel = draw.region([shape]) & draw.region(gates)
+            channel = draw.region([shape]) & gates
             if channel.is_empty():
                 raise ValueError(f"{routed.cell}: the diffusion of {shape.net} has no gate over it")
             box = channel.bbox()
+            channels.append(box)
             sides[shape.net] = [index for index, piece in enumerate(pieces)
-                                if piece.bbox().right == box.left or piece.bbox().left == box.right
+                                if box.left == piece.bbox().right or box.right == piece.bbox().left
                                 if piece.bbox().overlaps(box.enlarged(1, 0))]
-        for _ in range(len(pieces) + 1):
+        # an uncontacted region takes the terminal that the other side of its device leaves
+        changed = True
+        while changed:
+            changed = False
             for name, around in sides.items():
                 terminals = {devices[name].drain, devices[name].source}
-                known = [nets[index] for index in around if len(nets[index]) == 1]
-                for index in around:
-                    if not nets[index] and len(around) == 2 and known:
-                        rest = terminals - known[0] if terminals - known[0] else terminals
+                if len(around) != 2:
+                    continue
+                for index, other in (around, around[::-1]):
+                    if not nets[index] and len(nets[other]) == 1:
+                        rest = terminals - nets[other] or terminals
                         if len(rest) == 1:
-                            nets[index] = set(rest)
+                            nets[index], changed = set(rest), True
         for index, piece in enumerate(pieces):
             if len(nets[index]) != 1:
                 raise ValueError(f"{routed.cell}: a {kind} diffusion region at {piece.bbox()} has nets {sorted(nets[index])}")
@@ -78,13 +82,9 @@ def diffusion_regions(routed: Routed, cell):
                 raise ValueError(f"{routed.cell}: the diffusion beside {name} is {sorted(touching)}, "
                                  f"not its terminals {sorted(terminals)}")
         for index, piece in enumerate(pieces):
-            edge = 0
-            for gate in gates:
-                overlap = draw.region([gate]) & draw.region(activ)
-                for channel in overlap.each():
-                    box, own = channel.bbox(), piece.bbox()
-                    if own.right == box.left or own.left == box.right:
-                        edge += max(0, min(own.top, box.top) - max(own.bottom, box.bottom))
+            own = piece.bbox()
+            edge = sum(max(0, min(own.top, box.top) - max(own.bottom, box.bottom))
+                       for box in channels if own.right == box.left or own.left == box.right)
             found.append((next(iter(nets[index])), kind, piece.area() * unit * unit, piece.perimeter() * unit,
                           edge * unit))
     return found
@@ -93,7 +93,6 @@ def diffusion_regions(routed: Routed, cell):
 def net_capacitance(routed: Routed, cell, cards, coefficients):
     """{net: {"diffusion": fF, "metal1": fF, "gatpoly": fF, "metal2": fF}} of every net but the
     rails, from the drawn shapes. GatPoly counts off the diffusion only, where it is wire."""
-    from sedge import draw
     from sedge.capacitance import wire_capacitance
 
     rails = {cell.power, cell.ground}
@@ -122,8 +121,8 @@ def net_capacitance(routed: Routed, cell, cards, coefficients):
 
 
 def weighted_capacitance(capacitance, probabilities):
-    """Sum over nets of transition probability times capacitance, in fF: the objective's energy
-    term divided by VDD squared over two."""
+    """Sum over nets of transition probability times capacitance, in fF. Times VDD squared over two
+    it is the switching energy of a random input change; no objective uses it yet."""
     missing = sorted(set(capacitance) - set(probabilities))
     if missing:
         raise ValueError(f"no transition probability of {missing}")

@@ -60,6 +60,16 @@ def test_sequence_of_one_vector_is_refused():
     assert 0 <= transition_probabilities(cell, length=2)["stack"] <= 1
 
 
+def test_sequence_that_never_drives_a_held_net_fails():
+    # a two-vector sequence whose both states leave the stack node held (A and B low)
+    import random
+
+    cell = load_cell("nand2", LOGIC)
+    seed = next(seed for seed in range(1000) if [random.Random(seed).randrange(4) for _ in range(2)] == [0, 0])
+    with pytest.raises(LogicError, match="stack is held in every state of the 2-vector sequence"):
+        transition_probabilities(cell, length=2, seed=seed)
+
+
 def test_floating_output_fails():
     with pytest.raises(LogicError, match="output Y is held"):
         transition_probabilities(load_cell("float", CASES))
