@@ -81,6 +81,12 @@ A finding is covered when the test or run in its row exists and runs in ``make t
      - The Metal1 area of every net, strips included, is a constraint of the routing model, counted from a lower bound that leaves out every overlap. A Metal2 strap splits its net into two Metal1 islands, and each island has its own bound. After the solve, ``sedge build`` measures every merged net against M1.d and stops on a shortfall.
      - ``tests/test_route.py``: the inner strip of a NAND2 whose Metal1 is that strip alone takes two contacts and meets M1.d, and with the area constraint removed the same solve takes one contact and fails it. The bare transmission-gate pair, routed with a strap on A0, meets M1.d on both islands, and with the island bounds removed one island of A0 comes out at 0.0697 um² and fails. drc of ``sedge_xor2_1`` in ``signoff run``.
      - covered
+   * - R12. The enumerator cannot finish ``sedge_xor2_1``, and it routes the wrong placements after a cut.
+     - With split trunks (217 choices a net) and contact counts (3^6 by 2^3), one placement of the XOR has about 1.3e20 routing candidates. An enumerator that routes only the solver's placement and its equals finds, after a cut, a cheaper placement that does not route as its placement optimum.
+     - high
+     - Exhaustive branch-and-bound over nets in a fixed order with the shared conflict table and a limit on search nodes, and placements taken level by level in cost order as the solver's cuts take them. The solver routes every placement of the level at which one routes, as the enumerator does (``synthesise`` in ``sedge.build``).
+     - The enumerator on ``sedge_inv_1`` and ``sedge_xor2_1`` in CI; a test where the cheapest placement does not route; a node count one past the limit fails.
+     - not covered yet (the enumerator, ``solver:enumerator:sedge_inv_1`` and ``solver:enumerator:sedge_xor2_1``)
    * - R13. Relaxation alone rejects the tie cell.
      - ``sedge_tie_1``. HI and LO drive each other's keepers and no gate sits on a rail, so relaxation leaves both held while they drive gates.
      - high
@@ -121,7 +127,7 @@ A finding is covered when the test or run in its row exists and runs in ``make t
      - ``sedge_mux2_1`` as a select inverter, a cross-coupled transmission-gate pair and two output inverters, 10 devices in at least 7 columns. The placer's first placements, three gate pairs and four lone devices, did not route at 10 sites, with or without Metal2 straps on A0 and A1. The arrangement with every gate pair in its own column between diffusion breaks needs a column empty in both rows, which the placer never made.
      - high
      - The placer may leave a column empty in both rows between two used ones, and after the column count it takes the fewest gate lines, so that its first placements hold every gate pair in one column with the groups between breaks. ``cells/sedge_mux2_1.toml`` allows straps on the nets of a routed 10-site solution that a probe run found with straps on every net: A1, mux and mux_n.
-     - ``make`` builds the cell at 10 sites (its solve report: 20 placements proved unroutable at 9 sites, 4 at 10, the fifth routed), ``tests/test_route.py`` reads that report, and ``tests/test_solver.py`` checks the placement of the groups between empty columns and that an empty column never stands at an end or beside another.
+     - ``make`` builds the cell at 10 sites (its solve report of the energy objective: the first two placements proved unroutable at 9 and 10 sites, the third routed at 10; the area solve beside it proves 20 placements unroutable at 9 sites), ``tests/test_route.py`` reads that report, and ``tests/test_solver.py`` checks the placement of the groups between empty columns and that an empty column never stands at an end or beside another.
      - covered
    * - S5. Metal2 of a cell comes within M2.b of a power via on a rail.
      - ``sedge_mux2_1`` routed at 9 sites with straps whose Via1s stood on tracks 1 and 7, in the central-cells block. Where a Metal4 stripe of the power grid crosses the rails, a via stack puts a Metal2 pad 0.29 um tall on the rail. The pad came 0.13 um from the end of the A0 strap, under the 0.21 um of M2.b. The block's detailed router logged no violation, and the cell's own checks see no rail via.

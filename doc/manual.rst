@@ -188,7 +188,7 @@ The areas of ``sedge_inv_1``, ``sedge_buf_2``, ``sedge_tie_1``, ``sedge_xor2_1``
 
 ``sedge_xor2_1`` has the static CMOS topology of ``sg13g2_xor2_1``, X = !(nor_ab | A & B), with the PDK cell's device widths. Its pull-up stack is ordered with the nor_ab device at VDD and the parallel A and B devices at X, so that both networks take the gate order B, A, nor_ab, B, A and the cell has five columns. In the PDK's order the PMOS network has no single chain of shared diffusion, and the cell needs six columns. Five columns fit in 7 sites, but the routing of the only five-column placement (and its mirror image) is proved infeasible at 7 sites in all three stages. At 8 sites it is proved infeasible without Metal2 and routes with one Metal2 strap, which joins the NMOS and PMOS parts of X because X and nor_ab each join an NMOS strip to a PMOS strip in different slots and the input trunks must cross them.
 
-``sedge_mux2_1`` is a full-swing transmission-gate multiplexer. A select inverter makes s_n from S, the transmission gate of A0 (NMOS on s_n, PMOS on S) or that of A1 (NMOS on S, PMOS on s_n) passes its input onto an inner node, mux, and two inverters drive X from mux, so that no input conducts to X. The gates are drawn cross-coupled: the PMOS of the A0 gate and the NMOS of the A1 gate stand on the S line, and the other two on s_n. The placement holds every gate pair in one column, in the order output inverter, inner inverter, an empty column, the transmission-gate pair, an empty column and the select inverter, 7 columns in all. A0 and A1 alternate around the pair and must cross, which Metal1 and poly cannot do, so ``CELL.toml`` allows straps on A1, mux and mux_n, the nets of a routed 10-site solution that a probe run found with straps allowed on every net. With those three, the build of this landing proved 20 placements unroutable at 9 sites and four at 10 sites, in all three stages, and routed the fifth at 10 sites in 3.8 minutes (75 routing solves, 14.4 units of work). Probe runs of this landing proved the routed placement unroutable at 10 sites with straps on A1 alone, on A1 with mux or with mux_n, and on A0 with mux and mux_n.
+``sedge_mux2_1`` is a full-swing transmission-gate multiplexer. A select inverter makes s_n from S, the transmission gate of A0 (NMOS on s_n, PMOS on S) or that of A1 (NMOS on S, PMOS on s_n) passes its input onto an inner node, mux, and two inverters drive X from mux, so that no input conducts to X. The gates are drawn cross-coupled: the PMOS of the A0 gate and the NMOS of the A1 gate stand on the S line, and the other two on s_n. The placement holds every gate pair in one column, in the order output inverter, inner inverter, an empty column, the transmission-gate pair, an empty column and the select inverter, 7 columns in all. A0 and A1 alternate around the pair and must cross, which Metal1 and poly cannot do, so ``CELL.toml`` allows straps on A1, mux and mux_n, the nets of a routed 10-site solution that a probe run found with straps allowed on every net. With those three, the energy solve in the build of the landing that added the energy objective took placements in the order of its energy estimate, proved the first two unroutable at 9 and at 10 sites in all three stages, and routed the third at 10 sites on straps; the three further placements of the third one's placement cost did not route at either width (36 routing solves, 10.1 units of work, 175 s). The area solve of the same build proved 20 placements unroutable at 9 sites and routed the same placement, the third at 10 sites (78 routing solves, 15.6 units, 313 s). Probe runs of the landing that added the cell proved that placement unroutable at 10 sites with straps on A1 alone, on A1 with mux or with mux_n, and on A0 with mux and mux_n.
 
 The layout was found in probe runs of this landing, outside CI. With the placer of the landing before, which never left a column empty in both rows, none of the first 21 placements at 10 sites routed. With this landing's placer, a placement routed at 9 sites with straps on A0 and mux whose Via1s stood on tracks 1 and 7, and the routed check of the block then failed M2.b between a strap's end and the Metal2 pad of a rail's power via (finding S5 of the design review). With Metal2 kept clear of the rails and straps allowed on every net, one placement held a routed 10-site solution, unproved within 40 units, with straps on A1, mux and mux_n, the nets that ``CELL.toml`` now allows. Those probes took their placements in an order that followed Python's string hashing (finding S6), so which placement came where in them is not repeated by the build.
 
@@ -204,7 +204,7 @@ The tap is 3 sites wide. Its well tie sits in a hole of the PMOS-row implant, wh
 Synthesiser
 -----------
 
-Placement assigns every device a column and an orientation in a CP-SAT model. A column holds at most one PMOS, in the upper diffusion row, and one NMOS, in the lower row, and the two share a column only when their gates are the same net. Devices in adjacent columns of a row share diffusion, so their touching terminals must be on one net, and a diffusion break is made by leaving a column empty in that row. A column empty in both rows is a break between two groups that share no diffusion, such as the multiplexer's select inverter, transmission gates and output inverters. It costs the same width as the break, so it stands only between two columns in use, never at an end of the cell and never next to another empty column. The model minimises the number of columns, empty ones included, then the number of columns in use (the fewest gate lines, so that each PMOS shares its column with the NMOS of its gate where it can), then the columns spanned by each signal net, and breaks the remaining ties by a fixed column order and the fewest flips. Devices that could swap places without changing the layout (same type, gate, terminals and size) take their columns in schematic order, so the solver need not rule out their permutations.
+Placement assigns every device a column and an orientation in a CP-SAT model. A column holds at most one PMOS, in the upper diffusion row, and one NMOS, in the lower row, and the two share a column only when their gates are the same net. Devices in adjacent columns of a row share diffusion, so their touching terminals must be on one net, and a diffusion break is made by leaving a column empty in that row. A column empty in both rows is a break between two groups that share no diffusion, such as the multiplexer's select inverter, transmission gates and output inverters. It costs the same width as the break, so it stands only between two columns in use, never at an end of the cell and never next to another empty column. The model has three terms, solved in turn, each to a proved optimum with the ones before it fixed: the size (the number of columns, empty ones included, then the number of columns in use, the fewest gate lines, so that each PMOS shares its column with the NMOS of its gate where it can), the energy estimate, and a fixed column order with the fewest flips among the remaining ties. The energy estimate is every diffusion region's energy at the least distance of the columns, a strip shared by two neighbours counted once, plus one column pitch of each signal net's Metal1 trunk for every column that the net spans, all with the net's energy weight (below). The ``area`` objective solves the size first and the estimate second; the ``energy`` objective solves the estimate first, with the columns bounded so that the width stays within the cell's bound, and the size second. Devices that could swap places without changing the layout (same type, gate, terminals and size) take their columns in schematic order, so the solver need not rule out their permutations.
 
 Routing takes one placement at one width and solves its geometry in a second CP-SAT model. Every shape follows an anchor: a column centre, or a strip that two neighbouring columns share. Anchors are at least half a contacted pitch apart, and the model may spread them into the width that is left over. The choices of the model are these.
 
@@ -231,17 +231,19 @@ A terminal reaches its trunk by a vertical bar from its strip or a drop from its
 
 Two shapes exclude each other, or force their anchors apart, only when they can come closer than the spacing rule of their layers (M1.b, Gat.b, Cnt.b, and Gat.d from GatPoly off its own device to other diffusion). The pairs are found among shapes near each other in x, so the model grows with the columns and tracks and not with the square of all shapes. Shapes of one net that do not touch keep the same distance, because the PDK's deck checks notches too, unless they both cross the band of the trunk that joins them. The Metal1 of every net, its strips included, meets M1.d, with its area counted from a lower bound that leaves out every overlap. An inner node of a series stack, whose Metal1 is one strip, therefore holds two contacts. A Metal2 strap leaves its net two Metal1 islands, one on each trunk, and each island meets M1.d on its own by the same bound. Signal Metal1 keeps M1.b from the rails, and every layer keeps half of its spacing from the cell edges, so abutted cells meet the rules. After the solve, ``sedge build`` checks the spacing of every pair of drawn shapes of different nets and the M1.d area of every merged net, and the drawing closes each net's Metal1 by half of M1.b to fill the notch that a taller pad leaves beside a bar of its own net.
 
-The objective is the width in sites first and the length of all Metal1 and Metal2 wire second, each shape counted along its run less its end caps. Every synthesised cell so far states the area objective.
+The routing model's objective is the switching energy of the cell, from ``sedge.weights``: for every signal net, its energy weight times the capacitance of its diffusion regions and of its wire. A diffusion region is counted with its area, gate edge and other perimeter, which grow with the distance of the anchors that a spread opens; a wire shape of Metal1, Metal2 or GatPoly (trunks, strips' bars, drops, links, straps, jumpers, gate stubs and the gate lines off the diffusion) as a strip of its drawn width along its run, less its end caps on the metals. Each weight times each coefficient is rounded once to a whole number of 1e-12 fJ per grid step or per grid step squared, so CP-SAT works on whole numbers, and the wire length in grid steps is added as a small term that settles nets of no weight (the tie cell's). The width is not a term: each routing model has a fixed width, and the search below chooses the width.
 
-A placement is routed in three stages, each tried only when the one before is proved infeasible, because each multiplies the size of the model: trunks linked on their own strips only (plain), then also by jogs (spread), then also by Metal2 straps on the Metal2 tracks that ``[metal2]`` of ``CELL.toml`` lists (metal2). Its ``nets`` key, where given, names the only nets that may take a strap, which keeps the model small. A strap's Metal2 keeps 0.355 um from the centre of each rail, half the Metal2 pad of a power via on the rail plus M2.b, because a block's power grid drops a via stack onto the rails wherever a stripe crosses them; its Via1s therefore stand on tracks 2 to 6. A name that is not a signal net of the cell stops the build. A placement that no stage routes is excluded with its mirror image, which routes the same because the Metal2 grid is symmetric in a whole-site cell, and placement is solved again. Every width is tried with up to 20 placements before the next width, starting from the narrowest that the first placement's columns allow. Both models run with one worker, a fixed seed and a deterministic-time limit, and the exclusions are listed in a fixed order, so a layout is the same on every machine and in every process. A solve that ends short of a proved optimum or proved infeasibility stops the build, as does a cell that no width up to two sites past the narrowest routes. The objective that the routing solver reports must also equal the cost that ``sedge.cost`` computes from the routed shapes, or the build stops.
+``sedge build`` solves each cell with both objectives and draws the one that ``CELL.toml`` names. ``area`` takes the narrowest width at which a placement routes, trying placements in the order of the size first and the energy estimate second. ``energy`` takes placements in the order of the energy estimate, with the width bounded by the cell's locked area goal (or the narrowest width plus one site where it has none), routes each at every width from its narrowest up to the bound, and keeps the least energy, then the narrower width. With either objective, once a placement routes, every further placement of the same placement cost is routed too and the least routed cost is kept. Every library cell states the energy objective.
 
-``sedge.activity`` gives every net its transition probability: the probability that it differs between two independent input vectors with each bit at 0.5. A net that the switch-level evaluator finds at 0 or 1 in every input state gets it exactly from the truth table, as 2 p (1 - p), where p is the share of states in which it is 1. A net that is held in some states, such as the inner node of a series stack, keeps the value that it last had. For such a net the changes are counted along a seeded sequence of 4096 input states, taken as a ring, so the held node of a two-input NAND comes out at 0.337 where its Markov chain gives 1/3. Cells of more than five inputs are refused, as are a floating output, a fight and a net that is held in every state. The weight of a net is its probability times VDD squared over two, at 1.2 V. ``python3 -m sedge activity CELL`` prints both, and the solve report records the probabilities. No objective uses them yet (``solver:energy_objective``).
+A placement is routed in three stages, each tried only when the one before is proved infeasible, because each multiplies the size of the model: trunks linked on their own strips only (plain), then also by jogs (spread), then also by Metal2 straps on the Metal2 tracks that ``[metal2]`` of ``CELL.toml`` lists (metal2). Its ``nets`` key, where given, names the only nets that may take a strap, which keeps the model small. A strap's Metal2 keeps 0.355 um from the centre of each rail, half the Metal2 pad of a power via on the rail plus M2.b, because a block's power grid drops a via stack onto the rails wherever a stripe crosses them; its Via1s therefore stand on tracks 2 to 6. A name that is not a signal net of the cell stops the build. A placement that no stage routes is excluded with its mirror image, which routes the same because the Metal2 grid is symmetric in a whole-site cell, and placement is solved again. With the area objective every width is tried with up to 20 placements before the next width, starting from the narrowest that the first placement's columns allow; with the energy objective up to 20 placements are tried in all. Both models run with one worker, a fixed seed and a deterministic-time limit, and the exclusions are listed in a fixed order, so a layout is the same on every machine and in every process. A solve that ends short of a proved optimum or proved infeasibility stops the build, as does a cell that no width up to two sites past the narrowest routes. The objective that the routing solver reports, and its energy part, must also equal the cost that ``sedge.cost`` computes from the drawn shapes (the diffusion regions from KLayout's polygon operations on the Activ and gate shapes), or the build stops, for both objectives' solutions.
+
+``sedge.activity`` gives every net its transition probability: the probability that it differs between two independent input vectors with each bit at 0.5. A net that the switch-level evaluator finds at 0 or 1 in every input state gets it exactly from the truth table, as 2 p (1 - p), where p is the share of states in which it is 1. A net that is held in some states, such as the inner node of a series stack, keeps the value that it last had. For such a net the changes are counted along a seeded sequence of 4096 input states, taken as a ring, so the held node of a two-input NAND comes out at 0.337 where its Markov chain gives 1/3. Cells of more than five inputs are refused, as are a floating output, a fight and a net that is held in every state. The weight of a net is its probability times VDD squared over two, at 1.2 V. ``python3 -m sedge activity CELL`` prints both, and the solve report records the probabilities. The objective weights every net's capacitance by it.
 
 ``sedge.capacitance`` reads the capacitance coefficients from the kit at the typical corner. Diffusion takes the junction parameters of the PSP cards ``sg13g2_lv_nmos_psp`` and ``sg13g2_lv_pmos_psp``, scaled by the corner section ``mos_tt``. With ``swjuncap = 3`` the model puts cjorbot on a region's area, cjorgat on its gate edge and cjorsti on the rest of its perimeter, each falling with reverse bias. A region's capacitance is its charge over a 1.2 V swing divided by the swing: for the NMOS 0.818 fF/um² of area, 0.0262 fF/um of gate edge and 0.0219 fF/um of other edge, for the PMOS 0.712, 0.0222 and 0.0297. Wire capacitance to substrate comes from the nominal variant of the kit's Magic extraction rules: Metal1 35.0 aF/um² and 39.6 aF/um of edge, GatPoly 87.4 and 44.5, Metal2 18.2 and 34.8. In the tests an NMOS drain of mostly area and a PMOS drain of mostly side wall, each swung 1.2 V in ngspice with its gate off, draw within 5 % of the charge that the coefficients give, and Magic's extraction of a drawn Metal1 and a drawn GatPoly wire comes within 2 %.
 
-``net_capacitance`` of ``sedge.cost`` reads a routed cell's shapes. Each diffusion region between and beside the gates takes the net of its contacts, or, without a contact, the terminal that its device's other region leaves, and is counted with its area, perimeter and gate edge. Metal1, Metal2 and the GatPoly off the diffusion are wire. For every net of ``sedge_xor2_1`` the diffusion figure equals, within 1 % in the test, the one that the areas and perimeters of Magic's extraction of the drawn GDS give. The solve report records each net's capacitance by part and the weighted capacitance, the sum over nets of transition probability times capacitance, in fF; times VDD squared over two it is the switching energy of a random input change. The objective does not use it yet.
+``net_capacitance`` of ``sedge.cost`` reads a routed cell's shapes. Each diffusion region between and beside the gates takes the net of its contacts, or, without a contact, the terminal that its device's other region leaves, and is counted with its area, perimeter and gate edge. Metal1, Metal2 and the GatPoly off the diffusion are wire. For every net of ``sedge_xor2_1`` the diffusion figure equals, within 1 % in the test, the one that the areas and perimeters of Magic's extraction of the drawn GDS give. The solve report records each net's capacitance by part and the weighted capacitance, the sum over nets of transition probability times capacitance, in fF; times VDD squared over two it is the switching energy of a random input change. These figures merge each net's shapes as an extraction does. The objective counts each wire shape on its own instead, so that its terms stay linear, and its weighted capacitance (the energy part of the objective over VDD squared over two) comes out lower: 0.444 against 0.503 fF for ``sedge_inv_1``, 2.098 against 2.366 fF for ``sedge_xor2_1`` in the build of the landing that added the energy objective. Contact and Via1 pads are not wire in the objective.
 
-The build prints, and ``build/solve/CELL.json`` records, the width, the placements excluded, the model size (variables and constraints), deterministic work and wall time of every placement that was routed and of each of its routing stages, the stage that routed, each net's trunks and wire length, the wall time of the whole synthesis and the peak resident memory of the build's process. Wall time and memory depend on the machine; the model sizes and the work do not.
+The build prints, and ``build/solve/CELL.json`` records, the width, the objective, each objective's result side by side (width, energy and weighted capacitance by the evaluator, placements tried, routing solves, work and wall time), the placements excluded, the model size (variables and constraints), deterministic work and wall time of every placement that was routed and of each of its routing stages, the stage that routed, each net's trunks and wire length, the wall time of the whole synthesis and the peak resident memory of the build's process. Wall time and memory depend on the machine; the model sizes and the work do not.
 
 .. list-table::
    :header-rows: 1
@@ -258,11 +260,11 @@ The build prints, and ``build/solve/CELL.json`` records, the width, the placemen
    * - routing limit
      - 60 deterministic units for each stage
    * - placements tried
-     - 20 at each width
+     - area: 20 at each width; energy: 20
    * - widths tried
-     - the narrowest that the columns allow, up to 2 sites more
+     - area: the narrowest that the columns allow, up to 2 sites more; energy: each placement's narrowest up to the locked area goal, or the narrowest plus one site
    * - routing objective
-     - 1,000,000 per site plus the wire length in 0.005 um grid steps
+     - switching energy in 1e-12 fJ plus the wire length in 0.005 um grid steps
 
 ``sedge.draw`` writes the cell on the PDK's layers, with every coordinate computed from the template and the rule table.
 
@@ -343,7 +345,7 @@ Tie, tap and fill cells have no timing. The tie cell has its outputs' functions 
 
 The Verilog models in ``verilog/`` hold the stated function and a ``specify`` block. Each path delay is the typical table's value at a slew of 0.0966 ns and a load of 7.8 % of ``max_capacitance`` (0.0234 pF for ``sedge_inv_1``), which are points of every table. The models have no supply ports, like the PDK's.
 
-The figures below are read from the committed ``lib/sedge_typ_1p20V_25C.lib``, written by ``make lib`` in the landing that added the router's contact choices and ``sedge_xor2_1`` (the multiplexer's rows: in the landing that added ``sedge_mux2_1``), beside the PDK's ``sg13g2_stdcell_typ_1p20V_25C.lib``, at a slew of 0.0966 ns and a load of 23.4 fF (inverter and XOR) or 46.8 fF (buffer). Energies are the internal power of the rising and the falling output. The XOR rows are the arcs from A, under each state of B. The multiplexer rows are the arc from A0 and the arcs from S under the two states of A0 and A1 that let S through, with the input capacitance of A0 or S. Rising, A0 charges the inner node and the inverter gate behind it through the open transmission gate from its own driver, which the energy columns, drawn from VDD, do not hold; the driver pays for that in the pin's 7.23 fF, 2.6 times the PDK cell's 2.82 fF (finding S1 of the design review).
+The figures below are read from the committed ``lib/sedge_typ_1p20V_25C.lib``, written by ``make lib`` in the landing that added the energy objective, which redrew every cell, beside the PDK's ``sg13g2_stdcell_typ_1p20V_25C.lib``, at a slew of 0.0966 ns and a load of 23.4 fF (inverter and XOR) or 46.8 fF (buffer). Energies are the internal power of the rising and the falling output. The XOR rows are the arcs from A, under each state of B. The multiplexer rows are the arc from A0 and the arcs from S under the two states of A0 and A1 that let S through, with the input capacitance of A0 or S. Rising, A0 charges the inner node and the inverter gate behind it through the open transmission gate from its own driver, which the energy columns, drawn from VDD, do not hold; the driver pays for that in the pin's 7.07 fF, 2.5 times the PDK cell's 2.82 fF (finding S1 of the design review).
 
 .. list-table::
    :header-rows: 1
@@ -358,7 +360,7 @@ The figures below are read from the committed ``lib/sedge_typ_1p20V_25C.lib``, w
    * - ``sedge_inv_1``
      - 114.7, 102.4
      - 101.0, 76.1
-     - 3.04
+     - 3.05
      - 3.70, -0.55
      - 58.0
    * - ``sg13g2_inv_1``
@@ -368,10 +370,10 @@ The figures below are read from the committed ``lib/sedge_typ_1p20V_25C.lib``, w
      - 1.71, 1.75
      - 63.0
    * - ``sedge_buf_2``
-     - 147.0, 141.2
-     - 102.1, 79.4
+     - 146.4, 140.7
+     - 101.3, 78.9
      - 2.93
-     - 6.45, 10.91
+     - 6.20, 10.62
      - 166.8
    * - ``sg13g2_buf_2``
      - 164.7, 160.1
@@ -380,10 +382,10 @@ The figures below are read from the committed ``lib/sedge_typ_1p20V_25C.lib``, w
      - 10.18, 10.05
      - 181.5
    * - ``sedge_xor2_1``, A when !B
-     - 240.4, 168.2
-     - 214.5, 90.7
-     - 5.51
-     - 6.30, 11.49
+     - 239.3, 167.8
+     - 213.7, 90.3
+     - 5.52
+     - 6.14, 11.41
      - 165.3
    * - ``sg13g2_xor2_1``, A when !B
      - 241.8, 179.1
@@ -392,10 +394,10 @@ The figures below are read from the committed ``lib/sedge_typ_1p20V_25C.lib``, w
      - 6.97, 8.62
      - 184.8
    * - ``sedge_xor2_1``, A when B
-     - 204.2, 157.8
-     - 221.6, 144.0
-     - 5.51
-     - 8.34, -1.16
+     - 203.9, 157.6
+     - 220.9, 143.5
+     - 5.52
+     - 8.22, -1.15
      - 165.3
    * - ``sg13g2_xor2_1``, A when B
      - 223.8, 176.4
@@ -404,10 +406,10 @@ The figures below are read from the committed ``lib/sedge_typ_1p20V_25C.lib``, w
      - 5.18, 4.73
      - 184.8
    * - ``sedge_mux2_1``, A0 (S low)
-     - 166.7, 156.4
-     - 101.7, 77.7
-     - 7.23
-     - -0.05, 10.57
+     - 166.1, 155.9
+     - 101.7, 77.6
+     - 7.07
+     - 0.08, 10.44
      - 187.3
    * - ``sg13g2_mux2_1``, A0
      - 182.6, 204.3
@@ -416,10 +418,10 @@ The figures below are read from the committed ``lib/sedge_typ_1p20V_25C.lib``, w
      - 8.81, 8.79
      - 246.3
    * - ``sedge_mux2_1``, S when A0 & !A1
-     - 172.7, 159.8
+     - 171.8, 159.0
      - 101.7, 77.7
-     - 5.04
-     - 7.76, 7.56
+     - 5.06
+     - 7.90, 7.44
      - 187.3
    * - ``sg13g2_mux2_1``, S when A0 & !A1
      - 218.2, 238.0
@@ -428,10 +430,10 @@ The figures below are read from the committed ``lib/sedge_typ_1p20V_25C.lib``, w
      - 9.59, 9.78
      - 246.3
    * - ``sedge_mux2_1``, S when !A0 & A1
-     - 197.2, 189.1
+     - 196.6, 188.6
      - 101.7, 77.7
-     - 5.04
-     - 1.73, 16.14
+     - 5.06
+     - 1.84, 16.03
      - 187.3
    * - ``sg13g2_mux2_1``, S when !A0 & A1
      - 183.3, 204.8

@@ -1,7 +1,9 @@
 import argparse
 import json
+import math
 import resource
 import time
+import tomllib
 from pathlib import Path
 
 from sedge import ROOT
@@ -11,54 +13,129 @@ from sedge import cost as costs
 from sedge import draw, lef
 from sedge.cdl import CellError, load_cell
 from sedge.logic import check_function, check_paths
-from sedge.place import SolveError, mirrored, place
-from sedge.route import EXTRA_SITES, ROUTE_LIMIT, STAGES, Geometry, Router, Shape, least_sites, spacing
+from sedge.place import OBJECTIVES, SolveError, mirrored, place
+from sedge.route import (EXTRA_SITES, ROUTE_LIMIT, STAGES, Geometry, Router, Shape, least_sites, placement_terms,
+                         spacing)
 from sedge.rules import RuleError, load_rules
-from sedge.spice import SpiceError
+from sedge.spice import LIMITS, SpiceError
 from sedge.template import TemplateError, load_template
+from sedge.weights import UNIT_FJ, WeightError, make_weights
 
 BUILD = ROOT / "build"
 # placements tried before a cell is declared unroutable
 ROUNDS = 20
 
 
-def synthesise(cell, template, rounds=ROUNDS):
-    """Place and route in turn at the least width first. At each width a placement that does not
-    route is excluded with its mirror image, up to a fixed count of rounds; then the next width
-    is tried. Returns the placement, the routed cell and the record of every placement tried,
-    with the routing stages that it went through."""
+def synthesise(cell, template, objective="area", weights=None, rounds=ROUNDS, bound=None):
+    """Place and route. Placements are taken in the order of their placement cost, a placement
+    that does not route being excluded with its mirror image, up to a fixed count of rounds; once
+    one routes, every further placement of the same cost (its level) is routed too and the least
+    routed cost is kept.
+
+    "area": the least width first. At each width from the narrowest that the columns allow, up to
+    EXTRA_SITES more, placements are tried in turn; the first width with a routable level wins.
+    "energy": the energy estimate first, with the width bounded by bound (sites; by default the
+    narrowest plus one). Each placement is routed at every width from its narrowest to the bound,
+    and the least energy wins, then the narrower width.
+
+    Returns the placement, the routed cell and the record of every placement tried, with the
+    routing stages that it went through."""
+    if objective not in OBJECTIVES:
+        raise SolveError(f"{cell.name}: objective {objective!r} is not one of {', '.join(OBJECTIVES)}")
+    geometry = Geometry(template)
+    weights = weights or make_weights(cell, geometry.unit)
+    terms = placement_terms(cell, geometry, weights)
     record = []
     start = time.perf_counter()
-    first = place(cell)
+    first = place(cell, objective="area", terms=terms)
     first_wall = time.perf_counter() - start
     if first is None:
         raise SolveError(f"{cell.name}: no placement exists")
     narrowest = least_sites(cell, first, template)
-    for sites in range(narrowest, narrowest + EXTRA_SITES + 1):
-        excluded = []
-        for _ in range(rounds):
-            # the first placement of every width is the one already solved
-            start = time.perf_counter()
-            placement = place(cell, excluded) if excluded else first
-            wall = time.perf_counter() - start if excluded else (first_wall if not record else 0.0)
-            if placement is None or least_sites(cell, placement, template) > sites:
-                break
-            entry = {"sites": sites, "columns": placement.count, "place_model": placement.size,
-                     "place_work": round(placement.work, 4) if excluded or not record else 0.0,
-                     "place_wall_s": round(wall, 3), "stages": []}
-            record.append(entry)
+
+    def attempt(placement, wall, widths, reused):
+        """Route a placement at each width in turn, through the stages; the routed results."""
+        entry = {"columns": placement.count, "place_objective": list(placement.objective),
+                 "place_model": placement.size, "place_work": 0.0 if reused else round(placement.work, 4),
+                 "place_wall_s": round(wall, 3), "widths": []}
+        record.append(entry)
+        found = []
+        for sites in widths:
+            tried = {"sites": sites, "stages": []}
+            entry["widths"].append(tried)
             # Metal2 straps only where the source allows them and Metal1 and poly are proved infeasible
             for stage in STAGES if cell.source.get("metal2") else STAGES[:-1]:
-                start = time.perf_counter()
-                routed, size, work = Router(cell, placement, template, sites, stage).solve(ROUTE_LIMIT)
-                entry["stages"].append({"stage": stage, "route_model": size, "route_work": round(work, 4),
-                                        "route_wall_s": round(time.perf_counter() - start, 3),
+                begin = time.perf_counter()
+                routed, size, work = Router(cell, placement, template, sites, stage, weights).solve(ROUTE_LIMIT)
+                tried["stages"].append({"stage": stage, "route_model": size, "route_work": round(work, 4),
+                                        "route_wall_s": round(time.perf_counter() - begin, 3),
                                         "routed": routed is not None})
                 if routed is not None:
-                    return placement, routed, record
+                    found.append((placement, routed, stage))
+                    break
+        return found
+
+    def level(excluded, widths_of, **options):
+        """Placements in cost order until a level routes; the best of that level, or None."""
+        best, cost = None, None
+        reused = not excluded
+        for _ in range(rounds):
+            begin = time.perf_counter()
+            placement = first if reused and objective == "area" else place(cell, excluded, terms=terms,
+                                                                             objective=objective, **options)
+            again = reused and objective == "area" and bool(record)
+            wall = 0.0 if again else (first_wall if reused and objective == "area" else time.perf_counter() - begin)
+            reused = False
+            if placement is None or (cost is not None and placement.objective != cost):
+                break
+            widths = widths_of(placement)
+            if widths is None:
+                break
+            found = attempt(placement, wall, widths, again)
             excluded.extend(exclusions(cell, placement))
-    raise SolveError(f"{cell.name}: no placement routes within {EXTRA_SITES} sites of the narrowest "
-                     f"({narrowest}), trying {rounds} placements at each width")
+            for result in found:
+                key = (result[1].energy, result[1].sites, result[1].objective)
+                if best is None or key < (best[1].energy, best[1].sites, best[1].objective):
+                    best = result
+            if best is not None:
+                cost = placement.objective
+        return best
+
+    if objective == "area":
+        for sites in range(narrowest, narrowest + EXTRA_SITES + 1):
+            best = level([], lambda placement, sites=sites:
+                         [sites] if least_sites(cell, placement, template) <= sites else None)
+            if best is not None:
+                return best[0], best[1], record
+        raise SolveError(f"{cell.name}: no placement routes within {EXTRA_SITES} sites of the narrowest "
+                         f"({narrowest}), trying {rounds} placements at each width")
+    bound = narrowest + 1 if bound is None else bound
+    if bound < narrowest:
+        raise SolveError(f"{cell.name}: the width bound of {bound} sites is under the narrowest placement's {narrowest}")
+    # columns that fit the bound, counted from the narrowest placement's width; a placement
+    # whose own ends make it wider is routed at no width and excluded
+    router = Router(cell, first, template, weights=weights)
+    router.columns()
+    spare = bound * geometry.site - (router.width - router.slack)
+    best = level([], lambda placement: list(range(least_sites(cell, placement, template), bound + 1)),
+                 max_count=first.count + max(0, spare) // geometry.pitch)
+    if best is None:
+        raise SolveError(f"{cell.name}: no placement of the energy objective routes within {bound} sites, "
+                         f"trying {rounds} placements")
+    return best[0], best[1], record
+
+
+def width_bound(name, template, limits=LIMITS):
+    """The locked area goal of a cell in whole sites, or None where it has none."""
+    path = Path(limits)
+    if not path.is_file():
+        raise SolveError(f"no limits file {path}")
+    goals = [goal for goal in tomllib.loads(path.read_text()).get("goal", [])
+             if goal.get("figure") == f"{name}.area_um2" and "max" in goal]
+    if not goals:
+        return None
+    site_area = template.height * template.site_width
+    return math.floor(goals[0]["max"] / site_area + 1e-6)
 
 
 def exclusions(cell, placement):
@@ -66,6 +143,43 @@ def exclusions(cell, placement):
     model's search follows the order of its exclusions, so an order that followed Python's string
     hashing (a set) would change the placements tried from one process to the next."""
     return list(dict.fromkeys((placement.key(), mirrored(cell, placement).key())))
+
+
+def check_cost(routed, cell, weights, geometry):
+    """The solver's objective equals the evaluator's cost of the drawn shapes."""
+    evaluated = costs.cost(routed, geometry.wire, cell, weights)
+    if evaluated != routed.objective:
+        raise SolveError(f"{cell.name}: solver objective {routed.objective} differs from the evaluated cost {evaluated}")
+    if costs.energy(routed, cell, weights) != routed.energy:
+        raise SolveError(f"{cell.name}: solver energy {routed.energy} differs from the evaluated energy")
+
+
+def stage_of(record, sites, placement):
+    """The routing stage that routed the kept placement at its width."""
+    for entry in record:
+        if entry["place_objective"] == list(placement.objective):
+            for tried in entry["widths"]:
+                if tried["sites"] == sites and tried["stages"][-1]["routed"]:
+                    return tried["stages"][-1]["stage"]
+    raise SolveError("the kept placement is not in the record")
+
+
+def work_of(record):
+    stages = [stage for entry in record for tried in entry["widths"] for stage in tried["stages"]]
+    return {"place_work": round(sum(entry["place_work"] for entry in record), 4),
+            "route_work": round(sum(stage["route_work"] for stage in stages), 4),
+            "route_solves": len(stages),
+            # wall time and memory vary from machine to machine; the work above does not
+            "wall_s": round(sum(entry["place_wall_s"] for entry in record)
+                            + sum(stage["route_wall_s"] for stage in stages), 3)}
+
+
+def side_by_side(cell, weights, placement, routed, record):
+    """One objective's result: width, energy and weighted capacitance by the evaluator, and work."""
+    energy = routed.energy * UNIT_FJ
+    return {"sites": routed.sites, "energy_fJ": round(energy, 6),
+            "weighted_capacitance_fF": round(energy / (activity.VDD ** 2 / 2), 4),
+            "placements_tried": len(record), "stage": stage_of(record, routed.sites, placement), **work_of(record)}
 
 
 def check_spacing(routed, template):
@@ -104,44 +218,49 @@ def check_area(routed, cell, template):
                 raise SolveError(f"{routed.cell}: Metal1 of {net} is {area:.4f} um2, under M1.d ({least} um2)")
 
 
-def build_cell(name, template, build=BUILD, cells=ROOT / "cells"):
+def build_cell(name, template, build=BUILD, cells=ROOT / "cells", objectives=OBJECTIVES):
+    """Synthesise, check, draw and abstract one cell. Every objective of objectives is solved and
+    reported side by side; the cell's own objective (its source's, solved whether listed or not)
+    gives the drawing."""
     cell = load_cell(name, cells)
     check_function(cell)
     check_paths(cell)
     kind = cell.source.get("kind", "")
-    if cell.objective != "area":
-        raise SolveError(f"{name}: objective {cell.objective!r} is not built yet; only area solves exist")
     geometry = Geometry(template)
     if kind in ("tap", "fill"):
         routed = draw.special(kind, name, template, cell.source.get("width_sites", 1))
         report = {"cell": name, "sites": routed.sites}
     else:
-        placement, routed, record = synthesise(cell, template)
-        evaluated = costs.cost(routed, geometry.wire)
-        if evaluated != routed.objective:
-            raise SolveError(f"{name}: solver objective {routed.objective} differs from the evaluated cost {evaluated}")
+        weights = make_weights(cell, geometry.unit)
+        bound = width_bound(name, template)
+        solved = {}
+        for objective in [item for item in OBJECTIVES if item in objectives or item == cell.objective]:
+            solved[objective] = synthesise(cell, template, objective, weights, bound=bound)
+            check_cost(solved[objective][1], cell, weights, geometry)
+        placement, routed, record = solved[cell.objective]
         check_spacing(routed, template)
         check_area(routed, cell, template)
         probabilities = activity.transition_probabilities(cell)
         capacitance = costs.net_capacitance(routed, cell, capacitances.junctions(), capacitances.wires())
-        report = {"cell": name, "sites": routed.sites, "width_um": round(routed.width * routed.unit, 3),
+        report = {"cell": name, "objective": cell.objective, "sites": routed.sites,
+                  "width_um": round(routed.width * routed.unit, 3),
                   "columns": placement.columns, "flips": placement.flips, "excluded_placements": len(record) - 1,
-                  "stage": record[-1]["stages"][-1]["stage"],
+                  "stage": stage_of(record, routed.sites, placement),
                   "rounds": record, "place_model": placement.size, "route_model": routed.size,
-                  "place_work": round(sum(item["place_work"] for item in record), 4),
-                  "route_work": round(sum(stage["route_work"] for item in record for stage in item["stages"]), 4),
-                  # wall time and memory vary from machine to machine; the work above does not
-                  "wall_s": round(sum(item["place_wall_s"] + sum(stage["route_wall_s"] for stage in item["stages"])
-                                      for item in record), 3),
+                  **work_of(record),
                   "peak_memory_mb": round(resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024, 1),
-                  "objective": routed.objective, "trunks": routed.trunks,
-                  # not yet a term of the objective (row solver:energy_objective)
+                  "objective_value": routed.objective, "energy_fJ": round(routed.energy * UNIT_FJ, 6),
+                  "trunks": routed.trunks,
                   "activity": {net: round(value, 4) for net, value in probabilities.items()},
+                  # the capacitance of the drawn shapes, merged by net and layer as extraction sees them
                   "capacitance_fF": {net: {part: round(value, 4) for part, value in parts.items()}
                                      for net, parts in capacitance.items()},
                   "weighted_capacitance_fF": round(costs.weighted_capacitance(capacitance, probabilities), 4),
                   "wire_um": {net: round(length * routed.unit, 3)
-                              for net, length in costs.wire_length(routed, geometry.wire).items()}}
+                              for net, length in costs.wire_length(routed, geometry.wire).items()},
+                  # both objectives' solves side by side
+                  "objectives": {objective: side_by_side(cell, weights, *value) for objective, value in solved.items()},
+                  "width_bound_sites": bound}
     layout = draw.draw(routed, template, cell.ports, cell.power, cell.ground, tap=kind == "tap")
     gds = build / "gds" / f"{name}.gds"
     draw.write_gds(layout, gds)
@@ -157,12 +276,14 @@ def summary(report):
     if "rounds" not in report:
         return f"{report['cell']}: {report['sites']} sites"
     place_model, route_model = report["place_model"], report["route_model"]
-    return (f"{report['cell']}: {report['sites']} sites, {report['excluded_placements']} placements excluded; "
-            f"placement {place_model['variables']} variables, {place_model['constraints']} constraints, "
-            f"work {report['place_work']}; routing {route_model['variables']} variables, "
-            f"{route_model['constraints']} constraints, work {report['route_work']} in "
-            f"{sum(len(item['stages']) for item in report['rounds'])} solves; {report['wall_s']} s, "
-            f"peak memory {report['peak_memory_mb']} MB")
+    sides = "; ".join(f"{objective} {value['sites']} sites, {value['weighted_capacitance_fF']} fF weighted, "
+                      f"{value['placements_tried']} placements, work {value['place_work']} + {value['route_work']} "
+                      f"in {value['route_solves']} routing solves, {value['wall_s']} s"
+                      for objective, value in report["objectives"].items())
+    return (f"{report['cell']}: {report['objective']} objective, {report['sites']} sites; "
+            f"placement {place_model['variables']} variables, {place_model['constraints']} constraints; "
+            f"routing {route_model['variables']} variables, {route_model['constraints']} constraints; "
+            f"{sides}; peak memory {report['peak_memory_mb']} MB")
 
 
 def merge_lef(names, template, build=BUILD):
@@ -183,7 +304,7 @@ def main(argv=None):
         for name in options.cells:
             report = build_cell(name, template)
             print(summary(report))
-    except (CellError, SolveError, RuleError, TemplateError, SpiceError, ValueError) as error:
+    except (CellError, SolveError, RuleError, TemplateError, SpiceError, WeightError, ValueError) as error:
         raise SystemExit(f"sedge build: {error}")
     return 0
 

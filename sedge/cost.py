@@ -1,7 +1,15 @@
+"""The independent evaluator of a placed and routed cell, from its drawn shapes alone.
+
+The routing model states its objective in terms of anchors, tracks and choices; this module
+measures the same quantities on the shapes that the solution draws, with KLayout's polygon
+operations for the diffusion regions, so that a wrong term in the model shows as a difference
+between the two. The build stops on any difference.
+"""
 import klayout.db as db
 
 from sedge import draw
-from sedge.route import HORIZONTAL, WIDTH_WEIGHT, WIRE_ROLES, Routed
+from sedge.route import HORIZONTAL, WIRE_ROLES, Routed
+from sedge.weights import counted_run
 
 
 def wire_length(routed: Routed, wire: int):
@@ -19,9 +27,23 @@ def wire_length(routed: Routed, wire: int):
     return lengths
 
 
-def cost(routed: Routed, wire: int):
-    """The routing objective of a solution, computed from its shapes alone."""
-    return routed.sites * WIDTH_WEIGHT + sum(wire_length(routed, wire).values())
+def energy(routed: Routed, cell, weights):
+    """The energy part of the objective, in weight units: every diffusion region and every wire
+    shape, each with its net's whole-number coefficients."""
+    total = 0
+    for net, kind, area, perimeter, edge in regions(routed, cell):
+        total += weights.region(net, kind, area, perimeter, edge)
+    for shape in routed.shapes:
+        counted = counted_run(shape)
+        if counted is not None:
+            run, across = counted
+            total += weights.per_run(shape.net, shape.layer, across) * run
+    return total
+
+
+def cost(routed: Routed, wire: int, cell, weights):
+    """The routing objective of a solution: its energy, then its wire length as a small term."""
+    return energy(routed, cell, weights) + sum(wire_length(routed, wire).values())
 
 
 # capacitance of each net, from the drawn shapes
@@ -32,9 +54,16 @@ POLY_WIRE_LAYER = {"m1": "metal1", "poly": "gatpoly", "m2": "metal2"}
 
 def diffusion_regions(routed: Routed, cell):
     """[(net, kind, area um2, perimeter um, gate edge um)] of every drawn diffusion region between
-    and beside the gates. A region takes the net of the contacts in it; one without a contact (the
-    inner node of a series stack) takes the terminal that its device's other region leaves."""
+    and beside the gates."""
     unit = routed.unit
+    return [(net, kind, area * unit * unit, perimeter * unit, edge * unit)
+            for net, kind, area, perimeter, edge in regions(routed, cell)]
+
+
+def regions(routed: Routed, cell):
+    """[(net, kind, area, perimeter, gate edge)] of every drawn diffusion region, in grid units. A
+    region takes the net of the contacts in it; one without a contact (the inner node of a series
+    stack) takes the terminal that its device's other region leaves."""
     devices = {device.name: device for device in cell.devices}
     gates = draw.region([shape for shape in routed.shapes if shape.layer == "poly" and shape.role in GATE_ROLES])
     contacts = [shape for shape in routed.shapes if shape.layer == "cont" and shape.role == "diffusion_contact"]
@@ -85,8 +114,7 @@ def diffusion_regions(routed: Routed, cell):
             own = piece.bbox()
             edge = sum(max(0, min(own.top, box.top) - max(own.bottom, box.bottom))
                        for box in channels if own.right == box.left or own.left == box.right)
-            found.append((next(iter(nets[index])), kind, piece.area() * unit * unit, piece.perimeter() * unit,
-                          edge * unit))
+            found.append((next(iter(nets[index])), kind, piece.area(), piece.perimeter(), edge))
     return found
 
 

@@ -13,12 +13,28 @@ class SolveError(Exception):
     pass
 
 
+# the objectives a cell's source may name
+OBJECTIVES = ("energy", "area")
+
+
+@dataclass
+class EnergyTerms:
+    """The placement's estimate of a cell's switching energy, in the weight units of
+    sedge.weights: every diffusion region at the columns' least distance, and each signal net's
+    Metal1 along the columns that it spans. constant counts every device's two terminals as
+    regions of their own; shared[first, second, net] is what changes where first stands just left
+    of second with net on the strip between them; span[net] is the energy of one column pitch."""
+    constant: int
+    shared: dict
+    span: dict
+
+
 @dataclass
 class Placement:
     columns: dict          # device name: column
     flips: dict            # device name: True where the source is on the left
     count: int             # columns in use
-    objective: int
+    objective: tuple       # the value of each term, in the order solved
     work: float            # deterministic time spent
     size: dict = None
 
@@ -44,8 +60,15 @@ def run_solver(model, limit, what):
     return solver, status
 
 
-def place(cell: Cell, exclude=(), limit=PLACE_LIMIT):
-    """Least-column placement, or None when every placement is excluded."""
+def place(cell: Cell, exclude=(), limit=PLACE_LIMIT, objective="area", terms: EnergyTerms | None = None,
+          max_count=None):
+    """The least placement, or None when every placement is excluded. Its terms are solved in
+    turn, each to a proved optimum with the ones before fixed: for "area" the columns and gate
+    lines, then the energy estimate, then a fixed order among ties; for "energy" the energy
+    estimate with at most max_count columns, then the columns and gate lines, then the order.
+    Without terms the estimate is the columns that the signal nets span, unweighted."""
+    if objective not in OBJECTIVES:
+        raise SolveError(f"{cell.name}: objective {objective!r} is not one of {', '.join(OBJECTIVES)}")
     devices = cell.devices
     rows = {kind: [device for device in devices if device.kind == kind] for kind in ("n", "p")}
     span = max(1, 2 * max(len(row) for row in rows.values()))
@@ -57,6 +80,7 @@ def place(cell: Cell, exclude=(), limit=PLACE_LIMIT):
         return (device.source, device.drain) if flipped else (device.drain, device.source)
 
     # one device a column in each row, and shared diffusion between neighbours
+    estimate = []
     for row in rows.values():
         if len(row) > 1:
             model.AddAllDifferent([column[device.name] for device in row])
@@ -67,6 +91,19 @@ def place(cell: Cell, exclude=(), limit=PLACE_LIMIT):
                 next_to = model.NewBoolVar(f"next_{first.name}_{second.name}")
                 model.Add(column[second.name] == column[first.name] + 1).OnlyEnforceIf(next_to)
                 model.Add(column[second.name] != column[first.name] + 1).OnlyEnforceIf(next_to.Not())
+                for net in sorted({first.drain, first.source} & {second.drain, second.source}):
+                    change = terms.shared.get((first.name, second.name, net), 0) if terms else 0
+                    if not change:
+                        continue
+                    # the strip holds net where first's right terminal is net
+                    if first.drain == first.source:
+                        on_net = next_to
+                    else:
+                        on_net = model.NewBoolVar("")
+                        right = flip[first.name] if first.drain == net else flip[first.name].Not()
+                        model.AddBoolAnd([next_to, right]).OnlyEnforceIf(on_net)
+                        model.AddBoolOr([next_to.Not(), right.Not(), on_net])
+                    estimate.append(change * on_net)
                 for flip_first in (False, True):
                     for flip_second in (False, True):
                         if sides(first, flip_first)[1] != sides(second, flip_second)[0]:
@@ -120,7 +157,6 @@ def place(cell: Cell, exclude=(), limit=PLACE_LIMIT):
                          for literal in _differs(model, column[name], col, flip[name], flipped)])
 
     # the columns each signal net spans, an estimate of its wire
-    spans = []
     for net in cell.nets():
         if net in (cell.power, cell.ground):
             continue
@@ -129,24 +165,29 @@ def place(cell: Cell, exclude=(), limit=PLACE_LIMIT):
         high = model.NewIntVar(0, span - 1, "")
         model.AddMinEquality(low, touching)
         model.AddMaxEquality(high, touching)
-        spans.append(high - low)
+        estimate.append((terms.span.get(net, 0) if terms else 1) * (high - low))
+    estimate = sum(estimate) + (terms.constant if terms else 0)
 
-    # fewest columns, then fewest gate lines (each gate pair in one column), then least spanned,
-    # then a fixed order among ties
-    order = sum((index + 1) * column[device.name] for index, device in enumerate(devices))
-    order_bound = sum((index + 1) * (span - 1) for index in range(len(devices))) + 1
-    flips = sum(flip.values())
-    tie = order_bound * (len(devices) + 1)
-    spread = len(spans) * (span - 1) + 1
-    model.Minimize((count * (span + 1) + lines) * spread * tie + sum(spans) * tie + order * (len(devices) + 1) + flips)
+    # fewest columns, then fewest gate lines (each gate pair in one column); a fixed order among ties
+    size = count * (span + 1) + lines
+    order = sum((index + 1) * column[device.name] for index, device in enumerate(devices)) * (len(devices) + 1)
+    order += sum(flip.values())
+    if objective == "energy" and max_count is not None:
+        model.Add(count <= max_count)
+    steps = [estimate, size, order] if objective == "energy" else [size, estimate, order]
 
-    solver, status = run_solver(model, limit, f"{cell.name}: placement")
-    if status == cp_model.INFEASIBLE:
-        return None
+    values, work = [], 0.0
+    for step in steps:
+        model.Minimize(step)
+        solver, status = run_solver(model, limit, f"{cell.name}: placement")
+        work += solver.deterministic_time
+        if status == cp_model.INFEASIBLE:
+            return None
+        values.append(solver.Value(step))
+        model.Add(step == values[-1])
     return Placement({name: solver.Value(var) for name, var in column.items()},
                      {name: bool(solver.Value(var)) for name, var in flip.items()},
-                     solver.Value(count), int(round(solver.ObjectiveValue())), solver.deterministic_time,
-                     model_size(model))
+                     solver.Value(count), tuple(values), work, model_size(model))
 
 
 def interchangeable(devices):

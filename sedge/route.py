@@ -5,12 +5,12 @@ from dataclasses import dataclass, field
 from ortools.sat.python import cp_model
 
 from sedge.cdl import Cell
-from sedge.place import Placement, SolveError, model_size, run_solver
+from sedge.place import EnergyTerms, Placement, SolveError, model_size, run_solver
 from sedge.template import Template
+from sedge.weights import Weights, counted_run, make_weights
 
 # deterministic time of one routing solve, in CP-SAT's own units
 ROUTE_LIMIT = 60.0
-WIDTH_WEIGHT = 1_000_000
 # widest cell tried, in sites past the narrowest that the columns allow
 EXTRA_SITES = 2
 # Routing models in the order tried on a placement: trunks linked on their own strips only, then
@@ -51,6 +51,7 @@ class Routed:
     objective: int
     work: float
     size: dict = field(default_factory=dict)
+    energy: int = 0       # the energy part of the objective, in weight units (sedge.weights)
 
 
 class Geometry:
@@ -251,6 +252,77 @@ def diffusion(cell: Cell, placement: Placement, g: Geometry, x):
     return shapes, terminals
 
 
+def diffusion_regions(cell: Cell, placement: Placement, g: Geometry):
+    """[(net, kind, area, perimeter, gate edge)] of every diffusion region between and beside the
+    gates, in grid units. Area and perimeter are (constant, {anchor: factor}), since a strip shared
+    by columns k and k + 1 stretches with anchors 2k, 2k + 1 and 2k + 2; the gate edge is a number.
+    A region beside one gate only is fixed to its column."""
+    found = []
+    end = g.half_pitch + g.diffusion_end - g.half_gate
+    for kind in ("n", "p"):
+        row = sorted((device for device in cell.devices if device.kind == kind), key=lambda d: placement.columns[d.name])
+        shared = set()
+        for first, second in zip(row, row[1:]):
+            i = placement.columns[first.name]
+            if placement.columns[second.name] != i + 1:
+                continue
+            shared.update({(first.name, "right"), (second.name, "left")})
+            found.append((placement.right(first), kind, *shared_region(g, g.u(first.width), g.u(second.width), i)))
+        for device in row:
+            width = g.u(device.width)
+            for side, net in (("left", placement.left(device)), ("right", placement.right(device))):
+                if (device.name, side) not in shared:
+                    found.append((net, kind, (width * end, {}), (2 * (width + end), {}), width))
+    return found
+
+
+def placement_terms(cell: Cell, g: Geometry, weights: Weights):
+    """The placement model's energy estimate (place.EnergyTerms): the diffusion regions of
+    diffusion_regions at the columns' least distance, and one column pitch of each signal net's
+    trunk."""
+    end = g.half_pitch + g.diffusion_end - g.half_gate
+    nominal = {0: 0, 1: g.half_pitch, 2: g.pitch}
+
+    def alone(device, net):
+        width = g.u(device.width)
+        return weights.region(net, device.kind, width * end, 2 * (width + end), width)
+
+    constant = sum(alone(device, device.drain) + alone(device, device.source) for device in cell.devices)
+    shared = {}
+    for first in cell.devices:
+        for second in cell.devices:
+            if first is second or first.kind != second.kind:
+                continue
+            area, perimeter, edge = shared_region(g, g.u(first.width), g.u(second.width), 0)
+            for net in {first.drain, first.source} & {second.drain, second.source}:
+                value = weights.region(net, first.kind, _at(area, nominal), _at(perimeter, nominal), edge)
+                shared[first.name, second.name, net] = value - alone(first, net) - alone(second, net)
+    span = {net: weights.per_run(net, "m1", g.wire) * g.pitch for net in cell.nets()
+            if net not in (cell.power, cell.ground)}
+    return EnergyTerms(constant, shared, span)
+
+
+def shared_region(g: Geometry, one, two, i):
+    """Area, perimeter and gate edge of the strip shared by columns i and i + 1 with fingers of
+    widths one and two: the left finger from its gate to the strip's far contact edge and the
+    right one from the strip's near edge to its gate, less their overlap."""
+    low, high = min(one, two), max(one, two)
+    area = ((one + two) * (g.diffusion_end - g.half_gate) - low * 2 * g.diffusion_end,
+            {2 * i: -one, 2 * i + 1: one - two, 2 * i + 2: two})
+    perimeter = (2 * high - 4 * g.half_gate, {2 * i: -2, 2 * i + 2: 2})
+    return _drop_zero(area), _drop_zero(perimeter), one + two
+
+
+def _at(value, anchors):
+    constant, factors = value
+    return constant + sum(factor * anchors[ref] for ref, factor in factors.items())
+
+
+def _drop_zero(value):
+    constant, factors = value
+    return constant, {ref: factor for ref, factor in factors.items() if factor}
+
+
 def gate_lines(cell: Cell, placement: Placement, g: Geometry, x):
     """Poly of every column; {net: [column]} and each line's vertical span."""
     shapes, columns, spans = [], {}, {}
@@ -395,7 +467,8 @@ class Router:
     """The trunk-and-drop model of one placement. Shapes are built at nominal positions, with
     column k centred at k pitches, and each follows its anchor in the model."""
 
-    def __init__(self, cell: Cell, placement: Placement, template: Template, sites=None, stage="plain"):
+    def __init__(self, cell: Cell, placement: Placement, template: Template, sites=None, stage="plain",
+                 weights: Weights | None = None):
         if stage not in STAGES:
             raise SolveError(f"{cell.name}: no routing stage {stage!r}")
         self.cell = cell
@@ -404,6 +477,8 @@ class Router:
         self.wanted = sites
         self.placement = placement
         self.g = g = Geometry(template)
+        # the energy weights of the cell's nets, from its activity unless given
+        self.weights = weights
         self.rails = {cell.power, cell.ground}
         self.count = placement.count
         self.x = [k * g.pitch for k in range(self.count)]
@@ -512,6 +587,8 @@ class Router:
 
     def build(self):
         g, model = self.g, self.model
+        if self.weights is None:
+            self.weights = make_weights(self.cell, g.unit)
         self.columns()
         for terminal in self.terminals:
             if terminal.rail:
@@ -525,10 +602,59 @@ class Router:
         self.forbid_outside()
         self.conflicts()
         self.least_area()
+        # energy first; the wire length is a small term that settles nets of no weight
         wire = sum(option.cost * option.literal for option in self.options if option.cost)
         wire += sum(segment.right - segment.left for segment in self.segments)
-        wire += sum(length * literal for literal, length in self.jog_cost)
-        model.Minimize(self.sites * WIDTH_WEIGHT + wire)
+        wire += sum(length * literal for _, literal, length in self.jog_cost)
+        self.energy = self.energy_expression()
+        self.objective = self.energy + wire
+        model.Minimize(self.objective)
+
+    def energy_expression(self):
+        """Switching energy of the cell in weight units: every wire shape of every choice, the
+        trunks, the jogs and the diffusion regions, which follow the anchors."""
+        w, g = self.weights, self.g
+        terms = []
+        for option in self.options:
+            for shape in option.shapes:
+                energy = self.shape_energy(shape)
+                if isinstance(energy, int):
+                    terms.append(energy * option.literal)
+                    continue
+                # a jumper's run follows the anchors: a variable that the objective holds down to
+                # the run where the jumper is chosen, and to zero where it is not
+                held = self.model.NewIntVar(0, self.weights.per_run(shape.net, shape.layer, shape.y_hi - shape.y_lo)
+                                            * 2 * self.span, "")
+                self.model.Add(held >= energy).OnlyEnforceIf(option.literal)
+                terms.append(held)
+        for shape in self.fixed:
+            terms.append(self.shape_energy(shape))
+        for segment in self.segments:
+            terms.append(w.per_run(segment.net, "m1", g.wire) * (segment.right - segment.left))
+        for net, literal, length in self.jog_cost:
+            terms.append(w.per_run(net, "m1", g.wire) * length * literal)
+        for net, kind, area, perimeter, edge in diffusion_regions(self.cell, self.placement, g):
+            per_area, per_gate, per_side = w.diffusion[net, kind] if net not in self.rails else (0, 0, 0)
+            terms.append(per_area * self.affine(area) + per_gate * edge + per_side * (self.affine(perimeter) - edge))
+        return sum(terms)
+
+    def affine(self, value):
+        """Model expression of (constant, {anchor: factor})."""
+        constant, factors = value
+        return constant + sum(factor * self.anchor[ref] for ref, factor in sorted(factors.items()))
+
+    def shape_energy(self, shape):
+        """Energy of one wire shape as a model expression (a number unless its run follows two anchors)."""
+        counted = counted_run(shape)
+        if counted is None:
+            return 0
+        run, across = counted
+        per_run = self.weights.per_run(shape.net, shape.layer, across)
+        if shape.role in ("trunk", "jumper") and shape.ref_lo is not None and shape.ref_lo != shape.ref_hi:
+            # the run grows with the distance of its two anchors
+            return per_run * (run + self.anchor[shape.ref_hi] - self.anchor[shape.ref_lo]
+                              - (self.nominal[shape.ref_hi] - self.nominal[shape.ref_lo]))
+        return per_run * run
 
     def add_exactly_one(self, options):
         for option in options:
@@ -635,7 +761,7 @@ class Router:
             model.Add(segment.right >= jog.x).OnlyEnforceIf(segment.active)
             model.Add(segment.left <= jog.x).OnlyEnforceIf(segment.active)
         self.jogs.append(jog)
-        self.jog_cost.extend((literal, abs(g.tracks[one] - g.tracks[two])) for (one, two), literal in pairs.items())
+        self.jog_cost.extend((net, literal, abs(g.tracks[one] - g.tracks[two])) for (one, two), literal in pairs.items())
 
     def strap(self, net, parts, index, topology):
         """A Metal2 strap on one Metal2 track from the lower trunk up to the upper one, with a
@@ -1129,7 +1255,7 @@ class Router:
                 x = solver.Value(jog.x)
                 shapes.append(Shape("m1", jog.net, x - g.wire // 2, x + g.wire // 2, low - g.wire // 2, high + g.wire // 2, (), "link"))
         routed = Routed(self.cell.name, g.unit, self.width, self.sites, shapes, trunks, pins,
-                        int(round(solver.ObjectiveValue())), solver.deterministic_time, size)
+                        solver.Value(self.objective), solver.deterministic_time, size, solver.Value(self.energy))
         return routed, size, solver.deterministic_time
 
 

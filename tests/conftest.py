@@ -5,7 +5,7 @@ import tomllib
 import pytest
 
 from sedge import ROOT
-from sedge.build import build_cell, synthesise
+from sedge.build import build_cell, synthesise, width_bound
 from sedge.cdl import load_cell
 from sedge.template import load_template
 
@@ -20,10 +20,11 @@ def template():
 
 @pytest.fixture(scope="session")
 def built(template, tmp_path_factory):
-    # every cell into a private build folder, so that build/ is never read
+    # every cell into a private build folder, so that build/ is never read; each with its own
+    # objective only (make solves both, and tests/test_weights.py compares them on small cells)
     folder = tmp_path_factory.mktemp("build")
     for name in CELLS:
-        build_cell(name, template, build=folder)
+        build_cell(name, template, build=folder, objectives=())
     return folder
 
 
@@ -34,7 +35,7 @@ def solved(template):
     def solve(name):
         if name not in found:
             cell = load_cell(name)
-            placement, routed, _ = synthesise(cell, template)
+            placement, routed, _ = synthesise(cell, template, cell.objective, bound=width_bound(name, template))
             found[name] = cell, placement, routed
         return found[name]
 

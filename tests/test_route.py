@@ -5,9 +5,10 @@ import pytest
 from sedge import ROOT, draw
 from sedge.build import check_area, check_spacing, synthesise
 from sedge.cdl import load_cell
-from sedge.cost import cost
+from sedge.cost import cost, wire_length
 from sedge.place import PLACE_LIMIT, Placement, SolveError, place
-from sedge.route import (ROUTE_LIMIT, WIDTH_WEIGHT, Geometry, Routed, Router, Shape, free_tracks, least_sites,
+from sedge.weights import make_weights
+from sedge.route import (ROUTE_LIMIT, Geometry, Routed, Router, Shape, free_tracks, least_sites,
                          near_rail_vias)
 
 CASES = ROOT / "tests/cases/solver"
@@ -16,6 +17,12 @@ CASES = ROOT / "tests/cases/solver"
 @pytest.fixture(scope="module")
 def geometry(template):
     return Geometry(template)
+
+
+def even(cell):
+    """One weight on every signal net, for the router's cases that are not whole cells (the bare
+    pair's select nets are two independent inputs, so activity finds a fight)."""
+    return make_weights(cell, 0.005, vdd_weight={net: 0.36 for net in cell.nets() if net not in (cell.power, cell.ground)})
 
 
 def um(geometry, value):
@@ -109,13 +116,13 @@ def test_bare_cross_coupled_pair_routes_on_a_strap(template):
     sites = least_sites(cell, placement, template)
     assert sites == 4
     for stage in ("plain", "spread", "metal2"):
-        assert Router(cell, placement, template, sites, stage).solve(ROUTE_LIMIT)[0] is None
+        assert Router(cell, placement, template, sites, stage, weights=even(cell)).solve(ROUTE_LIMIT)[0] is None
     for stage in ("plain", "spread"):
-        assert Router(cell, placement, template, sites + 1, stage).solve(ROUTE_LIMIT)[0] is None
-    routed = Router(cell, placement, template, sites + 1, "metal2").solve(ROUTE_LIMIT)[0]
+        assert Router(cell, placement, template, sites + 1, stage, weights=even(cell)).solve(ROUTE_LIMIT)[0] is None
+    routed = Router(cell, placement, template, sites + 1, "metal2", weights=even(cell)).solve(ROUTE_LIMIT)[0]
     assert routed is not None and routed.sites == sites + 1
     assert {shape.net for shape in routed.shapes if shape.role == "m2_strap"} == {"A0"}
-    assert routed.objective == cost(routed, Geometry(template).wire)
+    assert routed.objective == cost(routed, Geometry(template).wire, cell, even(cell))
     check_spacing(routed, template)
     check_area(routed, cell, template)
 
@@ -129,7 +136,7 @@ def test_metal2_keeps_clear_of_the_rail_vias(template):
     assert g.m2_rail_clear * g.unit == pytest.approx(0.355)
     cell = load_cell("tg_pair", CASES)
     placement = place(cell)
-    router = Router(cell, placement, template, least_sites(cell, placement, template) + 1, "metal2")
+    router = Router(cell, placement, template, least_sites(cell, placement, template) + 1, "metal2", weights=even(cell))
     routed = router.solve(ROUTE_LIMIT)[0]
     metal2 = [option for option in router.options if any(shape.layer == "m2" for shape in option.shapes)]
     ends = {(shape.y_lo, shape.y_hi) for option in metal2 for shape in option.shapes if shape.layer == "m2"}
@@ -153,7 +160,7 @@ def test_pair_islands_meet_m1_area_only_with_their_own_bound(template):
     # bound (at 5 sites both islands meet M1.d either way).
     cell = load_cell("tg_pair", CASES)
     placement = place(cell)
-    router = Router(cell, placement, template, least_sites(cell, placement, template) + 2, "metal2")
+    router = Router(cell, placement, template, least_sites(cell, placement, template) + 2, "metal2", weights=even(cell))
     router.island_areas = lambda parts, topology: None
     routed = router.solve(ROUTE_LIMIT)[0]
     with pytest.raises(SolveError, match="Metal1 of A0 is .* under M1.d"):
@@ -166,7 +173,7 @@ def test_split_poly_column_is_refused(template):
     split = Placement({"MP1": 0, "MN1": 0, "MP2": 1, "MN2": 1}, {"MP1": True, "MN1": True, "MP2": False, "MN2": False},
                       2, 0, 0.0)
     with pytest.raises(SolveError, match=r"column 0 holds gates of \['S', 'SN'\]"):
-        Router(cell, split, template)
+        Router(cell, split, template, weights=even(cell))
 
 
 def test_jumper_on_a_data_net_is_refused(template):
@@ -179,7 +186,7 @@ def test_jumper_on_a_data_net_is_refused(template):
         router.jumper("Y", run)
     # in the pair the selects alternate, so no net has a run
     pair = load_cell("tg_pair", CASES)
-    router = Router(pair, place(pair), template)
+    router = Router(pair, place(pair), template, weights=even(pair))
     router.columns()
     assert [router.runs(net) for net in ("A0", "A1", "Y", "S", "SN")] == [[]] * 5
     with pytest.raises(SolveError, match="not a run of its gate lines"):
@@ -192,7 +199,7 @@ def test_strap_nets_must_be_signal_nets(template):
         cell.source["metal2"]["nets"] = named
         for stage in ("plain", "metal2"):
             with pytest.raises(SolveError, match="not signal nets"):
-                Router(cell, place(cell), template, stage=stage)
+                Router(cell, place(cell), template, stage=stage, weights=even(cell))
 
 
 # cases that stopped the build before
@@ -200,7 +207,7 @@ def test_strap_nets_must_be_signal_nets(template):
 def test_chain_objective_equals_evaluated_cost(template):
     cell = load_cell("chain4", CASES)
     _, routed, _ = synthesise(cell, template)
-    assert routed.objective == cost(routed, Geometry(template).wire)
+    assert routed.objective == cost(routed, Geometry(template).wire, cell, make_weights(cell, Geometry(template).unit))
 
 
 def test_identical_fingers_place_within_the_limit(template):
@@ -228,35 +235,50 @@ def test_widths_kept(solved, name, sites):
 # solve report
 
 def test_solve_report(built):
+    # the energy solve of the XOR routes its first placement at neither 7 sites (its narrowest)
+    # nor in the first two stages at 8, and on straps at 8
     report = json.loads((built / "solve" / "sedge_xor2_1.json").read_text())
+    assert report["objective"] == "energy" and report["width_bound_sites"] == 8
     assert report["sites"] == 8 and report["stage"] == "metal2"
-    first = report["rounds"][0]
-    assert first["sites"] == 7 and [stage["routed"] for stage in first["stages"]] == [False, False, False]
-    assert [stage["stage"] for stage in report["rounds"][-1]["stages"]] == ["plain", "spread", "metal2"]
+    first, = report["rounds"]
+    assert [tried["sites"] for tried in first["widths"]] == [7, 8]
+    assert [stage["routed"] for stage in first["widths"][0]["stages"]] == [False, False, False]
+    assert [stage["stage"] for stage in first["widths"][1]["stages"]] == ["plain", "spread", "metal2"]
     for item in report["rounds"]:
         assert item["place_model"]["variables"] > 0 and item["place_work"] >= 0 and item["place_wall_s"] >= 0
-        for stage in item["stages"]:
-            assert stage["route_model"]["variables"] > 0 and stage["route_model"]["constraints"] > 0
-            assert stage["route_work"] >= 0 and stage["route_wall_s"] > 0
-    assert report["wall_s"] > 0 and report["peak_memory_mb"] > 0
+        assert len(item["place_objective"]) == 3
+        for tried in item["widths"]:
+            for stage in tried["stages"]:
+                assert stage["route_model"]["variables"] > 0 and stage["route_model"]["constraints"] > 0
+                assert stage["route_work"] >= 0 and stage["route_wall_s"] > 0
+    assert report["wall_s"] > 0 and report["peak_memory_mb"] > 0 and report["route_solves"] == 6
+    side = report["objectives"]["energy"]
+    assert side["sites"] == 8 and side["energy_fJ"] == pytest.approx(report["energy_fJ"])
+    assert side["weighted_capacitance_fF"] == pytest.approx(side["energy_fJ"] / 0.72, abs=1e-4)
     # the NOR node is 1 in one input state of four
     assert report["activity"]["nor_ab"] == 0.375 and report["activity"]["X"] == 0.5
 
 
 def test_multiplexer_report(built):
-    # The transmission-gate multiplexer at its 10-site goal: every placement at 9 sites and the
-    # first ones at 10 are proved unroutable in all three stages, and the last routes on straps of
-    # the nets that its source allows.
+    # The transmission-gate multiplexer's energy solve within its 10-site goal: the first two
+    # placements in the order of the energy estimate are proved unroutable at 9 and 10 sites in
+    # all three stages, the third routes at 10 on straps of the nets that its source allows, and
+    # the three further placements of its placement cost are routed too and do not route.
     report = json.loads((built / "solve" / "sedge_mux2_1.json").read_text())
-    assert report["sites"] == 10 and report["stage"] == "metal2"
-    assert [item["sites"] for item in report["rounds"]] == [9] * 20 + [10] * 5
-    assert report["wall_s"] > 0 and report["peak_memory_mb"] > 0
-    stages = [stage for item in report["rounds"] for stage in item["stages"]]
+    assert report["objective"] == "energy" and report["sites"] == 10 and report["stage"] == "metal2"
+    rounds = report["rounds"]
+    assert [[tried["sites"] for tried in item["widths"]] for item in rounds] == [[9, 10]] * 6
+    routed = [[tried["stages"][-1]["routed"] for tried in item["widths"]] for item in rounds]
+    assert routed == [[False, False]] * 2 + [[False, True]] + [[False, False]] * 3
+    assert all(item["place_objective"] == rounds[2]["place_objective"] for item in rounds[3:])
+    assert rounds[1]["place_objective"] < rounds[2]["place_objective"]
+    for item in rounds:
+        for tried in item["widths"]:
+            assert [stage["stage"] for stage in tried["stages"]] == ["plain", "spread", "metal2"]
+    stages = [stage for item in rounds for tried in item["widths"] for stage in tried["stages"]]
     # each figure is rounded to the millisecond
+    assert report["wall_s"] > 0 and report["peak_memory_mb"] > 0
     assert report["wall_s"] >= sum(stage["route_wall_s"] for stage in stages) - 0.001 * len(stages)
-    for item in report["rounds"][:-1]:
-        assert [stage["routed"] for stage in item["stages"]] == [False, False, False]
-    assert report["rounds"][-1]["stages"][-1]["routed"]
     # a strap joins an NMOS-side trunk to a PMOS-side one, so each strap net has two trunks
     split = {net for net, trunks in report["trunks"].items() if len(trunks) == 2}
     assert {"A1", "mux", "mux_n"} <= split
@@ -307,11 +329,11 @@ def test_area_check_just_past_m1d(geometry, template):
         check_area(flat([Shape("m1", "Y", 100, 140, 300, 300 + height - 1, (), "bar")]), cell, template)
 
 
-def test_cost_counts_metal2_and_refuses_a_bad_wire(geometry):
+def test_wire_length_counts_metal2_and_refuses_a_bad_wire(geometry):
     g = geometry
     strap = Shape("m2", "X", 100, 140, 100, 500, (), "m2_strap")
     bar = Shape("m1", "X", 200, 200 + g.wire, 100, 300, (), "bar")
-    assert cost(flat([strap, bar]), g.wire) == 5 * WIDTH_WEIGHT + (400 - 40) + (200 - g.wire)
+    assert wire_length(flat([strap, bar]), g.wire) == {"X": (400 - 40) + (200 - g.wire)}
     wide = Shape("m1", "X", 200, 201 + g.wire, 100, 300, (), "bar")
     with pytest.raises(ValueError, match="not a wire"):
-        cost(flat([wide]), g.wire)
+        wire_length(flat([wide]), g.wire)

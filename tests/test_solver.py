@@ -1,4 +1,3 @@
-import copy
 import os
 import subprocess
 import sys
@@ -8,7 +7,6 @@ import pytest
 from sedge import ROOT
 from sedge.build import exclusions
 from sedge.cdl import load_cell
-from sedge.cost import cost
 from sedge.place import PLACE_LIMIT, SolveError, mirrored, place
 from sedge.route import ROUTE_LIMIT, Geometry, route
 
@@ -37,23 +35,7 @@ def test_tiny_routing_limit_stops(solved, template, name):
         route(cell, placement, template, limit=0.001)
 
 
-# objective against the evaluator
-
-@pytest.mark.parametrize("name", ["sedge_inv_1", "sedge_tie_1", "sedge_buf_2"])
-def test_objective_equals_evaluated_cost(solved, template, name):
-    _, _, routed = solved(name)
-    assert routed.objective == cost(routed, Geometry(template).wire)
-
-
-@pytest.mark.parametrize("name", ["sedge_inv_1", "sedge_tie_1"])
-def test_longer_trunk_changes_cost(solved, template, name):
-    _, _, routed = solved(name)
-    wire = Geometry(template).wire
-    longer = copy.deepcopy(routed)
-    trunk = next(shape for shape in longer.shapes if shape.role == "trunk")
-    trunk.x_hi += 10
-    assert cost(longer, wire) == routed.objective + 10
-    assert cost(routed, wire) == routed.objective
+# the objective against the evaluator: tests/test_weights.py
 
 
 # placement
@@ -63,8 +45,9 @@ def test_column_count(solved, name, columns):
     assert solved(name)[1].count == columns
 
 
-def test_excluded_placement_is_not_repeated(solved):
-    cell, first, _ = solved("sedge_buf_2")
+def test_excluded_placement_is_not_repeated():
+    cell = load_cell("sedge_buf_2")
+    first = place(cell)
     second = place(cell, exclude=[first.key()])
     assert second is not None and second.key() != first.key()
     assert second.objective >= first.objective

@@ -8,7 +8,7 @@ module sedge_buf_2 (X, A);
   assign X = A;
 
   specify
-    (A => X) = (0.147, 0.141);
+    (A => X) = (0.146, 0.141);
   endspecify
 endmodule
 `endcelldefine

@@ -10,10 +10,10 @@ module sedge_mux2_1 (X, A0, A1, S);
   assign X = S ? A1 : A0;
 
   specify
-    (A0 => X) = (0.167, 0.156);
-    (A1 => X) = (0.168, 0.154);
+    (A0 => X) = (0.166, 0.156);
+    (A1 => X) = (0.167, 0.154);
     if (A0 == 1'b0 && A1 == 1'b1) (S => X) = (0.197, 0.189);
-    if (A0 == 1'b1 && A1 == 1'b0) (S => X) = (0.173, 0.160);
+    if (A0 == 1'b1 && A1 == 1'b0) (S => X) = (0.172, 0.159);
   endspecify
 endmodule
 `endcelldefine
