@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The findings of the first review of the plan, held before any design work, are R1 to R15, and the table holds those that the design has acted on. The cases of a second review, S1 to S3, were found by reading the plan and the specification, and none of them was simulated. S4 and S6 were found by routing the multiplexer in probe runs, and S5 by the routed check of ``signoff run`` on the central-cells block with the multiplexer in it.
+The findings of the first review of the plan, held before any design work, are R1 to R15, and the table holds those that the design has acted on. The cases of a second review, S1 to S3, were found by reading the plan and the specification, and none of them was simulated. S4 and S6 were found by routing the multiplexer in probe runs, S5 by the routed check of ``signoff run`` on the central-cells block with the multiplexer in it, and S7 by a probe enumerator that was not committed.
 
 A finding is covered when the test or run in its row exists and runs in ``make test``. It is not covered yet when the part that its test needs is not built, and the rows of ``signoff/pending`` that stand for that part are named. An open finding has no agreed fix.
 
@@ -37,8 +37,8 @@ A finding is covered when the test or run in its row exists and runs in ``make t
      - ``solver:enumerator:sedge_xor2_1`` with a Steiner routing model. One two-terminal net has 575,780,564 simple routes on 7 by 7 nodes and about 10^21 on the 7 by 16 grid of an 8-site xor2, so the run times out. A reduced Steiner model with one CP-SAT worker proved nothing on xor2 within 60 deterministic units. Placements of equal cost can also lead the enumerator to route a different placement from the solver's.
      - high
      - Routing is a finite trunk-and-drop model that CP-SAT and the enumerator share. The enumerator routes the solver's placement and every placement of equal cost, counts its candidates before it starts, and fails past a stated limit.
-     - The enumerator on ``sedge_inv_1`` and ``sedge_xor2_1`` in CI, a test that a candidate count past the limit fails, and a test with two placements of equal cost.
-     - not covered yet (the enumerator, ``solver:enumerator:sedge_inv_1`` and ``solver:enumerator:sedge_xor2_1``)
+     - ``python3 -m sedge enumerate`` in ``make test`` confirms ``sedge_inv_1`` and ``sedge_tie_1``, whose least level holds four placements of equal cost, all routed. ``tests/test_enumerate.py``: one node past the limit fails on ``sedge_inv_1``, and the tie cell's level. The enumerator reads the router's own model, so it shares the routing model with CP-SAT but not its search.
+     - not covered yet for ``sedge_xor2_1``, which the enumerator does not finish (``solver:enumerator:sedge_xor2_1``, finding S7)
    * - R5. The planted multiplexer fault cannot fail logic.
      - A0 and A1 swapped in ``cells/sedge_mux2_1.cdl``. With the function held only in the schematic, Liberty and Verilog follow the swap and logic passes. The same slip in ordinary work would pass every check.
      - high
@@ -85,8 +85,8 @@ A finding is covered when the test or run in its row exists and runs in ``make t
      - With split trunks (217 choices a net) and contact counts (3^6 by 2^3), one placement of the XOR has about 1.3e20 routing candidates. An enumerator that routes only the solver's placement and its equals finds, after a cut, a cheaper placement that does not route as its placement optimum.
      - high
      - Exhaustive branch-and-bound over nets in a fixed order with the shared conflict table and a limit on search nodes, and placements taken level by level in cost order as the solver's cuts take them. The solver routes every placement of the level at which one routes, as the enumerator does (``synthesise`` in ``sedge.build``).
-     - The enumerator on ``sedge_inv_1`` and ``sedge_xor2_1`` in CI; a test where the cheapest placement does not route; a node count one past the limit fails.
-     - not covered yet (the enumerator, ``solver:enumerator:sedge_inv_1`` and ``solver:enumerator:sedge_xor2_1``)
+     - ``make test`` runs the enumerator on ``sedge_inv_1`` and ``sedge_tie_1``. ``tests/test_enumerate.py``: the inverter's cheapest placement made unroutable (its routing replaced in the test) passes to the next level and leaves out the mirror image there; the least of two routed placements of a level in both orders; one node past the limit fails.
+     - not covered yet for ``sedge_xor2_1`` (``solver:enumerator:sedge_xor2_1``, finding S7)
    * - R13. Relaxation alone rejects the tie cell.
      - ``sedge_tie_1``. HI and LO drive each other's keepers and no gate sits on a rail, so relaxation leaves both held while they drive gates.
      - high
@@ -141,3 +141,9 @@ A finding is covered when the test or run in its row exists and runs in ``make t
      - The exclusions of a placement are listed in a fixed order (``exclusions`` of ``sedge.build``).
      - ``tests/test_solver.py`` takes the first eight placements of the multiplexer as the build does, in two processes with different hash seeds, and compares them.
      - covered
+   * - S7. The routing model's positions defeat a branch and bound over its table, and the XOR's spread model is too large for it.
+     - ``sedge_inv_1``, the first placement of the energy objective at 3 sites, plain stage: the router's own table of 182 variables and 1,539 constraints (the model's proto), searched by a probe branch and bound that fixed each net's literals in the cell's net order and then the anchor and the other numbers, one value at a time, narrowing every constraint to its bounds after each step. After 200,000 nodes its best solution cost 365.0e9 against the solver's 319.7e9, in units of 1e-12 fJ: the column's anchor (85 positions within the slack), the trunk ends and the pin centres are numbers, and the search went through their combinations under each choice of literals. The plan's count for ``sedge_xor2_1`` (7^6 track assignments) holds for trunks at fixed positions only. With the fix below, the XOR's plain model at 7 sites is proved infeasible in 4,325 nodes, but its spread model at 7 sites (5,111 variables, 1,746 choices) was not finished in 20,000 nodes, about 31 nodes a second, in a probe run, and the Metal2 model that routes it is larger again (9,415 variables).
+     - high
+     - The search branches on each net's choices only, and the positions of each complete choice are solved by an integer program over the same table (HiGHS through SciPy) and checked in whole numbers. That finishes ``sedge_inv_1`` in 2,843 nodes. For the XOR no fix is agreed: the search needs stronger bounds or fewer choices before it can finish the spread and Metal2 models.
+     - ``make test`` runs the enumerator on ``sedge_inv_1`` and ``sedge_tie_1``; ``tests/test_enumerate.py`` checks the integer program of a complete choice against every assignment counted out on a small model, with both signs of each weight. ``tests/test_enumerate.py`` holds the XOR as a listed miss.
+     - open for ``sedge_xor2_1`` (``solver:enumerator:sedge_xor2_1``)

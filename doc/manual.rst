@@ -14,11 +14,13 @@ The sedge library contains standard cells for the IHP SG13G2 PDK on a 3.36 um ro
    * - ``make lib``, ``make verilog``
      - Extracts and characterises the cells and writes ``build/lib/``, or the Verilog models in ``build/verilog/``.
    * - ``make test``
-     - Runs pytest and then ``signoff run signoff/sedge.toml``.
+     - Runs pytest, the enumerator on the cells of ``ENUMERATED`` in the Makefile, and then ``signoff run signoff/sedge.toml``.
    * - ``make rules``
      - Regenerates ``tech/sg13g2_rules.json`` from the DRC deck of the installed PDK (``$PDK_ROOT``).
    * - ``python3 -m sedge build CELL``
      - Builds one cell and writes its solve report to ``build/solve/CELL.json``.
+   * - ``python3 -m sedge enumerate CELL ...``
+     - Finds each cell's optimum again by exhaustive search, solves it with the synthesiser, and prints both with the search nodes; exits 1 where they differ or the search fails.
    * - ``python3 -m sedge characterize CELL ...``
      - Simulates the extracted netlists in ``build/extracted/`` at every corner (or ``--corner NAME``) and writes ``build/char/CELL/CORNER.json``.
 
@@ -244,6 +246,8 @@ A placement is routed in three stages, each tried only when the one before is pr
 ``net_capacitance`` of ``sedge.cost`` reads a routed cell's shapes. Each diffusion region between and beside the gates takes the net of its contacts, or, without a contact, the terminal that its device's other region leaves, and is counted with its area, perimeter and gate edge. Metal1, Metal2 and the GatPoly off the diffusion are wire. For every net of ``sedge_xor2_1`` the diffusion figure equals, within 1 % in the test, the one that the areas and perimeters of Magic's extraction of the drawn GDS give. The solve report records each net's capacitance by part and the weighted capacitance, the sum over nets of transition probability times capacitance, in fF; times VDD squared over two it is the switching energy of a random input change. These figures merge each net's shapes as an extraction does. The objective counts each wire shape on its own instead, so that its terms stay linear, and its weighted capacitance (the energy part of the objective over VDD squared over two) comes out lower: 0.444 against 0.503 fF for ``sedge_inv_1``, 2.098 against 2.366 fF for ``sedge_xor2_1`` in the build of the landing that added the energy objective. Contact and Via1 pads are not wire in the objective.
 
 The build prints, and ``build/solve/CELL.json`` records, the width, the objective, each objective's result side by side (width, energy and weighted capacitance by the evaluator, placements tried, routing solves, work and wall time), the placements excluded, the model size (variables and constraints), deterministic work and wall time of every placement that was routed and of each of its routing stages, the stage that routed, each net's trunks and wire length, the wall time of the whole synthesis and the peak resident memory of the build's process. Wall time and memory depend on the machine; the model sizes and the work do not.
+
+``sedge.enumerate`` finds a cell's optimum again without CP-SAT's search, as a check of the synthesiser. It lists every legal placement by its own backtracking over the devices of each row, under the placement model's rules, and computes each one's placement cost; a test compares the list with the placements that the placement model yields one exclusion at a time, for ``sedge_inv_1`` (12) and a pair of inverters, and the cost with the model's objective. It takes the placements level by level (all of one cost) in cost order, leaving out a placement whose mirror image it has taken, as the build's cuts do, at the widths and in the stages that the build tries, until a level holds a routable placement, and keeps the least routed cost of that level. Each routing model is the table of variables and constraints that the router builds, read from the model's proto. The search fixes each net's choices (trunk arrangement and tracks, strip and gate-contact options, pin, jogs) in the cell's net order, true before false, narrows every constraint's bounds after each step, and drops a node at a conflict or where the least cost that the bounds allow, each exactly-one group at its cheapest open literal, reaches the best complete solution. The positions that a complete choice leaves open (anchors, trunk ends, jog and pin positions, and the literals that only follow them) are solved by an integer program over the same table, with HiGHS through SciPy, and the result is checked against every constraint in whole numbers. The best solution is drawn and costed by ``sedge.cost``, which must equal the model's objective. The search fails past 100,000 nodes over all the models of a cell. In the run of the landing that added it, it confirmed ``sedge_inv_1`` in 2,843 nodes (395 integer programs, one routing model) and ``sedge_tie_1`` in 1,122 nodes over the four placements of its least level. It does not finish ``sedge_xor2_1``: the plain model of its first placement at 7 sites is proved infeasible in 4,325 nodes, but the spread model at 7 sites, 5,111 variables and 1,746 choices, was not finished in 20,000 nodes (finding S7, row ``solver:enumerator:sedge_xor2_1``).
 
 .. list-table::
    :header-rows: 1
@@ -518,7 +522,7 @@ The flow adds a ``sedge_buf_2`` at each of the 29 ports, so the block holds 31 b
 Parts not built yet
 -------------------
 
-The central arithmetic cells, the study benches and the partial-product reduction block are not built, and the central-cells block lacks the full adder and the compressor. ``signoff/pending`` lists each of them. Three requirements are fixed for those parts now.
+The central arithmetic cells, the study benches and the partial-product reduction block are not built, and the central-cells block lacks the full adder and the compressor. The enumerator does not finish ``sedge_xor2_1`` yet (finding S7 of the design review). ``signoff/pending`` lists each of them. Three requirements are fixed for those parts now.
 
 Study testbenches
    Every input of a study testbench must be driven through a ``sedge_inv_1`` for every cell compared, the references built from PDK cells included. The supply energy of those drivers is counted with the cell's, and delay is measured from the drivers' inputs. A transmission-gate cell passes charge from its inputs to its load, which an ideal source would supply out of sight of the energy figure. (``study:bench:gates_vs_kit``, ``study:bench:cmp42_kit``, ``study:bench:cmp42_arrangement``, ``sedge:spec:cmp42_energy_gain``)

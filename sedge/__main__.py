@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from sedge import activity, build, characterize, liberty, logic, platform, rules, template, verilog
+from sedge import activity, build, characterize, enumerate as enumeration, liberty, logic, platform, rules, template, verilog
 
 COMMANDS = {
     "rules": rules.main,
@@ -9,6 +9,7 @@ COMMANDS = {
     "build": build.main,
     "check": logic.main,
     "activity": activity.main,
+    "enumerate": enumeration.main,
     "lef": build.lef_main,
     "characterize": characterize.main,
     "liberty": liberty.main,

@@ -586,6 +586,8 @@ class Router:
         return places > 1 or net in self.cell.ports
 
     def build(self):
+        if self.options:
+            raise SolveError(f"{self.cell.name}: a routing model is built once")
         g, model = self.g, self.model
         if self.weights is None:
             self.weights = make_weights(self.cell, g.unit)
@@ -1220,8 +1222,15 @@ class Router:
         solver, status = run_solver(self.model, limit, f"{self.cell.name}: routing")
         if status == cp_model.INFEASIBLE:
             return None, size, solver.deterministic_time
+        routed = self.extract(solver.Value, solver.BooleanValue, solver.Value(self.objective), solver.Value(self.energy),
+                              solver.deterministic_time, size)
+        return routed, size, solver.deterministic_time
+
+    def extract(self, value, boolean, objective, energy, work, size):
+        """The drawn cell of a solution, given the value of each variable (value) and literal
+        (boolean) of the built model."""
         g = self.g
-        anchor = [solver.Value(variable) for variable in self.anchor]
+        anchor = [value(variable) for variable in self.anchor]
 
         def placed(shape):
             if shape.ref_lo is None:
@@ -1232,31 +1241,29 @@ class Router:
 
         shapes = [placed(shape) for shape in self.fixed]
         for option in self.options:
-            if solver.BooleanValue(option.literal):
+            if boolean(option.literal):
                 shapes.extend(placed(shape) for shape in option.shapes)
         trunks, pins = {}, {}
         for segment in self.segments:
-            if not solver.BooleanValue(segment.active):
+            if not boolean(segment.active):
                 continue
-            track = next(t for t, literal in segment.tracks.items() if solver.BooleanValue(literal))
-            left, right = solver.Value(segment.left), solver.Value(segment.right)
+            track = next(t for t, literal in segment.tracks.items() if boolean(literal))
+            left, right = value(segment.left), value(segment.right)
             y = g.tracks[track]
             shapes.append(Shape("m1", segment.net, left - g.wire // 2, right + g.wire // 2, y - g.wire // 2, y + g.wire // 2, (), "trunk"))
             trunks.setdefault(segment.net, []).append((track, left, right))
-            if segment.pin is not None and solver.BooleanValue(segment.pin):
-                x = solver.Value(self.pins[segment.net])
+            if segment.pin is not None and boolean(segment.pin):
+                x = value(self.pins[segment.net])
                 pins[segment.net] = (x, y)
                 shapes.append(Shape("m1", segment.net, x - g.pad[0] // 2, x + g.pad[0] // 2, y - g.pad[1] // 2, y + g.pad[1] // 2,
                                     (), "pin_pad"))
         for jog in self.jogs:
-            if solver.BooleanValue(jog.active):
-                (one, two), = [pair for pair, literal in jog.pairs.items() if solver.BooleanValue(literal)]
+            if boolean(jog.active):
+                (one, two), = [pair for pair, literal in jog.pairs.items() if boolean(literal)]
                 low, high = sorted((g.tracks[one], g.tracks[two]))
-                x = solver.Value(jog.x)
+                x = value(jog.x)
                 shapes.append(Shape("m1", jog.net, x - g.wire // 2, x + g.wire // 2, low - g.wire // 2, high + g.wire // 2, (), "link"))
-        routed = Routed(self.cell.name, g.unit, self.width, self.sites, shapes, trunks, pins,
-                        solver.Value(self.objective), solver.deterministic_time, size, solver.Value(self.energy))
-        return routed, size, solver.deterministic_time
+        return Routed(self.cell.name, g.unit, self.width, self.sites, shapes, trunks, pins, objective, work, size, energy)
 
 
 def least_sites(cell: Cell, placement: Placement, template: Template):

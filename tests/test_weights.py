@@ -72,9 +72,10 @@ def test_a_wire_of_no_width_fails():
 
 
 def test_evaluator_against_a_hand_calculation(solved, geometry, cards, coefficients):
-    # sedge_inv_1 by hand in floating point: each diffusion region with the junction coefficients
-    # of its device type and each wire shape as a strip of its width, its run less the end caps on
-    # Metal1; every net's sum times its transition probability times VDD squared over two
+    # sedge_inv_1 worked out in the test in floating point: each diffusion region with the
+    # junction coefficients of its device type and each wire shape as a strip of its width, its
+    # run less the end caps on Metal1; every net's sum times its transition probability times VDD
+    # squared over two
     cell, _, routed = solved("sedge_inv_1")
     unit = geometry.unit
     probability = {"A": 0.5, "Y": 0.5}
