@@ -36,7 +36,7 @@ A finding is covered when the test or run in its row exists and runs in ``make t
    * - R4. Enumerating every route of ``sedge_xor2_1`` cannot finish.
      - ``solver:enumerator:sedge_xor2_1`` with a Steiner routing model. One two-terminal net has 575,780,564 simple routes on 7 by 7 nodes and about 10^21 on the 7 by 16 grid of an 8-site xor2, so the run times out. A reduced Steiner model with one CP-SAT worker proved nothing on xor2 within 60 deterministic units. Placements of equal cost can also lead the enumerator to route a different placement from the solver's.
      - high
-     - Routing is a finite trunk-and-drop model that CP-SAT and the enumerator share. The enumerator routes the solver's placement and every placement of equal cost, counts its candidates before it starts, and fails past a stated limit.
+     - Routing is a trunk-and-drop model that CP-SAT and the enumerator share: the enumerator reads the router's own model from its proto. The enumerator routes every placement of the level at which one routes, as the solver now does, and fails past a stated count of search nodes (R12) rather than counting its candidates first.
      - ``python3 -m sedge enumerate`` in ``make test`` confirms ``sedge_inv_1`` and ``sedge_tie_1``, whose least level holds four placements of equal cost, all routed. ``tests/test_enumerate.py``: one node past the limit fails on ``sedge_inv_1``, and the tie cell's level. The enumerator reads the router's own model, so it shares the routing model with CP-SAT but not its search.
      - not covered yet for ``sedge_xor2_1``, which the enumerator does not finish (``solver:enumerator:sedge_xor2_1``, finding S7)
    * - R5. The planted multiplexer fault cannot fail logic.
