@@ -94,8 +94,7 @@ def synthesise(cell, template, objective="area", weights=None, rounds=ROUNDS, bo
             found = attempt(placement, wall, widths, again)
             excluded.extend(exclusions(cell, placement))
             for result in found:
-                key = (result[1].energy, result[1].sites, result[1].objective)
-                if best is None or key < (best[1].energy, best[1].sites, best[1].objective):
+                if best is None or kept(result[1]) < kept(best[1]):
                     best = result
             if best is not None:
                 cost = placement.objective
@@ -112,17 +111,27 @@ def synthesise(cell, template, objective="area", weights=None, rounds=ROUNDS, bo
     bound = narrowest + 1 if bound is None else bound
     if bound < narrowest:
         raise SolveError(f"{cell.name}: the width bound of {bound} sites is under the narrowest placement's {narrowest}")
-    # columns that fit the bound, counted from the narrowest placement's width; a placement
-    # whose own ends make it wider is routed at no width and excluded
-    router = Router(cell, first, template, weights=weights)
-    router.columns()
-    spare = bound * geometry.site - (router.width - router.slack)
     best = level([], lambda placement: list(range(least_sites(cell, placement, template), bound + 1)),
-                 max_count=first.count + max(0, spare) // geometry.pitch)
+                 max_count=column_bound(cell, first, template, bound))
     if best is None:
         raise SolveError(f"{cell.name}: no placement of the energy objective routes within {bound} sites, "
                          f"trying {rounds} placements")
     return best[0], best[1], record
+
+
+def kept(routed):
+    """The order in which the routed placements of one level are kept: least energy, then the
+    narrower width, then the least objective (the small length term)."""
+    return routed.energy, routed.sites, routed.objective
+
+
+def column_bound(cell, narrowest, template, bound):
+    """The most columns that fit a width bound in sites, counted from the narrowest placement's
+    width. A placement whose own ends make it wider still is routed at no width and excluded."""
+    router = Router(cell, narrowest, template)
+    router.columns()
+    spare = bound * router.g.site - (router.width - router.slack)
+    return narrowest.count + max(0, spare) // router.g.pitch
 
 
 def width_bound(name, template, limits=LIMITS):
@@ -154,16 +163,6 @@ def check_cost(routed, cell, weights, geometry):
         raise SolveError(f"{cell.name}: solver energy {routed.energy} differs from the evaluated energy")
 
 
-def stage_of(record, sites, placement):
-    """The routing stage that routed the kept placement at its width."""
-    for entry in record:
-        if entry["place_objective"] == list(placement.objective):
-            for tried in entry["widths"]:
-                if tried["sites"] == sites and tried["stages"][-1]["routed"]:
-                    return tried["stages"][-1]["stage"]
-    raise SolveError("the kept placement is not in the record")
-
-
 def work_of(record):
     stages = [stage for entry in record for tried in entry["widths"] for stage in tried["stages"]]
     return {"place_work": round(sum(entry["place_work"] for entry in record), 4),
@@ -179,7 +178,7 @@ def side_by_side(cell, weights, placement, routed, record):
     energy = routed.energy * UNIT_FJ
     return {"sites": routed.sites, "energy_fJ": round(energy, 6),
             "weighted_capacitance_fF": round(energy / (activity.VDD ** 2 / 2), 4),
-            "placements_tried": len(record), "stage": stage_of(record, routed.sites, placement), **work_of(record)}
+            "placements_tried": len(record), "stage": routed.stage, **work_of(record)}
 
 
 def check_spacing(routed, template):
@@ -245,7 +244,7 @@ def build_cell(name, template, build=BUILD, cells=ROOT / "cells", objectives=OBJ
         report = {"cell": name, "objective": cell.objective, "sites": routed.sites,
                   "width_um": round(routed.width * routed.unit, 3),
                   "columns": placement.columns, "flips": placement.flips, "excluded_placements": len(record) - 1,
-                  "stage": stage_of(record, routed.sites, placement),
+                  "stage": routed.stage,
                   "rounds": record, "place_model": placement.size, "route_model": routed.size,
                   **work_of(record),
                   "peak_memory_mb": round(resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024, 1),

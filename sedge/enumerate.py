@@ -34,7 +34,7 @@ from scipy.optimize import Bounds, LinearConstraint, milp
 from scipy.sparse import coo_matrix
 
 from sedge import cost as costs
-from sedge.build import EXTRA_SITES, ROUNDS, width_bound
+from sedge.build import EXTRA_SITES, ROUNDS, column_bound, kept, width_bound
 from sedge.cdl import CellError, load_cell
 from sedge.place import OBJECTIVES, Placement, SolveError, interchangeable, mirrored
 from sedge.route import STAGES, Geometry, Router, least_sites, placement_terms
@@ -734,7 +734,7 @@ class Enumeration:
                 if wide or found or self.spent:
                     break
             if found:
-                return min(found, key=lambda item: (item[1].energy, item[1].sites, item[1].objective))
+                return min(found, key=lambda item: kept(item[1]))
         raise EnumerationError(f"{self.cell.name}: no placement routes within {EXTRA_SITES} sites of the narrowest")
 
     def energy(self):
@@ -744,10 +744,7 @@ class Enumeration:
         if bound < narrowest:
             raise EnumerationError(f"{self.cell.name}: the width bound of {bound} sites is under the narrowest "
                                    f"placement's {narrowest}")
-        router = Router(self.cell, first[0], self.template, weights=self.weights)
-        router.columns()
-        spare = bound * self.g.site - (router.width - router.slack)
-        max_count = first[0].count + max(0, spare) // self.g.pitch
+        max_count = column_bound(self.cell, first[0], self.template, bound)
         tried, found, self.spent = set(), [], False
         for _, placements in levels(self.cell, "energy", self.terms, max_count):
             for placement in self.take(placements, tried):
@@ -758,7 +755,7 @@ class Enumeration:
             if found or self.spent:
                 break
         if found:
-            return min(found, key=lambda item: (item[1].energy, item[1].sites, item[1].objective))
+            return min(found, key=lambda item: kept(item[1]))
         raise EnumerationError(f"{self.cell.name}: no placement of the energy objective routes within {bound} sites, "
                                f"trying {self.rounds} placements")
 

@@ -52,6 +52,7 @@ class Routed:
     work: float
     size: dict = field(default_factory=dict)
     energy: int = 0       # the energy part of the objective, in weight units (sedge.weights)
+    stage: str = ""       # the routing stage whose model gave the solution
 
 
 class Geometry:
@@ -258,7 +259,6 @@ def diffusion_regions(cell: Cell, placement: Placement, g: Geometry):
     by columns k and k + 1 stretches with anchors 2k, 2k + 1 and 2k + 2; the gate edge is a number.
     A region beside one gate only is fixed to its column."""
     found = []
-    end = g.half_pitch + g.diffusion_end - g.half_gate
     for kind in ("n", "p"):
         row = sorted((device for device in cell.devices if device.kind == kind), key=lambda d: placement.columns[d.name])
         shared = set()
@@ -269,10 +269,10 @@ def diffusion_regions(cell: Cell, placement: Placement, g: Geometry):
             shared.update({(first.name, "right"), (second.name, "left")})
             found.append((placement.right(first), kind, *shared_region(g, g.u(first.width), g.u(second.width), i)))
         for device in row:
-            width = g.u(device.width)
             for side, net in (("left", placement.left(device)), ("right", placement.right(device))):
                 if (device.name, side) not in shared:
-                    found.append((net, kind, (width * end, {}), (2 * (width + end), {}), width))
+                    area, perimeter, edge = end_region(g, g.u(device.width))
+                    found.append((net, kind, (area, {}), (perimeter, {}), edge))
     return found
 
 
@@ -280,12 +280,10 @@ def placement_terms(cell: Cell, g: Geometry, weights: Weights):
     """The placement model's energy estimate (place.EnergyTerms): the diffusion regions of
     diffusion_regions at the columns' least distance, and one column pitch of each signal net's
     trunk."""
-    end = g.half_pitch + g.diffusion_end - g.half_gate
     nominal = {0: 0, 1: g.half_pitch, 2: g.pitch}
 
     def alone(device, net):
-        width = g.u(device.width)
-        return weights.region(net, device.kind, width * end, 2 * (width + end), width)
+        return weights.region(net, device.kind, *end_region(g, g.u(device.width)))
 
     constant = sum(alone(device, device.drain) + alone(device, device.source) for device in cell.devices)
     shared = {}
@@ -300,6 +298,13 @@ def placement_terms(cell: Cell, g: Geometry, weights: Weights):
     span = {net: weights.per_run(net, "m1", g.wire) * g.pitch for net in cell.nets()
             if net not in (cell.power, cell.ground)}
     return EnergyTerms(constant, shared, span)
+
+
+def end_region(g: Geometry, width):
+    """Area, perimeter and gate edge of the strip beside one gate only, on a finger of the given
+    width: from the gate to the strip's far contact edge, fixed to its column."""
+    end = g.half_pitch + g.diffusion_end - g.half_gate
+    return width * end, 2 * (width + end), width
 
 
 def shared_region(g: Geometry, one, two, i):
@@ -1263,7 +1268,8 @@ class Router:
                 low, high = sorted((g.tracks[one], g.tracks[two]))
                 x = value(jog.x)
                 shapes.append(Shape("m1", jog.net, x - g.wire // 2, x + g.wire // 2, low - g.wire // 2, high + g.wire // 2, (), "link"))
-        return Routed(self.cell.name, g.unit, self.width, self.sites, shapes, trunks, pins, objective, work, size, energy)
+        return Routed(self.cell.name, g.unit, self.width, self.sites, shapes, trunks, pins, objective, work, size, energy,
+                      self.stage)
 
 
 def least_sites(cell: Cell, placement: Placement, template: Template):
