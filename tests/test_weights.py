@@ -191,3 +191,25 @@ def test_build_reports_both_objectives(template, tmp_path):
     for side in report["objectives"].values():
         assert side["sites"] == 3 and side["energy_fJ"] == report["energy_fJ"]
     assert report["width_bound_sites"] == 3
+
+
+ENERGIES, CALLS = [], []
+
+
+def fake_solve(self, limit):
+    """The routing of a placement replaced in the test: the placements in the order that the
+    build routes them get the energies of ENERGIES, each at its width."""
+    from sedge.route import Routed
+    energy = ENERGIES[len(CALLS)]
+    CALLS.append(energy)
+    routed = Routed(self.cell.name, 0.005, 0, self.wanted, [], {}, {}, energy + 1, 0.0, {}, energy, self.stage)
+    return routed, {"variables": 1, "constraints": 1}, 0.0
+
+
+@pytest.mark.parametrize("energies", [[900, 800, 950, 990], [800, 900, 950, 990]])
+def test_build_keeps_the_least_of_a_level_in_both_orders(template, monkeypatch, energies):
+    # the tie cell's least level holds four placements; every one is routed and the least kept
+    monkeypatch.setattr(Router, "solve", fake_solve)
+    ENERGIES[:], CALLS[:] = energies, []
+    _, routed, record = synthesise(load_cell("sedge_tie_1"), template, "energy", bound=4)
+    assert CALLS == energies and len(record) == 4 and routed.energy == 800
