@@ -19,7 +19,7 @@ from sedge.route import (EXTRA_SITES, ROUTE_LIMIT, STAGES, Geometry, Router, Sha
 from sedge.rules import RuleError, load_rules
 from sedge.spice import LIMITS, SpiceError
 from sedge.template import TemplateError, load_template
-from sedge.weights import UNIT_FJ, WeightError, make_weights
+from sedge.weights import UNIT_FJ, WeightError, make_weights, objective_weights
 
 BUILD = ROOT / "build"
 # placements tried before a cell is declared unroutable
@@ -27,44 +27,48 @@ ROUNDS = 20
 
 
 def synthesise(cell, template, objective="area", weights=None, rounds=ROUNDS, bound=None):
-    """Place and route. Placements are taken in the order of their placement cost, a placement
-    that does not route being excluded with its mirror image, up to a fixed count of rounds; once
-    one routes, every further placement of the same cost (its level) is routed too and the least
-    routed cost is kept.
+    """Place and route. Placements are listed in the order of their placement cost, each excluded
+    with its mirror image once listed, and taken level by level. A level is the placements whose
+    first placement term is equal: one column count at one width for "area", one energy estimate
+    over the widths up to the bound for "energy". The plain and spread stages of every placement
+    of a level run before any Metal2 model of it is built. The first placement that routes is
+    joined by the rest of its placement cost, and the least routed of those is kept. A placement
+    routed counts one round, whichever passes it goes through.
 
-    "area": the least width first. At each width from the narrowest that the columns allow, up to
-    EXTRA_SITES more, placements are tried in turn; the first width with a routable level wins.
+    "area": width first. At each width from the narrowest that the columns allow, up to
+    EXTRA_SITES more, the levels are tried in turn; the first width with a routable level wins.
     "energy": the energy estimate first, with the width bounded by bound (sites; by default the
     narrowest plus one). Each placement is routed at every width from its narrowest to the bound,
     and the least energy wins, then the narrower width.
+
+    The placements of a level are counted before any of them is routed. Where a level holds more
+    placements than the rounds left, and none of those that the rounds allow routes in Metal1, no
+    Metal2 model is built and SolveError names the level and its count.
 
     Returns the placement, the routed cell and the record of every placement tried, with the
     routing stages that it went through."""
     if objective not in OBJECTIVES:
         raise SolveError(f"{cell.name}: objective {objective!r} is not one of {', '.join(OBJECTIVES)}")
     geometry = Geometry(template)
-    weights = weights or make_weights(cell, geometry.unit)
+    weights = weights or objective_weights(cell, objective, geometry.unit)
     terms = placement_terms(cell, geometry, weights)
     record = []
-    start = time.perf_counter()
     first = place(cell, objective="area", terms=terms)
-    first_wall = time.perf_counter() - start
     if first is None:
         raise SolveError(f"{cell.name}: no placement exists")
     narrowest = least_sites(cell, first, template)
+    metal2 = bool(cell.source.get("metal2"))
 
-    def attempt(placement, wall, widths, reused):
-        """Route a placement at each width in turn, through the stages; the routed results."""
-        entry = {"columns": placement.count, "place_objective": list(placement.objective),
-                 "place_model": placement.size, "place_work": 0.0 if reused else round(placement.work, 4),
-                 "place_wall_s": round(wall, 3), "widths": []}
-        record.append(entry)
+    def attempt(entry, placement, widths, stages):
+        """Route a placement at each width through the given stages, stopping at a width's first
+        stage that routes; the routed results."""
         found = []
         for sites in widths:
-            tried = {"sites": sites, "stages": []}
-            entry["widths"].append(tried)
-            # Metal2 straps only where the source allows them and Metal1 and poly are proved infeasible
-            for stage in STAGES if cell.source.get("metal2") else STAGES[:-1]:
+            tried = next((item for item in entry["widths"] if item["sites"] == sites), None)
+            if tried is None:
+                tried = {"sites": sites, "stages": []}
+                entry["widths"].append(tried)
+            for stage in stages:
                 begin = time.perf_counter()
                 routed, size, work = Router(cell, placement, template, sites, stage, weights).solve(ROUTE_LIMIT)
                 tried["stages"].append({"stage": stage, "route_model": size, "route_work": round(work, 4),
@@ -75,35 +79,82 @@ def synthesise(cell, template, objective="area", weights=None, rounds=ROUNDS, bo
                     break
         return found
 
-    def level(excluded, widths_of, **options):
-        """Placements in cost order until a level routes; the best of that level, or None."""
+    def route_pass(level, stages, beyond):
+        """The first placement of the level that routes in the stages, with the rest of its
+        placement cost; the best of them, or None. beyond is the cost of the first placement past
+        the rounds, where the level holds one."""
         best, cost = None, None
-        reused = not excluded
-        for _ in range(rounds):
-            begin = time.perf_counter()
-            placement = first if reused and objective == "area" else place(cell, excluded, terms=terms,
-                                                                             objective=objective, **options)
-            again = reused and objective == "area" and bool(record)
-            wall = 0.0 if again else (first_wall if reused and objective == "area" else time.perf_counter() - begin)
-            reused = False
-            if placement is None or (cost is not None and placement.objective != cost):
+        for placement, entry, widths in level:
+            if cost is not None and placement.objective != cost:
                 break
-            widths = widths_of(placement)
-            if widths is None:
-                break
-            found = attempt(placement, wall, widths, again)
-            excluded.extend(exclusions(cell, placement))
-            for result in found:
+            for result in attempt(entry, placement, widths, stages):
                 if best is None or kept(result[1]) < kept(best[1]):
                     best = result
-            if best is not None:
+            if best is not None and cost is None:
                 cost = placement.objective
+        if best is not None and cost == beyond:
+            raise SolveError(f"{cell.name}: the rounds end inside the placement cost {list(cost)} that routes "
+                             f"first, so its least routed placement is not known")
         return best
+
+    def search(widths_of, describe, **options):
+        """Levels in cost order until one routes, within the rounds; the best result, or None."""
+        excluded, left, waiting = [], rounds, None
+        while True:
+            # the level's placements that fit, one more than the rounds left where it holds that many
+            level = []
+            while len(level) <= left:
+                if waiting is not None:
+                    (placement, wall), waiting = waiting, None
+                else:
+                    begin = time.perf_counter()
+                    placement = place(cell, excluded, terms=terms, objective=objective, **options)
+                    wall = time.perf_counter() - begin
+                    if placement is None:
+                        break
+                    excluded.extend(exclusions(cell, placement))
+                if level and placement.objective[0] != level[0][0].objective[0]:
+                    waiting = (placement, wall)
+                    break
+                widths = widths_of(placement)
+                if widths:
+                    level.append((placement, wall, widths))
+                elif objective == "area" and not level:
+                    # a column count wider than the width tried, as every count after it
+                    return None
+            if not level:
+                return None
+            key = level[0][0].objective[0]
+            taken = []
+            for placement, wall, widths in level[:left]:
+                entry = {"level": key, "columns": placement.count, "placement": [list(item) for item in placement.key()],
+                         "place_objective": list(placement.objective),
+                         "place_model": placement.size, "place_work": round(placement.work, 4),
+                         "place_wall_s": round(wall, 3), "widths": []}
+                record.append(entry)
+                taken.append((placement, entry, widths))
+            beyond = level[left][0].objective if len(level) > left else None
+            best = route_pass(taken, STAGES[:-1], beyond)
+            if best is not None:
+                return best
+            if len(level) > left:
+                if metal2:
+                    raise SolveError(f"{cell.name}: the level of {describe(key)} holds at least {len(level)} "
+                                     f"placements, more than the {left} rounds left, and none of those routed in "
+                                     f"Metal1 and poly; no Metal2 model is built before every placement of a level "
+                                     f"has failed there")
+                return None
+            left -= len(level)
+            if metal2:
+                best = route_pass(taken, STAGES[-1:], None)
+                if best is not None:
+                    return best
 
     if objective == "area":
         for sites in range(narrowest, narrowest + EXTRA_SITES + 1):
-            best = level([], lambda placement, sites=sites:
-                         [sites] if least_sites(cell, placement, template) <= sites else None)
+            best = search(lambda placement, sites=sites:
+                          [sites] if least_sites(cell, placement, template) <= sites else None,
+                          lambda key, sites=sites: f"{key} columns at {sites} sites")
             if best is not None:
                 return best[0], best[1], record
         raise SolveError(f"{cell.name}: no placement routes within {EXTRA_SITES} sites of the narrowest "
@@ -111,8 +162,9 @@ def synthesise(cell, template, objective="area", weights=None, rounds=ROUNDS, bo
     bound = narrowest + 1 if bound is None else bound
     if bound < narrowest:
         raise SolveError(f"{cell.name}: the width bound of {bound} sites is under the narrowest placement's {narrowest}")
-    best = level([], lambda placement: list(range(least_sites(cell, placement, template), bound + 1)),
-                 max_count=column_bound(cell, first, template, bound))
+    best = search(lambda placement: list(range(least_sites(cell, placement, template), bound + 1)),
+                  lambda key: f"energy estimate {key} up to {bound} sites",
+                  max_count=column_bound(cell, first, template, bound))
     if best is None:
         raise SolveError(f"{cell.name}: no placement of the energy objective routes within {bound} sites, "
                          f"trying {rounds} placements")
@@ -173,12 +225,15 @@ def work_of(record):
                             + sum(stage["route_wall_s"] for stage in stages), 3)}
 
 
-def side_by_side(cell, weights, placement, routed, record):
-    """One objective's result: width, energy and weighted capacitance by the evaluator, and work."""
-    energy = routed.energy * UNIT_FJ
+def side_by_side(cell, energy_weights, placement, routed, record):
+    """One objective's result: width, and energy and weighted capacitance of the drawn shapes by
+    the evaluator with the cell's energy weights, whatever weights the objective solved with; the
+    objective's own value; and work."""
+    energy = costs.energy(routed, cell, energy_weights) * UNIT_FJ
     return {"sites": routed.sites, "energy_fJ": round(energy, 6),
             "weighted_capacitance_fF": round(energy / (activity.VDD ** 2 / 2), 4),
-            "placements_tried": len(record), "stage": routed.stage, **work_of(record)}
+            "objective_value": routed.objective, "placements_tried": len(record), "stage": routed.stage,
+            **work_of(record)}
 
 
 def check_spacing(routed, template):
@@ -217,10 +272,10 @@ def check_area(routed, cell, template):
                 raise SolveError(f"{routed.cell}: Metal1 of {net} is {area:.4f} um2, under M1.d ({least} um2)")
 
 
-def build_cell(name, template, build=BUILD, cells=ROOT / "cells", objectives=OBJECTIVES):
-    """Synthesise, check, draw and abstract one cell. Every objective of objectives is solved and
-    reported side by side; the cell's own objective (its source's, solved whether listed or not)
-    gives the drawing."""
+def build_cell(name, template, build=BUILD, cells=ROOT / "cells", compare=False):
+    """Synthesise, check, draw and abstract one cell with its own objective. With compare, the
+    other objective is solved as well and both are reported side by side; the cell's own objective
+    gives the drawing either way."""
     cell = load_cell(name, cells)
     check_function(cell)
     check_paths(cell)
@@ -230,10 +285,11 @@ def build_cell(name, template, build=BUILD, cells=ROOT / "cells", objectives=OBJ
         routed = draw.special(kind, name, template, cell.source.get("width_sites", 1))
         report = {"cell": name, "sites": routed.sites}
     else:
-        weights = make_weights(cell, geometry.unit)
+        energy_weights = make_weights(cell, geometry.unit)
         bound = width_bound(name, template)
         solved = {}
-        for objective in [item for item in OBJECTIVES if item in objectives or item == cell.objective]:
+        for objective in [item for item in OBJECTIVES if compare or item == cell.objective]:
+            weights = objective_weights(cell, objective, geometry.unit)
             solved[objective] = synthesise(cell, template, objective, weights, bound=bound)
             check_cost(solved[objective][1], cell, weights, geometry)
         placement, routed, record = solved[cell.objective]
@@ -248,7 +304,8 @@ def build_cell(name, template, build=BUILD, cells=ROOT / "cells", objectives=OBJ
                   "rounds": record, "place_model": placement.size, "route_model": routed.size,
                   **work_of(record),
                   "peak_memory_mb": round(resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024, 1),
-                  "objective_value": routed.objective, "energy_fJ": round(routed.energy * UNIT_FJ, 6),
+                  "objective_value": routed.objective,
+                  "energy_fJ": round(costs.energy(routed, cell, energy_weights) * UNIT_FJ, 6),
                   "trunks": routed.trunks,
                   "activity": {net: round(value, 4) for net, value in probabilities.items()},
                   # the capacitance of the drawn shapes, merged by net and layer as extraction sees them
@@ -257,8 +314,9 @@ def build_cell(name, template, build=BUILD, cells=ROOT / "cells", objectives=OBJ
                   "weighted_capacitance_fF": round(costs.weighted_capacitance(capacitance, probabilities), 4),
                   "wire_um": {net: round(length * routed.unit, 3)
                               for net, length in costs.wire_length(routed, geometry.wire).items()},
-                  # both objectives' solves side by side
-                  "objectives": {objective: side_by_side(cell, weights, *value) for objective, value in solved.items()},
+                  # the objectives solved, side by side where --compare asked for both
+                  "objectives": {objective: side_by_side(cell, energy_weights, *value)
+                                 for objective, value in solved.items()},
                   "width_bound_sites": bound}
     layout = draw.draw(routed, template, cell.ports, cell.power, cell.ground, tap=kind == "tap")
     gds = build / "gds" / f"{name}.gds"
@@ -297,11 +355,12 @@ def merge_lef(names, template, build=BUILD):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sedge build")
     parser.add_argument("cells", nargs="+")
+    parser.add_argument("--compare", action="store_true", help="solve the other objective too and report both")
     options = parser.parse_args(argv)
     try:
         template = load_template()
         for name in options.cells:
-            report = build_cell(name, template)
+            report = build_cell(name, template, compare=options.compare)
             print(summary(report))
     except (CellError, SolveError, RuleError, TemplateError, SpiceError, WeightError, ValueError) as error:
         raise SystemExit(f"sedge build: {error}")

@@ -3,11 +3,14 @@
 Placements. Every legal placement of the cell is listed by backtracking over the devices of each
 row, with the rules of the placement model (one device a column in each row, shared diffusion
 between neighbours, one gate net a column, interchangeable devices in schematic order, empty
-columns only between used ones), and each gets the placement cost that sedge.place minimises,
-computed here from its columns and flips. The placements are taken level by level (a level is
-the placements of one cost) in cost order, a placement whose mirror image was already taken
-being left out, as the build's cuts leave it out, until a level holds a routable placement. Every
-placement of that level is routed, and the least routed cost is the optimum.
+columns only between used ones, the lesser rank in the first column of a mirror pair, and room
+for the nets crossing each column boundary), and each gets the placement cost that sedge.place
+minimises, computed here from its columns and flips. The placements are walked as the build
+walks them: level by level (a level is the placements of one first placement term) in cost
+order, a placement whose mirror image was already taken being left out, the Metal1-and-poly
+stages of a level before any Metal2 model, until a level holds a routable placement. The first
+placement cost of that level that routes is routed whole, and its least routed cost is the
+optimum.
 
 Routing. Each placement is routed at the widths and in the stages that sedge.build tries. The
 routing model of a width and stage is the table of variables and constraints that the router
@@ -39,7 +42,7 @@ from sedge.cdl import CellError, load_cell
 from sedge.place import OBJECTIVES, Placement, SolveError, interchangeable, mirrored
 from sedge.route import STAGES, Geometry, Router, least_sites, placement_terms
 from sedge.template import load_template
-from sedge.weights import make_weights
+from sedge.weights import objective_weights
 
 # search nodes of one enumeration, over every routing model that it searches
 NODE_LIMIT = 100_000
@@ -54,9 +57,10 @@ class EnumerationError(Exception):
 
 # placements
 
-def legal_placements(cell, max_count=None, count=None):
+def legal_placements(cell, max_count=None, count=None, terms=None):
     """Every legal placement as (columns, flips), in no particular order: of at most max_count
-    columns, or of exactly count columns."""
+    columns, or of exactly count columns. With terms, a placement must also leave every column
+    boundary the tracks that its crossing nets need (room_left)."""
     devices = cell.devices
     rows = {kind: [device for device in devices if device.kind == kind] for kind in ("n", "p")}
     span = max(1, 2 * max(len(row) for row in rows.values()))
@@ -65,6 +69,7 @@ def legal_placements(cell, max_count=None, count=None):
     for same in interchangeable(devices):
         for first, second in zip(same, same[1:]):
             before[second.name] = first.name
+    rank = {device.name: index for index, same in enumerate(interchangeable(devices)) for device in same}
     order = rows["n"] + rows["p"]
     columns, flips = {}, {}
     taken = {"n": {}, "p": {}}       # column: device, in each row
@@ -99,6 +104,12 @@ def legal_placements(cell, max_count=None, count=None):
                 continue
             if position in (0, last - 1) or position - 1 not in used or position + 1 not in used:
                 return
+        # of a placement and its mirror image, the one whose first column holds the lesser rank
+        ends = [min(rank[name] for name, column in columns.items() if column == end) for end in (0, last - 1)]
+        if ends[0] > ends[1]:
+            return
+        if terms is not None and any(room < 0 for room in room_left(cell, columns, flips, terms)):
+            return
         found.append((dict(columns), dict(flips)))
 
     def place(index):
@@ -118,12 +129,49 @@ def legal_placements(cell, max_count=None, count=None):
     return found
 
 
+def room_left(cell, columns, flips, terms):
+    """The tracks left over at each boundary between two columns, from the left: the signal tracks,
+    less those that the strip's NMOS and PMOS Metal1 block, less the signal nets with terminals on
+    both sides that have no terminal on the strip and no gate line in both columns."""
+    rails = (cell.power, cell.ground)
+    places = {}
+    for device in cell.devices:
+        column, flipped = columns[device.name], flips[device.name]
+        right, left = (device.drain, device.source) if flipped else (device.source, device.drain)
+        places.setdefault(device.gate, []).append((2 * column, device))
+        places.setdefault(left, []).append((2 * column - 1, device))
+        places.setdefault(right, []).append((2 * column + 1, device))
+    count = max(columns.values()) + 1
+    room = []
+    for k in range(count - 1):
+        boundary = 2 * k + 1
+        blocked = {"n": 0, "p": 0}
+        for device in cell.devices:
+            column, flipped = columns[device.name], flips[device.name]
+            for terminal, position in (("drain", 2 * column + (1 if flipped else -1)),
+                                       ("source", 2 * column + (-1 if flipped else 1))):
+                if position == boundary:
+                    blocked[device.kind] = max(blocked[device.kind], terms.blocked[device.name, terminal])
+        crossing = 0
+        for net, spots in places.items():
+            if net in rails:
+                continue
+            positions = [position for position, _ in spots]
+            if not min(positions) < boundary < max(positions) or boundary in positions:
+                continue
+            gates = {position for position, device in spots if position % 2 == 0 and device.gate == net}
+            if 2 * k in gates and 2 * k + 2 in gates:
+                continue
+            crossing += 1
+        room.append(terms.tracks - blocked["n"] - blocked["p"] - crossing)
+    return room
+
+
 def placement_cost(cell, columns, flips, objective, terms):
     """The tuple that sedge.place minimises, in the order of its terms."""
     devices = cell.devices
-    span = max(1, 2 * max(sum(1 for device in devices if device.kind == kind) for kind in ("n", "p")))
     count = max(columns.values()) + 1
-    size = count * (span + 1) + len(set(columns.values()))
+    lines = len(set(columns.values()))
     estimate = terms.constant
     by_column = {}
     for device in devices:
@@ -138,9 +186,7 @@ def placement_cost(cell, columns, flips, objective, terms):
             continue
         touching = [columns[device.name] for device in devices if net in (device.gate, device.drain, device.source)]
         estimate += terms.span.get(net, 0) * (max(touching) - min(touching))
-    order = sum((index + 1) * columns[device.name] for index, device in enumerate(devices)) * (len(devices) + 1)
-    order += sum(flips.values())
-    return (estimate, size, order) if objective == "energy" else (size, estimate, order)
+    return (estimate, count, lines) if objective == "energy" else (count, lines, estimate)
 
 
 def levels(cell, objective, terms, max_count=None):
@@ -151,7 +197,7 @@ def levels(cell, objective, terms, max_count=None):
     batches = [dict(count=count) for count in range(1, span + 1)] if objective == "area" else [dict(max_count=max_count)]
     for batch in batches:
         grouped = {}
-        for columns, flips in legal_placements(cell, **batch):
+        for columns, flips in legal_placements(cell, terms=terms, **batch):
             value = placement_cost(cell, columns, flips, objective, terms)
             grouped.setdefault(value, []).append(Placement(columns, flips, max(columns.values()) + 1, value, 0.0))
         for value, placements in sorted(grouped.items()):
@@ -661,7 +707,7 @@ class Enumeration:
         self.limit = limit
         self.rounds = rounds
         self.g = Geometry(template)
-        self.weights = weights or make_weights(cell, self.g.unit)
+        self.weights = weights or objective_weights(cell, self.objective, self.g.unit)
         self.terms = placement_terms(cell, self.g, self.weights)
         self.nodes = 0
         self.solves = 0
@@ -670,16 +716,20 @@ class Enumeration:
         self.spent = False
         self.record = []
 
-    def route(self, placement, sites):
-        """The least routed cost of a placement at one width, through the stages in turn; None
-        where no stage routes."""
-        stages = STAGES if self.cell.source.get("metal2") else STAGES[:-1]
+    def route(self, placement, sites, stages):
+        """The routed result of a placement at one width, through the given stages in turn; None
+        where none routes."""
         for stage in stages:
             router = Router(self.cell, placement, self.template, sites, stage, self.weights)
             router.build()
             search = Search(Table(router.model.Proto()), choices(router, self.cell), self.limit - self.nodes)
             try:
                 solution = search.run()
+            except EnumerationError as error:
+                if search.nodes >= self.limit - self.nodes:
+                    raise EnumerationError(f"{self.cell.name}: the enumeration reached its limit of {self.limit} "
+                                           f"nodes") from error
+                raise
             finally:
                 self.nodes += search.nodes
                 self.solves += search.solves
@@ -704,37 +754,81 @@ class Enumeration:
             return self.area()
         return self.energy()
 
-    def take(self, placements, tried):
-        """The placements of a level that the build's cuts leave, each counted as a round, up to
-        the build's count of rounds (after which self.spent is set)."""
-        for placement in placements:
-            if placement.key() in tried:
+    def route_pass(self, level, stages, beyond=None):
+        """The least routed result of the first placement cost of a level that routes in the
+        stages, or None. level holds (placement, widths) in cost order, and beyond is the cost of
+        the first placement past the rounds, where the level holds one."""
+        groups = {}
+        for placement, widths in level:
+            groups.setdefault(placement.objective, []).append((placement, widths))
+        for cost, group in sorted(groups.items()):
+            found = []
+            for placement, widths in group:
+                for sites in widths:
+                    result = self.route(placement, sites, stages)
+                    if result is not None:
+                        found.append(result)
+            if found:
+                if cost == beyond:
+                    raise EnumerationError(f"{self.cell.name}: the rounds end inside the placement cost {list(cost)} "
+                                           f"that routes first")
+                return min(found, key=lambda item: kept(item[1]))
+        return None
+
+    def walk(self, objective, widths_of, describe, max_count=None):
+        """The build's search: levels (placements of one first placement term) in cost order,
+        each with the Metal1-and-poly stages of every placement before any Metal2 model, within
+        the build's count of rounds. A placement whose mirror image was taken is left out, as the
+        build's cuts leave it out. The best result, or None."""
+        metal2 = bool(self.cell.source.get("metal2"))
+        tried, left = set(), self.rounds
+        by_level = {}
+        for value, placements in levels(self.cell, objective, self.terms, max_count):
+            by_level.setdefault(value[0], []).extend(placements)
+        for key, placements in sorted(by_level.items()):
+            listed = []
+            for placement in placements:
+                if placement.key() in tried:
+                    continue
+                tried.update((placement.key(), mirrored(self.cell, placement).key()))
+                listed.append(placement)
+            fitting = [(placement, widths_of(placement)) for placement in listed]
+            fitting = [(placement, widths) for placement, widths in fitting if widths]
+            if not fitting:
+                if objective == "area":
+                    return None
                 continue
-            if self.placements == self.rounds:
+            fitting.sort(key=lambda item: (item[0].objective, item[0].key()))
+            level = fitting[:left]
+            self.placements += len(level)
+            beyond = fitting[left][0].objective if len(fitting) > left else None
+            best = self.route_pass(level, STAGES[:-1], beyond)
+            if best is not None:
+                return best
+            if len(fitting) > left:
                 self.spent = True
-                return
-            self.placements += 1
-            tried.update((placement.key(), mirrored(self.cell, placement).key()))
-            yield placement
+                if metal2:
+                    raise EnumerationError(f"{self.cell.name}: the level of {describe(key)} holds {len(fitting)} "
+                                           f"placements, more than the {left} rounds left, and none of those routes "
+                                           f"in Metal1 and poly")
+                return None
+            left -= len(fitting)
+            if metal2:
+                best = self.route_pass(level, STAGES[-1:])
+                if best is not None:
+                    return best
+        return None
 
     def area(self):
         first = next(levels(self.cell, "area", self.terms))[1]
         narrowest = min(least_sites(self.cell, placement, self.template) for placement in first)
         for sites in range(narrowest, narrowest + EXTRA_SITES + 1):
-            tried, found, self.placements, self.spent = set(), [], 0, False
-            for _, placements in levels(self.cell, "area", self.terms):
-                wide = False
-                for placement in self.take(placements, tried):
-                    if least_sites(self.cell, placement, self.template) > sites:
-                        wide = True
-                        break
-                    result = self.route(placement, sites)
-                    if result is not None:
-                        found.append(result)
-                if wide or found or self.spent:
-                    break
-            if found:
-                return min(found, key=lambda item: kept(item[1]))
+            self.placements, self.spent = 0, False
+            best = self.walk("area", lambda placement, sites=sites:
+                             [sites] if least_sites(self.cell, placement, self.template) <= sites else None,
+                             lambda key, sites=sites: f"{key} columns at {sites} sites")
+            if best is not None:
+                return best
         raise EnumerationError(f"{self.cell.name}: no placement routes within {EXTRA_SITES} sites of the narrowest")
 
     def energy(self):
@@ -745,17 +839,12 @@ class Enumeration:
             raise EnumerationError(f"{self.cell.name}: the width bound of {bound} sites is under the narrowest "
                                    f"placement's {narrowest}")
         max_count = column_bound(self.cell, first[0], self.template, bound)
-        tried, found, self.spent = set(), [], False
-        for _, placements in levels(self.cell, "energy", self.terms, max_count):
-            for placement in self.take(placements, tried):
-                for sites in range(least_sites(self.cell, placement, self.template), bound + 1):
-                    result = self.route(placement, sites)
-                    if result is not None:
-                        found.append(result)
-            if found or self.spent:
-                break
-        if found:
-            return min(found, key=lambda item: kept(item[1]))
+        self.spent = False
+        best = self.walk("energy", lambda placement: list(range(least_sites(self.cell, placement, self.template),
+                                                                bound + 1)),
+                         lambda key: f"energy estimate {key} up to {bound} sites", max_count)
+        if best is not None:
+            return best
         raise EnumerationError(f"{self.cell.name}: no placement of the energy objective routes within {bound} sites, "
                                f"trying {self.rounds} placements")
 

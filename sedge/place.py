@@ -1,4 +1,4 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from ortools.sat.python import cp_model
 
@@ -18,15 +18,24 @@ OBJECTIVES = ("energy", "area")
 
 
 @dataclass
-class EnergyTerms:
-    """The placement's estimate of a cell's switching energy, in the weight units of
-    sedge.weights: every diffusion region at the columns' least distance, and each signal net's
-    Metal1 along the columns that it spans. constant counts every device's two terminals as
-    regions of their own; shared[first, second, net] is what changes where first stands just left
-    of second with net on the strip between them; span[net] is the energy of one column pitch."""
+class PlacementTerms:
+    """The placement's estimate of a cell's energy, in the weight units of sedge.weights, and the
+    room that its strips leave for nets crossing a column boundary.
+
+    Energy: every diffusion region at the columns' least distance, and each signal net's Metal1
+    along the columns that it spans. constant counts every device's two terminals as regions of
+    their own; shared[first, second, net] is what changes where first stands just left of second
+    with net on the strip between them; span[net] is the energy of one column pitch.
+
+    Room: tracks is the count of signal tracks, and blocked[device, terminal] (terminal "drain" or
+    "source") the fewest tracks that a strip on that terminal leaves no wire of another net to
+    pass, taken over the strip's contact choices and every finger of its row no wider than the
+    device's, since a shared strip is drawn on the narrower finger."""
     constant: int
     shared: dict
     span: dict
+    tracks: int = 0
+    blocked: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -60,15 +69,53 @@ def run_solver(model, limit, what):
     return solver, status
 
 
-def place(cell: Cell, exclude=(), limit=PLACE_LIMIT, objective="area", terms: EnergyTerms | None = None,
+def place(cell: Cell, exclude=(), limit=PLACE_LIMIT, objective="area", terms: PlacementTerms | None = None,
           max_count=None):
     """The least placement, or None when every placement is excluded. Its terms are solved in
-    turn, each to a proved optimum with the ones before fixed: for "area" the columns and gate
-    lines, then the energy estimate, then a fixed order among ties; for "energy" the energy
-    estimate with at most max_count columns, then the columns and gate lines, then the order.
-    Without terms the estimate is the columns that the signal nets span, unweighted."""
+    turn, each to a proved optimum with the ones before fixed: for "area" the columns, then the
+    gate lines, then the energy estimate; for "energy" the energy estimate with at most max_count
+    columns, then the columns, then the gate lines. Placements equal in every term are told apart
+    by constraints alone (interchangeable devices in schematic order, and the device of least
+    schematic rank in the first column rather than the last), never by a term of the objective.
+    Without terms the estimate is the columns that the signal nets span, unweighted, and no
+    boundary is counted."""
     if objective not in OBJECTIVES:
         raise SolveError(f"{cell.name}: objective {objective!r} is not one of {', '.join(OBJECTIVES)}")
+    built = placement_model(cell, terms)
+    model, column, flip, count = built.model, built.column, built.flip, built.count
+    for placement in exclude:
+        model.AddBoolOr([literal for name, col, flipped in placement
+                         for literal in _differs(model, column[name], col, flip[name], flipped)])
+    if objective == "energy" and max_count is not None:
+        model.Add(count <= max_count)
+    steps = [built.estimate, count, built.lines] if objective == "energy" else [count, built.lines, built.estimate]
+
+    values, work = [], 0.0
+    for step in steps:
+        model.Minimize(step)
+        solver, status = run_solver(model, limit, f"{cell.name}: placement")
+        work += solver.deterministic_time
+        if status == cp_model.INFEASIBLE:
+            return None
+        values.append(solver.Value(step))
+        model.Add(step == values[-1])
+    return Placement({name: solver.Value(var) for name, var in column.items()},
+                     {name: bool(solver.Value(var)) for name, var in flip.items()},
+                     solver.Value(count), tuple(values), work, model_size(model))
+
+
+@dataclass
+class PlacementModel:
+    model: cp_model.CpModel
+    column: dict
+    flip: dict
+    count: object
+    lines: object
+    estimate: object
+
+
+def placement_model(cell: Cell, terms: PlacementTerms | None = None):
+    """The placement model's variables and constraints, with its three terms as expressions."""
     devices = cell.devices
     rows = {kind: [device for device in devices if device.kind == kind] for kind in ("n", "p")}
     span = max(1, 2 * max(len(row) for row in rows.values()))
@@ -129,17 +176,19 @@ def place(cell: Cell, exclude=(), limit=PLACE_LIMIT, objective="area", terms: En
     # A column empty in both rows is a diffusion break between two groups, and it costs the
     # width that the break needs. It stands between two columns in use, never at an end and never
     # next to another empty column, which a narrower placement would always beat.
+    at = {device.name: [] for device in devices}
     used = []
     for position in range(span):
         here = []
         for device in devices:
-            at = model.NewBoolVar("")
-            model.Add(column[device.name] == position).OnlyEnforceIf(at)
-            model.Add(column[device.name] != position).OnlyEnforceIf(at.Not())
-            here.append(at)
+            literal = model.NewBoolVar("")
+            model.Add(column[device.name] == position).OnlyEnforceIf(literal)
+            model.Add(column[device.name] != position).OnlyEnforceIf(literal.Not())
+            at[device.name].append(literal)
+            here.append(literal)
         busy = model.NewBoolVar(f"used_{position}")
         model.AddBoolOr(here).OnlyEnforceIf(busy)
-        model.AddBoolAnd([at.Not() for at in here]).OnlyEnforceIf(busy.Not())
+        model.AddBoolAnd([literal.Not() for literal in here]).OnlyEnforceIf(busy.Not())
         used.append(busy)
     for position in range(span):
         inside = _below(model, count, position)
@@ -152,9 +201,19 @@ def place(cell: Cell, exclude=(), limit=PLACE_LIMIT, objective="area", terms: En
             model.AddBoolOr([used[position], inside.Not(), _below(model, count, position + 1)])
     lines = sum(used)
 
-    for placement in exclude:
-        model.AddBoolOr([literal for name, col, flipped in placement
-                         for literal in _differs(model, column[name], col, flip[name], flipped)])
+    # A placement and its mirror image cost the same. The device of least rank in the first
+    # column ranks no higher than the one in the last, which keeps one of each pair apart from
+    # those whose two end columns hold devices of one rank.
+    rank = {device.name: index for index, same in enumerate(interchangeable(devices)) for device in same}
+    for device in devices:
+        last = model.NewBoolVar("")
+        model.Add(column[device.name] == count - 1).OnlyEnforceIf(last)
+        model.Add(column[device.name] != count - 1).OnlyEnforceIf(last.Not())
+        model.AddBoolOr([last.Not()] + [at[other.name][0] for other in devices
+                                        if rank[other.name] <= rank[device.name]])
+
+    if terms is not None and terms.tracks:
+        _boundaries(model, cell, column, flip, at, span, terms)
 
     # the columns each signal net spans, an estimate of its wire
     for net in cell.nets():
@@ -167,27 +226,79 @@ def place(cell: Cell, exclude=(), limit=PLACE_LIMIT, objective="area", terms: En
         model.AddMaxEquality(high, touching)
         estimate.append((terms.span.get(net, 0) if terms else 1) * (high - low))
     estimate = sum(estimate) + (terms.constant if terms else 0)
+    return PlacementModel(model, column, flip, count, lines, estimate)
 
-    # fewest columns, then fewest gate lines (each gate pair in one column); a fixed order among ties
-    size = count * (span + 1) + lines
-    order = sum((index + 1) * column[device.name] for index, device in enumerate(devices)) * (len(devices) + 1)
-    order += sum(flip.values())
-    if objective == "energy" and max_count is not None:
-        model.Add(count <= max_count)
-    steps = [estimate, size, order] if objective == "energy" else [size, estimate, order]
 
-    values, work = [], 0.0
-    for step in steps:
-        model.Minimize(step)
-        solver, status = run_solver(model, limit, f"{cell.name}: placement")
-        work += solver.deterministic_time
-        if status == cp_model.INFEASIBLE:
-            return None
-        values.append(solver.Value(step))
-        model.Add(step == values[-1])
-    return Placement({name: solver.Value(var) for name, var in column.items()},
-                     {name: bool(solver.Value(var)) for name, var in flip.items()},
-                     solver.Value(count), tuple(values), work, model_size(model))
+def terminal_position(column, flipped, terminal):
+    """Position of a terminal in half columns: column k's gate stands at 2k and its strips at
+    2k - 1 and 2k + 1. A device's drain is on its left unless it is flipped."""
+    if terminal == "gate":
+        return 2 * column
+    on_right = flipped if terminal == "drain" else 1 - flipped
+    return 2 * column - 1 + 2 * on_right
+
+
+def _boundaries(model, cell, column, flip, at, span, terms):
+    """Every signal net with terminals on both sides of the strip between two columns crosses it
+    on a track of its own. The nets counted there, less those with a terminal on the strip itself
+    and those whose gate lines stand in both columns (a poly jumper may carry them), are at most
+    the tracks that the strip's NMOS and PMOS Metal1 leave free."""
+    devices = cell.devices
+    rails = (cell.power, cell.ground)
+    terminals = {}
+    for device in devices:
+        for terminal in ("gate", "drain", "source"):
+            terminals.setdefault(getattr(device, terminal), []).append((device, terminal))
+    for k in range(span - 1):
+        boundary = 2 * k + 1
+        facing = {}
+        for device in devices:
+            for terminal in ("drain", "source"):
+                literal = model.NewBoolVar("")
+                position = terminal_position(column[device.name], flip[device.name], terminal)
+                model.Add(position == boundary).OnlyEnforceIf(literal)
+                model.Add(position != boundary).OnlyEnforceIf(literal.Not())
+                facing[device.name, terminal] = literal
+        crossing = []
+        for net, places in terminals.items():
+            if net in rails:
+                continue
+            left, right = model.NewBoolVar(""), model.NewBoolVar("")
+            for device, terminal in places:
+                position = terminal_position(column[device.name], flip[device.name], terminal)
+                model.Add(position >= boundary).OnlyEnforceIf(left.Not())
+                model.Add(position <= boundary).OnlyEnforceIf(right.Not())
+            # exemptions may only be taken where they hold
+            on_strip = model.NewBoolVar("")
+            strips = [facing[device.name, terminal] for device, terminal in places if terminal != "gate"]
+            if strips:
+                model.AddBoolOr(strips).OnlyEnforceIf(on_strip)
+            else:
+                model.Add(on_strip == 0)
+            gated = [device for device, terminal in places if terminal == "gate"]
+            jumper = model.NewBoolVar("")
+            if gated:
+                model.AddBoolOr([at[device.name][k] for device in gated]).OnlyEnforceIf(jumper)
+                model.AddBoolOr([at[device.name][k + 1] for device in gated]).OnlyEnforceIf(jumper)
+            else:
+                model.Add(jumper == 0)
+            counted = model.NewBoolVar("")
+            model.AddBoolOr([left.Not(), right.Not(), on_strip, jumper, counted])
+            crossing.append(counted)
+        blocked = []
+        for kind in ("n", "p"):
+            most = model.NewIntVar(0, terms.tracks, "")
+            for device in devices:
+                if device.kind != kind:
+                    continue
+                for terminal in ("drain", "source"):
+                    if (device.name, terminal) not in terms.blocked:
+                        raise SolveError(f"{cell.name}: no blocked tracks stated for the {terminal} of {device.name}")
+                    value = terms.blocked[device.name, terminal]
+                    if value:
+                        model.Add(most >= value).OnlyEnforceIf(facing[device.name, terminal])
+            blocked.append(most)
+        model.Add(sum(crossing) + sum(blocked) <= terms.tracks)
 
 
 def interchangeable(devices):

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 from ortools.sat.python import cp_model
 
 from sedge.cdl import Cell
-from sedge.place import EnergyTerms, Placement, SolveError, model_size, run_solver
+from sedge.place import Placement, PlacementTerms, SolveError, model_size, run_solver
 from sedge.template import Template
 from sedge.weights import Weights, counted_run, make_weights
 
@@ -277,9 +277,9 @@ def diffusion_regions(cell: Cell, placement: Placement, g: Geometry):
 
 
 def placement_terms(cell: Cell, g: Geometry, weights: Weights):
-    """The placement model's energy estimate (place.EnergyTerms): the diffusion regions of
-    diffusion_regions at the columns' least distance, and one column pitch of each signal net's
-    trunk."""
+    """The placement model's terms (place.PlacementTerms): the energy estimate, from the diffusion
+    regions of diffusion_regions at the columns' least distance and one column pitch of each signal
+    net's trunk, and the tracks that each strip blocks."""
     nominal = {0: 0, 1: g.half_pitch, 2: g.pitch}
 
     def alone(device, net):
@@ -297,7 +297,28 @@ def placement_terms(cell: Cell, g: Geometry, weights: Weights):
                 shared[first.name, second.name, net] = value - alone(first, net) - alone(second, net)
     span = {net: weights.per_run(net, "m1", g.wire) * g.pitch for net in cell.nets()
             if net not in (cell.power, cell.ground)}
-    return EnergyTerms(constant, shared, span)
+    rails = {cell.power, cell.ground}
+    blocked = {}
+    for device in cell.devices:
+        narrower = {g.u(other.width) for other in cell.devices
+                    if other.kind == device.kind and other.width <= device.width}
+        for terminal in ("drain", "source"):
+            rail = getattr(device, terminal) in rails
+            blocked[device.name, terminal] = min(strip_blocks(g, device.kind, width, rail) for width in narrower)
+    return PlacementTerms(constant, shared, span, len(g.tracks), blocked)
+
+
+def strip_blocks(g: Geometry, kind, width, rail):
+    """The fewest tracks that a strip on a finger of the given width leaves no wire of another net
+    to pass, over every contact choice that the router offers it, by the router's spacing test."""
+    terminal = Terminal("strip", kind, 0, 0, width, rail)
+    most = 0
+    for option in strip_options(g, terminal, [None]):
+        bar = option.shapes[0]
+        free = [track for track, y in g.tracks.items()
+                if spacing(g, bar, Shape("m1", "trunk", 0, g.wire, y - g.wire // 2, y + g.wire // 2)) is None]
+        most = max(most, len(free))
+    return len(g.tracks) - most
 
 
 def end_region(g: Geometry, width):

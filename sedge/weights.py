@@ -23,6 +23,9 @@ from sedge import capacitance as capacitances
 # objective units per fJ: one unit is 1e-12 fJ
 SCALE = 1e12
 UNIT_FJ = 1 / SCALE
+# The one weight of every signal net in the area objective (V2): one transition per vector. No
+# activity figure enters an area solve.
+AREA_WEIGHT = activity.VDD ** 2 / 2
 # roles of each layer's wire shapes; trunks and jumpers run along the row, the rest across it
 WIRE_ROLES = {"m1": {"trunk", "bar", "strap", "drop", "link"}, "m2": {"m2_strap"},
               "poly": {"jumper", "gate_stub", "endcap"}}
@@ -109,3 +112,12 @@ def make_weights(cell, unit, cards=None, coefficients=None, vdd_weight=None):
             wire[net, layer] = (round(weight * per_area * 1e-3 * unit * unit * SCALE),
                                 round(weight * per_edge * 1e-3 * unit * SCALE))
     return Weights(unit, {net: vdd_weight[net] for net in signal}, diffusion, wire, rails)
+
+
+def objective_weights(cell, objective, unit):
+    """The coefficients that an objective minimises: each net's energy weight for "energy", and
+    AREA_WEIGHT on every signal net for "area"."""
+    if objective == "area":
+        rails = (cell.power, cell.ground)
+        return make_weights(cell, unit, vdd_weight={net: AREA_WEIGHT for net in cell.nets() if net not in rails})
+    return make_weights(cell, unit)

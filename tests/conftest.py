@@ -7,6 +7,7 @@ import pytest
 from sedge import ROOT
 from sedge.build import build_cell, synthesise, width_bound
 from sedge.cdl import load_cell
+from sedge.route import Geometry
 from sedge.template import load_template
 
 # the library's cells; a schematic in cells/ whose layout does not route yet is left out
@@ -19,12 +20,17 @@ def template():
 
 
 @pytest.fixture(scope="session")
+def geometry(template):
+    return Geometry(template)
+
+
+@pytest.fixture(scope="session")
 def built(template, tmp_path_factory):
     # every cell into a private build folder, so that build/ is never read; each with its own
     # objective only (make solves both, and tests/test_weights.py compares them on small cells)
     folder = tmp_path_factory.mktemp("build")
     for name in CELLS:
-        build_cell(name, template, build=folder, objectives=())
+        build_cell(name, template, build=folder)
     return folder
 
 

@@ -11,7 +11,7 @@ from sedge import ROOT
 from sedge.build import synthesise, width_bound
 from sedge.cdl import load_cell
 from sedge.enumerate import Enumeration, EnumerationError, Search, Table, legal_placements, levels, placement_cost
-from sedge.place import Placement, place
+from sedge.place import Placement, SolveError, place
 from sedge.route import Geometry, placement_terms
 from sedge.weights import make_weights
 
@@ -132,18 +132,19 @@ class Drawn:
     objective: int
 
 
-def stubbed(monkeypatch, template, name, results):
-    """A cell's enumeration with each placement's routing replaced by results, keyed by (level
-    index, position in the level): (energy, sites, objective), or None where it does not route."""
+def stubbed(monkeypatch, template, name, results, bound=None):
+    """A cell's enumeration with each placement's routing replaced by results, keyed by (index of
+    its placement cost, position among the placements of that cost): (energy, sites, objective),
+    or None where it does not route."""
     cell = load_cell(name)
-    enumeration = Enumeration(cell, template, bound=width_bound(name, template))
+    enumeration = Enumeration(cell, template, bound=bound or width_bound(name, template))
     ordered = list(levels(cell, "energy", enumeration.terms, 3))
     routed = []
 
-    def route(placement, sites):
-        for (level, position), value in results.items():
-            if ordered[level][1][position].key() == placement.key():
-                routed.append((level, position))
+    def route(placement, sites, stages):
+        for (group, position), value in results.items():
+            if ordered[group][1][position].key() == placement.key():
+                routed.append((group, position))
                 return None if value is None else (placement, Drawn(*value), "plain")
         routed.append(None)
         return None
@@ -152,25 +153,31 @@ def stubbed(monkeypatch, template, name, results):
     return enumeration, ordered, routed
 
 
-def test_the_cheapest_placement_that_does_not_route_is_passed_over(monkeypatch, template):
-    # the inverter's first level does not route; of the second, a placement and its mirror image,
-    # the placement is routed and the mirror left out, as the build's cut leaves it; the third
-    # level is never reached
+def test_the_cheapest_placement_cost_that_does_not_route_is_passed_over(monkeypatch, template):
+    # The inverter's least energy level holds its four placements in one column, two of them the
+    # mirror images of the other two, which are left out. Neither of the two routes here, at 3
+    # or 4 sites, so the next level, in two columns, is routed and its cheaper routed placement
+    # kept.
     enumeration, ordered, routed = stubbed(monkeypatch, template, "sedge_inv_1", {
-        (0, 0): None, (1, 0): (900, 3, 901), (1, 1): (800, 3, 805), (2, 0): (10, 3, 11)})
-    assert len(ordered[0][1]) == 1 and len(ordered[1][1]) == 2
+        (0, 0): None, (0, 1): None, (0, 2): (10, 3, 11), (0, 3): (10, 3, 11),
+        (1, 0): (900, 4, 901), (1, 1): (800, 4, 805)}, bound=4)
+    assert [len(placements) for _, placements in ordered] == [4, 4]
+    assert ordered[0][0][1:] == (1, 1) and ordered[1][0][1:] == (2, 2)
     placement, drawn, _ = enumeration.run()
-    assert drawn.energy == 900 and placement.key() == ordered[1][1][0].key()
-    assert routed == [(0, 0), (1, 0)]
+    assert drawn.energy == 800 and placement.key() == ordered[1][1][1].key()
+    assert routed[:4] == [(0, 0), (0, 0), (0, 1), (0, 1)] and not {(0, 2), (0, 3)} & set(routed)
+    assert {(1, 0), (1, 1)} <= set(routed)
 
 
 @pytest.mark.parametrize("first, second", [((900, 4, 901), (800, 4, 805)), ((800, 4, 805), (900, 4, 901))])
-def test_the_least_of_a_level_in_both_orders(monkeypatch, template, first, second):
-    # two routed placements of the tie cell's first level, which holds four and no mirror pair
+def test_the_least_of_a_placement_cost_in_both_orders(monkeypatch, template, first, second):
+    # two routed placements of the tie cell's first placement cost, which holds four and no
+    # mirror pair
     enumeration, ordered, routed = stubbed(monkeypatch, template, "sedge_tie_1", {
         (0, 0): first, (0, 1): second, (0, 2): None, (0, 3): None})
     _, drawn, _ = enumeration.run()
-    assert drawn.energy == 800 and routed == [(0, 0), (0, 1), (0, 2), (0, 3)]
+    assert len(ordered[0][1]) == 4
+    assert drawn.energy == 800 and sorted(routed) == [(0, 0), (0, 1), (0, 2), (0, 3)]
 
 
 # library cells
@@ -183,7 +190,7 @@ def test_inverter_confirmed_and_one_node_past_the_limit_fails(template):
     _, solved, _ = synthesise(cell, template, "energy", bound=bound)
     assert (routed.objective, routed.energy, routed.sites, stage) == (solved.objective, solved.energy, solved.sites, "plain")
     assert enumeration.nodes > 100
-    with pytest.raises(EnumerationError, match=f"limit of {enumeration.nodes - 1} nodes"):
+    with pytest.raises(EnumerationError, match=f"enumeration reached its limit of {enumeration.nodes - 1} nodes"):
         Enumeration(cell, template, bound=bound, limit=enumeration.nodes - 1).run()
 
 
@@ -213,13 +220,18 @@ def test_xor_confirmed(template):
 
 
 def test_rounds_as_the_build_counts_them(template):
-    # with one round the tie cell's first placement is the only one routed, by both; with none
-    # both fail
+    # The tie cell's first placement cost holds four placements. With three rounds both the
+    # enumerator and the build stop inside it; with four both route it whole and agree. With
+    # none both fail.
     cell = load_cell("sedge_tie_1")
-    enumeration = Enumeration(cell, template, bound=4, rounds=1)
+    with pytest.raises(EnumerationError, match="rounds end inside the placement cost"):
+        Enumeration(cell, template, bound=4, rounds=3).run()
+    with pytest.raises(SolveError, match="rounds end inside the placement cost"):
+        synthesise(cell, template, "energy", bound=4, rounds=3)
+    enumeration = Enumeration(cell, template, bound=4, rounds=4)
     _, routed, _ = enumeration.run()
-    _, solved, record = synthesise(cell, template, "energy", bound=4, rounds=1)
-    assert enumeration.placements == len(record) == 1 and routed.objective == solved.objective
+    _, solved, record = synthesise(cell, template, "energy", bound=4, rounds=4)
+    assert enumeration.placements == len(record) == 4 and routed.objective == solved.objective
     with pytest.raises(EnumerationError, match="trying 0 placements"):
         Enumeration(cell, template, bound=4, rounds=0).run()
     with pytest.raises(EnumerationError, match="under the narrowest"):

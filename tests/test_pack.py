@@ -1,13 +1,7 @@
 import pytest
 
 from sedge.place import SolveError
-from sedge.route import Geometry, pack, strip_rows
-from sedge.template import load_template
-
-
-@pytest.fixture(scope="module")
-def geometry():
-    return Geometry(load_template())
+from sedge.route import pack, strip_rows
 
 
 def test_two_contacts_need_their_full_height(geometry):

@@ -7,16 +7,11 @@ from sedge.build import check_area, check_spacing, synthesise
 from sedge.cdl import load_cell
 from sedge.cost import cost, wire_length
 from sedge.place import PLACE_LIMIT, Placement, SolveError, place
-from sedge.weights import make_weights
-from sedge.route import (ROUTE_LIMIT, Geometry, Routed, Router, Shape, free_tracks, least_sites,
+from sedge.weights import make_weights, objective_weights
+from sedge.route import (ROUTE_LIMIT, Geometry, Option, Routed, Router, Shape, free_tracks, least_sites,
                          near_rail_vias)
 
 CASES = ROOT / "tests/cases/solver"
-
-
-@pytest.fixture(scope="module")
-def geometry(template):
-    return Geometry(template)
 
 
 def even(cell):
@@ -193,6 +188,47 @@ def test_jumper_on_a_data_net_is_refused(template):
         router.jumper("S", (0, 1))
 
 
+def test_jumper_joins_its_run_into_one_poly_line(template):
+    # drawn with the gate lines, each jumper choice leaves the run one piece of poly of Gat.a width
+    cell = load_cell("inv8", CASES)
+    router = Router(cell, place(cell), template)
+    router.columns()
+    run, = router.runs("A")
+    router.jumper("A", run)
+    lines = [shape for shape in router.fixed if shape.layer == "poly" and shape.role == "gate"]
+    assert draw.region(lines).count() == len(run)
+    least = router.g.u(template.rules.value("Gat.a"))
+    assert len(router.options) == len(router.g.contact_tracks)
+    for option in router.options:
+        poly = draw.region(lines + option.shapes)
+        assert poly.count() == 1
+        assert poly.width_check(least).is_empty()
+
+
+def test_bars_join_only_across_the_whole_trunk_band(template):
+    cell = load_cell("sedge_inv_1")
+    router = Router(cell, place(cell), template)
+    g = router.g
+    y = g.tracks[4]
+    low, high = y - g.wire // 2, y + g.wire // 2
+    strips = router.net_terminals("Y")
+
+    def bar(x, bottom, top):
+        return Shape("m1", "Y", x, x + g.wire, bottom, top, (), "bar")
+
+    def choice(shape, strip):
+        return Option("Y", [shape], 0, 0, track=4, place=strip)
+
+    left = bar(100, g.tracks[2], high)
+    right = bar(200, low, g.tracks[6])
+    assert router.joined(left, choice(left, strips[0]), right, choice(right, strips[1]))
+
+    # one that starts on the track's centre line crosses half the band only
+    short = bar(200, y, g.tracks[6])
+    assert not router.joined(left, choice(left, strips[0]), short, choice(short, strips[1]))
+    assert not router.joined(short, choice(short, strips[1]), left, choice(left, strips[0]))
+
+
 def test_strap_nets_must_be_signal_nets(template):
     cell = load_cell("tg_pair", CASES)
     for named in (["A2"], ["VDD"]):
@@ -207,7 +243,8 @@ def test_strap_nets_must_be_signal_nets(template):
 def test_chain_objective_equals_evaluated_cost(template):
     cell = load_cell("chain4", CASES)
     _, routed, _ = synthesise(cell, template)
-    assert routed.objective == cost(routed, Geometry(template).wire, cell, make_weights(cell, Geometry(template).unit))
+    assert routed.objective == cost(routed, Geometry(template).wire, cell,
+                                    objective_weights(cell, "area", Geometry(template).unit))
 
 
 def test_identical_fingers_place_within_the_limit(template):
@@ -220,9 +257,12 @@ def test_identical_fingers_place_within_the_limit(template):
 
 
 def test_rounds_limit_stops(template):
+    # the inverter's first placement cost holds two placements, a single column and its flip
     with pytest.raises(SolveError, match="no placement routes"):
         synthesise(load_cell("sedge_inv_1"), template, rounds=0)
-    assert synthesise(load_cell("sedge_inv_1"), template, rounds=1)[1].sites == 3
+    with pytest.raises(SolveError, match="rounds end inside the placement cost"):
+        synthesise(load_cell("sedge_inv_1"), template, rounds=1)
+    assert synthesise(load_cell("sedge_inv_1"), template, rounds=2)[1].sites == 3
 
 
 # the library cells keep their widths
@@ -260,18 +300,18 @@ def test_solve_report(built):
 
 
 def test_multiplexer_report(built):
-    # The transmission-gate multiplexer's energy solve within its 10-site goal: the first two
-    # placements in the order of the energy estimate are proved unroutable at 9 and 10 sites in
-    # all three stages, the third routes at 10 on straps of the nets that its source allows, and
-    # the three further placements of its placement cost are routed too and do not route.
+    # The transmission-gate multiplexer's energy solve within its 10-site goal: the first level
+    # holds eight placements of one cost, every one proved unroutable at 9 and 10 sites in the
+    # plain and spread stages before any Metal2 model; in the Metal2 stage the fifth routes at
+    # 10 on straps of the nets that its source allows, and the three after it are routed too and
+    # do not route.
     report = json.loads((built / "solve" / "sedge_mux2_1.json").read_text())
     assert report["objective"] == "energy" and report["sites"] == 10 and report["stage"] == "metal2"
     rounds = report["rounds"]
-    assert [[tried["sites"] for tried in item["widths"]] for item in rounds] == [[9, 10]] * 6
+    assert [[tried["sites"] for tried in item["widths"]] for item in rounds] == [[9, 10]] * 8
     routed = [[tried["stages"][-1]["routed"] for tried in item["widths"]] for item in rounds]
-    assert routed == [[False, False]] * 2 + [[False, True]] + [[False, False]] * 3
-    assert all(item["place_objective"] == rounds[2]["place_objective"] for item in rounds[3:])
-    assert rounds[1]["place_objective"] < rounds[2]["place_objective"]
+    assert routed == [[False, False]] * 4 + [[False, True]] + [[False, False]] * 3
+    assert all(item["place_objective"] == rounds[0]["place_objective"] for item in rounds)
     for item in rounds:
         for tried in item["widths"]:
             assert [stage["stage"] for stage in tried["stages"]] == ["plain", "spread", "metal2"]

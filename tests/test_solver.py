@@ -54,14 +54,16 @@ def test_excluded_placement_is_not_repeated():
 
 
 def test_every_placement_excluded_gives_none():
-    # two devices on columns 0 and 1 (0 0, 0 1 or 1 0), either way round: 12. Two devices span
-    # at most two columns, so no empty column fits between them.
+    # two devices on columns 0 and 1 (0 0, 0 1 or 1 0), either way round: 12, less the 4 of the
+    # PMOS in the first column and the NMOS, first in the schematic, in the last. Two devices
+    # span at most two columns, so no empty column fits between them.
     cell = load_cell("sedge_inv_1")
     found = []
     while (placement := place(cell, exclude=found)) is not None:
         found.append(placement.key())
-        assert len(found) <= 12
-    assert len(set(found)) == 12
+        assert len(found) <= 8
+    assert len(set(found)) == 8
+    assert all(dict((name, column) for name, column, _ in key)["MN0"] == 0 for key in found)
 
 
 def test_empty_columns_stand_between_used_ones():
@@ -87,14 +89,16 @@ def test_empty_columns_stand_between_used_ones():
 def test_groups_stand_between_empty_columns():
     # The multiplexer's select inverter, transmission-gate pair and output inverters share no
     # diffusion. Its least count is 7 columns with or without empty ones; the placement holds
-    # each gate pair in one column and leaves the two columns between the groups empty.
+    # each gate pair in one column and leaves two columns between the groups empty, the select
+    # inverter (first in the schematic) standing alone in the first column.
     cell = load_cell("sedge_mux2_1")
     placement = place(cell)
     assert placement.count == 7
     by_column = {}
     for device in cell.devices:
         by_column.setdefault(placement.columns[device.name], []).append(device)
-    assert sorted(by_column) == [0, 1, 3, 4, 6]
+    assert sorted(by_column) == [0, 2, 3, 5, 6]
+    assert {device.name for device in by_column[0]} == {"MN0", "MP0"}
     for devices in by_column.values():
         assert sorted(device.kind for device in devices) == ["n", "p"]
 

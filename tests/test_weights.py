@@ -11,15 +11,10 @@ from sedge.capacitance import junctions, wires
 from sedge.cdl import load_cell
 from sedge.cost import cost, energy, regions
 from sedge.place import SolveError, place
-from sedge.route import Geometry, Router, Shape, placement_terms
+from sedge.route import Router, Shape, placement_terms
 from sedge.weights import UNIT_FJ, WeightError, counted_run, make_weights
 
 SOLVER_CASES = ROOT / "tests/cases/solver"
-
-
-@pytest.fixture(scope="module")
-def geometry(template):
-    return Geometry(template)
 
 
 @pytest.fixture(scope="module")
@@ -177,20 +172,11 @@ def test_energy_objective_beats_area_where_they_differ(template, geometry):
     # routes its nets shorter there, and the evaluator finds less energy than the area solve's
     cell = load_cell("nand2", SOLVER_CASES)
     found = make_weights(cell, geometry.unit)
-    _, area, _ = synthesise(cell, template, "area", found)
+    _, area, _ = synthesise(cell, template, "area")
     _, least, _ = synthesise(cell, template, "energy", found)
     assert (area.sites, least.sites) == (4, 5)
     assert energy(least, cell, found) < energy(area, cell, found)
-    assert least.energy == energy(least, cell, found) and area.energy == energy(area, cell, found)
-
-
-def test_build_reports_both_objectives(template, tmp_path):
-    from sedge.build import build_cell
-    report = build_cell("sedge_inv_1", template, build=tmp_path)
-    assert report["objective"] == "energy" and set(report["objectives"]) == {"energy", "area"}
-    for side in report["objectives"].values():
-        assert side["sites"] == 3 and side["energy_fJ"] == report["energy_fJ"]
-    assert report["width_bound_sites"] == 3
+    assert least.energy == energy(least, cell, found)
 
 
 ENERGIES, CALLS = [], []
