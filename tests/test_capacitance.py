@@ -7,6 +7,9 @@ import pytest
 from sedge import ROOT
 from sedge.capacitance import (MAGIC_EXTRACT, MOS_CARDS, MOS_CORNERS, CapacitanceError, junctions, wire_capacitance,
                                wires)
+from sedge.cdl import Cell
+from sedge.cost import net_capacitance
+from sedge.route import Routed, Shape
 from sedge.spice import load_corners, models, run
 
 
@@ -109,6 +112,20 @@ def test_wire_coefficients_against_magic(tmp_path):
         assert abs(extracted[net] / hand - 1) < 0.02, (net, extracted, hand)
     # the figures themselves, from the nominal variant of the rules
     assert coefficients == {"metal1": (35.015, 39.585), "gatpoly": (87.433, 44.537), "metal2": (18.18, 34.798)}
+
+
+# one net's wire from drawn shapes
+
+def test_gate_over_the_channel_is_not_gatpoly_wire():
+    # A gate line 0.13 by 2 um crosses an Activ box 1 um tall, which leaves two ends of 0.13 by
+    # 0.5 um as wire: 0.13 um2 and 2.52 um of edge. Counted whole it would be 0.26 um2 and 4.26 um.
+    coefficients = {"metal1": (35.015, 39.585), "gatpoly": (87.433, 44.537), "metal2": (18.18, 34.798)}
+    cell = Cell("probe", ["A", "VDD", "VSS"], [], directions={"A": "input", "VDD": "power", "VSS": "ground"})
+    shapes = [Shape("poly", "A", 0, 26, 0, 400, (), "gate"), Shape("activ", "MN1", -100, 126, 100, 300, (), "activ")]
+    routed = Routed("probe", 0.005, 480, 5, shapes, {}, {}, 0, 0.0)
+    wire = (87.433 * 0.13 + 44.537 * 2.52) / 1000
+    found = net_capacitance(routed, cell, {}, coefficients)
+    assert found == {"A": {"diffusion": 0.0, "metal1": 0.0, "gatpoly": pytest.approx(wire), "metal2": 0.0}}
 
 
 # regions at and past their limits

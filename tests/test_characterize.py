@@ -9,7 +9,8 @@ import pytest
 
 from sedge import ROOT, characterize, liberty, verilog
 from sedge.cdl import Cell, load_cell
-from sedge.characterize import CharacterisationError, Deck, arcs, bends, characterise, check_level, internal_energy, need, slowest
+from sedge.characterize import (CharacterisationError, Deck, arcs, bends, characterise, check_level, internal_energy,
+                                need, slowest, window)
 from sedge.spice import Corner, SpiceError, load_corners, models, read_extracted, run
 
 CASES = Path(__file__).resolve().parent / "cases/characterize"
@@ -187,6 +188,21 @@ def test_internal_energy_by_hand():
 def test_event_without_switching_output_fails():
     with pytest.raises(CharacterisationError):
         internal_energy(0.01, {}, {"Y": 0.0234}, 1.2)
+
+
+def test_window_energy_less_the_mean_leakage():
+    # A rises over a 10 ns window that draws 0.06 pJ. The held states leak a made-up 400 and
+    # 200 nW, so their mean takes 3 fJ, five per cent of the window.
+    cell = load_cell(INVERTER)
+    corner = Corner(TYPICAL, "tt", 1.2, 25.0)
+    results = {"t0": {"w1_Y_end": 0.0, "w1_Y_20": 1.05e-9, "w1_Y_80": 1.02e-9, "w1_Y_delay": 2e-11,
+                      "w1_supply": -0.05e-12, "w1_input": -3.6e-15}}
+    timing = {"first": 1.0, "second": 11.0, "stop": 21.0, "outputs": ["Y"]}
+    leak = {"A=0": 4e5, "A=1": 2e5}
+    found, switching, energy, capacitance = window(cell, corner, results, "t0", "A", (), timing, "w1", leak)
+    assert switching == {"Y": "fall"} and found["Y"]["edge"] == "fall"
+    assert energy == pytest.approx(0.06 - 0.003, rel=1e-9)
+    assert capacitance == pytest.approx(0.003)
 
 
 def test_load_energy_comes_off_the_rising_edge(characterised):

@@ -137,6 +137,18 @@ def test_max_transition_past_the_simulated_slews_fails(folder):
         library(["sedge_inv_1"], TYPICAL, build=folder)
 
 
+@pytest.mark.parametrize("index", ["index_1", "index_2"])
+def test_index_out_of_order_fails(folder, index):
+    # the first two points swapped, the last one still the largest
+    data = inverter_data()
+    arc = data["arcs"][0]
+    first, second, *rest = arc[index]
+    arc[index] = [second, first, *rest]
+    store(folder, data)
+    with pytest.raises(LibertyError, match="not in order"):
+        library(["sedge_inv_1"], TYPICAL, build=folder)
+
+
 def test_the_last_simulated_point_is_written(folder):
     store(folder, inverter_data(max_capacitance=0.3, max_transition=2.5074))
     assert "max_capacitance : 0.3;" in library(["sedge_inv_1"], TYPICAL, build=folder)
