@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The findings of the first review of the plan, held before any design work, are R1 to R15, and the table holds those that the design has acted on. The cases of a second review, S1 to S3, were found by reading the plan and the specification, and none of them was simulated. S4 and S6 were found by routing the multiplexer in probe runs, S5 by the routed check of ``signoff run`` on the central-cells block with the multiplexer in it, and S7 by a probe enumerator that was not committed.
+The findings of the first review of the plan, held before any design work, are R1 to R15, and those of the reviews of later changes to the plan are R16 to R24. The table holds those that the design has acted on. The cases of a second review, S1 to S3, were found by reading the plan and the specification, and none of them was simulated. S4 and S6 were found by routing the multiplexer in probe runs, S5 by the routed check of ``signoff run`` on the central-cells block with the multiplexer in it, and S7 by a probe enumerator that was not committed.
 
 A finding is covered when the test or run in its row exists and runs in ``make test``. It is not covered yet when the part that its test needs is not built, and the rows of ``signoff/pending`` that stand for that part are named. An open finding has no agreed fix.
 
@@ -105,6 +105,24 @@ A finding is covered when the test or run in its row exists and runs in ``make t
      - Jumpers carry gate nets only. The router takes every track freedom from the drawn strips of each finger. A jog in a spread gap, or a Metal2 strap that ``CELL.toml`` allows, links two trunks of a net.
      - ``tests/test_route.py``: track 2 over a one-contact VSS strap is free on a 0.74 um finger and blocked on a 0.55 um one, track 1 over a one-contact NMOS signal strip and tracks 6 and 7 over a one-contact PMOS signal strip are free, and a second contact blocks track 1 and track 6 (track 7 only at the third). The freedoms come from the spacing test that the router states between shapes. For the pair, ``tests/cases/solver/tg_pair`` is proved unroutable in every stage at its least width of 4 sites, where a strap would have to land on track 1 or 7 (S5), and at 5 sites it is proved unroutable in the plain and spread stages and routes in the Metal2 stage with a strap on A0 only. A placement that puts both devices of one transmission gate in a column is refused for its split poly line, and a poly jumper on a data net, or on a select whose run the other select's line interrupts, is refused.
      - covered. ``sedge_mux2_1``, the first cell that holds a pair, routes at 10 sites with A1 on a strap
+   * - R19. Fixing the column count first hides the least-energy placements.
+     - ``sedge_xor2_1`` at 8 sites. A diffusion break costs exactly one column pitch, so five columns with a break and six without are both 3.57 um wide. Columns first hides the six-column rows from the energy solve, while the area solve sees them as tie-breaks, so the area-only solve can report less energy than the energy-weighted one. A fine-grained order term among ties also has to be proved least, which means visiting every placement of equal cost.
+     - medium
+     - The ``energy`` objective solves the estimate first, with the width bounded by the locked area goal or the narrowest width plus one site, then the columns and the gate lines; the ``area`` objective solves the columns, the gate lines and the estimate. No order term: equal placements are told apart by constraints (interchangeable devices in schematic order, the lesser rank in the first column of a mirror pair).
+     - ``tests/test_weights.py``: the NAND's energy solve takes 5 sites, one more than its area solve, and has less energy by the evaluator. ``tests/test_levels.py``: every step of the multiplexer proves with 20 placements excluded in both objectives, and the buffer's mirror image is infeasible in the placement model. ``tests/test_solver.py``: the inverter has 8 placements, its NMOS in the first column.
+     - covered for the order of terms. The first placement step of a 24-device transmission-gate full adder (``tests/cases/solver/fa_tgate``) ends unproved within the placement limit, a listed miss of ``tests/test_levels.py``, and the mirror full adder stays a listed miss of ``tests/test_route.py``
+   * - R20. The Metal1-first order multiplies the XOR's routing models.
+     - Every placement that the cut loop tries routed in Metal1 before any Metal2 model: the XOR visits up to 20 placements at 7 and 8 sites, each with up to five models. Tried placement by placement instead, the stages took a textbook AO21 (8 devices, straps allowed) to a Metal2 strap on its 9th placement, while its 10th placement of the same column count routed in Metal1 at the same width.
+     - high
+     - The Metal1-first order runs over one level only: one column count at one width for ``area``, one energy estimate over the widths up to the bound for ``energy``. The placements of a level are counted before any of them is routed. Where the rounds end before every placement of the level has failed in Metal1, no Metal2 model is built and the build stops with the cell, the level and its count. The build also stops where the rounds end inside the placement cost that routes first.
+     - ``tests/test_levels.py``: the AO21 of ``tests/cases/solver/ao21``, straps allowed, whose 5-column level at 7 sites begins with 20 placements that route in no stage, routes in the plain stage on the 21st with 25 rounds and no Metal2 model built; with routing replaced in the test, the multiplexer's first level, whose first placement routes only with a strap and third only in Metal1, takes the third and builds no Metal2 model; the bare transmission-gate pair stops with the message when its level holds one placement more than the rounds left and takes its strap when the level fits; with routing replaced in the test, every Metal1 model of the multiplexer's first level comes before its first Metal2 model. ``tests/test_enumerate.py``: the tie cell stops with three rounds and agrees with the enumerator at four. The solve reports of the XOR (one placement, six models) and the multiplexer.
+     - covered. In the placement order of this fix no placement before the AO21's Metal1 route routes with a strap either, so the real cell no longer shows a strap taken before a Metal1 route; the replaced routing stands in for it. With the build's 20 rounds the AO21's level holds more than 20 placements and its first Metal1 route is the 21st, so its area build stops; it is not a library cell
+   * - R23. The two compressor solves of the study are the same problem.
+     - ``sedge_cmp42_1``, whose nets all switch with probability 0.5 at zero delay, so the energy objective is a constant times total capacitance, and an area solve that broke its ties by energy ranked placements the same way. Every library cell's area solve came out identical to its energy solve.
+     - high
+     - The ``area`` objective is area-only: width first, then the capacitance of every signal net with one weight for all, in placement and in routing, with no activity figure. The other half of the fix, the expected transitions of each net counted by an event-driven simulation with unit delay, is not built yet.
+     - ``tests/test_levels.py``: on the NAND at 4 sites the two solves route one placement differently and each is the least of its own objective by the evaluator, the area weights of the bare transmission-gate pair are one for all nets and its area solve runs though its activity cannot be evaluated.
+     - covered for the area objective. Not covered yet for the event-driven activity and the ``cmp42_objective`` bench (``sedge:spec:cmp42_energy_gain``)
    * - S1. The study energy leaves out the charge that transmission-gate cells draw through their inputs.
      - ``sedge_mux2_1`` as a plain transmission-gate multiplexer, with S = 0 and A0 rising. The A0 source charges the internal node and the output load through the open gate, and VDD delivers almost nothing, while a PDK cell charges the same load from its counted supply. The energy ratio can meet 0.8 with no lower total energy, the transmission-gate XORs of the compressor gain over static CMOS in the same way, and the ideal source hides the heavier input load from the delay. This affects the rows ``mux2_energy_vs_kit``, ``cmp42_energy_vs_kit`` and ``cmp42_mux_vs_cmos_energy``.
      - high

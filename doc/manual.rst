@@ -190,7 +190,7 @@ The areas of ``sedge_inv_1``, ``sedge_buf_2``, ``sedge_tie_1``, ``sedge_xor2_1``
 
 ``sedge_xor2_1`` has the static CMOS topology of ``sg13g2_xor2_1``, X = !(nor_ab | A & B), with the PDK cell's device widths. Its pull-up stack is ordered with the nor_ab device at VDD and the parallel A and B devices at X, so that both networks take the gate order B, A, nor_ab, B, A and the cell has five columns. In the PDK's order the PMOS network has no single chain of shared diffusion, and the cell needs six columns. Five columns fit in 7 sites, but the routing of the only five-column placement (and its mirror image) is proved infeasible at 7 sites in all three stages. At 8 sites it is proved infeasible without Metal2 and routes with one Metal2 strap, which joins the NMOS and PMOS parts of X because X and nor_ab each join an NMOS strip to a PMOS strip in different slots and the input trunks must cross them.
 
-``sedge_mux2_1`` is a full-swing transmission-gate multiplexer. A select inverter makes s_n from S, the transmission gate of A0 (NMOS on s_n, PMOS on S) or that of A1 (NMOS on S, PMOS on s_n) passes its input onto an inner node, mux, and two inverters drive X from mux, so that no input conducts to X. The gates are drawn cross-coupled: the PMOS of the A0 gate and the NMOS of the A1 gate stand on the S line, and the other two on s_n. The placement holds every gate pair in one column, in the order output inverter, inner inverter, an empty column, the transmission-gate pair, an empty column and the select inverter, 7 columns in all. A0 and A1 alternate around the pair and must cross, which Metal1 and poly cannot do, so ``CELL.toml`` allows straps on A1, mux and mux_n, the nets of a routed 10-site solution that a probe run found with straps allowed on every net. With those three, the energy solve in the build of the landing that added the energy objective took placements in the order of its energy estimate, proved the first two unroutable at 9 and at 10 sites in all three stages, and routed the third at 10 sites on straps; the three further placements of the third one's placement cost did not route at either width (36 routing solves, 10.1 units of work, 175 s). The area solve of the same build proved 20 placements unroutable at 9 sites and routed the same placement, the third at 10 sites (78 routing solves, 15.6 units, 313 s). Probe runs of the landing that added the cell proved that placement unroutable at 10 sites with straps on A1 alone, on A1 with mux or with mux_n, and on A0 with mux and mux_n.
+``sedge_mux2_1`` is a full-swing transmission-gate multiplexer. A select inverter makes s_n from S, the transmission gate of A0 (NMOS on s_n, PMOS on S) or that of A1 (NMOS on S, PMOS on s_n) passes its input onto an inner node, mux, and two inverters drive X from mux, so that no input conducts to X. The gates are drawn cross-coupled: the PMOS of the A0 gate and the NMOS of the A1 gate stand on the S line, and the other two on s_n. The placement holds every gate pair in one column, in the order select inverter, an empty column, the transmission-gate pair, an empty column, inner inverter and output inverter, 7 columns in all. A0 and A1 alternate around the pair and must cross, which Metal1 and poly cannot do, so ``CELL.toml`` allows straps on A1, mux and mux_n, the nets of a routed 10-site solution that a probe run found with straps allowed on every net. With those three, the energy solve in the build of the landing that added the energy objective took placements in the order of its energy estimate, proved the first two unroutable at 9 and at 10 sites in all three stages, and routed the third at 10 sites on straps; the three further placements of the third one's placement cost did not route at either width (36 routing solves, 10.1 units of work, 175 s). The area solve of the same build proved 20 placements unroutable at 9 sites and routed the same placement, the third at 10 sites (78 routing solves, 15.6 units, 313 s). Probe runs of the landing that added the cell proved that placement unroutable at 10 sites with straps on A1 alone, on A1 with mux or with mux_n, and on A0 with mux and mux_n. In the build of the landing that ran the Metal1 stages over a whole level, the energy solve's first level held eight placements of one cost; all eight were proved unroutable at 9 and 10 sites in the plain and spread stages before any Metal2 model, and in the Metal2 stage the fifth routed at 10 sites with the energy of before (48 routing solves, 13.9 units of work, 409 s).
 
 The layout was found in probe runs of this landing, outside CI. With the placer of the landing before, which never left a column empty in both rows, none of the first 21 placements at 10 sites routed. With this landing's placer, a placement routed at 9 sites with straps on A0 and mux whose Via1s stood on tracks 1 and 7, and the routed check of the block then failed M2.b between a strap's end and the Metal2 pad of a rail's power via (finding S5 of the design review). With Metal2 kept clear of the rails and straps allowed on every net, one placement held a routed 10-site solution, unproved within 40 units, with straps on A1, mux and mux_n, the nets that ``CELL.toml`` now allows. Those probes took their placements in an order that followed Python's string hashing (finding S6), so which placement came where in them is not repeated by the build.
 
@@ -206,7 +206,9 @@ The tap is 3 sites wide. Its well tie sits in a hole of the PMOS-row implant, wh
 Synthesiser
 -----------
 
-Placement assigns every device a column and an orientation in a CP-SAT model. A column holds at most one PMOS, in the upper diffusion row, and one NMOS, in the lower row, and the two share a column only when their gates are the same net. Devices in adjacent columns of a row share diffusion, so their touching terminals must be on one net, and a diffusion break is made by leaving a column empty in that row. A column empty in both rows is a break between two groups that share no diffusion, such as the multiplexer's select inverter, transmission gates and output inverters. It costs the same width as the break, so it stands only between two columns in use, never at an end of the cell and never next to another empty column. The model has three terms, solved in turn, each to a proved optimum with the ones before it fixed: the size (the number of columns, empty ones included, then the number of columns in use, the fewest gate lines, so that each PMOS shares its column with the NMOS of its gate where it can), the energy estimate, and a fixed column order with the fewest flips among the remaining ties. The energy estimate is every diffusion region's energy at the least distance of the columns, a strip shared by two neighbours counted once, plus one column pitch of each signal net's Metal1 trunk for every column that the net spans, all with the net's energy weight (below). The ``area`` objective solves the size first and the estimate second; the ``energy`` objective solves the estimate first, with the columns bounded so that the width stays within the cell's bound, and the size second. Devices that could swap places without changing the layout (same type, gate, terminals and size) take their columns in schematic order, so the solver need not rule out their permutations.
+Placement assigns every device a column and an orientation in a CP-SAT model. A column holds at most one PMOS, in the upper diffusion row, and one NMOS, in the lower row, and the two share a column only when their gates are the same net. Devices in adjacent columns of a row share diffusion, so their touching terminals must be on one net, and a diffusion break is made by leaving a column empty in that row. A column empty in both rows is a break between two groups that share no diffusion, such as the multiplexer's select inverter, transmission gates and output inverters. It costs the same width as the break, so it stands only between two columns in use, never at an end of the cell and never next to another empty column. The model has three terms, solved in turn, each to a proved optimum with the ones before it fixed: the number of columns (empty ones included), the number of columns in use (the fewest gate lines, so that each PMOS shares its column with the NMOS of its gate where it can) and the energy estimate. The energy estimate is every diffusion region's energy at the least distance of the columns, a strip shared by two neighbours counted once, plus one column pitch of each signal net's Metal1 trunk for every column that the net spans, all with the net's weight (below). The ``area`` objective solves the columns, the gate lines and the estimate in that order; the ``energy`` objective solves the estimate first, with the columns bounded so that the width stays within the cell's bound, then the columns and the gate lines. Every step of the multiplexer is proved with up to 20 placements excluded, in both objectives (``tests/test_levels.py``). The first step of the 24-device transmission-gate full adder of ``tests/cases/solver/fa_tgate`` ends unproved at the placement limit of 20 units, a listed miss of the tests, and the library's full adder is to be solved on clusters. In probe runs of the area objective it ended unproved with the boundary count below, without it, without the mirror constraint and without both. Placements equal in all three terms are told apart by constraints, never by a term of the objective, because proving the least of a fine-grained order term means visiting every placement of equal cost. Devices that could swap places without changing the layout (same type, gate, terminals and size) take their columns in schematic order, so the solver need not rule out their permutations. A placement and its mirror image cost the same, so the device of least schematic rank (an interchangeable device taking the rank of the first of its kind) in the first column ranks no higher than the one in the last column. This keeps one placement of each mirror pair whose end columns hold devices of different rank; a single column and its flipped copy both stay, and the build's cuts exclude the second. The inverter thus has 8 placements where it had 12.
+
+Every signal net with terminals on both sides of the strip between two columns crosses that strip on a track of its own, since Metal2 runs only vertically. The placement model counts these nets at every such boundary and bounds the count by the tracks that the strip's NMOS and PMOS Metal1 leave free, so that a placement whose densest boundary needs more tracks than the row holds is never handed to the router. A net with a terminal on the strip itself is not counted, since its own Metal1 does not block it, and neither is a net whose gate lines stand in both columns, which a poly jumper may carry. The tracks that a strip blocks are the fewest over every contact choice that the router offers it, tested with the router's own spacing rule: one for a signal strip in either row, for a VSS strap one on an NMOS finger of 0.72 um or more and two below, for a VDD strap two on the library's PMOS fingers (0.84 to 1.12 um). A shared strip is drawn on the narrower of its two fingers, so each device carries the least figure of the fingers of its row that are no wider than its own, and the strip takes the larger of its two devices' figures. A gate contact is not counted at the boundary: it stands at its column, and in the spread stage a jog between the column and the strip lets a trunk change track there. The enumerator refuses the same placements by its own count.
 
 Routing takes one placement at one width and solves its geometry in a second CP-SAT model. Every shape follows an anchor: a column centre, or a strip that two neighbouring columns share. Anchors are at least half a contacted pitch apart, and the model may spread them into the width that is left over. The choices of the model are these.
 
@@ -235,9 +237,11 @@ Two shapes exclude each other, or force their anchors apart, only when they can 
 
 The routing model's objective is the switching energy of the cell, from ``sedge.weights``: for every signal net, its energy weight times the capacitance of its diffusion regions and of its wire. A diffusion region is counted with its area, gate edge and other perimeter, which grow with the distance of the anchors that a spread opens; a wire shape of Metal1, Metal2 or GatPoly (trunks, strips' bars, drops, links, straps, jumpers, gate stubs and the gate lines off the diffusion) as a strip of its drawn width along its run, less its end caps on the metals. Each weight times each coefficient is rounded once to a whole number of 1e-12 fJ per grid step or per grid step squared, so CP-SAT works on whole numbers, and the wire length in grid steps is added as a small term that settles nets of no weight (the tie cell's). The width is not a term: each routing model has a fixed width, and the search below chooses the width.
 
-``sedge build`` solves each cell with both objectives and draws the one that ``CELL.toml`` names. ``area`` takes the narrowest width at which a placement routes, trying placements in the order of the size first and the energy estimate second. ``energy`` takes placements in the order of the energy estimate, with the width bounded by the cell's locked area goal (or the narrowest width plus one site where it has none), routes each at every width from its narrowest up to the bound, and keeps the least energy, then the narrower width. With either objective, once a placement routes, every further placement of the same placement cost is routed too and the least routed cost is kept. Every library cell states the energy objective.
+``sedge build`` solves each cell with the objective that ``CELL.toml`` names, and ``sedge build --compare`` solves the other one as well and reports both side by side; the drawing is the cell's own objective's either way. ``area`` is the objective of an area-driven synthesiser: the narrowest width at which a placement routes, then the capacitance of every signal net with one weight for all, VDD squared over two, in placement and in routing alike. No activity figure enters an area solve, so a cell whose activity cannot be evaluated (the bare transmission-gate pair of the tests, driven only where its two selects are complementary) is still solved. ``energy`` takes placements in the order of the energy estimate, with the width bounded by the cell's locked area goal (or the narrowest width plus one site where it has none), routes each at every width from its narrowest up to the bound, and keeps the least energy, then the narrower width. Every library cell states the energy objective. On the NAND of the tests at 4 sites the two objectives route one placement differently, and each solution is the least of its own objective by the evaluator.
 
-A placement is routed in three stages, each tried only when the one before is proved infeasible, because each multiplies the size of the model: trunks linked on their own strips only (plain), then also by jogs (spread), then also by Metal2 straps on the Metal2 tracks that ``[metal2]`` of ``CELL.toml`` lists (metal2). Its ``nets`` key, where given, names the only nets that may take a strap, which keeps the model small. A strap's Metal2 keeps 0.355 um from the centre of each rail, half the Metal2 pad of a power via on the rail plus M2.b, because a block's power grid drops a via stack onto the rails wherever a stripe crosses them; its Via1s therefore stand on tracks 2 to 6. A name that is not a signal net of the cell stops the build. A placement that no stage routes is excluded with its mirror image, which routes the same because the Metal2 grid is symmetric in a whole-site cell, and placement is solved again. With the area objective every width is tried with up to 20 placements before the next width, starting from the narrowest that the first placement's columns allow; with the energy objective up to 20 placements are tried in all. Both models run with one worker, a fixed seed and a deterministic-time limit, and the exclusions are listed in a fixed order, so a layout is the same on every machine and in every process. A solve that ends short of a proved optimum or proved infeasibility stops the build, as does a cell that no width up to two sites past the narrowest routes. The objective that the routing solver reports, and its energy part, must also equal the cost that ``sedge.cost`` computes from the drawn shapes (the diffusion regions from KLayout's polygon operations on the Activ and gate shapes), or the build stops, for both objectives' solutions.
+The placements are taken level by level. A level is the placements whose first term is equal: one column count at one width for ``area``, one energy estimate over the widths up to the bound for ``energy``. The placements of a level are listed, in cost order and each excluded with its mirror image, before any of them is routed, and a level that holds more than the rounds left is known before its routing starts. The plain and spread stages of every placement of the level run before any Metal2 model of it is built, so a strap is taken only where Metal1 and poly are proved infeasible on the whole level. The first placement that routes in a pass is joined by the rest of its placement cost, and the least routed cost of those is kept. If a level holds more placements than the rounds left and none of those that the rounds allow routes in Metal1, the build stops with the cell, the level and its count and builds no Metal2 model; it also stops where the rounds end inside the placement cost that routes first, because its least routed placement is then not known.
+
+A placement is routed in three stages, each tried only when the one before is proved infeasible, because each multiplies the size of the model: trunks linked on their own strips only (plain), then also by jogs (spread), then also by Metal2 straps on the Metal2 tracks that ``[metal2]`` of ``CELL.toml`` lists (metal2). Its ``nets`` key, where given, names the only nets that may take a strap, which keeps the model small. A strap's Metal2 keeps 0.355 um from the centre of each rail, half the Metal2 pad of a power via on the rail plus M2.b, because a block's power grid drops a via stack onto the rails wherever a stripe crosses them; its Via1s therefore stand on tracks 2 to 6. A name that is not a signal net of the cell stops the build. Every placement listed is excluded with its mirror image, which routes the same because the Metal2 grid is symmetric in a whole-site cell, and placement is solved again for the next. A placement routed counts one round, whichever passes it goes through. With the area objective every width is tried with up to 20 placements before the next width, starting from the narrowest that the first placement's columns allow; with the energy objective up to 20 placements are tried in all. Both models run with one worker, a fixed seed and a deterministic-time limit, and the exclusions are listed in a fixed order, so a layout is the same on every machine and in every process. A solve that ends short of a proved optimum or proved infeasibility stops the build, as does a cell that no width up to two sites past the narrowest routes. The objective that the routing solver reports, and its energy part, must also equal the cost that ``sedge.cost`` computes from the drawn shapes with the objective's own weights (the diffusion regions from KLayout's polygon operations on the Activ and gate shapes), or the build stops, for every objective solved.
 
 ``sedge.activity`` gives every net its transition probability: the probability that it differs between two independent input vectors with each bit at 0.5. A net that the switch-level evaluator finds at 0 or 1 in every input state gets it exactly from the truth table, as 2 p (1 - p), where p is the share of states in which it is 1. A net that is held in some states, such as the inner node of a series stack, keeps the value that it last had. For such a net the changes are counted along a seeded sequence of 4096 input states, taken as a ring, so the held node of a two-input NAND comes out at 0.337 where its Markov chain gives 1/3. Cells of more than five inputs are refused, as are a floating output, a fight and a net that is held in every state. The weight of a net is its probability times VDD squared over two, at 1.2 V. ``python3 -m sedge activity CELL`` prints both, and the solve report records the probabilities. The objective weights every net's capacitance by it.
 
@@ -245,9 +249,9 @@ A placement is routed in three stages, each tried only when the one before is pr
 
 ``net_capacitance`` of ``sedge.cost`` reads a routed cell's shapes. Each diffusion region between and beside the gates takes the net of its contacts, or, without a contact, the terminal that its device's other region leaves, and is counted with its area, perimeter and gate edge. Metal1, Metal2 and the GatPoly off the diffusion are wire. For every net of ``sedge_xor2_1`` the diffusion figure equals, within 1 % in the test, the one that the areas and perimeters of Magic's extraction of the drawn GDS give. The solve report records each net's capacitance by part and the weighted capacitance, the sum over nets of transition probability times capacitance, in fF; times VDD squared over two it is the switching energy of a random input change. These figures merge each net's shapes as an extraction does. The objective counts each wire shape on its own instead, so that its terms stay linear, and its weighted capacitance (the energy part of the objective over VDD squared over two) comes out lower: 0.444 against 0.503 fF for ``sedge_inv_1``, 2.098 against 2.366 fF for ``sedge_xor2_1`` in the build of the landing that added the energy objective. Contact and Via1 pads are not wire in the objective.
 
-The build prints, and ``build/solve/CELL.json`` records, the width, the objective, each objective's result side by side (width, energy and weighted capacitance by the evaluator, placements tried, routing solves, work and wall time), the placements excluded, the model size (variables and constraints), deterministic work and wall time of every placement that was routed and of each of its routing stages, the stage that routed, each net's trunks and wire length, the wall time of the whole synthesis and the peak resident memory of the build's process. Wall time and memory depend on the machine; the model sizes and the work do not.
+The build prints, and ``build/solve/CELL.json`` records, the width, the objective, the result of each objective solved (width, energy and weighted capacitance by the evaluator with the cell's energy weights, the objective's own value, placements tried, routing solves, work and wall time), the placements excluded, the model size (variables and constraints), the level, columns, flips, deterministic work and wall time of every placement that was routed and of each of its routing stages, the stage that routed, each net's trunks and wire length, the wall time of the whole synthesis and the peak resident memory of the build's process. Wall time and memory depend on the machine; the model sizes and the work do not.
 
-``sedge.enumerate`` finds a cell's optimum again without CP-SAT's search, as a check of the synthesiser. It lists every legal placement by its own backtracking over the devices of each row, under the placement model's rules, and computes each one's placement cost; a test compares the list with the placements that the placement model yields one exclusion at a time, for ``sedge_inv_1`` (12) and a pair of inverters, and the cost with the model's objective. It takes the placements level by level (all of one cost) in cost order, leaving out a placement whose mirror image it has taken, as the build's cuts do, at the widths and in the stages that the build tries, until a level holds a routable placement, and keeps the least routed cost of that level. Each routing model is the table of variables and constraints that the router builds, read from the model's proto. The search fixes each net's choices (trunk arrangement and tracks, strip and gate-contact options, pin, jogs) in the cell's net order, true before false, narrows every constraint's bounds after each step, and drops a node at a conflict or where the least cost that the bounds allow, each exactly-one group at its cheapest open literal, reaches the best complete solution. The positions that a complete choice leaves open (anchors, trunk ends, jog and pin positions, and the literals that only follow them) are solved by an integer program over the same table, with HiGHS through SciPy, and the result is checked against every constraint in whole numbers. The best solution is drawn and costed by ``sedge.cost``, which must equal the model's objective. The search fails past 100,000 nodes over all the models of a cell. In the run of the landing that added it, it confirmed ``sedge_inv_1`` in 2,843 nodes (395 integer programs, one routing model) and ``sedge_tie_1`` in 1,122 nodes over the four placements of its least level. It does not finish ``sedge_xor2_1``: the plain model of its first placement at 7 sites is proved infeasible in 4,325 nodes, but the spread model at 7 sites, 5,111 variables and 1,746 choices, was not finished in 20,000 nodes (finding S7, row ``solver:enumerator:sedge_xor2_1``).
+``sedge.enumerate`` finds a cell's optimum again without CP-SAT's search, as a check of the synthesiser. It lists every legal placement by its own backtracking over the devices of each row, under the placement model's rules (the mirror constraint and the boundary count included, the latter by its own count of each boundary), and computes each one's placement cost; tests compare the list with the placements that the placement model yields one exclusion at a time, for ``sedge_inv_1`` (8) and a pair of inverters, the boundary count with the model's on sampled placements of the AO21 of the tests, and the cost with the model's objective. It walks the placements as the build does: level by level in cost order, leaving out a placement whose mirror image it has taken, the Metal1-and-poly stages of a level before any Metal2 model, at the widths that the build tries and within the build's rounds, and keeps the least routed cost of the first placement cost that routes. Each routing model is the table of variables and constraints that the router builds, read from the model's proto. The search fixes each net's choices (trunk arrangement and tracks, strip and gate-contact options, pin, jogs) in the cell's net order, true before false, narrows every constraint's bounds after each step, and drops a node at a conflict or where the least cost that the bounds allow, each exactly-one group at its cheapest open literal, reaches the best complete solution. The positions that a complete choice leaves open (anchors, trunk ends, jog and pin positions, and the literals that only follow them) are solved by an integer program over the same table, with HiGHS through SciPy, and the result is checked against every constraint in whole numbers. The best solution is drawn and costed by ``sedge.cost``, which must equal the model's objective. The search fails past 100,000 nodes over all the models of a cell. In the run of the landing that added it, it confirmed ``sedge_inv_1`` in 2,843 nodes (395 integer programs, one routing model) and ``sedge_tie_1`` in 1,122 nodes over the four placements of its least level. It does not finish ``sedge_xor2_1``: the plain model of its first placement at 7 sites is proved infeasible in 4,325 nodes, but the spread model at 7 sites, 5,111 variables and 1,746 choices, was not finished in 20,000 nodes (finding S7, row ``solver:enumerator:sedge_xor2_1``).
 
 .. list-table::
    :header-rows: 1

@@ -17,6 +17,7 @@ partial-product tree.
 | `sedge_buf_2` | X = A | 5 |
 | `sedge_tie_1` | HI = 1, LO = 0 | 4 |
 | `sedge_xor2_1` | X = A ^ B | 8 |
+| `sedge_mux2_1` | X = S ? A1 : A0 | 10 |
 | `sedge_tap_1` | well and substrate ties | 3 |
 | `sedge_fill_1` | row fill | 1 |
 
