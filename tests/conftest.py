@@ -26,8 +26,7 @@ def geometry(template):
 
 @pytest.fixture(scope="session")
 def built(template, tmp_path_factory):
-    # every cell into a private build folder, so that build/ is never read; each with its own
-    # objective only (make solves both, and tests/test_weights.py compares them on small cells)
+    # every cell into a private build folder, so that build/ is never read
     folder = tmp_path_factory.mktemp("build")
     for name in CELLS:
         build_cell(name, template, build=folder)

@@ -190,6 +190,23 @@ def test_boundary_one_net_over_its_tracks_is_refused_and_one_at_them_kept(geomet
     assert not listed & set(over) and set(at) <= listed
 
 
+@pytest.mark.parametrize("figures", [(3, 1), (1, 3)])
+def test_shared_strip_takes_the_larger_figure_in_both_orders(geometry, figures):
+    # The NAND's first placement shares the stack node between its NMOS and Y between its PMOS
+    # at the one boundary; both nets stand on the strip, so nothing is counted as crossing. With
+    # made-up figures the NMOS strip blocks the larger of its two devices' figures.
+    cell = load_cell("nand2", CASES)
+    terms = terms_of(cell, geometry)
+    placement = place(cell, terms=terms)
+    assert placement.count == 2 and placement.left(cell.devices[1]) == placement.right(cell.devices[0]) == "mid"
+    blocked = {key: 0 for key in terms.blocked}
+    blocked["MN0", "source"], blocked["MN1", "drain"] = figures
+    for tracks, kept in ((3, True), (2, False)):
+        made_up = PlacementTerms(terms.constant, terms.shared, terms.span, tracks, blocked)
+        assert room_left(cell, placement.columns, placement.flips, made_up) == [tracks - 3]
+        assert feasible(cell, made_up, placement.key()) == kept
+
+
 def test_boundary_count_without_a_strip_figure_fails(geometry):
     cell = load_cell("ao21", CASES)
     terms = terms_of(cell, geometry)
