@@ -171,12 +171,18 @@ def test_split_poly_column_is_refused(template):
         Router(cell, split, template, weights=even(cell))
 
 
-def test_jumper_on_a_data_net_is_refused(template):
+def jumpered_inverter(template):
+    """The eight-finger inverter's router with a jumper built along the run of A."""
     cell = load_cell("inv8", CASES)
     router = Router(cell, place(cell), template)
     router.columns()
     run, = router.runs("A")
     router.jumper("A", run)
+    return router, run
+
+
+def test_jumper_on_a_data_net_is_refused(template):
+    router, run = jumpered_inverter(template)
     with pytest.raises(SolveError, match="not a run of its gate lines"):
         router.jumper("Y", run)
     # in the pair the selects alternate, so no net has a run
@@ -190,11 +196,7 @@ def test_jumper_on_a_data_net_is_refused(template):
 
 def test_jumper_joins_its_run_into_one_poly_line(template):
     # drawn with the gate lines, each jumper choice leaves the run one piece of poly of Gat.a width
-    cell = load_cell("inv8", CASES)
-    router = Router(cell, place(cell), template)
-    router.columns()
-    run, = router.runs("A")
-    router.jumper("A", run)
+    router, run = jumpered_inverter(template)
     lines = [shape for shape in router.fixed if shape.layer == "poly" and shape.role == "gate"]
     assert draw.region(lines).count() == len(run)
     least = router.g.u(template.rules.value("Gat.a"))
