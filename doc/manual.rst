@@ -190,7 +190,7 @@ The areas of ``sedge_inv_1``, ``sedge_buf_2``, ``sedge_tie_1``, ``sedge_xor2_1``
 
 ``sedge_xor2_1`` has the static CMOS topology of ``sg13g2_xor2_1``, X = !(nor_ab | A & B), with the PDK cell's device widths. Its pull-up stack is ordered with the nor_ab device at VDD and the parallel A and B devices at X, so that both networks take the gate order B, A, nor_ab, B, A and the cell has five columns. In the PDK's order the PMOS network has no single chain of shared diffusion, and the cell needs six columns. Five columns fit in 7 sites, but the routing of the only five-column placement (and its mirror image) is proved infeasible at 7 sites in all three stages. At 8 sites it is proved infeasible without Metal2 and routes with one Metal2 strap, which joins the NMOS and PMOS parts of X because X and nor_ab each join an NMOS strip to a PMOS strip in different slots and the input trunks must cross them.
 
-``sedge_mux2_1`` is a full-swing transmission-gate multiplexer. A select inverter makes s_n from S, the transmission gate of A0 (NMOS on s_n, PMOS on S) or that of A1 (NMOS on S, PMOS on s_n) passes its input onto an inner node, mux, and two inverters drive X from mux, so that no input conducts to X. The gates are drawn cross-coupled: the PMOS of the A0 gate and the NMOS of the A1 gate stand on the S line, and the other two on s_n. The placement holds every gate pair in one column, in the order select inverter, an empty column, the transmission-gate pair, an empty column, inner inverter and output inverter, 7 columns in all. A0 and A1 alternate around the pair and must cross, which Metal1 and poly cannot do, so ``CELL.toml`` allows straps on A1, mux and mux_n, the nets of a routed 10-site solution that a probe run found with straps allowed on every net. With those three, the energy solve in the build of the landing that added the energy objective took placements in the order of its energy estimate, proved the first two unroutable at 9 and at 10 sites in all three stages, and routed the third at 10 sites on straps; the three further placements of the third one's placement cost did not route at either width (36 routing solves, 10.1 units of work, 175 s). The area solve of the same build proved 20 placements unroutable at 9 sites and routed the same placement, the third at 10 sites (78 routing solves, 15.6 units, 313 s). Probe runs of the landing that added the cell proved that placement unroutable at 10 sites with straps on A1 alone, on A1 with mux or with mux_n, and on A0 with mux and mux_n. In the build of the landing that ran the Metal1 stages over a whole level, the energy solve's first level held eight placements of one cost; all eight were proved unroutable at 9 and 10 sites in the plain and spread stages before any Metal2 model, and in the Metal2 stage the fifth routed at 10 sites with the energy of before (48 routing solves, 13.9 units of work, 409 s).
+``sedge_mux2_1`` is a full-swing transmission-gate multiplexer. A select inverter makes s_n from S, the transmission gate of A0 (NMOS on s_n, PMOS on S) or that of A1 (NMOS on S, PMOS on s_n) passes its input onto an inner node, mux, and two inverters drive X from mux, so that no input conducts to X. The gates are drawn cross-coupled: the PMOS of the A0 gate and the NMOS of the A1 gate stand on the S line, and the other two on s_n. The placement holds every gate pair in one column, in the order select inverter, an empty column, the transmission-gate pair, an empty column, inner inverter and output inverter, 7 columns in all. A0 and A1 alternate around the pair and must cross, which Metal1 and poly cannot do, so ``CELL.toml`` allows straps on A1, mux and mux_n, the nets of a routed 10-site solution that a probe run found with straps allowed on every net. With those three, the energy solve in the build of the landing that added the energy objective took placements in the order of its energy estimate, proved the first two unroutable at 9 and at 10 sites in all three stages, and routed the third at 10 sites on straps; the three further placements of the third one's placement cost did not route at either width (36 routing solves, 10.1 units of work, 175 s). The area solve of the same build proved 20 placements unroutable at 9 sites and routed the same placement, the third at 10 sites (78 routing solves, 15.6 units, 313 s). Probe runs of the landing that added the cell proved that placement unroutable at 10 sites with straps on A1 alone, on A1 with mux or with mux_n, and on A0 with mux and mux_n. In the CI run of the landing that ran the Metal1 stages over a whole level, the energy solve's first level held eight placements of one cost; all eight were proved unroutable at 9 and 10 sites in the plain and spread stages before any Metal2 model, and in the Metal2 stage the fifth routed at 10 sites with the energy of before (48 routing solves, 13.9 units of work, 386 s).
 
 The layout was found in probe runs of this landing, outside CI. With the placer of the landing before, which never left a column empty in both rows, none of the first 21 placements at 10 sites routed. With this landing's placer, a placement routed at 9 sites with straps on A0 and mux whose Via1s stood on tracks 1 and 7, and the routed check of the block then failed M2.b between a strap's end and the Metal2 pad of a rail's power via (finding S5 of the design review). With Metal2 kept clear of the rails and straps allowed on every net, one placement held a routed 10-site solution, unproved within 40 units, with straps on A1, mux and mux_n, the nets that ``CELL.toml`` now allows. Those probes took their placements in an order that followed Python's string hashing (finding S6), so which placement came where in them is not repeated by the build.
 
@@ -251,7 +251,7 @@ A placement is routed in three stages, each tried only when the one before is pr
 
 The build prints, and ``build/solve/CELL.json`` records, the width, the objective, the result of each objective solved (width, energy and weighted capacitance by the evaluator with the cell's energy weights, the objective's own value, placements tried, routing solves, work and wall time), the placements excluded, the model size (variables and constraints), the level, columns, flips, deterministic work and wall time of every placement that was routed and of each of its routing stages, the stage that routed, each net's trunks and wire length, the wall time of the whole synthesis and the peak resident memory of the build's process. Wall time and memory depend on the machine; the model sizes and the work do not.
 
-``sedge.enumerate`` finds a cell's optimum again without CP-SAT's search, as a check of the synthesiser. It lists every legal placement by its own backtracking over the devices of each row, under the placement model's rules (the mirror constraint and the boundary count included, the latter by its own count of each boundary), and computes each one's placement cost; tests compare the list with the placements that the placement model yields one exclusion at a time, for ``sedge_inv_1`` (8) and a pair of inverters, the boundary count with the model's on sampled placements of the AO21 of the tests, and the cost with the model's objective. It walks the placements as the build does: level by level in cost order, leaving out a placement whose mirror image it has taken, the Metal1-and-poly stages of a level before any Metal2 model, at the widths that the build tries and within the build's rounds, and keeps the least routed cost of the first placement cost that routes. Each routing model is the table of variables and constraints that the router builds, read from the model's proto. The search fixes each net's choices (trunk arrangement and tracks, strip and gate-contact options, pin, jogs) in the cell's net order, true before false, narrows every constraint's bounds after each step, and drops a node at a conflict or where the least cost that the bounds allow, each exactly-one group at its cheapest open literal, reaches the best complete solution. The positions that a complete choice leaves open (anchors, trunk ends, jog and pin positions, and the literals that only follow them) are solved by an integer program over the same table, with HiGHS through SciPy, and the result is checked against every constraint in whole numbers. The best solution is drawn and costed by ``sedge.cost``, which must equal the model's objective. The search fails past 100,000 nodes over all the models of a cell. In the run of the landing that added it, it confirmed ``sedge_inv_1`` in 2,843 nodes (395 integer programs, one routing model) and ``sedge_tie_1`` in 1,122 nodes over the four placements of its least level. It does not finish ``sedge_xor2_1``: the plain model of its first placement at 7 sites is proved infeasible in 4,325 nodes, but the spread model at 7 sites, 5,111 variables and 1,746 choices, was not finished in 20,000 nodes (finding S7, row ``solver:enumerator:sedge_xor2_1``).
+``sedge.enumerate`` finds a cell's optimum again without CP-SAT's search, as a check of the synthesiser. It lists every legal placement by its own backtracking over the devices of each row, under the placement model's rules (the mirror constraint and the boundary count included, the latter by its own count of each boundary), and computes each one's placement cost; tests compare the list with the placements that the placement model yields one exclusion at a time, for ``sedge_inv_1`` (8) and a pair of inverters, the boundary count with the model's on sampled placements of the AO21 of the tests, and the cost with the model's objective. It walks the placements as the build does: level by level in cost order, leaving out a placement whose mirror image it has taken, the Metal1-and-poly stages of a level before any Metal2 model, at the widths that the build tries and within the build's rounds, and keeps the least routed cost of the first placement cost that routes. Each routing model is the table of variables and constraints that the router builds, read from the model's proto. The search fixes each net's choices (trunk arrangement and tracks, strip and gate-contact options, pin, jogs) in the cell's net order, true before false, narrows every constraint's bounds after each step, and drops a node at a conflict or where the least cost that the bounds allow, each exactly-one group at its cheapest open literal, reaches the best complete solution. The positions that a complete choice leaves open (anchors, trunk ends, jog and pin positions, and the literals that only follow them) are solved by an integer program over the same table, with HiGHS through SciPy, and the result is checked against every constraint in whole numbers. The best solution is drawn and costed by ``sedge.cost``, which must equal the model's objective. The search fails past 100,000 nodes over all the models of a cell. In the CI run of the landing that added it, it confirmed ``sedge_inv_1`` in 2,843 nodes (395 integer programs, one routing model) and ``sedge_tie_1`` in 1,122 nodes over the four placements of its least level; in that of the landing that ran the Metal1 stages over a whole level, ``sedge_inv_1`` in 3,684 nodes over the two placements of its first placement cost and ``sedge_tie_1`` in 1,116. It does not finish ``sedge_xor2_1``: the plain model of its first placement at 7 sites is proved infeasible in 4,325 nodes, but the spread model at 7 sites, 5,111 variables and 1,746 choices, was not finished in 20,000 nodes (finding S7, row ``solver:enumerator:sedge_xor2_1``).
 
 .. list-table::
    :header-rows: 1
