@@ -251,7 +251,7 @@ A placement is routed in three stages, each tried only when the one before is pr
 
 The build prints, and ``build/solve/CELL.json`` records, the width, the objective, the result of each objective solved (width, energy and weighted capacitance by the evaluator with the cell's energy weights, the objective's own value, placements tried, routing solves, work and wall time), the placements excluded, the model size (variables and constraints), the level, columns, flips, deterministic work and wall time of every placement that was routed and of each of its routing stages, the stage that routed, each net's trunks and wire length, the wall time of the whole synthesis and the peak resident memory of the build's process. Wall time and memory depend on the machine; the model sizes and the work do not.
 
-``sedge.enumerate`` finds a cell's optimum again without CP-SAT's search, as a check of the synthesiser. It lists every legal placement by its own backtracking over the devices of each row, under the placement model's rules (the mirror constraint and the boundary count included, the latter by its own count of each boundary), and computes each one's placement cost; tests compare the list with the placements that the placement model yields one exclusion at a time, for ``sedge_inv_1`` (8) and a pair of inverters, the boundary count with the model's on sampled placements of the AO21 of the tests, and the cost with the model's objective. It walks the placements as the build does: level by level in cost order, leaving out a placement whose mirror image it has taken, the Metal1-and-poly stages of a level before any Metal2 model, at the widths that the build tries and within the build's rounds, and keeps the least routed cost of the first placement cost that routes. Each routing model is the table of variables and constraints that the router builds, read from the model's proto. The search fixes each net's choices (trunk arrangement and tracks, strip and gate-contact options, pin, jogs) in the cell's net order, true before false, narrows every constraint's bounds after each step, and drops a node at a conflict or where the least cost that the bounds allow, each exactly-one group at its cheapest open literal, reaches the best complete solution. The positions that a complete choice leaves open (anchors, trunk ends, jog and pin positions, and the literals that only follow them) are solved by an integer program over the same table, with HiGHS through SciPy, and the result is checked against every constraint in whole numbers. The best solution is drawn and costed by ``sedge.cost``, which must equal the model's objective. The search fails past 100,000 nodes over all the models of a cell. In the CI run of the landing that added it, it confirmed ``sedge_inv_1`` in 2,843 nodes (395 integer programs, one routing model) and ``sedge_tie_1`` in 1,122 nodes over the four placements of its least level; in that of the landing that ran the Metal1 stages over a whole level, ``sedge_inv_1`` in 3,684 nodes over the two placements of its first placement cost and ``sedge_tie_1`` in 1,116. It does not finish ``sedge_xor2_1``: the plain model of its first placement at 7 sites is proved infeasible in 4,325 nodes, but the spread model at 7 sites, 5,111 variables and 1,746 choices, was not finished in 20,000 nodes (finding S7, row ``solver:enumerator:sedge_xor2_1``).
+``sedge.enumerate`` finds a cell's optimum again without CP-SAT's search, as a check of the synthesiser. It lists every legal placement by its own backtracking over the devices of each row, under the placement model's rules (the mirror constraint and the boundary count included, the latter by its own count of each boundary), and computes each one's placement cost; tests compare the list with the placements that the placement model yields one exclusion at a time, for ``sedge_inv_1`` (8) and a pair of inverters, the boundary count with the model's on sampled placements of the AO21 of the tests, and the cost with the model's objective. It walks the placements as the build does: level by level in cost order, leaving out a placement whose mirror image it has taken, the Metal1-and-poly stages of a level before any Metal2 model, at the widths that the build tries and within the build's rounds, and keeps the least routed cost of the first placement cost that routes. Each routing model is the table of variables and constraints that the router builds, read from the model's proto. The search fixes each net's choices (trunk arrangement and tracks, strip and gate-contact options, pin, jogs) in the cell's net order, true before false, narrows every constraint's bounds after each step, and drops a node at a conflict or where the least cost that the bounds allow, each exactly-one group at its cheapest open literal, reaches the best complete solution. The positions that a complete choice leaves open (anchors, trunk ends, jog and pin positions, and the literals that only follow them) are solved by an integer program over the same table, with HiGHS through SciPy, and the result is checked against every constraint in whole numbers. The best solution is drawn and costed by ``sedge.cost``, which must equal the model's objective. The search fails past 100,000 nodes over all the models of a cell. In the run of the landing that added it, it confirmed ``sedge_inv_1`` in 2,843 nodes (395 integer programs, one routing model) and ``sedge_tie_1`` in 1,122 nodes over the four placements of its least level; in that of the landing that ran the Metal1 stages over a whole level, ``sedge_inv_1`` in 3,684 nodes over the two placements of its first placement cost and ``sedge_tie_1`` in 1,116. It does not finish ``sedge_xor2_1``: the plain model of its first placement at 7 sites is proved infeasible in 4,325 nodes, but the spread model at 7 sites, 5,111 variables and 1,746 choices, was not finished in 20,000 nodes (finding S7, row ``solver:enumerator:sedge_xor2_1``).
 
 .. list-table::
    :header-rows: 1
