@@ -192,8 +192,11 @@ def free_tracks(geometry: Geometry, kind, width, contacts, rail):
     as the router packs it: the same spacing test that the router states between shapes."""
     g = geometry
     rows = strip_rows(g, kind, width, rail)[:contacts]
-    low, high = strip_metal(g, kind, rows, rail)
-    strip = Shape("m1", "strip", 0, g.wire, low, high)
+    return tracks_past(g, Shape("m1", "strip", 0, g.wire, *strip_metal(g, kind, rows, rail)))
+
+
+def tracks_past(g: Geometry, strip):
+    """Tracks whose wire may pass over a vertical Metal1 shape whatever their x."""
     return [track for track, y in g.tracks.items()
             if spacing(g, strip, Shape("m1", "trunk", 0, g.wire, y - g.wire // 2, y + g.wire // 2)) is None]
 
@@ -312,13 +315,7 @@ def strip_blocks(g: Geometry, kind, width, rail):
     """The fewest tracks that a strip on a finger of the given width leaves no wire of another net
     to pass, over every contact choice that the router offers it, by the router's spacing test."""
     terminal = Terminal("strip", kind, 0, 0, width, rail)
-    most = 0
-    for option in strip_options(g, terminal, [None]):
-        bar = option.shapes[0]
-        free = [track for track, y in g.tracks.items()
-                if spacing(g, bar, Shape("m1", "trunk", 0, g.wire, y - g.wire // 2, y + g.wire // 2)) is None]
-        most = max(most, len(free))
-    return len(g.tracks) - most
+    return len(g.tracks) - max(len(tracks_past(g, option.shapes[0])) for option in strip_options(g, terminal, [None]))
 
 
 def end_region(g: Geometry, width):
