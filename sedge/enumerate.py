@@ -14,38 +14,62 @@ optimum.
 
 Routing. Each placement is routed at the widths and in the stages that sedge.build tries. The
 routing model of a width and stage is the table of variables and constraints that the router
-builds for CP-SAT, read here as data (the model's proto); nothing of CP-SAT's search is used. The
-search is a branch and bound over the model's choices: the literals of each net's trunk
-arrangements, tracks, strip and gate-contact options, pin and jogs, net by net in the cell's net
-order, each tried true and then false. After each step every constraint narrows its variables
-to the bounds that it allows. A node is dropped at a conflict (a constraint that no value within
-the bounds meets) or where the least objective that the bounds allow, each exactly-one group
-counted at its cheapest open literal, reaches the best complete solution found. Once every
-choice is fixed, the positions that remain (anchors, trunk ends, jog and pin positions, and the
-literals that only follow them) are solved exactly by an integer program over the same table,
-with HiGHS through SciPy, and its solution is checked against every constraint in whole numbers.
+builds for CP-SAT, read here as data (the model's proto), and it is proved by one of two methods,
+chosen by its size.
+
+A model of at most BRANCH_VARIABLES variables is searched by a branch and bound over its choices:
+the literals of each net's trunk arrangements, tracks, strip and gate-contact options, pin and
+jogs, net by net in the cell's net order, each tried true and then false. After each step every
+constraint narrows its variables to the bounds that it allows. A node is dropped at a conflict (a
+constraint that no value within the bounds meets) or where the least objective that the bounds
+allow, each exactly-one group counted at its cheapest open literal, reaches the best complete
+solution found. Once every choice is fixed, the positions that remain (anchors, trunk ends, jog and
+pin positions, and the literals that only follow them) are solved by an integer program over the
+same table with HiGHS, checked against every constraint in whole numbers, and proved least by a
+second program that asks for a solution one unit cheaper. Nothing of CP-SAT is used. The branch
+fails past BRANCH_NODES nodes on one model, and hands nothing on to the other method.
+
+A larger model is solved by CP-SAT as the build solves it, and HiGHS proves CP-SAT's answer as one
+integer program over the whole table, with at most HIGHS_NODES nodes: an infeasible model must be
+proved infeasible, and for a solution of cost C the table must be proved to hold nothing of cost
+C - 1 or less, with the bound written exactly (integer_program). A solution that HiGHS finds
+where CP-SAT found none, or one cheaper than C, is reported as Different.
+
 The best solution is drawn and its cost taken from sedge.cost, which must equal the model's
-objective. The search counts its nodes over all the models of one enumeration, and a run that
-needs more than NODE_LIMIT fails.
+objective. The result is compared with the build's in objective, energy, width and routing stage
+(verdict). The enumerator confirms CP-SAT's search within the router's model, and not the model
+itself: a layout that the model cannot express is missed by both.
 """
 import argparse
+import contextlib
+import itertools
+import os
 import sys
 import time
+from dataclasses import dataclass
 
 import numpy
-from scipy.optimize import Bounds, LinearConstraint, milp
+from ortools.sat.python import cp_model
+from scipy.optimize._highspy import _core as _highspy
 from scipy.sparse import coo_matrix
 
 from sedge import cost as costs
 from sedge.build import EXTRA_SITES, ROUNDS, column_bound, kept, width_bound
 from sedge.cdl import CellError, load_cell
-from sedge.place import OBJECTIVES, Placement, SolveError, interchangeable, mirrored
-from sedge.route import STAGES, Geometry, Router, least_sites, placement_terms
+from sedge.place import OBJECTIVES, Placement, SolveError, interchangeable, mirrored, run_solver
+from sedge.route import ROUTE_LIMIT, STAGES, Geometry, Router, least_sites, placement_terms
 from sedge.template import load_template
 from sedge.weights import objective_weights
 
-# search nodes of one enumeration, over every routing model that it searches
-NODE_LIMIT = 100_000
+# A routing model of at most BRANCH_VARIABLES variables is searched by the branch over its
+# choices, with at most BRANCH_NODES nodes; a larger one is proved by HiGHS as one integer program,
+# with at most HIGHS_NODES branch-and-bound nodes a program. The small cells' models have at most
+# 394 variables and need at most 2,843 nodes (the inverter's first); the XOR's have 836 to 9,415
+# variables, and HiGHS took 5,111 nodes on its 8-site Metal2 model (a run of the landing that set
+# these figures).
+BRANCH_VARIABLES = 500
+BRANCH_NODES = 5_000
+HIGHS_NODES = 20_000
 INFINITY = float("inf")
 # the least bound of a one-sided linear constraint
 LOWEST = -(2 ** 62)
@@ -323,8 +347,9 @@ class Conflict(Exception):
 class Search:
     """Branch and bound over one table, with bounds narrowed after every step."""
 
-    def __init__(self, table, order, limit):
+    def __init__(self, table, order, limit, node_limit=HIGHS_NODES):
         self.table = table
+        self.node_limit = node_limit
         self.low, self.high = list(table.low), list(table.high)
         self.order = order
         self.limit = limit
@@ -542,135 +567,337 @@ class Search:
 
     def positions(self):
         """The least-cost values of the variables that the choices leave open (positions and the
-        literals that follow them), by an integer program over the table (HiGHS, through SciPy),
-        or None where none exists. The result is checked against every constraint in whole numbers."""
-        free = [variable for variable in range(len(self.low)) if self.low[variable] != self.high[variable]]
-        fixed = list(self.low)
-        if not free:
-            return fixed if self.table.holds(fixed) else None
-        column = {variable: index for index, variable in enumerate(free)}
-        rows, columns, values, lows, highs = [], [], [], [], []
+        literals that follow them), or None where none exists: HiGHS's least solution, checked
+        against every constraint in whole numbers, and then proved least by a second program that
+        asks for one a unit cheaper (see integer_program)."""
+        found = None
+        while True:
+            self.solves += 1
+            result = integer_program(self.table, self.low, self.high, minimise=found is None,
+                                     below=None if found is None else self.value(found), node_limit=self.node_limit)
+            if result.solution is None:
+                return found
+            if found is not None and self.value(result.solution) >= self.value(found):
+                raise EnumerationError("HiGHS gave a solution no cheaper than the bound that it was asked to meet")
+            found = result.solution
 
-        def add(terms, constant, low, high):
-            """One row: low <= constant + sum of terms <= high, terms over free variables."""
-            row = len(lows)
-            for variable, coefficient in terms.items():
-                if coefficient:
-                    rows.append(row)
-                    columns.append(column[variable])
-                    values.append(coefficient)
-            lows.append(-numpy.inf if low is None else low - constant)
-            highs.append(numpy.inf if high is None else high - constant)
 
-        def literal_terms(literal):
-            """(terms, constant) of a literal's value."""
-            variable = _index(literal)
-            if variable not in column:
-                return {}, (fixed[variable] if literal >= 0 else 1 - fixed[variable])
-            return ({variable: 1}, 0) if literal >= 0 else ({variable: -1}, 1)
+# the integer program over a table
 
-        for constraint in self.table.constraints:
-            kind = constraint[0]
-            if kind in ("clause", "most_one"):
-                terms, constant = {}, 0
-                for literal in constraint[1]:
-                    more, extra = literal_terms(literal)
-                    for variable, coefficient in more.items():
-                        terms[variable] = terms.get(variable, 0) + coefficient
-                    constant += extra
-                if not terms:
-                    continue
-                if kind == "clause":
-                    add(terms, constant, 1, None)
-                else:
-                    add(terms, constant, None, 1)
-            elif kind == "linear":
-                _, enforcement, variables, coefficients, low, high = constraint
-                if any(self.literal_value(literal) == 0 for literal in enforcement):
-                    continue
-                open_literals = [literal for literal in enforcement if self.literal_value(literal) is None]
-                terms, constant = {}, 0
-                for variable, coefficient in zip(variables, coefficients):
-                    if variable in column:
-                        terms[variable] = terms.get(variable, 0) + coefficient
-                    else:
-                        constant += coefficient * fixed[variable]
-                least, most = self.bounds(variables, coefficients)
-                low = None if low <= LOWEST else low
-                high = None if high >= -LOWEST else high
-                if not open_literals:
-                    if terms:
-                        add(terms, constant, low, high)
-                    continue
-                # enforced by open literals: relaxed by the reach of the activity where one is false
-                for bound, side in ((high, "high"), (low, "low")):
-                    if bound is None:
-                        continue
-                    reach = most - bound if side == "high" else bound - least
-                    if reach <= 0:
-                        continue
-                    row = dict(terms)
-                    extra = 0
-                    for literal in open_literals:
-                        # reach times (1 - literal)
-                        variable = _index(literal)
-                        sign = 1 if literal >= 0 else -1
-                        off = reach if literal >= 0 else 0
-                        step = reach * sign if side == "high" else -reach * sign
-                        row[variable] = row.get(variable, 0) + step
-                        extra += off if side == "high" else -off
-                    if side == "high":
-                        add(row, constant, None, bound + extra)
-                    else:
-                        add(row, constant, bound + extra, None)
-            else:
-                _, target, expressions = constraint
-                variable = target[0][0]
-                items = []
-                for expression in expressions:
-                    if len(expression[0]) != 1 or expression[1] != [1] or expression[2] != 0 or target[2] != 0:
-                        raise EnumerationError("a maximum over other than plain literals is not read")
-                    items.append(expression[0][0])
-                if not any(item in column for item in items + [variable]):
-                    continue
-                for item in items:
-                    terms = {}
-                    constant = 0
-                    for other, coefficient in ((variable, 1), (item, -1)):
-                        if other in column:
-                            terms[other] = terms.get(other, 0) + coefficient
-                        else:
-                            constant += coefficient * fixed[other]
-                    if terms:
-                        add(terms, constant, 0, None)
-                terms, constant = {}, 0
-                for other, coefficient in [(variable, 1)] + [(item, -1) for item in items]:
-                    if other in column:
-                        terms[other] = terms.get(other, 0) + coefficient
-                    else:
-                        constant += coefficient * fixed[other]
-                if terms:
-                    add(terms, constant, None, 0)
-        cost = numpy.zeros(len(free))
-        for variable, coefficient in self.table.objective:
+# the base in which the objective bound is written (see integer_program)
+DIGIT = 2 ** 12
+
+
+@dataclass
+class Program:
+    """An integer program's answer: a whole-number solution of the table (None where HiGHS proved
+    that none exists) and HiGHS's branch-and-bound nodes."""
+    solution: list | None
+    nodes: int
+
+
+def _span(low, high, variables, coefficients, offset=0):
+    least = most = offset
+    for variable, coefficient in zip(variables, coefficients):
+        if coefficient > 0:
+            least += coefficient * low[variable]
+            most += coefficient * high[variable]
+        else:
+            least += coefficient * high[variable]
+            most += coefficient * low[variable]
+    return least, most
+
+
+def _fixed_value(low, high, literal):
+    variable = _index(literal)
+    if low[variable] != high[variable]:
+        return None
+    return low[variable] if literal >= 0 else 1 - low[variable]
+
+
+def integer_program(table, low, high, minimise=True, below=None, node_limit=None):
+    """A solution of the table within the bounds low and high, by one integer program of HiGHS
+    (through SciPy) over the variables that the bounds leave open; the others keep their value.
+    minimise asks for the least objective, and otherwise any solution is taken. below asks for an
+    objective of at most below - 1.
+
+    The bound is exact. The objective's coefficients reach about 1.5e12, and one unit of such a row
+    lies far inside HiGHS's tolerances. So the bound is not one row: the objective's coefficients
+    are written in base DIGIT (4096), each digit position d gets a row of its own, and with slack
+    digits u_d >= 0 and whole carries k_d the rows say
+        (digit-d part of the objective) + u_d + k_(d-1) - DIGIT * k_d = digit d of (below - 1),
+    whose sum over d, each times DIGIT ** d, is objective + u = below - 1 with u >= 0. Every row
+    then has whole coefficients of at most DIGIT, so a whole point that breaks one breaks it by at
+    least 1/4096 of its largest coefficient, over 2,000 times HiGHS's primal feasibility tolerance
+    of 1e-7; the bound is as sharp as every other row of the table.
+
+    The solution is checked against every constraint of the table in whole numbers, and against
+    the bound; a solution that fails either, or any end of HiGHS but a solution or a proof that
+    none exists (its node limit among them), raises EnumerationError."""
+    free = [variable for variable in range(len(low)) if low[variable] != high[variable]]
+    fixed = list(low)
+    coefficient = {}
+    for variable, value in table.objective:
+        coefficient[variable] = coefficient.get(variable, 0) + value
+    rest = table.offset + sum(value * fixed[variable] for variable, value in coefficient.items() if variable not in free)
+
+    def value_of(assignment):
+        return table.offset + sum(value * assignment[variable] for variable, value in coefficient.items())
+
+    def checked(assignment):
+        if not table.holds(assignment):
+            raise EnumerationError("HiGHS's solution breaks a constraint of the table in whole numbers")
+        if below is not None and value_of(assignment) >= below:
+            raise EnumerationError(f"HiGHS's solution costs {value_of(assignment)}, not under the bound {below}")
+        return assignment
+
+    if not free:
+        if not table.holds(fixed) or (below is not None and rest >= below):
+            return Program(None, 0)
+        return Program(fixed, 0)
+    column = {variable: index for index, variable in enumerate(free)}
+    lower = [low[variable] for variable in free]
+    upper = [high[variable] for variable in free]
+    rows, columns, values, lows, highs = [], [], [], [], []
+
+    def add(terms, constant, least, most):
+        """One row: least <= constant + sum of terms <= most, terms over columns."""
+        row = len(lows)
+        for index, factor in terms.items():
+            if factor:
+                rows.append(row)
+                columns.append(index)
+                values.append(factor)
+        lows.append(-numpy.inf if least is None else least - constant)
+        highs.append(numpy.inf if most is None else most - constant)
+
+    def literal_terms(literal):
+        """(terms, constant) of a literal's value."""
+        variable = _index(literal)
+        if variable not in column:
+            return {}, (fixed[variable] if literal >= 0 else 1 - fixed[variable])
+        return ({column[variable]: 1}, 0) if literal >= 0 else ({column[variable]: -1}, 1)
+
+    def linear_terms(variables, factors):
+        terms, constant = {}, 0
+        for variable, factor in zip(variables, factors):
             if variable in column:
-                cost[column[variable]] += coefficient
-        matrix = coo_matrix((values, (rows, columns)), shape=(len(lows), len(free))).tocsr()
-        constraints = [LinearConstraint(matrix, numpy.array(lows), numpy.array(highs))] if lows else []
-        result = milp(cost, constraints=constraints, integrality=numpy.ones(len(free)),
-                      bounds=Bounds([self.low[variable] for variable in free], [self.high[variable] for variable in free]),
-                      options={"mip_rel_gap": 0, "presolve": True})
-        self.solves += 1
-        if result.status == 2:
-            return None
-        if result.status != 0:
-            raise EnumerationError(f"the integer program of a leaf ended: {result.message}")
-        found = list(fixed)
-        for variable, value in zip(free, result.x):
-            found[variable] = int(round(value))
-        if not self.table.holds(found):
-            raise EnumerationError("the integer program's solution of a leaf breaks a constraint of the table")
-        return found
+                terms[column[variable]] = terms.get(column[variable], 0) + factor
+            else:
+                constant += factor * fixed[variable]
+        return terms, constant
+
+    for constraint in table.constraints:
+        kind = constraint[0]
+        if kind in ("clause", "most_one"):
+            terms, constant = {}, 0
+            for literal in constraint[1]:
+                more, extra = literal_terms(literal)
+                for index, factor in more.items():
+                    terms[index] = terms.get(index, 0) + factor
+                constant += extra
+            if not terms:
+                continue
+            if kind == "clause":
+                add(terms, constant, 1, None)
+            else:
+                add(terms, constant, None, 1)
+        elif kind == "linear":
+            _, enforcement, variables, factors, least, most = constraint
+            if any(_fixed_value(low, high, literal) == 0 for literal in enforcement):
+                continue
+            open_literals = [literal for literal in enforcement if _fixed_value(low, high, literal) is None]
+            terms, constant = linear_terms(variables, factors)
+            reach_low, reach_high = _span(low, high, variables, factors)
+            least = None if least <= LOWEST else least
+            most = None if most >= -LOWEST else most
+            if not open_literals:
+                if terms:
+                    add(terms, constant, least, most)
+                continue
+            # enforced by open literals: relaxed by the reach of the activity where one is false
+            for bound, side in ((most, "high"), (least, "low")):
+                if bound is None:
+                    continue
+                reach = reach_high - bound if side == "high" else bound - reach_low
+                if reach <= 0:
+                    continue
+                row = dict(terms)
+                extra = 0
+                for literal in open_literals:
+                    # reach times (1 - literal)
+                    index = column[_index(literal)]
+                    sign = 1 if literal >= 0 else -1
+                    off = reach if literal >= 0 else 0
+                    step = reach * sign if side == "high" else -reach * sign
+                    row[index] = row.get(index, 0) + step
+                    extra += off if side == "high" else -off
+                if side == "high":
+                    add(row, constant, None, bound + extra)
+                else:
+                    add(row, constant, bound + extra, None)
+        else:
+            _, target, expressions = constraint
+            variable = target[0][0]
+            items = []
+            for expression in expressions:
+                if len(expression[0]) != 1 or expression[1] != [1] or expression[2] != 0 or target[2] != 0:
+                    raise EnumerationError("a maximum over other than plain literals is not read")
+                items.append(expression[0][0])
+            if not any(item in column for item in items + [variable]):
+                continue
+            for item in items:
+                terms, constant = linear_terms((variable, item), (1, -1))
+                if terms:
+                    add(terms, constant, 0, None)
+            terms, constant = linear_terms([variable] + items, [1] + [-1] * len(items))
+            if terms:
+                add(terms, constant, None, 0)
+    cost = numpy.zeros(len(free))
+    if minimise:
+        for variable, value in coefficient.items():
+            if variable in column:
+                cost[column[variable]] += value
+    if below is not None:
+        whole = {column[variable]: value for variable, value in coefficient.items() if variable in column and value}
+        if whole:
+            add(whole, 0, None, below - 1 - rest)
+        _bound_rows(below - 1 - rest, [(column[variable], value) for variable, value in coefficient.items()
+                                       if variable in column and value], lower, upper, add)
+    matrix = coo_matrix((values, (rows, columns)), shape=(len(lows), len(lower))).tocsc()
+    cost = numpy.concatenate([cost, numpy.zeros(len(lower) - len(free))])
+    status, x, nodes = _highs(cost, matrix, lows, highs, lower, upper, node_limit)
+    if status == "infeasible":
+        return Program(None, nodes)
+    found = list(fixed)
+    for variable, value in zip(free, x):
+        found[variable] = int(round(value))
+    return Program(checked(found), nodes)
+
+
+def _highs(cost, matrix, lows, highs, lower, upper, node_limit):
+    """("solved" or "infeasible", the solution's values, branch-and-bound nodes) of an integer
+    program over whole-number columns: least cost subject to lows <= matrix x <= highs and lower <=
+    x <= upper. HiGHS runs through SciPy's binding (scipy.optimize._highspy, the one that
+    scipy.optimize.milp drives; milp itself does not give the node count of an infeasible
+    program), single-threaded, with its default seed, no gap and no time limit. Any other end,
+    its node limit among them, raises EnumerationError."""
+    rows, width = matrix.shape
+    lp = _highspy.HighsLp()
+    lp.num_col_ = width
+    lp.num_row_ = rows
+    lp.a_matrix_.num_col_ = width
+    lp.a_matrix_.num_row_ = rows
+    lp.a_matrix_.format_ = _highspy.MatrixFormat.kColwise
+    lp.a_matrix_.start_ = matrix.indptr
+    lp.a_matrix_.index_ = matrix.indices
+    lp.a_matrix_.value_ = matrix.data.astype(float)
+    lp.col_cost_ = numpy.asarray(cost, dtype=float)
+    lp.col_lower_ = numpy.asarray(lower, dtype=float)
+    lp.col_upper_ = numpy.asarray(upper, dtype=float)
+    lp.row_lower_ = numpy.asarray(lows, dtype=float)
+    lp.row_upper_ = numpy.asarray(highs, dtype=float)
+    lp.integrality_ = [_highspy.HighsVarType.kInteger] * width
+    solver = _highspy._Highs()
+    options = _highspy.HighsOptions()
+    options.output_flag = False
+    options.threads = 1
+    options.mip_rel_gap = 0.0
+    options.mip_abs_gap = 0.0
+    if node_limit is not None:
+        # HiGHS stops once its count of nodes reaches mip_max_nodes, so a program that ends within
+        # node_limit nodes ends before node_limit + 1
+        options.mip_max_nodes = node_limit + 1
+    if solver.passOptions(options) != _highspy.HighsStatus.kOk or solver.passModel(lp) != _highspy.HighsStatus.kOk:
+        raise EnumerationError("HiGHS did not take the integer program")
+    with _quiet():
+        solver.run()
+    status = solver.getModelStatus()
+    nodes = solver.getInfo().mip_node_count
+    if status == _highspy.HighsModelStatus.kInfeasible:
+        return "infeasible", None, nodes
+    if status == _highspy.HighsModelStatus.kOptimal:
+        return "solved", list(solver.getSolution().col_value), nodes
+    if node_limit is not None and nodes > node_limit:
+        raise EnumerationError(f"HiGHS reached its node limit of {node_limit} ({solver.modelStatusToString(status)})")
+    raise EnumerationError(f"HiGHS ended its integer program: {solver.modelStatusToString(status)}")
+
+
+@contextlib.contextmanager
+def _quiet():
+    """Standard output closed at the file descriptor, for a debugging line that HiGHS prints there
+    whatever its output flag says."""
+    sys.stdout.flush()
+    saved = os.dup(1)
+    try:
+        with open(os.devnull, "w") as sink:
+            os.dup2(sink.fileno(), 1)
+            yield
+    finally:
+        os.dup2(saved, 1)
+        os.close(saved)
+
+
+def _bound_rows(bound, terms, lower, upper, add):
+    """Rows that hold where sum of factor * column over terms is at most bound, in base DIGIT with
+    slack digits and carries, as integer_program states. New columns are appended to lower and
+    upper."""
+    if not terms:
+        if bound < 0:
+            # no open variable carries the objective, and its fixed part breaks the bound
+            index = len(lower)
+            lower.append(0)
+            upper.append(0)
+            add({index: 1}, 0, 1, None)
+        return
+    top = 0
+    while any(abs(factor) >= DIGIT ** (top + 1) for _, factor in terms):
+        top += 1
+    digits = range(top + 1)
+    bound_digits = [(bound // DIGIT ** d) % DIGIT for d in range(top)] + [bound // DIGIT ** top]
+
+    def part(factor, d):
+        magnitude = abs(factor) // DIGIT ** d
+        magnitude = magnitude if d == top else magnitude % DIGIT
+        return magnitude if factor > 0 else -magnitude
+
+    carry_low = carry_high = 0
+    carry = None
+    for d in digits:
+        row = {}
+        least = most = 0
+        for index, factor in terms:
+            piece = part(factor, d)
+            if piece:
+                row[index] = row.get(index, 0) + piece
+                least += piece * (lower[index] if piece > 0 else upper[index])
+                most += piece * (upper[index] if piece > 0 else lower[index])
+        if carry is not None:
+            row[carry] = 1
+        slack = len(lower)
+        if d < top:
+            lower.append(0)
+            upper.append(DIGIT - 1)
+            row[slack] = 1
+            following = len(lower)
+            low_carry = -((-(least + carry_low - bound_digits[d])) // DIGIT)
+            high_carry = (most + DIGIT - 1 + carry_high - bound_digits[d]) // DIGIT
+            lower.append(low_carry)
+            upper.append(high_carry)
+            row[following] = -DIGIT
+            add(row, 0, bound_digits[d], bound_digits[d])
+            carry, carry_low, carry_high = following, low_carry, high_carry
+        else:
+            # the top slack digit takes what is left
+            lower.append(0)
+            upper.append(max(0, bound_digits[d] - least - carry_low))
+            row[slack] = 1
+            add(row, 0, bound_digits[d], bound_digits[d])
+
+
+def describe_placement(key):
+    """A placement's key in a line: each device's column, with an asterisk where it is flipped."""
+    return " ".join(f"{device}@{column}{'*' if flipped else ''}" for device, column, flipped in key)
 
 
 def choices(router, cell):
@@ -694,18 +921,54 @@ def choices(router, cell):
 
 # the enumeration
 
+class Different(EnumerationError):
+    """A result of the enumerator that the solver's does not equal."""
+
+
+def prove(table, claim, node_limit=HIGHS_NODES):
+    """HiGHS's proof of CP-SAT's answer on one table, as one integer program over the whole table:
+    claim is CP-SAT's solution (every variable's value, in the proto's order), or None where CP-SAT
+    found the table infeasible. An infeasible claim must be proved infeasible; a solution of cost C
+    must meet every constraint in whole numbers, and the table must be proved to hold nothing
+    cheaper than C (integer_program with below C). Different where HiGHS finds what CP-SAT did
+    not; the nodes of HiGHS's branch and bound."""
+    search = Search(table, [], 0)
+    refuted = not search.propagate(list(range(len(table.low))))
+    if claim is not None:
+        if len(claim) != len(table.low) or not table.holds(claim):
+            raise EnumerationError("the solver's solution breaks a constraint of the table in whole numbers")
+        if refuted:
+            raise EnumerationError("the table's bounds refute a solution that meets all its constraints")
+        cost = search.value(claim)
+        result = integer_program(table, search.low, search.high, minimise=False, below=cost, node_limit=node_limit)
+        if result.solution is not None:
+            raise Different(f"HiGHS found a solution of cost {search.value(result.solution)}, under the solver's {cost}")
+        return result.nodes
+    if refuted:
+        return 0
+    result = integer_program(table, search.low, search.high, minimise=False, node_limit=node_limit)
+    if result.solution is not None:
+        raise Different(f"the solver found the model infeasible, and HiGHS found a solution of cost "
+                        f"{search.value(result.solution)}")
+    return result.nodes
+
+
 class Enumeration:
     """The optimum of one cell and objective by exhaustive search, with its record."""
 
-    def __init__(self, cell, template, objective=None, bound=None, limit=NODE_LIMIT, rounds=ROUNDS, weights=None):
+    def __init__(self, cell, template, objective=None, bound=None, rounds=ROUNDS, weights=None,
+                 branch_variables=BRANCH_VARIABLES, branch_nodes=BRANCH_NODES, highs_nodes=HIGHS_NODES, echo=None):
         self.cell = cell
         self.template = template
         self.objective = objective or cell.objective
         if self.objective not in OBJECTIVES:
             raise EnumerationError(f"{cell.name}: objective {self.objective!r} is not one of {', '.join(OBJECTIVES)}")
         self.bound = bound
-        self.limit = limit
         self.rounds = rounds
+        self.branch_variables = branch_variables
+        self.branch_nodes = branch_nodes
+        self.highs_nodes = highs_nodes
+        self.echo = echo
         self.g = Geometry(template)
         self.weights = weights or objective_weights(cell, self.objective, self.g.unit)
         self.terms = placement_terms(cell, self.g, self.weights)
@@ -716,35 +979,58 @@ class Enumeration:
         self.spent = False
         self.record = []
 
+    def prove_model(self, router, table, what):
+        """(solution, cost, method, nodes) of one routing model, the solution None where the model
+        has none: the branch over its choices for a model of at most branch_variables variables,
+        and otherwise CP-SAT's answer proved by HiGHS."""
+        if len(table.low) <= self.branch_variables:
+            search = Search(table, choices(router, self.cell), self.branch_nodes, self.highs_nodes)
+            try:
+                solution = search.run()
+            except EnumerationError as error:
+                raise EnumerationError(f"{self.cell.name}: the branch over the {what}: {error}") from error
+            finally:
+                self.nodes += search.nodes
+                self.solves += search.solves
+            return solution, search.best, "branch", search.nodes
+        solver, status = run_solver(router.model, ROUTE_LIMIT, f"{self.cell.name}: routing the {what}")
+        claim = None if status == cp_model.INFEASIBLE else list(solver.ResponseProto().solution)
+        try:
+            nodes = prove(table, claim, self.highs_nodes)
+        except Different as error:
+            raise Different(f"{self.cell.name}: the {what}: {error}") from error
+        except EnumerationError as error:
+            raise EnumerationError(f"{self.cell.name}: HiGHS on the {what}: {error}") from error
+        self.solves += 1
+        cost = None if claim is None else Search(table, [], 0).value(claim)
+        return claim, cost, "HiGHS", nodes
+
     def route(self, placement, sites, stages):
         """The routed result of a placement at one width, through the given stages in turn; None
         where none routes."""
         for stage in stages:
+            begin = time.perf_counter()
             router = Router(self.cell, placement, self.template, sites, stage, self.weights)
             router.build()
-            search = Search(Table(router.model.Proto()), choices(router, self.cell), self.limit - self.nodes)
-            try:
-                solution = search.run()
-            except EnumerationError as error:
-                if search.nodes >= self.limit - self.nodes:
-                    raise EnumerationError(f"{self.cell.name}: the enumeration reached its limit of {self.limit} "
-                                           f"nodes") from error
-                raise
-            finally:
-                self.nodes += search.nodes
-                self.solves += search.solves
-                self.models += 1
-            self.record.append({"placement": placement.key(), "sites": sites, "stage": stage, "nodes": search.nodes,
-                                "routed": solution is not None})
+            table = Table(router.model.Proto())
+            what = f"{stage} model of placement {describe_placement(placement.key())} at {sites} sites"
+            solution, cost, method, nodes = self.prove_model(router, table, what)
+            self.models += 1
+            self.record.append({"placement": placement.key(), "sites": sites, "stage": stage, "method": method,
+                                "variables": len(table.low), "nodes": nodes,
+                                "wall_s": round(time.perf_counter() - begin, 1), "routed": solution is not None,
+                                "cost": cost})
+            if self.echo is not None:
+                self.echo(model_line(self.record[-1]))
             if solution is None:
                 continue
             routed = router.extract(lambda variable: solution[variable.Index()],
-                                    lambda literal: solution[literal.Index()] == 1, search.best, 0, 0.0, {})
+                                    lambda literal: solution[literal.Index()] == 1, cost, 0, 0.0, {})
             routed.energy = costs.energy(routed, self.cell, self.weights)
             evaluated = costs.cost(routed, self.g.wire, self.cell, self.weights)
-            if evaluated != search.best:
-                raise EnumerationError(f"{self.cell.name}: the model's objective {search.best} of a complete "
-                                       f"solution differs from its evaluated cost {evaluated}")
+            if evaluated != cost:
+                raise EnumerationError(f"{self.cell.name}: the model's objective {cost} of the {what} differs "
+                                       f"from its evaluated cost {evaluated}")
             return placement, routed, stage
         return None
 
@@ -782,10 +1068,11 @@ class Enumeration:
         build's cuts leave it out. The best result, or None."""
         metal2 = bool(self.cell.source.get("metal2"))
         tried, left = set(), self.rounds
-        by_level = {}
-        for value, placements in levels(self.cell, objective, self.terms, max_count):
-            by_level.setdefault(value[0], []).extend(placements)
-        for key, placements in sorted(by_level.items()):
+        # levels come in cost order, so a level is a run of equal first terms; each is listed
+        # only once the one before it is done
+        for key, run in itertools.groupby(levels(self.cell, objective, self.terms, max_count),
+                                          key=lambda item: item[0][0]):
+            placements = [placement for _, group in run for placement in group]
             listed = []
             for placement in placements:
                 if placement.key() in tried:
@@ -849,36 +1136,72 @@ class Enumeration:
                                f"trying {self.rounds} placements")
 
 
+def verdict(found, solved):
+    """CONFIRMED where the enumerator's result (routed cell, stage) equals the solver's in objective,
+    energy, width and routing stage, and DIFFERENT otherwise: a build that takes a strap where a
+    placement of its level routes in Metal1 and poly differs in its stage."""
+    routed, stage = found
+    same = (routed.objective, routed.energy, routed.sites, stage) == \
+        (solved.objective, solved.energy, solved.sites, solved.stage)
+    return "CONFIRMED" if same else "DIFFERENT"
+
+
+HEADER = (f"  {'placement':<44} {'sites':>5} {'stage':<7} {'method':<7} {'variables':>9} {'nodes':>6} "
+          f"{'time s':>7}  result")
+
+
+def model_line(item):
+    """One routing model of an enumeration's record, as its report gives it."""
+    result = f"cost {item['cost']}" if item["routed"] else "infeasible"
+    return (f"  {describe_placement(item['placement']):<44} {item['sites']:>5} {item['stage']:<7} {item['method']:<7} "
+            f"{item['variables']:>9} {item['nodes']:>6} {item['wall_s']:>7.1f}  {result}")
+
+
+def total_line(enumeration):
+    branch = [item for item in enumeration.record if item["method"] == "branch"]
+    highs = [item for item in enumeration.record if item["method"] == "HiGHS"]
+    return (f"  total: {len(enumeration.record)} routing models of {enumeration.placements} placements; "
+            f"{len(branch)} by the branch over choices ({sum(item['nodes'] for item in branch)} nodes), "
+            f"{len(highs)} by HiGHS's branch and cut ({sum(item['nodes'] for item in highs)} nodes); "
+            f"{sum(item['wall_s'] for item in enumeration.record):.1f} s")
+
+
 def main(argv=None):
     """Enumerate each cell with its own objective and compare the optimum with the solver's."""
     from sedge.build import synthesise
     parser = argparse.ArgumentParser(prog="python3 -m sedge enumerate",
                                      description="find a cell's optimum by exhaustive search and compare it with the solver's")
     parser.add_argument("cells", nargs="+")
-    parser.add_argument("--limit", type=int, default=NODE_LIMIT, help=f"search nodes (default {NODE_LIMIT})")
     options = parser.parse_args(argv)
     template = load_template()
     failed = False
     for name in options.cells:
+        enumeration = None
         try:
             cell = load_cell(name)
             bound = width_bound(name, template)
             start = time.perf_counter()
-            enumeration = Enumeration(cell, template, bound=bound, limit=options.limit)
+            enumeration = Enumeration(cell, template, bound=bound, echo=lambda line: print(line, flush=True))
+            print(f"{name}: routing models, in the build's order\n{HEADER}", flush=True)
             placement, routed, stage = enumeration.run()
             wall = time.perf_counter() - start
             _, solved, _ = synthesise(cell, template, cell.objective, bound=bound)
+        except Different as error:
+            print(f"{name}: DIFFERENT: {error}")
+            failed = True
+            continue
         except (CellError, SolveError, EnumerationError, ValueError) as error:
             print(f"{name}: FAILED: {error}")
             failed = True
             continue
-        same = (routed.objective, routed.energy, routed.sites) == (solved.objective, solved.energy, solved.sites)
-        print(f"{name}: {cell.objective} objective; enumerator {enumeration.nodes} search nodes and "
-              f"{enumeration.solves} integer programs in {enumeration.models} routing models, "
-              f"{enumeration.placements} placements, {wall:.1f} s; "
-              f"optimum {routed.objective} at {routed.sites} sites ({stage}), solver {solved.objective} at "
-              f"{solved.sites} sites: {'CONFIRMED' if same else 'DIFFERENT'}")
-        failed = failed or not same
+        finally:
+            if enumeration is not None:
+                print(total_line(enumeration))
+        result = verdict((routed, stage), solved)
+        print(f"{name}: {cell.objective} objective; enumerator {wall:.1f} s; optimum {routed.objective} at "
+              f"{routed.sites} sites ({stage}), solver {solved.objective} at {solved.sites} sites ({solved.stage}): "
+              f"{result}")
+        failed = failed or result != "CONFIRMED"
     return 1 if failed else 0
 
 

@@ -1,6 +1,7 @@
 """The enumerator: its placement list and costs against the placement model, its search on tiny
-models whose optimum is counted out in the test, its levels, its node limit, and its optimum of
-two library cells against the solver's."""
+models whose optimum is counted out in the test, HiGHS's proof of a claimed optimum with weights as
+large as the XOR's, the choice of method by size, the node limits of both methods, its levels, and
+its optimum of three library cells against the solver's."""
 import itertools
 from dataclasses import dataclass
 
@@ -10,9 +11,10 @@ from ortools.sat.python import cp_model
 from sedge import ROOT
 from sedge.build import synthesise, width_bound
 from sedge.cdl import load_cell
-from sedge.enumerate import Enumeration, EnumerationError, Search, Table, legal_placements, levels, placement_cost
-from sedge.place import Placement, SolveError, place
-from sedge.route import Geometry, placement_terms
+from sedge.enumerate import (Different, Enumeration, EnumerationError, Search, Table, choices, integer_program,
+                             legal_placements, levels, model_line, placement_cost, prove, total_line, verdict)
+from sedge.place import Placement, SolveError, mirrored, place, run_solver
+from sedge.route import Geometry, Router, placement_terms
 from sedge.weights import make_weights
 
 CASES = ROOT / "tests/cases/solver"
@@ -49,6 +51,21 @@ def test_placement_cost_is_the_placement_models(template, objective):
         solved = place(cell, objective=objective, terms=terms, max_count=count)
         assert placement_cost(cell, solved.columns, solved.flips, objective, terms) == solved.objective
         assert next(levels(cell, objective, terms, count))[0] == solved.objective
+
+
+def test_two_inverters_in_two_columns_counted_out():
+    # Each inverter's pair shares its gate net, so in two columns each inverter fills one. The
+    # mirror rule puts the first inverter (the lesser rank) in column 0. Neighbours in a row share
+    # their touching strip: MN0 unflipped shows VSS on its right, and MN1 shows VSS on its left
+    # only flipped; the PMOS row the same with VDD. That is one placement, and in every legal
+    # placement no row holds two devices in one column.
+    cell = load_cell("two_inv", CASES)
+    assert legal_placements(cell, count=2) == [({"MN0": 0, "MN1": 1, "MP0": 0, "MP1": 1},
+                                                 {"MN0": False, "MN1": True, "MP0": False, "MP1": True})]
+    for columns, _ in legal_placements(cell):
+        for kind in ("n", "p"):
+            used = [columns[device.name] for device in cell.devices if device.kind == kind]
+            assert len(used) == len(set(used))
 
 
 # the search on tiny models
@@ -96,6 +113,17 @@ def test_positions_of_a_complete_choice_against_counting(weights):
     solution = search.run()
     assert search.best == best and search.solves >= 1
     assert wx * solution[x.Index()] + wb * solution[b.Index()] + wa * solution[a.Index()] == best
+
+
+def test_a_clause_over_negated_open_literals():
+    # Two literals that no choice fixes, not both true: the least takes the one worth more.
+    model = cp_model.CpModel()
+    a, c = model.NewBoolVar("a"), model.NewBoolVar("c")
+    model.AddBoolOr([a.Not(), c.Not()])
+    model.Minimize(-3 * a - 4 * c)
+    search = Search(Table(model.Proto()), [], 100)
+    solution = search.run()
+    assert search.best == -4 and (solution[a.Index()], solution[c.Index()]) == (0, 1)
 
 
 def test_a_choice_with_no_positions_is_dropped():
@@ -180,18 +208,244 @@ def test_the_least_of_a_placement_cost_in_both_orders(monkeypatch, template, fir
     assert drawn.energy == 800 and sorted(routed) == [(0, 0), (0, 1), (0, 2), (0, 3)]
 
 
+# HiGHS's proof of a claimed optimum
+
+# per unit of x: a thousand units reach the size of the XOR's objective, about 1.5e12
+BIG = 1_510_757_421
+
+
+def dearer_by_one():
+    """x + y = 1000 over 0..1000 each, at BIG per unit of x and BIG + 1 per unit of y: the least is
+    x = 1000, and x = 999, y = 1 costs one unit more."""
+    model = cp_model.CpModel()
+    x, y = model.NewIntVar(0, 1000, "x"), model.NewIntVar(0, 1000, "y")
+    model.Add(x + y == 1000)
+    model.Minimize(BIG * x + (BIG + 1) * y)
+    return model, x.Index(), y.Index()
+
+
+def claim_of(x, y, values):
+    claim = [0, 0]
+    claim[x], claim[y] = values
+    return claim
+
+
+def test_a_claim_one_unit_dearer_than_the_least_is_different():
+    model, x, y = dearer_by_one()
+    table = Table(model.Proto())
+    with pytest.raises(Different, match=f"cost {1000 * BIG}, under the solver's {1000 * BIG + 1}"):
+        prove(table, claim_of(x, y, (999, 1)))
+    assert prove(table, claim_of(x, y, (1000, 0))) >= 0
+
+
+def twelve_bins():
+    """137 units over twelve bins of at most 50, at most four bins open, each unit and each open
+    bin at a cost of the XOR's order: unit costs BIG plus 0 to 3, bin costs 1e9 to 1e11."""
+    model = cp_model.CpModel()
+    units = [1, 0, 2, 0, 3, 3, 3, 3, 1, 0, 3, 0]
+    opening = [58508790925, 4294916953, 64118121560, 34508589109, 2363349907, 1095872739, 76804223453,
+               56324478169, 29718229497, 60996572738, 4117513184, 33330922172]
+    amounts = [model.NewIntVar(0, 50, f"x{index}") for index in range(12)]
+    opened = [model.NewBoolVar(f"b{index}") for index in range(12)]
+    for amount, bin_open in zip(amounts, opened):
+        model.Add(amount <= 50 * bin_open)
+    model.Add(sum(amounts) == 137)
+    model.Add(sum(opened) <= 4)
+    model.Minimize(sum((BIG + unit) * amount for unit, amount in zip(units, amounts))
+                   + sum(cost * bin_open for cost, bin_open in zip(opening, opened)))
+    return model
+
+
+def test_an_optimum_with_large_weights_is_proved():
+    # With the bound below C as one row alone, HiGHS took solutions of cost C and over as meeting
+    # it on 38 of 40 tables of this kind (a probe run), and the proof failed; the digit rows keep
+    # them out.
+    model = twelve_bins()
+    solver, _ = run_solver(model, 60.0, "twelve bins")
+    claim = list(solver.ResponseProto().solution)
+    table = Table(model.Proto())
+    assert prove(table, claim) >= 0
+    dearer = Search(table, [], 0).value(claim) + 1
+    assert integer_program(table, table.low, table.high, minimise=False, below=dearer).solution is not None
+
+
+def test_a_claim_that_breaks_a_constraint_fails():
+    model, x, y = dearer_by_one()
+    with pytest.raises(EnumerationError, match="breaks a constraint of the table in whole numbers"):
+        prove(Table(model.Proto()), claim_of(x, y, (1000, 1)))
+
+
+def test_a_claimed_solution_of_an_infeasible_table_fails():
+    model, x, y = dearer_by_one()
+    model.Add(model.GetIntVarFromProtoIndex(x) <= 500)
+    model.Add(model.GetIntVarFromProtoIndex(y) <= 499)
+    table = Table(model.Proto())
+    assert prove(table, None) >= 0
+    with pytest.raises(EnumerationError, match="breaks a constraint"):
+        prove(table, claim_of(x, y, (500, 500)))
+
+
+def test_an_infeasible_claim_on_a_feasible_table_is_different():
+    model, x, y = dearer_by_one()
+    with pytest.raises(Different, match="found the model infeasible, and HiGHS found a solution"):
+        prove(Table(model.Proto()), None)
+
+
+def knapsack():
+    """Eight literals whose weights sum to 546, which no subset of them does: HiGHS proves it
+    infeasible in 19 branch-and-bound nodes (a probe run)."""
+    model = cp_model.CpModel()
+    weights = [87, 97, 80, 137, 66, 69, 146, 95]
+    literals = [model.NewBoolVar(f"x{index}") for index in range(len(weights))]
+    model.Add(sum(weight * literal for weight, literal in zip(weights, literals)) == 546)
+    assert not any(sum(chosen) == 546 for size in range(len(weights) + 1)
+                   for chosen in itertools.combinations(weights, size))
+    return Table(model.Proto())
+
+
+def test_highs_one_node_past_its_limit_fails():
+    table = knapsack()
+    nodes = integer_program(table, table.low, table.high, minimise=False).nodes
+    assert nodes > 1
+    assert integer_program(table, table.low, table.high, minimise=False, node_limit=nodes).solution is None
+    with pytest.raises(EnumerationError, match=f"node limit of {nodes - 1}"):
+        integer_program(table, table.low, table.high, minimise=False, node_limit=nodes - 1)
+
+
+@pytest.fixture(scope="module")
+def tie_model(template):
+    """The tie cell's first placement of the energy objective, routed plain at 4 sites."""
+    cell = load_cell("sedge_tie_1")
+    enumeration = Enumeration(cell, template, bound=width_bound("sedge_tie_1", template))
+    placement = next(levels(cell, "energy", enumeration.terms))[1][0]
+    router = Router(cell, placement, template, 4, "plain", enumeration.weights)
+    router.build()
+    return cell, enumeration, router, Table(router.model.Proto())
+
+
+def test_a_small_model_by_both_methods(tie_model):
+    cell, _, router, table = tie_model
+    search = Search(table, choices(router, cell), 5000)
+    assert search.run() is not None
+    solver, _ = run_solver(router.model, 60.0, "tie")
+    claim = list(solver.ResponseProto().solution)
+    assert search.value(claim) == search.best
+    assert prove(table, claim) >= 0
+
+
+def test_the_method_by_model_size(template, tie_model):
+    cell, enumeration, router, table = tie_model
+    size = len(table.low)
+    results = {}
+    for bound in (size, size - 1):
+        within = Enumeration(cell, template, bound=enumeration.bound, branch_variables=bound)
+        _, cost, method, _ = within.prove_model(router, table, "first model")
+        results[method] = cost
+    assert set(results) == {"branch", "HiGHS"} and results["branch"] == results["HiGHS"]
+    # the branch's nodes, and one node fewer
+    search = Search(table, choices(router, cell), 5000)
+    search.run()
+    tight = Enumeration(cell, template, bound=enumeration.bound, branch_nodes=search.nodes)
+    assert tight.prove_model(router, table, "first model")[2] == "branch"
+    short = Enumeration(cell, template, bound=enumeration.bound, branch_nodes=search.nodes - 1)
+    with pytest.raises(EnumerationError, match=f"branch over the first model: the search reached its limit of "
+                                               f"{search.nodes - 1} nodes"):
+        short.prove_model(router, table, "first model")
+
+
+@pytest.mark.parametrize("narrow, wide", [(900, 800), (800, 900)])
+def test_two_widths_of_one_placement_keep_the_cheaper_in_both_orders(monkeypatch, template, narrow, wide):
+    # the inverter's first placement routed at 3 and at 4 sites, of unequal energy; nothing else
+    # of its level routes
+    cell = load_cell("sedge_inv_1")
+    enumeration = Enumeration(cell, template, bound=4)
+    first = next(levels(cell, "energy", enumeration.terms, 3))[1][0]
+
+    def route(placement, sites, stages):
+        if placement.key() != first.key():
+            return None
+        energy = narrow if sites == 3 else wide
+        return placement, Drawn(energy, sites, energy + 1), "plain"
+
+    monkeypatch.setattr(enumeration, "route", route)
+    _, drawn, _ = enumeration.run()
+    assert drawn.energy == 800 and drawn.sites == (3 if narrow == 800 else 4)
+
+
+def test_the_area_walk_stops_at_a_level_wider_than_its_width(monkeypatch, template):
+    # The tie cell's levels of the area objective are its column counts, 2 to 4. Nothing routes,
+    # and only placements of 2 columns fit: the walk routes that level, finds that no placement of
+    # 3 columns fits, and stops there without asking about 4 columns.
+    cell = load_cell("sedge_tie_1")
+    enumeration = Enumeration(cell, template, objective="area")
+    monkeypatch.setattr(enumeration, "route", lambda placement, sites, stages: None)
+    asked = []
+
+    def widths_of(placement):
+        asked.append(placement.count)
+        return [4] if placement.count <= 2 else None
+
+    assert sorted({value[0] for value, _ in levels(cell, "area", enumeration.terms)}) == [2, 3, 4]
+    assert enumeration.walk("area", widths_of, str) is None
+    assert max(asked) == 3 and 2 in asked
+
+
+@dataclass
+class Solved:
+    energy: int
+    sites: int
+    objective: int
+    stage: str
+
+
+def test_a_strap_where_the_level_routes_in_metal1_is_different(monkeypatch, template):
+    # The AO21 case allows straps on every net. Here its first placement at 7 sites is given a
+    # route only with a strap and the second placement a route in Metal1 and poly (stubbed
+    # results: in a probe run of the router none of its first 22 placements at 7 sites routes in
+    # Metal2). The enumerator, like the build, routes the Metal1-and-poly stages of the whole level
+    # first and keeps the second placement without building a Metal2 model. A walk that stopped at
+    # the first placement that routes in any stage would keep the strapped one, and its verdict
+    # against the Metal1 result, either way round, is DIFFERENT.
+    cell = load_cell("ao21", CASES)
+    calls = []
+    enumeration = Enumeration(cell, template, rounds=25)
+    monkeypatch.setattr(enumeration, "route", lambda placement, sites, stages: calls.append((placement.key(), sites, stages)))
+    with pytest.raises(EnumerationError, match="more than the 25 rounds left"):
+        enumeration.run()
+    first, second = calls[0][0], calls[1][0]
+    assert calls[0][1] == 7 and all(stages == ("plain", "spread") for _, _, stages in calls)
+    strapped, metal1 = Drawn(700, 7, 700), Drawn(900, 7, 900)
+    calls.clear()
+
+    def route(placement, sites, stages):
+        calls.append((placement.key(), sites, stages))
+        if placement.key() == first and "metal2" in stages:
+            return placement, strapped, "metal2"
+        if placement.key() == second and "plain" in stages:
+            return placement, metal1, "plain"
+        return None
+
+    enumeration = Enumeration(cell, template, rounds=25)
+    monkeypatch.setattr(enumeration, "route", route)
+    placement, drawn, stage = enumeration.run()
+    assert (placement.key(), drawn, stage) == (second, metal1, "plain")
+    assert all(stages == ("plain", "spread") for _, _, stages in calls)
+    assert verdict((drawn, stage), Solved(700, 7, 700, "metal2")) == "DIFFERENT"
+    assert verdict((strapped, "metal2"), Solved(900, 7, 900, "plain")) == "DIFFERENT"
+    assert verdict((drawn, stage), Solved(900, 7, 900, "plain")) == "CONFIRMED"
+    assert verdict((drawn, stage), Solved(900, 7, 900, "spread")) == "DIFFERENT"
+
+
 # library cells
 
-def test_inverter_confirmed_and_one_node_past_the_limit_fails(template):
-    cell = load_cell("sedge_inv_1")
-    bound = width_bound("sedge_inv_1", template)
-    enumeration = Enumeration(cell, template, bound=bound)
+def test_inverter_confirmed(template, solved):
+    # both of its routing models searched by the branch over choices
+    cell, _, routed_by_solver = solved("sedge_inv_1")
+    enumeration = Enumeration(cell, template, bound=width_bound("sedge_inv_1", template))
     _, routed, stage = enumeration.run()
-    _, solved, _ = synthesise(cell, template, "energy", bound=bound)
-    assert (routed.objective, routed.energy, routed.sites, stage) == (solved.objective, solved.energy, solved.sites, "plain")
-    assert enumeration.nodes > 100
-    with pytest.raises(EnumerationError, match=f"enumeration reached its limit of {enumeration.nodes - 1} nodes"):
-        Enumeration(cell, template, bound=bound, limit=enumeration.nodes - 1).run()
+    assert verdict((routed, stage), routed_by_solver) == "CONFIRMED" and stage == "plain"
+    assert [item["method"] for item in enumeration.record] == ["branch", "branch"]
+    assert all(0 < item["nodes"] <= 5000 for item in enumeration.record)
 
 
 def test_tie_cell_routes_every_placement_of_its_level(template):
@@ -202,21 +456,24 @@ def test_tie_cell_routes_every_placement_of_its_level(template):
     _, routed, _ = enumeration.run()
     assert enumeration.placements == 4 and [item["routed"] for item in enumeration.record] == [True] * 4
     assert len({item["placement"] for item in enumeration.record}) == 4
+    assert all(" 4 plain   branch " in model_line(item) and "cost" in model_line(item) for item in enumeration.record)
+    assert total_line(enumeration).startswith("  total: 4 routing models of 4 placements; 4 by the branch over choices")
     _, solved, _ = synthesise(cell, template, "energy", bound=bound)
     assert routed.objective == solved.objective
 
 
-@pytest.mark.xfail(strict=True, raises=EnumerationError,
-                   reason="listed miss: the enumerator does not finish sedge_xor2_1. It proves the plain model of "
-                          "its first placement at 7 sites infeasible in 4,325 nodes, but the spread model at 7 sites "
-                          "was not finished in 20,000 nodes in a probe run (finding S7); row "
-                          "solver:enumerator:sedge_xor2_1")
-def test_xor_confirmed(template):
-    cell = load_cell("sedge_xor2_1")
-    bound = width_bound("sedge_xor2_1", template)
-    _, routed, _ = Enumeration(cell, template, bound=bound, limit=5000).run()
-    _, solved, _ = synthesise(cell, template, "energy", bound=bound)
-    assert routed.objective == solved.objective
+def test_xor_confirmed(template, solved):
+    # Its first placement of least energy estimate, at 7 and 8 sites: the Metal1-and-poly models
+    # of both widths proved infeasible before either Metal2 model, and the 8-site Metal2 model
+    # proved to hold nothing cheaper than the solver's optimum, each by HiGHS (every model of the
+    # XOR has more than 500 variables).
+    cell, _, routed_by_solver = solved("sedge_xor2_1")
+    enumeration = Enumeration(cell, template, bound=width_bound("sedge_xor2_1", template))
+    _, routed, stage = enumeration.run()
+    assert verdict((routed, stage), routed_by_solver) == "CONFIRMED"
+    assert [(item["sites"], item["stage"], item["method"], item["routed"]) for item in enumeration.record] == [
+        (7, "plain", "HiGHS", False), (7, "spread", "HiGHS", False), (8, "plain", "HiGHS", False),
+        (8, "spread", "HiGHS", False), (7, "metal2", "HiGHS", False), (8, "metal2", "HiGHS", True)]
 
 
 def test_rounds_as_the_build_counts_them(template):
