@@ -4,9 +4,8 @@ CELLS := sedge_inv_1 sedge_buf_2 sedge_tie_1 sedge_tap_1 sedge_fill_1 sedge_xor2
 LOGIC := sedge_inv_1 sedge_buf_2 sedge_tie_1 sedge_xor2_1 sedge_mux2_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 SYNTHESISER := $(filter-out sedge/characterize.py sedge/spice.py sedge/liberty.py sedge/verilog.py sedge/platform.py sedge/enumerate.py,$(wildcard sedge/*.py))
-# cells whose optimum the enumerator finds again in make test; sedge_xor2_1 is not among them,
-# because the search does not finish its routing models (signoff/pending, finding S7)
-ENUMERATED := sedge_inv_1 sedge_tie_1
+# cells whose optimum the enumerator finds again in make test
+ENUMERATED := sedge_inv_1 sedge_tie_1 sedge_xor2_1
 SOURCES := $(SYNTHESISER) tech/row.toml tech/sg13g2_rules.json
 CHARACTERISER := sedge/characterize.py sedge/spice.py sedge/logic.py sedge/cdl.py signoff/sedge.limits.toml
 
@@ -85,10 +84,16 @@ block: $(BLOCK)/6_final.odb
 rules: build/requirements.done
 	$(PYTHON) -m sedge rules
 
-# each stage prints its wall time for the CI log
+# each stage prints its wall time for the CI log. The enumerator (one core) runs beside pytest,
+# and its report is printed once both have ended.
 test: all
-	@start=$$(date +%s); $(PYTHON) -m pytest -q tests || exit 1; echo "stage pytest $$(($$(date +%s) - start)) s"
-	@start=$$(date +%s); $(PYTHON) -m sedge enumerate $(ENUMERATED) || exit 1; echo "stage enumerate $$(($$(date +%s) - start)) s"
+	@rm -f build/enumerate.rc; start=$$(date +%s); \
+	( $(PYTHON) -m sedge enumerate $(ENUMERATED) > build/enumerate.txt 2>&1; echo $$? > build/enumerate.rc; \
+	  echo "stage enumerate $$(($$(date +%s) - start)) s" >> build/enumerate.txt ) & \
+	$(PYTHON) -m pytest -q tests; tested=$$?; \
+	[ $$tested -eq 0 ] && echo "stage pytest $$(($$(date +%s) - start)) s"; \
+	wait; cat build/enumerate.txt; \
+	[ $$tested -eq 0 ] && [ "$$(cat build/enumerate.rc)" = 0 ] || exit 1
 	@start=$$(date +%s); signoff run signoff/sedge.toml || exit 1; echo "stage signoff $$(($$(date +%s) - start)) s"
 
 pytest: all

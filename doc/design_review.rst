@@ -38,7 +38,7 @@ A finding is covered when the test or run in its row exists and runs in ``make t
      - high
      - Routing is a trunk-and-drop model that CP-SAT and the enumerator share: the enumerator reads the router's own model from its proto. The enumerator routes every placement of the level at which one routes, as the solver now does, and fails past a stated count of search nodes (R12) rather than counting its candidates first.
      - ``python3 -m sedge enumerate`` in ``make test`` confirms ``sedge_inv_1`` and ``sedge_tie_1``, whose least level holds four placements of equal cost, all routed. ``tests/test_enumerate.py``: one node past the limit fails on ``sedge_inv_1``, and the tie cell's level. The enumerator reads the router's own model, so it shares the routing model with CP-SAT but not its search.
-     - not covered yet for ``sedge_xor2_1``, which the enumerator does not finish (``solver:enumerator:sedge_xor2_1``, finding S7)
+     - covered. ``make test`` runs the enumerator on ``sedge_xor2_1`` too, whose routing models HiGHS proves (R21)
    * - R5. The planted multiplexer fault cannot fail logic.
      - A0 and A1 swapped in ``cells/sedge_mux2_1.cdl``. With the function held only in the schematic, Liberty and Verilog follow the swap and logic passes. The same slip in ordinary work would pass every check.
      - high
@@ -85,8 +85,8 @@ A finding is covered when the test or run in its row exists and runs in ``make t
      - With split trunks (217 choices a net) and contact counts (3^6 by 2^3), one placement of the XOR has about 1.3e20 routing candidates. An enumerator that routes only the solver's placement and its equals finds, after a cut, a cheaper placement that does not route as its placement optimum.
      - high
      - Exhaustive branch-and-bound over nets in a fixed order with the shared conflict table and a limit on search nodes, and placements taken level by level in cost order as the solver's cuts take them. The solver routes every placement of the level at which one routes, as the enumerator does (``synthesise`` in ``sedge.build``).
-     - ``make test`` runs the enumerator on ``sedge_inv_1`` and ``sedge_tie_1``. ``tests/test_enumerate.py``: the inverter's cheapest placement made unroutable (its routing replaced in the test) passes to the next level and leaves out the mirror image there; the least of two routed placements of a level in both orders; one node past the limit fails.
-     - not covered yet for ``sedge_xor2_1`` (``solver:enumerator:sedge_xor2_1``, finding S7)
+     - ``make test`` runs the enumerator on ``sedge_inv_1``, ``sedge_tie_1`` and ``sedge_xor2_1``. ``tests/test_enumerate.py``: the inverter's cheapest placement made unroutable (its routing replaced in the test) passes to the next level and leaves out the mirror image there; the least of two routed placements of a level in both orders; one node past the limit fails.
+     - covered. The node limit is now one for each routing model and each method (R21)
    * - R13. Relaxation alone rejects the tie cell.
      - ``sedge_tie_1``. HI and LO drive each other's keepers and no gate sits on a rail, so relaxation leaves both held while they drive gates.
      - high
@@ -117,12 +117,30 @@ A finding is covered when the test or run in its row exists and runs in ``make t
      - The Metal1-first order runs over one level only: one column count at one width for ``area``, one energy estimate over the widths up to the bound for ``energy``. The placements of a level are counted before any of them is routed. Where the rounds end before every placement of the level has failed in Metal1, no Metal2 model is built and the build stops with the cell, the level and its count. The build also stops where the rounds end inside the placement cost that routes first.
      - ``tests/test_levels.py``: the AO21 of ``tests/cases/solver/ao21``, straps allowed, whose 5-column level at 7 sites begins with 20 placements that route in no stage, routes in the plain stage on the 21st with 25 rounds and no Metal2 model built; with routing replaced in the test, the multiplexer's first level, whose first placement routes only with a strap and third only in Metal1, takes the third and builds no Metal2 model; the bare transmission-gate pair stops with the message when its level holds one placement more than the rounds left and takes its strap when the level fits; with routing replaced in the test, every Metal1 model of the multiplexer's first level comes before its first Metal2 model. ``tests/test_enumerate.py``: the tie cell stops with three rounds and agrees with the enumerator at four. The solve reports of the XOR (one placement, six models) and the multiplexer.
      - covered. In the placement order of this fix no placement before the AO21's Metal1 route routes with a strap either, so the real cell no longer shows a strap taken before a Metal1 route; the replaced routing stands in for it. With the build's 20 rounds the AO21's level holds more than 20 placements and its first Metal1 route is the 21st, so its area build stops; it is not a library cell
+   * - R21. The enumerator's branch spends its budget before HiGHS starts.
+     - The branch over choices gave up on the XOR's 7-site spread model at 20,000 nodes after 1,043 s, and HiGHS then proved the model in 12 s. The enumerator stage would take 17.6 minutes against its 5 minutes, and the run would pass 60 minutes. A bound of C - 1 on an objective of about 1.5e12 also lies inside HiGHS's tolerances.
+     - high
+     - A model of at most 500 variables is searched by the branch, with at most 5,000 nodes; a larger one is solved by CP-SAT and its answer proved by HiGHS as one integer program over the whole table, with at most 20,000 HiGHS nodes. A branch that reaches its count fails and hands nothing on. The bound below C is written in digits of base 4096 with carries, beside the one row, so that every row that enforces it has coefficients of at most 4096 (the manual, section "Synthesiser").
+     - ``tests/test_enumerate.py``: a small model gives the same optimum by both methods; a model of the bound's size goes to the branch and one variable over to HiGHS; one node past each method's limit fails; a claim one unit dearer than the least, at weights of the XOR's size, is DIFFERENT; a claimed optimum of that size is proved, where the one row alone failed in a probe run; a claim that breaks a constraint, or a solution claimed on an infeasible table, fails; an infeasible claim on a feasible table is DIFFERENT. The enumerator stage time that ``.ci/run`` prints.
+     - covered
+   * - R22. The enumerator does not follow the build's stage order.
+     - In the AO21 the build refutes placement P1 in Metal1 and routes P2 in Metal1, while an enumerator that stops at the first routable placement returns P1 with a strap. The optima differ and a correct build fails, and the condition that grants the XOR its strap is never proved.
+     - high
+     - The enumerator walks the build's loop in the build's order: widths, levels, and within a level the Metal1-and-poly stages of every placement before any Metal2 model. Its result is compared with the build's in routing stage as well as objective, energy and width, so a build that takes a strap where a placement of its level routes in Metal1 is DIFFERENT.
+     - ``python3 -m sedge enumerate`` on ``sedge_inv_1``, ``sedge_tie_1`` and ``sedge_xor2_1`` in ``make test``, whose report lists the XOR's Metal1-and-poly models at 7 and 8 sites before its Metal2 models. ``tests/test_enumerate.py``: with routing replaced in the test, the AO21's first placement routing only with a strap and its second in Metal1, the second is kept with no Metal2 model built, and a strapped result against a Metal1 one is DIFFERENT either way round.
+     - covered. In a probe run of the router none of the AO21's first 22 placements at 7 sites routes in Metal2, so the real cell does not show the case and the replaced routing stands in for it
    * - R23. The two compressor solves of the study are the same problem.
      - ``sedge_cmp42_1``, whose nets all switch with probability 0.5 at zero delay, so the energy objective is a constant times total capacitance, and an area solve that broke its ties by energy ranked placements the same way. Every library cell's area solve came out identical to its energy solve.
      - high
      - The ``area`` objective is area-only: width first, then the capacitance of every signal net with one weight for all, in placement and in routing, with no activity figure. The other half of the fix, the expected transitions of each net counted by an event-driven simulation with unit delay, is not built yet.
      - ``tests/test_levels.py``: on the NAND at 4 sites the two solves route one placement differently and each is the least of its own objective by the evaluator, the area weights of the bare transmission-gate pair are one for all nets and its area solve runs though its activity cannot be evaluated.
      - covered for the area objective. Not covered yet for the event-driven activity and the ``cmp42_objective`` bench (``sedge:spec:cmp42_energy_gain``)
+   * - R24. Sharing the router's table means a model error is shared.
+     - If the router set the M1.d contact count of a single-strip net one too high, a legal 7-site route of the XOR would be infeasible for CP-SAT and HiGHS alike, and the wider strapped layout would pass DRC and LVS with no check reporting it.
+     - medium
+     - None in the enumerator. The manual states that it confirms the search within the router's model and not the model, and that the XOR's routing models are proved by HiGHS's branch and cut rather than by the project's own branch; its report names the method of every model.
+     - not covered: a model that forbids a legal layout is found only by routing other topologies beside drawn cells, which no CI check does.
+     - open
    * - S1. The study energy leaves out the charge that transmission-gate cells draw through their inputs.
      - ``sedge_mux2_1`` as a plain transmission-gate multiplexer, with S = 0 and A0 rising. The A0 source charges the internal node and the output load through the open gate, and VDD delivers almost nothing, while a PDK cell charges the same load from its counted supply. The energy ratio can meet 0.8 with no lower total energy, the transmission-gate XORs of the compressor gain over static CMOS in the same way, and the ideal source hides the heavier input load from the delay. This affects the rows ``mux2_energy_vs_kit``, ``cmp42_energy_vs_kit`` and ``cmp42_mux_vs_cmos_energy``.
      - high
@@ -162,6 +180,6 @@ A finding is covered when the test or run in its row exists and runs in ``make t
    * - S7. The routing model's positions defeat a branch and bound over its table, and the XOR's spread model is too large for it.
      - ``sedge_inv_1``, the first placement of the energy objective at 3 sites, plain stage: the router's own table of 182 variables and 1,539 constraints (the model's proto), searched by a probe branch and bound that fixed each net's literals in the cell's net order and then the anchor and the other numbers, one value at a time, narrowing every constraint to its bounds after each step. After 200,000 nodes its best solution cost 365.0e9 against the solver's 319.7e9, in units of 1e-12 fJ: the column's anchor (85 positions within the slack), the trunk ends and the pin centres are numbers, and the search went through their combinations under each choice of literals. The plan's count for ``sedge_xor2_1`` (7^6 track assignments) holds for trunks at fixed positions only. With the fix below, the XOR's plain model at 7 sites is proved infeasible in 4,325 nodes, but its spread model at 7 sites (5,111 variables, 1,746 choices) was not finished in 20,000 nodes, about 31 nodes a second, in a probe run, and the Metal2 model that routes it is larger again (9,415 variables).
      - high
-     - The search branches on each net's choices only, and the positions of each complete choice are solved by an integer program over the same table (HiGHS through SciPy) and checked in whole numbers. That finishes ``sedge_inv_1`` in 2,843 nodes. For the XOR no fix is agreed: the search needs stronger bounds or fewer choices before it can finish the spread and Metal2 models.
-     - ``make test`` runs the enumerator on ``sedge_inv_1`` and ``sedge_tie_1``; ``tests/test_enumerate.py`` checks the integer program of a complete choice against every assignment counted out on a small model, with both signs of each weight. ``tests/test_enumerate.py`` holds the XOR as a listed miss.
-     - open for ``sedge_xor2_1`` (``solver:enumerator:sedge_xor2_1``)
+     - The search branches on each net's choices only, and the positions of each complete choice are solved by an integer program over the same table (HiGHS through SciPy) and checked in whole numbers. That finishes ``sedge_inv_1`` in 2,843 nodes. A model of more than 500 variables, every model of the XOR among them, is proved by HiGHS as one integer program over the whole table instead (R21).
+     - ``make test`` runs the enumerator on ``sedge_inv_1``, ``sedge_tie_1`` and ``sedge_xor2_1``; ``tests/test_enumerate.py`` checks the integer program of a complete choice against every assignment counted out on a small model, with both signs of each weight, and confirms the XOR.
+     - covered

@@ -20,7 +20,7 @@ The sedge library contains standard cells for the IHP SG13G2 PDK on a 3.36 um ro
    * - ``python3 -m sedge build CELL``
      - Builds one cell and writes its solve report to ``build/solve/CELL.json``.
    * - ``python3 -m sedge enumerate CELL ...``
-     - Finds each cell's optimum again by exhaustive search, solves it with the synthesiser, and prints both with the search nodes; exits 1 where they differ or the search fails.
+     - Finds each cell's optimum again by exhaustive search, solves it with the synthesiser, and prints every routing model with its method, nodes and time, and both optima with CONFIRMED or DIFFERENT; exits 1 where they differ or the search fails.
    * - ``python3 -m sedge characterize CELL ...``
      - Simulates the extracted netlists in ``build/extracted/`` at every corner (or ``--corner NAME``) and writes ``build/char/CELL/CORNER.json``.
 
@@ -251,7 +251,64 @@ A placement is routed in three stages, each tried only when the one before is pr
 
 The build prints, and ``build/solve/CELL.json`` records, the width, the objective, the result of each objective solved (width, energy and weighted capacitance by the evaluator with the cell's energy weights, the objective's own value, placements tried, routing solves, work and wall time), the placements excluded, the model size (variables and constraints), the level, columns, flips, deterministic work and wall time of every placement that was routed and of each of its routing stages, the stage that routed, each net's trunks and wire length, the wall time of the whole synthesis and the peak resident memory of the build's process. Wall time and memory depend on the machine; the model sizes and the work do not.
 
-``sedge.enumerate`` finds a cell's optimum again without CP-SAT's search, as a check of the synthesiser. It lists every legal placement by its own backtracking over the devices of each row, under the placement model's rules (the mirror constraint and the boundary count included, the latter by its own count of each boundary), and computes each one's placement cost; tests compare the list with the placements that the placement model yields one exclusion at a time, for ``sedge_inv_1`` (8) and a pair of inverters, the boundary count with the model's on sampled placements of the AO21 of the tests, and the cost with the model's objective. It walks the placements as the build does: level by level in cost order, leaving out a placement whose mirror image it has taken, the Metal1-and-poly stages of a level before any Metal2 model, at the widths that the build tries and within the build's rounds, and keeps the least routed cost of the first placement cost that routes. Each routing model is the table of variables and constraints that the router builds, read from the model's proto. The search fixes each net's choices (trunk arrangement and tracks, strip and gate-contact options, pin, jogs) in the cell's net order, true before false, narrows every constraint's bounds after each step, and drops a node at a conflict or where the least cost that the bounds allow, each exactly-one group at its cheapest open literal, reaches the best complete solution. The positions that a complete choice leaves open (anchors, trunk ends, jog and pin positions, and the literals that only follow them) are solved by an integer program over the same table, with HiGHS through SciPy, and the result is checked against every constraint in whole numbers. The best solution is drawn and costed by ``sedge.cost``, which must equal the model's objective. The search fails past 100,000 nodes over all the models of a cell. In the run of the landing that added it, it confirmed ``sedge_inv_1`` in 2,843 nodes (395 integer programs, one routing model) and ``sedge_tie_1`` in 1,122 nodes over the four placements of its least level; in that of the landing that ran the Metal1 stages over a whole level, ``sedge_inv_1`` in 3,684 nodes over the two placements of its first placement cost and ``sedge_tie_1`` in 1,116. It does not finish ``sedge_xor2_1``: the plain model of its first placement at 7 sites is proved infeasible in 4,325 nodes, but the spread model at 7 sites, 5,111 variables and 1,746 choices, was not finished in 20,000 nodes (finding S7, row ``solver:enumerator:sedge_xor2_1``).
+``sedge.enumerate`` finds a cell's optimum again without CP-SAT's search, as a check of the synthesiser. It lists every legal placement by its own backtracking over the devices of each row, under the placement model's rules (the mirror constraint and the boundary count included, the latter by its own count of each boundary), and computes each one's placement cost; tests compare the list with the placements that the placement model yields one exclusion at a time, for ``sedge_inv_1`` (8) and a pair of inverters, the boundary count with the model's on sampled placements of the AO21 of the tests, and the cost with the model's objective. It walks the placements as the build does: widths, then levels in cost order, leaving out a placement whose mirror image it has taken, and within a level the Metal1-and-poly stages of every placement before any Metal2 model, within the build's rounds; it keeps the least routed cost of the first placement cost that routes. It therefore proves the condition on which the build takes a strap as well as the optimum. The result is CONFIRMED where it equals the build's in objective, energy, width and routing stage, and DIFFERENT otherwise, so a build that took a strap while a placement of its level routes in Metal1 and poly is reported DIFFERENT.
+
+Each routing model is the table of variables and constraints that the router builds, read from the model's proto, and is proved by one of two methods, chosen by its size. A model of at most 500 variables is searched by the branch over its choices: each net's trunk arrangement and tracks, strip and gate-contact options, pin and jogs, in the cell's net order, true before false, with every constraint's bounds narrowed after each step, and a node dropped at a conflict or where the least cost that the bounds allow, each exactly-one group at its cheapest open literal, reaches the best complete solution. The positions that a complete choice leaves open (anchors, trunk ends, jog and pin positions, and the literals that only follow them) are solved by an integer program over the same table with HiGHS, through SciPy's binding, and a second program then asks, with the exact bound below, for a solution one unit cheaper; where HiGHS finds one it is taken and the question asked again, until HiGHS proves that none exists. The branch stops with a failure past 5,000 nodes on one model, and never hands a model on to the other method. A model of more than 500 variables is solved by CP-SAT as the build solves it, and HiGHS proves CP-SAT's answer as one integer program over the whole table: a model that CP-SAT finds infeasible must be proved infeasible, and where CP-SAT's solution costs C, that solution must meet every constraint of the table in whole numbers and have the evaluator's cost C, and the table with the objective at most C - 1 must be proved infeasible. HiGHS runs single-threaded, with no gap and no time limit, and fails past 20,000 branch-and-bound nodes on one program. A solution that HiGHS finds where CP-SAT found none, or one cheaper than C, is reported DIFFERENT.
+
+The objective's coefficients reach about 1.5e12, and one unit of such a row lies far inside HiGHS's tolerances: with the bound C - 1 written as one row, HiGHS took solutions of cost C and more as meeting it on 38 of 40 small tables with coefficients of that size (a probe run), and a test holds one of them. The bound is therefore written exactly. The objective's coefficients are split into digits of base 4096, each digit position gets a row of its own with a slack digit and a whole carry to the next, and the rows sum to the objective plus a slack of at least zero equal to C - 1. Every such row has whole coefficients of at most 4096, so a whole point that breaks one breaks it by at least 1/4096 of its largest coefficient, over 2,000 times HiGHS's feasibility tolerance of 1e-7, and no whole point of cost C or more meets them all. The objective is also given as the one row, which the digit rows imply in whole numbers, so that HiGHS's bound propagation sees the bound whole; it removes no solution, since its tolerance can only let more through. On the XOR's 8-site Metal2 model the digit rows alone took HiGHS over 20 minutes and both together under 2 (probe runs). Every solution that HiGHS gives is rounded and checked against the table and the bound in whole numbers, and one that fails is a failure, not a result.
+
+The report prints, for every routing model in the build's order, the placement, the width, the stage, the method, the variables, the nodes (the branch's or HiGHS's), the wall time and the cost, or infeasible, and then the totals. The enumerator shares no code with the CP-SAT model beyond the schematic reader, the router's table and the cost evaluator. It therefore confirms the search within the router's model, and not the model: a legal layout that the model cannot express is missed by both (finding R24), and the kit's DRC and LVS of every drawn cell check the model's geometry instead. The placements are enumerated exhaustively for every cell. The small cells' routing models are proved by the project's own branch over choices, and every routing model of ``sedge_xor2_1`` (836 to 9,415 variables) by HiGHS's branch and cut, not by the project's own branch.
+
+In runs of ``python3 -m sedge enumerate`` on this machine for the landing that added HiGHS's proofs, with other runs beside them, ``sedge_inv_1`` was confirmed by the branch over choices in 2,843 and 841 nodes on the two placements of its first placement cost (42 s), and ``sedge_tie_1`` in 1,116 nodes over the four placements of its least level (17 s). ``sedge_xor2_1`` was confirmed on its one placement of least energy estimate, every model by HiGHS:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 14 14 14 36
+
+   * - Sites
+     - Stage
+     - Variables
+     - HiGHS nodes
+     - Time (s)
+     - Result
+   * - 7
+     - plain
+     - 836
+     - 0
+     - 4.4
+     - infeasible
+   * - 7
+     - spread
+     - 5,111
+     - 0
+     - 20.7
+     - infeasible
+   * - 8
+     - plain
+     - 836
+     - 0
+     - 3.5
+     - infeasible
+   * - 8
+     - spread
+     - 5,111
+     - 0
+     - 25.7
+     - infeasible
+   * - 7
+     - metal2
+     - 9,239
+     - 0
+     - 60.8
+     - infeasible
+   * - 8
+     - metal2
+     - 9,415
+     - 5,111
+     - 177.0
+     - cost 1,510,757,421,851, nothing cheaper
+
+The times include building each model and CP-SAT's solve of it, and the whole enumeration took 292 s; HiGHS proves the infeasible models at its root node. The plan's budget for the enumerator stage is 5 minutes, and the three cells with the synthesiser's own solves for the comparison take longer; ``make test`` runs the stage beside pytest, and ``.ci/run`` prints its time.
 
 .. list-table::
    :header-rows: 1
@@ -526,7 +583,7 @@ The flow adds a ``sedge_buf_2`` at each of the 29 ports, so the block holds 31 b
 Parts not built yet
 -------------------
 
-The central arithmetic cells, the study benches and the partial-product reduction block are not built, and the central-cells block lacks the full adder and the compressor. The enumerator does not finish ``sedge_xor2_1`` yet (finding S7 of the design review). ``signoff/pending`` lists each of them. Three requirements are fixed for those parts now.
+The central arithmetic cells, the study benches and the partial-product reduction block are not built, and the central-cells block lacks the full adder and the compressor. ``signoff/pending`` lists each of them. Three requirements are fixed for those parts now.
 
 Study testbenches
    Every input of a study testbench must be driven through a ``sedge_inv_1`` for every cell compared, the references built from PDK cells included. The supply energy of those drivers is counted with the cell's, and delay is measured from the drivers' inputs. A transmission-gate cell passes charge from its inputs to its load, which an ideal source would supply out of sight of the energy figure. (``study:bench:gates_vs_kit``, ``study:bench:cmp42_kit``, ``study:bench:cmp42_arrangement``, ``sedge:spec:cmp42_energy_gain``)
