@@ -639,7 +639,9 @@ def integer_program(table, low, high, minimise=True, below=None, node_limit=None
     coefficient = {}
     for variable, value in table.objective:
         coefficient[variable] = coefficient.get(variable, 0) + value
-    rest = table.offset + sum(value * fixed[variable] for variable, value in coefficient.items() if variable not in free)
+    open_variables = set(free)
+    rest = table.offset + sum(value * fixed[variable] for variable, value in coefficient.items()
+                              if variable not in open_variables)
 
     def value_of(assignment):
         return table.offset + sum(value * assignment[variable] for variable, value in coefficient.items())
