@@ -255,11 +255,11 @@ The build prints, and ``build/solve/CELL.json`` records, the width, the objectiv
 
 Each routing model is the table of variables and constraints that the router builds, read from the model's proto, and is proved by one of two methods, chosen by its size. A model of at most 500 variables is searched by the branch over its choices: each net's trunk arrangement and tracks, strip and gate-contact options, pin and jogs, in the cell's net order, true before false, with every constraint's bounds narrowed after each step, and a node dropped at a conflict or where the least cost that the bounds allow, each exactly-one group at its cheapest open literal, reaches the best complete solution. The positions that a complete choice leaves open (anchors, trunk ends, jog and pin positions, and the literals that only follow them) are solved by an integer program over the same table with HiGHS, through SciPy's binding, and a second program then asks, with the exact bound below, for a solution one unit cheaper; where HiGHS finds one it is taken and the question asked again, until HiGHS proves that none exists. The branch stops with a failure past 5,000 nodes on one model, and never hands a model on to the other method. A model of more than 500 variables is solved by CP-SAT as the build solves it, and HiGHS proves CP-SAT's answer as one integer program over the whole table: a model that CP-SAT finds infeasible must be proved infeasible, and where CP-SAT's solution costs C, that solution must meet every constraint of the table in whole numbers and have the evaluator's cost C, and the table with the objective at most C - 1 must be proved infeasible. HiGHS runs single-threaded, with no gap and no time limit, and fails past 20,000 branch-and-bound nodes on one program. A solution that HiGHS finds where CP-SAT found none, or one cheaper than C, is reported DIFFERENT.
 
-The objective's coefficients reach about 1.5e12, and one unit of such a row lies far inside HiGHS's tolerances: with the bound C - 1 written as one row, HiGHS took solutions of cost C and more as meeting it on 38 of 40 small tables with coefficients of that size (a probe run), and a test holds one of them. The bound is therefore written exactly. The objective's coefficients are split into digits of base 4096, each digit position gets a row of its own with a slack digit and a whole carry to the next, and the rows sum to the objective plus a slack of at least zero equal to C - 1. Every such row has whole coefficients of at most 4096, so a whole point that breaks one breaks it by at least 1/4096 of its largest coefficient, over 2,000 times HiGHS's feasibility tolerance of 1e-7, and no whole point of cost C or more meets them all. The objective is also given as the one row, which the digit rows imply in whole numbers, so that HiGHS's bound propagation sees the bound whole; it removes no solution, since its tolerance can only let more through. On the XOR's 8-site Metal2 model the digit rows alone took HiGHS over 20 minutes and both together under 2 (probe runs). Every solution that HiGHS gives is rounded and checked against the table and the bound in whole numbers, and one that fails is a failure, not a result.
+The objective's coefficients reach about 1.5e12, and one unit of such a row lies far inside HiGHS's tolerances: with the bound C - 1 written as one row, HiGHS took solutions of cost C and more as meeting it on 38 of 40 small tables with coefficients of that size (a probe run), and a test holds one of them. The bound is therefore written exactly. The objective's coefficients are split into digits of base 4096, each digit position gets a row of its own with a slack digit and a whole carry to the next, and the rows sum to the objective plus a slack of at least zero equal to C - 1. Every such row has whole coefficients of at most 4096, so a whole point that breaks one breaks it by at least 1/4096 of its largest coefficient, over 2,000 times HiGHS's feasibility tolerance of 1e-7, and no whole point of cost C or more meets them all. The objective is also given as the one row, which the digit rows imply in whole numbers, so that HiGHS's bound propagation sees the bound whole; it removes no solution, since its tolerance can only let more through. On the XOR's 8-site Metal2 model the digit rows alone took HiGHS 715 s and both together 110 s (probe runs, with other runs beside them). Every solution that HiGHS gives is rounded and checked against the table and the bound in whole numbers, and one that fails is a failure, not a result.
 
 The report prints, for every routing model in the build's order, the placement, the width, the stage, the method, the variables, the nodes (the branch's or HiGHS's), the wall time and the cost, or infeasible, and then the totals. The enumerator shares no code with the CP-SAT model beyond the schematic reader, the router's table and the cost evaluator. It therefore confirms the search within the router's model, and not the model: a legal layout that the model cannot express is missed by both (finding R24), and the kit's DRC and LVS of every drawn cell check the model's geometry instead. The placements are enumerated exhaustively for every cell. The small cells' routing models are proved by the project's own branch over choices, and every routing model of ``sedge_xor2_1`` (836 to 9,415 variables) by HiGHS's branch and cut, not by the project's own branch.
 
-In runs of ``python3 -m sedge enumerate`` on this machine for the landing that added HiGHS's proofs, with other runs beside them, ``sedge_inv_1`` was confirmed by the branch over choices in 2,843 and 841 nodes on the two placements of its first placement cost (42 s), and ``sedge_tie_1`` in 1,116 nodes over the four placements of its least level (17 s). ``sedge_xor2_1`` was confirmed on its one placement of least energy estimate, every model by HiGHS:
+In the clean-clone run of ``.ci/run`` for the landing that added HiGHS's proofs, with the enumerator beside pytest, ``sedge_inv_1`` was confirmed by the branch over choices in 2,843 and 841 nodes on the two placements of its first placement cost (32 s), and ``sedge_tie_1`` in 1,116 nodes over the four placements of its least level (14 s). ``sedge_xor2_1`` was confirmed on its one placement of least energy estimate, every model by HiGHS:
 
 .. list-table::
    :header-rows: 1
@@ -275,40 +275,40 @@ In runs of ``python3 -m sedge enumerate`` on this machine for the landing that a
      - plain
      - 836
      - 0
-     - 4.4
+     - 3.5
      - infeasible
    * - 7
      - spread
      - 5,111
      - 0
-     - 20.7
+     - 21.2
      - infeasible
    * - 8
      - plain
      - 836
      - 0
-     - 3.5
+     - 3.4
      - infeasible
    * - 8
      - spread
      - 5,111
      - 0
-     - 25.7
+     - 27.9
      - infeasible
    * - 7
      - metal2
      - 9,239
      - 0
-     - 60.8
+     - 52.9
      - infeasible
    * - 8
      - metal2
      - 9,415
      - 5,111
-     - 177.0
+     - 166.5
      - cost 1,510,757,421,851, nothing cheaper
 
-The times include building each model and CP-SAT's solve of it, and the whole enumeration took 292 s; HiGHS proves the infeasible models at its root node. The plan's budget for the enumerator stage is 5 minutes, and the three cells with the synthesiser's own solves for the comparison take longer; ``make test`` runs the stage beside pytest, and ``.ci/run`` prints its time.
+The times include building each model and CP-SAT's solve of it, and the XOR's enumeration took 275 s; HiGHS proves the infeasible models at its root node. The stage, the three cells with the synthesiser's own solves for the comparison, took 399 s against the plan's 5 minutes; ``make test`` runs it beside pytest, and ``.ci/run`` prints its time.
 
 .. list-table::
    :header-rows: 1

@@ -622,14 +622,18 @@ def integer_program(table, low, high, minimise=True, below=None, node_limit=None
     objective of at most below - 1.
 
     The bound is exact. The objective's coefficients reach about 1.5e12, and one unit of such a row
-    lies far inside HiGHS's tolerances. So the bound is not one row: the objective's coefficients
-    are written in base DIGIT (4096), each digit position d gets a row of its own, and with slack
-    digits u_d >= 0 and whole carries k_d the rows say
+    lies far inside HiGHS's tolerances. So the bound is not one row alone: the objective's
+    coefficients are written in base DIGIT (4096), each digit position d gets a row of its own,
+    and with slack digits u_d >= 0 and whole carries k_d the rows say
         (digit-d part of the objective) + u_d + k_(d-1) - DIGIT * k_d = digit d of (below - 1),
-    whose sum over d, each times DIGIT ** d, is objective + u = below - 1 with u >= 0. Every row
-    then has whole coefficients of at most DIGIT, so a whole point that breaks one breaks it by at
+    whose sum over d, each times DIGIT ** d, is objective + u = below - 1 with u >= 0. Every such
+    row has whole coefficients of at most DIGIT, so a whole point that breaks one breaks it by at
     least 1/4096 of its largest coefficient, over 2,000 times HiGHS's primal feasibility tolerance
-    of 1e-7; the bound is as sharp as every other row of the table.
+    of 1e-7, and no whole point of cost below or more meets them all. The objective is also given
+    as one row, at most below - 1, which the digit rows imply in whole numbers: it removes no
+    solution (its tolerance can only let more through), and it lets HiGHS's bound propagation see
+    the bound whole. On the XOR's 8-site Metal2 model the digit rows alone took HiGHS 715 s and
+    both together 110 s (probe runs, with other runs beside them).
 
     The solution is checked against every constraint of the table in whole numbers, and against
     the bound; a solution that fails either, or any end of HiGHS but a solution or a proof that
