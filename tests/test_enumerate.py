@@ -273,6 +273,9 @@ def test_a_claim_that_breaks_a_constraint_fails():
     model, x, y = dearer_by_one()
     with pytest.raises(EnumerationError, match="breaks a constraint of the table in whole numbers"):
         prove(Table(model.Proto()), claim_of(x, y, (1000, 1)))
+    # a claim that does not give every variable a value
+    with pytest.raises(EnumerationError, match="breaks a constraint of the table in whole numbers"):
+        prove(Table(model.Proto()), [1000])
 
 
 def test_a_claimed_solution_of_an_infeasible_table_fails():
