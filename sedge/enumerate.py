@@ -281,6 +281,8 @@ class Table:
             raise EnumerationError(f"the objective's offset {objective.offset} is not a whole number")
         self.offset = int(objective.offset)
         self.holds = lambda assignment: _holds(self, assignment)
+        self.value = lambda assignment: self.offset + sum(coefficient * assignment[variable]
+                                                          for variable, coefficient in self.objective)
         self.watch = [[] for _ in self.low]
         for index, constraint in enumerate(self.constraints):
             for variable in _variables(constraint):
@@ -375,11 +377,7 @@ class Search:
 
     def literal_value(self, literal):
         """1 true, 0 false, None open."""
-        variable = _index(literal)
-        if self.low[variable] == self.high[variable]:
-            value = self.low[variable]
-            return value if literal >= 0 else 1 - value
-        return None
+        return _fixed_value(self.low, self.high, literal)
 
     def set(self, variable, low, high, queue):
         low, high = max(low, self.low[variable]), min(high, self.high[variable])
@@ -401,15 +399,7 @@ class Search:
             self.low[variable], self.high[variable] = low, high
 
     def bounds(self, variables, coefficients, offset=0):
-        least = most = offset
-        for variable, coefficient in zip(variables, coefficients):
-            if coefficient > 0:
-                least += coefficient * self.low[variable]
-                most += coefficient * self.high[variable]
-            else:
-                least += coefficient * self.high[variable]
-                most += coefficient * self.low[variable]
-        return least, most
+        return _span(self.low, self.high, variables, coefficients, offset)
 
     # constraints
 
@@ -563,7 +553,7 @@ class Search:
     # the positions of a complete choice
 
     def value(self, assignment):
-        return self.table.offset + sum(coefficient * assignment[variable] for variable, coefficient in self.table.objective)
+        return self.table.value(assignment)
 
     def positions(self):
         """The least-cost values of the variables that the choices leave open (positions and the
@@ -647,14 +637,11 @@ def integer_program(table, low, high, minimise=True, below=None, node_limit=None
     rest = table.offset + sum(value * fixed[variable] for variable, value in coefficient.items()
                               if variable not in open_variables)
 
-    def value_of(assignment):
-        return table.offset + sum(value * assignment[variable] for variable, value in coefficient.items())
-
     def checked(assignment):
         if not table.holds(assignment):
             raise EnumerationError("HiGHS's solution breaks a constraint of the table in whole numbers")
-        if below is not None and value_of(assignment) >= below:
-            raise EnumerationError(f"HiGHS's solution costs {value_of(assignment)}, not under the bound {below}")
+        if below is not None and table.value(assignment) >= below:
+            raise EnumerationError(f"HiGHS's solution costs {table.value(assignment)}, not under the bound {below}")
         return assignment
 
     if not free:
@@ -1008,7 +995,7 @@ class Enumeration:
         except EnumerationError as error:
             raise EnumerationError(f"{self.cell.name}: HiGHS on the {what}: {error}") from error
         self.solves += 1
-        cost = None if claim is None else Search(table, [], 0).value(claim)
+        cost = None if claim is None else table.value(claim)
         return claim, cost, "HiGHS", nodes
 
     def route(self, placement, sites, stages):
