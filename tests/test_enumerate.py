@@ -13,7 +13,7 @@ from sedge.build import synthesise, width_bound
 from sedge.cdl import load_cell
 from sedge.enumerate import (Different, Enumeration, EnumerationError, Search, Table, choices, integer_program,
                              legal_placements, levels, model_line, placement_cost, prove, total_line, verdict)
-from sedge.place import Placement, SolveError, mirrored, place, run_solver
+from sedge.place import Placement, SolveError, place, run_solver
 from sedge.route import Geometry, Router, placement_terms
 from sedge.weights import make_weights
 
