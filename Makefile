@@ -3,7 +3,7 @@ CELLS := sedge_inv_1 sedge_buf_2 sedge_tie_1 sedge_tap_1 sedge_fill_1 sedge_xor2
 # cells with outputs, which are extracted and simulated
 LOGIC := sedge_inv_1 sedge_buf_2 sedge_tie_1 sedge_xor2_1 sedge_mux2_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C
-SYNTHESISER := $(filter-out sedge/characterize.py sedge/spice.py sedge/liberty.py sedge/verilog.py sedge/platform.py sedge/enumerate.py,$(wildcard sedge/*.py))
+SYNTHESISER := $(filter-out sedge/characterize.py sedge/spice.py sedge/liberty.py sedge/verilog.py sedge/platform.py sedge/enumerate.py,$(wildcard sedge/*.py)) $(wildcard sedge/route/*.py)
 # cells whose optimum the enumerator finds again in make test
 ENUMERATED := sedge_inv_1 sedge_tie_1 sedge_xor2_1
 SOURCES := $(SYNTHESISER) tech/row.toml tech/sg13g2_rules.json
