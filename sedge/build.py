@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import json
 import math
 import resource
@@ -13,10 +14,10 @@ from sedge import cost as costs
 from sedge import draw, lef
 from sedge.cdl import CellError, load_cell
 from sedge.logic import check_function, check_paths
-from sedge.place import OBJECTIVES, SolveError, mirrored, place
-from sedge.route import (EXTRA_SITES, ROUTE_LIMIT, STAGES, Geometry, Router, Shape, least_sites, placement_terms,
-                         spacing)
-from sedge.rules import RuleError, load_rules
+from sedge.place import OBJECTIVES, Placement, SolveError, mirrored, place
+from sedge.route import (EXTRA_SITES, ROUTE_LIMIT, STAGES, Geometry, Routed, Router, Shape, least_sites,
+                         placement_terms, spacing)
+from sedge.rules import RuleError
 from sedge.spice import LIMITS, SpiceError
 from sedge.template import TemplateError, load_template
 from sedge.weights import UNIT_FJ, WeightError, make_weights, objective_weights
@@ -70,9 +71,12 @@ def synthesise(cell, template, objective="area", weights=None, rounds=ROUNDS, bo
                 entry["widths"].append(tried)
             for stage in stages:
                 begin = time.perf_counter()
-                routed, size, work = Router(cell, placement, template, sites, stage, weights).solve(ROUTE_LIMIT)
+                router = Router(cell, placement, template, sites, stage, weights)
+                routed, size, work = router.solve(ROUTE_LIMIT)
                 tried["stages"].append({"stage": stage, "route_model": size, "route_work": round(work, 4),
                                         "route_wall_s": round(time.perf_counter() - begin, 3),
+                                        "route_build_s": round(router.build_s, 3),
+                                        "route_solve_s": round(router.solve_s, 3),
                                         "routed": routed is not None})
                 if routed is not None:
                     found.append((placement, routed, stage))
@@ -130,7 +134,8 @@ def synthesise(cell, template, objective="area", weights=None, rounds=ROUNDS, bo
                 entry = {"level": key, "columns": placement.count, "placement": [list(item) for item in placement.key()],
                          "place_objective": list(placement.objective),
                          "place_model": placement.size, "place_work": round(placement.work, 4),
-                         "place_wall_s": round(wall, 3), "widths": []}
+                         "place_wall_s": round(wall, 3), "place_solve_s": round(placement.solve_s, 3),
+                         "widths": []}
                 record.append(entry)
                 taken.append((placement, entry, widths))
             beyond = level[left][0].objective if len(level) > left else None
@@ -220,9 +225,14 @@ def work_of(record):
     return {"place_work": round(sum(entry["place_work"] for entry in record), 4),
             "route_work": round(sum(stage["route_work"] for stage in stages), 4),
             "route_solves": len(stages),
-            # wall time and memory vary from machine to machine; the work above does not
+            # wall time and memory vary from machine to machine; the work above does not. The wall
+            # time is split into building the models (placement and routing) and solving them.
             "wall_s": round(sum(entry["place_wall_s"] for entry in record)
-                            + sum(stage["route_wall_s"] for stage in stages), 3)}
+                            + sum(stage["route_wall_s"] for stage in stages), 3),
+            "solve_s": round(sum(entry["place_solve_s"] for entry in record)
+                             + sum(stage["route_solve_s"] for stage in stages), 3),
+            "build_s": round(sum(entry["place_wall_s"] - entry["place_solve_s"] for entry in record)
+                             + sum(stage["route_build_s"] for stage in stages), 3)}
 
 
 def side_by_side(cell, energy_weights, placement, routed, record):
@@ -282,6 +292,7 @@ def build_cell(name, template, build=BUILD, cells=ROOT / "cells", compare=False)
     kind = cell.source.get("kind", "")
     geometry = Geometry(template)
     if kind in ("tap", "fill"):
+        placement = None
         routed = draw.special(kind, name, template, cell.source.get("width_sites", 1))
         report = {"cell": name, "sites": routed.sites}
     else:
@@ -325,7 +336,41 @@ def build_cell(name, template, build=BUILD, cells=ROOT / "cells", compare=False)
     lef.write(build / "lef" / f"{name}.lef", body, "python3 -m sedge build")
     (build / "solve").mkdir(parents=True, exist_ok=True)
     (build / "solve" / f"{name}.json").write_text(json.dumps(report, indent=1, sort_keys=True) + "\n")
+    write_solved(build / "routed" / f"{name}.json", placement, routed)
     return report
+
+
+def write_solved(path, placement, routed):
+    """The placement (None for a tap or filler, which is drawn without one) and routed cell of a
+    build, which the tests and the enumerator read back with load_solved instead of solving the
+    cell again."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    body = {"placement": None if placement is None else dataclasses.asdict(placement),
+            "routed": dataclasses.asdict(routed)}
+    path.write_text(json.dumps(body, sort_keys=True) + "\n")
+
+
+def load_solved(name, build=BUILD, cells=ROOT / "cells"):
+    """The cell, placement and routed cell that the build solved for a cell, from
+    build/routed/NAME.json. SolveError where the file is missing or does not hold them."""
+    path = Path(build) / "routed" / f"{name}.json"
+    if not path.is_file():
+        raise SolveError(f"{name}: no solved cell {path}; build it first (make, or python3 -m sedge build {name})")
+    try:
+        body = json.loads(path.read_text())
+        placement = body["placement"]
+        if placement is not None:
+            placement = Placement(**{**placement, "objective": tuple(placement["objective"])})
+        routed = dict(body["routed"])
+        routed["shapes"] = [Shape(**{**shape, "when": tuple(shape["when"])}) for shape in routed["shapes"]]
+        routed["trunks"] = {net: [tuple(item) for item in items] for net, items in routed["trunks"].items()}
+        routed["pins"] = {net: tuple(point) for net, point in routed["pins"].items()}
+        routed = Routed(**routed)
+    except (ValueError, KeyError, TypeError) as error:
+        raise SolveError(f"{name}: {path} does not hold a solved cell ({type(error).__name__}: {error})")
+    if routed.cell != name:
+        raise SolveError(f"{name}: {path} holds the cell {routed.cell}")
+    return load_cell(name, cells), placement, routed
 
 
 def summary(report):
@@ -356,11 +401,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sedge build")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--compare", action="store_true", help="solve the other objective too and report both")
+    parser.add_argument("--out", type=Path, default=BUILD, help="build folder (default build/)")
+    parser.add_argument("--cells", type=Path, default=ROOT / "cells", dest="sources",
+                        help="folder of the cells' sources (default cells/)")
     options = parser.parse_args(argv)
     try:
         template = load_template()
         for name in options.cells:
-            report = build_cell(name, template, compare=options.compare)
+            report = build_cell(name, template, build=options.out, cells=options.sources, compare=options.compare)
             print(summary(report))
     except (CellError, SolveError, RuleError, TemplateError, SpiceError, WeightError, ValueError) as error:
         raise SystemExit(f"sedge build: {error}")

@@ -1,3 +1,4 @@
+import time
 from dataclasses import dataclass, field
 
 from ortools.sat.python import cp_model
@@ -46,6 +47,7 @@ class Placement:
     objective: tuple       # the value of each term, in the order solved
     work: float            # deterministic time spent
     size: dict = None
+    solve_s: float = 0.0   # wall time in the solver, of the place() call that found it
 
     def key(self):
         return tuple(sorted((name, self.columns[name], self.flips[name]) for name in self.columns))
@@ -90,10 +92,12 @@ def place(cell: Cell, exclude=(), limit=PLACE_LIMIT, objective="area", terms: Pl
         model.Add(count <= max_count)
     steps = [built.estimate, count, built.lines] if objective == "energy" else [count, built.lines, built.estimate]
 
-    values, work = [], 0.0
+    values, work, solving = [], 0.0, 0.0
     for step in steps:
         model.Minimize(step)
+        begin = time.perf_counter()
         solver, status = run_solver(model, limit, f"{cell.name}: placement")
+        solving += time.perf_counter() - begin
         work += solver.deterministic_time
         if status == cp_model.INFEASIBLE:
             return None
@@ -101,7 +105,7 @@ def place(cell: Cell, exclude=(), limit=PLACE_LIMIT, objective="area", terms: Pl
         model.Add(step == values[-1])
     return Placement({name: solver.Value(var) for name, var in column.items()},
                      {name: bool(solver.Value(var)) for name, var in flip.items()},
-                     solver.Value(count), tuple(values), work, model_size(model))
+                     solver.Value(count), tuple(values), work, model_size(model), solving)
 
 
 @dataclass

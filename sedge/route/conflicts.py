@@ -47,7 +47,14 @@ class Conflicts:
             self.model.Add(self.at(shape.ref_hi, shape.x_hi) <= self.width - margin).OnlyEnforceIf(enforce)
 
     def spacing(self, first, second):
-        return spacing(self.g, first, second)
+        """The spacing test of sedge.route.geometry, kept for each pair of layers, roles and
+        vertical spans, the only fields of the shapes that it reads."""
+        key = (first.layer, first.role, first.y_lo, first.y_hi, second.layer, second.role, second.y_lo, second.y_hi)
+        try:
+            return self.spacings[key]
+        except KeyError:
+            found = self.spacings[key] = spacing(self.g, first, second)
+            return found
 
     def joined(self, shape, option, other, other_option):
         """Two Metal1 shapes of one net that both cross the band of the trunk they drop to, which

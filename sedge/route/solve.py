@@ -1,5 +1,7 @@
 """Routing, step five: the model of one placement built from the choice and conflict steps, its
 objective, the solve, and the drawn cell extracted from a solution."""
+import time
+
 from ortools.sat.python import cp_model
 
 from sedge.cdl import Cell
@@ -45,6 +47,8 @@ class Router(Choices, Conflicts):
         poly, self.gate_columns, self.spans = gate_lines(cell, placement, g, self.x)
         self.fixed = activ + poly
         self.model = cp_model.CpModel()
+        # wall times of building the model and of solving and extracting it, set by solve()
+        self.build_s = self.solve_s = 0.0
         self.options = []
         self.segments = []
         self.jogs = []
@@ -62,6 +66,8 @@ class Router(Choices, Conflicts):
                              f"which are not signal nets of the cell")
         self.gate_net = {k: net for net, columns in self.gate_columns.items() for k in columns}
         self.pins = {}
+        # the spacing test's results, by the fields of the two shapes that it reads
+        self.spacings = {}
         self.margin = {"m1": g.m1_space // 2, "poly": g.poly_space // 2, "cont": 0,
                        "activ": g.activ_space - g.activ_space // 2, "m2": g.u(template.rules.value("M2.b")) // 2, "via1": 0}
 
@@ -141,13 +147,20 @@ class Router(Choices, Conflicts):
     # solution
 
     def solve(self, limit):
+        """Build, solve and extract: (the routed cell or None where the model is infeasible, the
+        model's size, the deterministic work). The wall times of building the model and of solving
+        and extracting it are left in build_s and solve_s."""
+        begin = time.perf_counter()
         self.build()
         size = model_size(self.model)
+        built = time.perf_counter()
+        self.build_s = built - begin
         solver, status = run_solver(self.model, limit, f"{self.cell.name}: routing")
-        if status == cp_model.INFEASIBLE:
-            return None, size, solver.deterministic_time
-        routed = self.extract(solver.Value, solver.BooleanValue, solver.Value(self.objective), solver.Value(self.energy),
-                              solver.deterministic_time, size)
+        routed = None
+        if status != cp_model.INFEASIBLE:
+            routed = self.extract(solver.Value, solver.BooleanValue, solver.Value(self.objective),
+                                  solver.Value(self.energy), solver.deterministic_time, size)
+        self.solve_s = time.perf_counter() - built
         return routed, size, solver.deterministic_time
 
     def extract(self, value, boolean, objective, energy, work, size):
