@@ -1,12 +1,13 @@
 import argparse
 import sys
 
-from sedge import activity, build, characterize, enumerate as enumeration, liberty, logic, platform, rules, template, verilog
+from sedge import activity, bench, build, characterize, enumerate as enumeration, liberty, logic, platform, rules, template, verilog
 
 COMMANDS = {
     "rules": rules.main,
     "template": template.main,
     "build": build.main,
+    "bench": bench.main,
     "check": logic.main,
     "activity": activity.main,
     "enumerate": enumeration.main,
