@@ -10,6 +10,7 @@ SOURCES := $(SYNTHESISER) tech/row.toml tech/sg13g2_rules.json
 CHARACTERISER := sedge/characterize.py sedge/spice.py sedge/logic.py sedge/cdl.py signoff/sedge.limits.toml
 
 GDS := $(CELLS:%=build/gds/%.gds)
+SOLVED := $(CELLS:%=build/routed/%.json)
 LIBS := $(CORNERS:%=build/lib/sedge_%.lib)
 MODELS := $(CELLS:%=build/verilog/%.v)
 
@@ -20,7 +21,7 @@ PLATFORM_FOLDER := build/platform/sedge
 BLOCK := build/block
 BLOCK_RESULTS := $(BLOCK)/flow/results/ihp-sg13g2/central_cells/base
 
-.PHONY: all cells lef lib verilog platform block rules template test pytest signoff clean
+.PHONY: all cells lef lib verilog platform block rules template test pytest signoff bench bench-table clean
 
 all: lef lib verilog block
 
@@ -32,15 +33,25 @@ build/requirements.done: requirements.txt
 template: build/requirements.done
 	$(PYTHON) -m sedge template
 
-build/gds/%.gds: cells/%.cdl cells/%.toml $(SOURCES) | build/requirements.done
+# the build writes the drawn cell, its abstract, its solve report and the solved cell that the
+# tests read (build/routed)
+build/gds/%.gds build/routed/%.json: cells/%.cdl cells/%.toml $(SOURCES) | build/requirements.done
 	$(PYTHON) -m sedge build $*
 
 cells: template $(GDS)
 
-build/lef/sedge.lef: $(GDS)
+build/lef/sedge.lef: $(GDS) $(SOLVED)
 	$(PYTHON) -m sedge lef $(CELLS)
 
 lef: build/lef/sedge.lef
+
+# the build benchmark: every cell built again from scratch, one process at a time
+bench: build/requirements.done
+	$(PYTHON) -m sedge bench $(CELLS)
+
+# the benchmark's table from the solve reports of the build, solving nothing
+bench-table: build/lef/sedge.lef
+	$(PYTHON) -m sedge bench --reports build/solve $(CELLS)
 
 # signoff extracts each cell beside a tap, which its wells need
 build/extracted/done: $(LOGIC:%=build/gds/%.gds) build/gds/sedge_tap_1.gds $(LOGIC:%=cells/%.cdl)
@@ -84,16 +95,30 @@ block: $(BLOCK)/6_final.odb
 rules: build/requirements.done
 	$(PYTHON) -m sedge rules
 
-# each stage prints its wall time for the CI log. The enumerator (one core) runs beside pytest,
-# and its report is printed once both have ended.
+# each stage prints its wall time for the CI log. pytest runs in PYTEST_GROUPS processes (the groups
+# of tests/grouping.py, each with a temporary folder of its own under build/pytest), and the
+# enumerator (one core) runs beside them. The output of each is printed once it has ended, and
+# tests/enumerated.py then checks the enumerator's records.
+PYTEST_GROUPS := 6
+PYTEST_LAST := $(shell echo $$(($(PYTEST_GROUPS) - 1)))
+
 test: all
-	@rm -f build/enumerate.rc; start=$$(date +%s); \
-	( $(PYTHON) -m sedge enumerate $(ENUMERATED) > build/enumerate.txt 2>&1; echo $$? > build/enumerate.rc; \
-	  echo "stage enumerate $$(($$(date +%s) - start)) s" >> build/enumerate.txt ) & \
-	$(PYTHON) -m pytest -q tests; tested=$$?; \
+	@rm -rf build/enumerate build/enumerate.rc build/pytest; mkdir -p build/pytest; start=$$(date +%s); \
+	( $(PYTHON) -m sedge enumerate $(ENUMERATED) --record build/enumerate > build/enumerate.txt 2>&1; \
+	  echo $$? > build/enumerate.rc; echo "stage enumerate $$(($$(date +%s) - start)) s" >> build/enumerate.txt ) & \
+	enumerator=$$!; groups=""; \
+	for k in $$(seq 0 $(PYTEST_LAST)); do \
+	  ( $(PYTHON) -m pytest -q -p no:cacheprovider --basetemp=build/pytest/$$k --group $$k/$(PYTEST_GROUPS) tests \
+	    > build/pytest/$$k.txt 2>&1; echo $$? > build/pytest/$$k.rc ) & groups="$$groups $$!"; \
+	done; \
+	wait $$groups; tested=0; \
+	for k in $$(seq 0 $(PYTEST_LAST)); do \
+	  echo "pytest group $$k/$(PYTEST_GROUPS):"; cat build/pytest/$$k.txt; [ "$$(cat build/pytest/$$k.rc)" = 0 ] || tested=1; \
+	done; \
 	[ $$tested -eq 0 ] && echo "stage pytest $$(($$(date +%s) - start)) s"; \
-	wait; cat build/enumerate.txt; \
-	[ $$tested -eq 0 ] && [ "$$(cat build/enumerate.rc)" = 0 ] || exit 1
+	wait $$enumerator; cat build/enumerate.txt; \
+	[ $$tested -eq 0 ] && [ "$$(cat build/enumerate.rc)" = 0 ] || exit 1; \
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests/enumerated.py || exit 1
 	@start=$$(date +%s); signoff run signoff/sedge.toml || exit 1; echo "stage signoff $$(($$(date +%s) - start)) s"
 
 pytest: all

@@ -42,11 +42,13 @@ itself: a layout that the model cannot express is missed by both.
 """
 import argparse
 import contextlib
+import json
 import itertools
 import os
 import sys
 import time
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy
 from ortools.sat.python import cp_model
@@ -54,8 +56,8 @@ from scipy.optimize._highspy import _core as _highspy
 from scipy.sparse import coo_matrix
 
 from sedge import cost as costs
-from sedge.build import EXTRA_SITES, ROUNDS, column_bound, kept, width_bound
-from sedge.cdl import CellError, load_cell
+from sedge.build import BUILD, EXTRA_SITES, ROUNDS, column_bound, kept, load_solved, width_bound
+from sedge.cdl import CellError
 from sedge.place import OBJECTIVES, Placement, SolveError, interchangeable, mirrored, run_solver
 from sedge.route import ROUTE_LIMIT, STAGES, Geometry, Router, least_sites, placement_terms
 from sedge.template import load_template
@@ -1160,25 +1162,26 @@ def total_line(enumeration):
 
 
 def main(argv=None):
-    """Enumerate each cell with its own objective and compare the optimum with the solver's."""
-    from sedge.build import synthesise
+    """Enumerate each cell with its own objective and compare the optimum with the one that the
+    build solved, read from the build folder (sedge.build.load_solved); the cell is not solved again."""
     parser = argparse.ArgumentParser(prog="python3 -m sedge enumerate",
                                      description="find a cell's optimum by exhaustive search and compare it with the solver's")
     parser.add_argument("cells", nargs="+")
+    parser.add_argument("--build", type=Path, default=BUILD, help="build folder that holds the solved cells (default build/)")
+    parser.add_argument("--record", type=Path, help="folder to write each cell's verdict and routing models to, as CELL.json")
     options = parser.parse_args(argv)
     template = load_template()
     failed = False
     for name in options.cells:
         enumeration = None
         try:
-            cell = load_cell(name)
+            cell, _, solved = load_solved(name, options.build)
             bound = width_bound(name, template)
             start = time.perf_counter()
             enumeration = Enumeration(cell, template, bound=bound, echo=lambda line: print(line, flush=True))
             print(f"{name}: routing models, in the build's order\n{HEADER}", flush=True)
             placement, routed, stage = enumeration.run()
             wall = time.perf_counter() - start
-            _, solved, _ = synthesise(cell, template, cell.objective, bound=bound)
         except Different as error:
             print(f"{name}: DIFFERENT: {error}")
             failed = True
@@ -1191,8 +1194,14 @@ def main(argv=None):
             if enumeration is not None:
                 print(total_line(enumeration))
         result = verdict((routed, stage), solved)
+        if options.record is not None:
+            options.record.mkdir(parents=True, exist_ok=True)
+            (options.record / f"{name}.json").write_text(json.dumps(
+                {"cell": name, "result": result, "objective": routed.objective, "build_objective": solved.objective,
+                 "sites": routed.sites, "stage": stage, "placements": enumeration.placements,
+                 "total": total_line(enumeration), "models": enumeration.record}, indent=1) + "\n")
         print(f"{name}: {cell.objective} objective; enumerator {wall:.1f} s; optimum {routed.objective} at "
-              f"{routed.sites} sites ({stage}), solver {solved.objective} at {solved.sites} sites ({solved.stage}): "
+              f"{routed.sites} sites ({stage}), build {solved.objective} at {solved.sites} sites ({solved.stage}): "
               f"{result}")
         failed = failed or result != "CONFIRMED"
     return 1 if failed else 0

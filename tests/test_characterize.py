@@ -62,6 +62,7 @@ def point(arc, table, slew, load):
     return arc[table][arc["index_1"].index(slew)][arc["index_2"].index(load)]
 
 
+@pytest.mark.seconds(14)
 def test_written_file_holds_the_figures(characterised, extracted):
     written = json.loads((extracted / "char" / INVERTER / f"{TYPICAL}.json").read_text())
     assert written == characterised
@@ -463,6 +464,7 @@ def xor_liberty(build):
     return liberty.read(build / "lib" / f"sedge_{TYPICAL}.lib").one("cell", XOR)
 
 
+@pytest.mark.seconds(10)
 def test_xor_liberty_has_one_unate_group_for_each_side_state(xor_build):
     pin = xor_liberty(xor_build[0]).one("pin", "X")
     timing = pin.named("timing")

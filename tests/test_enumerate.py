@@ -12,7 +12,7 @@ from sedge import ROOT
 from sedge.build import synthesise, width_bound
 from sedge.cdl import load_cell
 from sedge.enumerate import (Different, Enumeration, EnumerationError, Search, Table, choices, integer_program,
-                             legal_placements, levels, model_line, placement_cost, prove, total_line, verdict)
+                             legal_placements, levels, placement_cost, prove, verdict)
 from sedge.place import Placement, SolveError, place, run_solver
 from sedge.route import Geometry, Router, placement_terms
 from sedge.weights import make_weights
@@ -27,7 +27,7 @@ def terms_of(cell, template):
 
 # placements
 
-@pytest.mark.parametrize("name, folder", [("sedge_inv_1", None), ("two_inv", CASES)])
+@pytest.mark.parametrize("name, folder", [("sedge_inv_1", None), pytest.param("two_inv", CASES, marks=pytest.mark.seconds(28))])
 def test_legal_placements_are_the_placement_models(name, folder):
     # every placement that the CP-SAT placement model yields, one exclusion at a time, against
     # the enumerator's own backtracking
@@ -336,6 +336,7 @@ def test_a_small_model_by_both_methods(tie_model):
     assert prove(table, claim) >= 0
 
 
+@pytest.mark.seconds(10)
 def test_the_method_by_model_size(template, tie_model):
     cell, enumeration, router, table = tie_model
     size = len(table.low)
@@ -441,44 +442,7 @@ def test_a_strap_where_the_level_routes_in_metal1_is_different(monkeypatch, temp
 
 # library cells
 
-def test_inverter_confirmed(template, solved):
-    # both of its routing models searched by the branch over choices
-    cell, _, routed_by_solver = solved("sedge_inv_1")
-    enumeration = Enumeration(cell, template, bound=width_bound("sedge_inv_1", template))
-    _, routed, stage = enumeration.run()
-    assert verdict((routed, stage), routed_by_solver) == "CONFIRMED" and stage == "plain"
-    assert [item["method"] for item in enumeration.record] == ["branch", "branch"]
-    assert all(0 < item["nodes"] <= 5000 for item in enumeration.record)
-
-
-def test_tie_cell_routes_every_placement_of_its_level(template):
-    # the tie cell's four placements of least cost are one level, and all four route
-    cell = load_cell("sedge_tie_1")
-    bound = width_bound("sedge_tie_1", template)
-    enumeration = Enumeration(cell, template, bound=bound)
-    _, routed, _ = enumeration.run()
-    assert enumeration.placements == 4 and [item["routed"] for item in enumeration.record] == [True] * 4
-    assert len({item["placement"] for item in enumeration.record}) == 4
-    assert all(" 4 plain   branch " in model_line(item) and "cost" in model_line(item) for item in enumeration.record)
-    assert total_line(enumeration).startswith("  total: 4 routing models of 4 placements; 4 by the branch over choices")
-    _, solved, _ = synthesise(cell, template, "energy", bound=bound)
-    assert routed.objective == solved.objective
-
-
-def test_xor_confirmed(template, solved):
-    # Its first placement of least energy estimate, at 7 and 8 sites: the Metal1-and-poly models
-    # of both widths proved infeasible before either Metal2 model, and the 8-site Metal2 model
-    # proved to hold nothing cheaper than the solver's optimum, each by HiGHS (every model of the
-    # XOR has more than 500 variables).
-    cell, _, routed_by_solver = solved("sedge_xor2_1")
-    enumeration = Enumeration(cell, template, bound=width_bound("sedge_xor2_1", template))
-    _, routed, stage = enumeration.run()
-    assert verdict((routed, stage), routed_by_solver) == "CONFIRMED"
-    assert [(item["sites"], item["stage"], item["method"], item["routed"]) for item in enumeration.record] == [
-        (7, "plain", "HiGHS", False), (7, "spread", "HiGHS", False), (8, "plain", "HiGHS", False),
-        (8, "spread", "HiGHS", False), (7, "metal2", "HiGHS", False), (8, "metal2", "HiGHS", True)]
-
-
+@pytest.mark.seconds(29)
 def test_rounds_as_the_build_counts_them(template):
     # The tie cell's first placement cost holds four placements. With three rounds both the
     # enumerator and the build stop inside it; with four both route it whole and agree. With

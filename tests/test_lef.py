@@ -1,4 +1,5 @@
 import re
+import shutil
 
 import klayout.db as db
 import pytest
@@ -108,13 +109,17 @@ def test_lef_pins_match_gds(built, name):
     assert differences(committed(name), built / "gds" / f"{name}.gds", name, ports) == []
 
 
-def test_merged_lef_is_current(built, template):
+def test_merged_lef_is_current(built, template, tmp_path):
     text = (ROOT / "lef" / "sedge.lef").read_text()
     order = re.findall(r"^MACRO (\S+)$", text, re.M)
     assert sorted(order) == CELLS
-    merge_lef(order, template, build=built)
-    assert (built / "lef" / "sedge.lef").read_text() == text
-    assert (built / "lef" / "sedge_site.lef").read_text() == (ROOT / "lef" / "sedge_site.lef").read_text()
+    # the build's cell abstracts, merged in a copy so that the build is not written
+    (tmp_path / "lef").mkdir()
+    for name in order:
+        shutil.copy(built / "lef" / f"{name}.lef", tmp_path / "lef")
+    merge_lef(order, template, build=tmp_path)
+    assert (tmp_path / "lef" / "sedge.lef").read_text() == text
+    assert (tmp_path / "lef" / "sedge_site.lef").read_text() == (ROOT / "lef" / "sedge_site.lef").read_text()
 
 
 # damaged abstracts

@@ -27,6 +27,7 @@ def stages_of(record):
 
 # Metal1 before Metal2 over a level
 
+@pytest.mark.seconds(50)
 def test_ao21_takes_metal1_where_its_level_holds_a_metal1_route(template):
     # At 7 sites the AO21's 5-column level begins with 20 placements that route in no stage, and
     # its 21st routes in the plain stage, the first of five of one placement cost. Straps are
@@ -43,6 +44,7 @@ def test_ao21_takes_metal1_where_its_level_holds_a_metal1_route(template):
     assert level[20]["widths"][0]["stages"][-1]["routed"]
 
 
+@pytest.mark.seconds(10)
 def test_level_past_the_rounds_left_stops_before_metal2(template):
     # the bare transmission-gate pair's 2-column level holds one placement, which needs a strap
     cell = load_cell("tg_pair", CASES)
@@ -81,6 +83,7 @@ def strap_then_metal1(self, limit):
     return None, {"variables": 1, "constraints": 1}, 0.0
 
 
+@pytest.mark.seconds(13)
 def test_a_strap_is_not_taken_where_the_level_routes_in_metal1(template, monkeypatch):
     # the multiplexer's first energy level: its first placement would route with a strap, its
     # third in Metal1, and the build takes the third without building a Metal2 model
@@ -92,6 +95,7 @@ def test_a_strap_is_not_taken_where_the_level_routes_in_metal1(template, monkeyp
     assert all(stage != "metal2" for _, _, stage in CALLS) and len(keys) == len(record) == 8
 
 
+@pytest.mark.seconds(13)
 def test_every_metal1_model_of_a_level_comes_before_its_metal2_models(template, monkeypatch):
     # the multiplexer's first energy level holds eight placements of one cost, each tried at 9
     # and 10 sites
@@ -107,6 +111,7 @@ def test_every_metal1_model_of_a_level_comes_before_its_metal2_models(template, 
 # ties by constraints, and steps that prove
 
 @pytest.mark.parametrize("objective", ["area", "energy"])
+@pytest.mark.seconds(18)
 def test_multiplexer_steps_prove_after_twenty_exclusions(template, geometry, objective):
     cell = load_cell("sedge_mux2_1")
     terms = terms_of(cell, geometry, objective)
@@ -121,6 +126,7 @@ def test_multiplexer_steps_prove_after_twenty_exclusions(template, geometry, obj
                                                           "24-device transmission-gate full adder ends FEASIBLE, "
                                                           "unproved, within the placement limit")
 @pytest.mark.parametrize("objective", ["area", "energy"])
+@pytest.mark.seconds(110)
 def test_transmission_gate_adder_steps_prove(geometry, objective):
     cell = load_cell("fa_tgate", CASES)
     assert place(cell, terms=terms_of(cell, geometry, objective), objective=objective) is not None
@@ -219,6 +225,7 @@ def test_boundary_count_without_a_strip_figure_fails(geometry):
 
 # the area objective
 
+@pytest.mark.seconds(11)
 def test_area_objective_reads_no_activity(template, geometry):
     # the bare pair is driven only where SN is the complement of S, so its activity cannot be
     # evaluated; the area objective does not ask for it

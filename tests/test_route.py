@@ -99,6 +99,7 @@ def column_gates(cell, placement):
     return found
 
 
+@pytest.mark.seconds(11)
 def test_bare_cross_coupled_pair_routes_on_a_strap(template):
     # A0 and A1 alternate around the pair (PMOS row A0, S, Y, SN, A1 over NMOS row A1, S, Y, SN, A0)
     cell = load_cell("tg_pair", CASES)
@@ -242,6 +243,7 @@ def test_strap_nets_must_be_signal_nets(template):
 
 # cases that stopped the build before
 
+@pytest.mark.seconds(51)
 def test_chain_objective_equals_evaluated_cost(template):
     cell = load_cell("chain4", CASES)
     _, routed, _ = synthesise(cell, template)
@@ -249,6 +251,7 @@ def test_chain_objective_equals_evaluated_cost(template):
                                     objective_weights(cell, "area", Geometry(template).unit))
 
 
+@pytest.mark.seconds(31)
 def test_identical_fingers_place_within_the_limit(template):
     cell = load_cell("inv8", CASES)
     placement = place(cell)
@@ -338,6 +341,7 @@ def test_metal2_needs_the_source(template):
 
 @pytest.mark.xfail(strict=True, reason="listed miss: the placement of the 28-device mirror full adder ends "
                                        "FEASIBLE, unproved, within the placement limit")
+@pytest.mark.seconds(75)
 def test_mirror_full_adder_capacity_probe(template):
     cell = load_cell("fa_mirror", CASES)
     _, routed, _ = synthesise(cell, template)

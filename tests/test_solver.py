@@ -66,6 +66,7 @@ def test_every_placement_excluded_gives_none():
     assert all(dict((name, column) for name, column, _ in key)["MN0"] == 0 for key in found)
 
 
+@pytest.mark.seconds(54)
 def test_empty_columns_stand_between_used_ones():
     # Every placement of two inverters within their span of four columns, each taken with its
     # mirror image. A column empty in both rows is offered between two used ones (0 and 2), never
@@ -116,6 +117,7 @@ for _ in range(8):
 """
 
 
+@pytest.mark.seconds(8)
 def test_placements_tried_do_not_follow_string_hashing():
     # The placements that the build tries in turn, from two processes whose string hashing
     # differs. Equal-cost placements of the multiplexer make the order of exclusions matter.
