@@ -46,6 +46,17 @@ def test_table_has_a_row_for_every_cell(capsys):
     assert total[0] == "total"
 
 
+def test_process_figures_against_the_report(tmp_path):
+    # the parent's measure of the build process against the figures that the build recorded of
+    # itself: its peak memory, taken when the report was written, can only be lower, and the
+    # synthesis is a part of the process's wall time, made of building and solving the models
+    report, wall, peak = bench.build_one("sedge_inv_1", tmp_path / "inverter", compare=False)
+    assert report["peak_memory_mb"] <= peak < 1.2 * report["peak_memory_mb"]
+    figures = report["objectives"]["energy"]
+    assert wall > figures["wall_s"] > 0
+    assert 0.5 * figures["wall_s"] < figures["build_s"] + figures["solve_s"] <= figures["wall_s"] + 0.01
+
+
 def test_reports_table_and_totals(tmp_path, capsys):
     (tmp_path / "one.json").write_text(json.dumps(report("one", wall=2.0, peak=300.0)))
     (tmp_path / "two.json").write_text(json.dumps(report("two", wall=6.0, peak=500.0, objectives=("area", "energy"))))
@@ -116,3 +127,9 @@ def test_garbled_solved_cell_fails(tmp_path, text):
     with pytest.raises(SolveError, match="does not hold a solved cell"):
         load_solved("sedge_inv_1", tmp_path)
 
+
+
+@pytest.mark.parametrize("peaks", [(300.0, 500.0), (500.0, 300.0)])
+def test_table_total_takes_the_greatest_peak(peaks):
+    _, total = body_rows(bench.table([(report("one", peak=peaks[0]), None, None), (report("two", peak=peaks[1]), None, None)]))
+    assert total[-1] == "500"
