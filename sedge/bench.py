@@ -75,10 +75,11 @@ def rows(report, process_s=None, peak_mb=None):
     found = []
     for objective in order:
         value = report["objectives"][objective]
+        # the process solved every objective, so its time stands on the first row only
         found.append([report["cell"], objective, str(value["sites"]), value["stage"], str(value["placements_tried"]),
                       str(value["route_solves"]), f"{value['place_work']:.4f}", f"{value['route_work']:.4f}",
-                      f"{value['build_s']:.1f}", f"{value['solve_s']:.1f}", f"{value['wall_s']:.1f}", process,
-                      f"{peak:.0f}"])
+                      f"{value['build_s']:.1f}", f"{value['solve_s']:.1f}", f"{value['wall_s']:.1f}",
+                      process if not found else "-", f"{peak:.0f}"])
     return found
 
 

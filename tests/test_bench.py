@@ -129,6 +129,11 @@ def test_garbled_solved_cell_fails(tmp_path, text):
 
 
 
+def test_process_time_counted_once_for_two_objectives():
+    rows, total = body_rows(bench.table([(report("one", objectives=("energy", "area")), 3.0, 200.0)]))
+    assert [row[-2] for row in rows] == ["3.0", "-"] and total[-2] == "3.0"
+
+
 @pytest.mark.parametrize("peaks", [(300.0, 500.0), (500.0, 300.0)])
 def test_table_total_takes_the_greatest_peak(peaks):
     _, total = body_rows(bench.table([(report("one", peak=peaks[0]), None, None), (report("two", peak=peaks[1]), None, None)]))
