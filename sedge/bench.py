@@ -90,7 +90,7 @@ def table(entries):
     for column in (4, 5, 6, 7, 8, 9, 10, 11):
         numbers = [float(row[column]) for row in body if row[column] != "-"]
         digits = 4 if column in (6, 7) else 1 if column >= 8 else 0
-        total[column] = f"{sum(numbers):.{digits}f}"
+        total[column] = f"{sum(numbers):.{digits}f}" if numbers else "-"
     peaks = [float(row[12]) for row in body if row[12] != "-"]
     total[12] = f"{max(peaks):.0f}" if peaks else "-"
     lines = [COLUMNS] + body + [total]

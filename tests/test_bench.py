@@ -69,6 +69,8 @@ def test_reports_table_and_totals(tmp_path, capsys):
     # totals: placements 2 * 3, routing models 3 * 3, work 0.25 * 3 and 1.5 * 3, wall 2 + 6 + 6
     assert total[1:5] == ["6", "9", "0.7500", "4.5000"]
     assert total[-4:-2] == ["7.0", "14.0"] and total[-1] == "500"
+    # no process was timed, so the column has no total
+    assert total[-2] == "-"
 
 
 @pytest.mark.parametrize("peaks, worst", [((300.0, 2100.0), "second"), ((2100.0, 300.0), "first")])
