@@ -3,7 +3,7 @@ CELLS := sedge_inv_1 sedge_buf_2 sedge_tie_1 sedge_tap_1 sedge_fill_1 sedge_xor2
 # cells with outputs, which are extracted and simulated
 LOGIC := sedge_inv_1 sedge_buf_2 sedge_tie_1 sedge_xor2_1 sedge_mux2_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C
-SYNTHESISER := $(filter-out sedge/characterize.py sedge/spice.py sedge/liberty.py sedge/verilog.py sedge/platform.py sedge/enumerate.py,$(wildcard sedge/*.py)) $(wildcard sedge/route/*.py)
+SYNTHESISER := $(filter-out sedge/characterize.py sedge/spice.py sedge/liberty.py sedge/verilog.py sedge/platform.py sedge/enumerate.py sedge/bench.py,$(wildcard sedge/*.py)) $(wildcard sedge/route/*.py)
 # cells whose optimum the enumerator finds again in make test
 ENUMERATED := sedge_inv_1 sedge_tie_1 sedge_xor2_1
 SOURCES := $(SYNTHESISER) tech/row.toml tech/sg13g2_rules.json
@@ -96,17 +96,20 @@ rules: build/requirements.done
 	$(PYTHON) -m sedge rules
 
 # each stage prints its wall time for the CI log. pytest runs in PYTEST_GROUPS processes (the groups
-# of tests/grouping.py, each with a temporary folder of its own under build/pytest), and the
-# enumerator (one core) runs beside them. The output of each is printed once it has ended, and
-# tests/enumerated.py then checks the enumerator's records.
+# of tests/grouping.py, each with a temporary folder of its own under build/pytest), and beside
+# them the enumerator, one process (one core) a cell. The output of each is printed once it has
+# ended, and tests/enumerated.py then checks the enumerator's records.
 PYTEST_GROUPS := 6
 PYTEST_LAST := $(shell echo $$(($(PYTEST_GROUPS) - 1)))
 
 test: all
-	@rm -rf build/enumerate build/enumerate.rc build/pytest; mkdir -p build/pytest; start=$$(date +%s); \
-	( $(PYTHON) -m sedge enumerate $(ENUMERATED) --record build/enumerate > build/enumerate.txt 2>&1; \
-	  echo $$? > build/enumerate.rc; echo "stage enumerate $$(($$(date +%s) - start)) s" >> build/enumerate.txt ) & \
-	enumerator=$$!; groups=""; \
+	@rm -rf build/enumerate build/enumerated build/pytest; mkdir -p build/pytest build/enumerated; start=$$(date +%s); \
+	enumerators=""; \
+	for cell in $(ENUMERATED); do \
+	  ( $(PYTHON) -m sedge enumerate $$cell --record build/enumerate > build/enumerated/$$cell.txt 2>&1; \
+	    echo $$? > build/enumerated/$$cell.rc ) & enumerators="$$enumerators $$!"; \
+	done; \
+	groups=""; \
 	for k in $$(seq 0 $(PYTEST_LAST)); do \
 	  ( $(PYTHON) -m pytest -q -p no:cacheprovider --basetemp=build/pytest/$$k --group $$k/$(PYTEST_GROUPS) tests \
 	    > build/pytest/$$k.txt 2>&1; echo $$? > build/pytest/$$k.rc ) & groups="$$groups $$!"; \
@@ -116,8 +119,12 @@ test: all
 	  echo "pytest group $$k/$(PYTEST_GROUPS):"; cat build/pytest/$$k.txt; [ "$$(cat build/pytest/$$k.rc)" = 0 ] || tested=1; \
 	done; \
 	[ $$tested -eq 0 ] && echo "stage pytest $$(($$(date +%s) - start)) s"; \
-	wait $$enumerator; cat build/enumerate.txt; \
-	[ $$tested -eq 0 ] && [ "$$(cat build/enumerate.rc)" = 0 ] || exit 1; \
+	wait $$enumerators; enumerated=0; \
+	for cell in $(ENUMERATED); do \
+	  cat build/enumerated/$$cell.txt; [ "$$(cat build/enumerated/$$cell.rc)" = 0 ] || enumerated=1; \
+	done; \
+	[ $$enumerated -eq 0 ] && echo "stage enumerate $$(($$(date +%s) - start)) s"; \
+	[ $$tested -eq 0 ] && [ $$enumerated -eq 0 ] || exit 1; \
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests/enumerated.py || exit 1
 	@start=$$(date +%s); signoff run signoff/sedge.toml || exit 1; echo "stage signoff $$(($$(date +%s) - start)) s"
 
