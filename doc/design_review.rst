@@ -37,7 +37,7 @@ A finding is covered when the test or run in its row exists and runs in ``make t
      - ``solver:enumerator:sedge_xor2_1`` with a Steiner routing model. One two-terminal net has 575,780,564 simple routes on 7 by 7 nodes and about 10^21 on the 7 by 16 grid of an 8-site xor2, so the run times out. A reduced Steiner model with one CP-SAT worker proved nothing on xor2 within 60 deterministic units. Placements of equal cost can also lead the enumerator to route a different placement from the solver's.
      - high
      - Routing is a trunk-and-drop model that CP-SAT and the enumerator share: the enumerator reads the router's own model from its proto. The enumerator routes every placement of the level at which one routes, as the solver now does, and fails past a stated count of search nodes (R12) rather than counting its candidates first.
-     - ``python3 -m sedge enumerate`` in ``make test`` confirms ``sedge_inv_1`` and ``sedge_tie_1``, whose least level holds four placements of equal cost, all routed. ``tests/test_enumerate.py``: one node past the limit fails on ``sedge_inv_1``, and the tie cell's level. The enumerator reads the router's own model, so it shares the routing model with CP-SAT but not its search.
+     - ``python3 -m sedge enumerate`` in ``make test`` confirms ``sedge_inv_1`` and ``sedge_tie_1``, whose least level holds four placements of equal cost, all routed. ``tests/test_enumerate.py``: one node past the limit fails on ``sedge_inv_1``; ``tests/enumerated.py``: the tie cell's level, from the enumerator's record of ``make test``. The enumerator reads the router's own model, so it shares the routing model with CP-SAT but not its search.
      - covered. ``make test`` runs the enumerator on ``sedge_xor2_1`` too, whose routing models HiGHS proves (R21)
    * - R5. The planted multiplexer fault cannot fail logic.
      - A0 and A1 swapped in ``cells/sedge_mux2_1.cdl``. With the function held only in the schematic, Liberty and Verilog follow the swap and logic passes. The same slip in ordinary work would pass every check.
@@ -181,5 +181,5 @@ A finding is covered when the test or run in its row exists and runs in ``make t
      - ``sedge_inv_1``, the first placement of the energy objective at 3 sites, plain stage: the router's own table of 182 variables and 1,539 constraints (the model's proto), searched by a probe branch and bound that fixed each net's literals in the cell's net order and then the anchor and the other numbers, one value at a time, narrowing every constraint to its bounds after each step. After 200,000 nodes its best solution cost 365.0e9 against the solver's 319.7e9, in units of 1e-12 fJ: the column's anchor (85 positions within the slack), the trunk ends and the pin centres are numbers, and the search went through their combinations under each choice of literals. The plan's count for ``sedge_xor2_1`` (7^6 track assignments) holds for trunks at fixed positions only. With the fix below, the XOR's plain model at 7 sites is proved infeasible in 4,325 nodes, but its spread model at 7 sites (5,111 variables, 1,746 choices) was not finished in 20,000 nodes, about 31 nodes a second, in a probe run, and the Metal2 model that routes it is larger again (9,415 variables).
      - high
      - The search branches on each net's choices only, and the positions of each complete choice are solved by an integer program over the same table (HiGHS through SciPy) and checked in whole numbers. That finishes ``sedge_inv_1`` in 2,843 nodes. A model of more than 500 variables, every model of the XOR among them, is proved by HiGHS as one integer program over the whole table instead (R21).
-     - ``make test`` runs the enumerator on ``sedge_inv_1``, ``sedge_tie_1`` and ``sedge_xor2_1``; ``tests/test_enumerate.py`` checks the integer program of a complete choice against every assignment counted out on a small model, with both signs of each weight, and confirms the XOR.
+     - ``make test`` runs the enumerator on ``sedge_inv_1``, ``sedge_tie_1`` and ``sedge_xor2_1``, which confirms the XOR; ``tests/test_enumerate.py`` checks the integer program of a complete choice against every assignment counted out on a small model, with both signs of each weight. ``tests/enumerated.py``, which ``make test`` runs once the enumerator has ended, checks from the enumerator's records that the XOR is confirmed with its six models proved by HiGHS in the build's order.
      - covered

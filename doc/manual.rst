@@ -14,13 +14,17 @@ The sedge library contains standard cells for the IHP SG13G2 PDK on a 3.36 um ro
    * - ``make lib``, ``make verilog``
      - Extracts and characterises the cells and writes ``build/lib/``, or the Verilog models in ``build/verilog/``.
    * - ``make test``
-     - Runs pytest, the enumerator on the cells of ``ENUMERATED`` in the Makefile, and then ``signoff run signoff/sedge.toml``.
+     - Runs pytest, which reads the solved and drawn cells of ``build/`` and solves none of the library's cells again, and beside it the enumerator on the cells of ``ENUMERATED`` in the Makefile, whose records ``tests/enumerated.py`` then checks; then ``signoff run signoff/sedge.toml``.
+   * - ``make bench``
+     - The build benchmark: builds every cell again from scratch, one process at a time, and prints the table of the section "Build benchmark and CI stages". ``make bench-table`` prints the same table from the solve reports of ``build/solve`` without solving.
    * - ``make rules``
      - Regenerates ``tech/sg13g2_rules.json`` from the DRC deck of the installed PDK (``$PDK_ROOT``).
    * - ``python3 -m sedge build CELL``
-     - Builds one cell and writes its solve report to ``build/solve/CELL.json``.
+     - Builds one cell and writes its GDS, its LEF, its solve report ``build/solve/CELL.json`` and its placement and routed shapes ``build/routed/CELL.json``, which the tests and the enumerator read. ``--out FOLDER`` builds into another folder, ``--cells FOLDER`` reads the sources from another folder.
+   * - ``python3 -m sedge bench CELL ...``
+     - The build benchmark of the listed cells; ``--compare`` solves the other objective as well, ``--reports FOLDER`` prints the table from a build's solve reports. Fails on an unknown cell, a failed build and a missing or garbled report.
    * - ``python3 -m sedge enumerate CELL ...``
-     - Finds each cell's optimum again by exhaustive search, solves it with the synthesiser, and prints every routing model with its method, nodes and time, and both optima with CONFIRMED or DIFFERENT; exits 1 where they differ or the search fails.
+     - Finds each cell's optimum again by exhaustive search, reads the one that the build solved from ``build/routed``, and prints every routing model with its method, nodes and time, and both optima with CONFIRMED or DIFFERENT; exits 1 where they differ or the search fails. ``--record FOLDER`` writes each cell's verdict and models as JSON.
    * - ``python3 -m sedge characterize CELL ...``
      - Simulates the extracted netlists in ``build/extracted/`` at every corner (or ``--corner NAME``) and writes ``build/char/CELL/CORNER.json``.
 
@@ -249,7 +253,7 @@ A placement is routed in three stages, each tried only when the one before is pr
 
 ``net_capacitance`` of ``sedge.cost`` reads a routed cell's shapes. Each diffusion region between and beside the gates takes the net of its contacts, or, without a contact, the terminal that its device's other region leaves, and is counted with its area, perimeter and gate edge. Metal1, Metal2 and the GatPoly off the diffusion are wire. For every net of ``sedge_xor2_1`` the diffusion figure equals, within 1 % in the test, the one that the areas and perimeters of Magic's extraction of the drawn GDS give. The solve report records each net's capacitance by part and the weighted capacitance, the sum over nets of transition probability times capacitance, in fF; times VDD squared over two it is the switching energy of a random input change. These figures merge each net's shapes as an extraction does. The objective counts each wire shape on its own instead, so that its terms stay linear, and its weighted capacitance (the energy part of the objective over VDD squared over two) comes out lower: 0.444 against 0.503 fF for ``sedge_inv_1``, 2.098 against 2.366 fF for ``sedge_xor2_1`` in the build of the landing that added the energy objective. Contact and Via1 pads are not wire in the objective.
 
-The build prints, and ``build/solve/CELL.json`` records, the width, the objective, the result of each objective solved (width, energy and weighted capacitance by the evaluator with the cell's energy weights, the objective's own value, placements tried, routing solves, work and wall time), the placements excluded, the model size (variables and constraints), the level, columns, flips, deterministic work and wall time of every placement that was routed and of each of its routing stages, the stage that routed, each net's trunks and wire length, the wall time of the whole synthesis and the peak resident memory of the build's process. Wall time and memory depend on the machine; the model sizes and the work do not.
+The build prints, and ``build/solve/CELL.json`` records, the width, the objective, the result of each objective solved (width, energy and weighted capacitance by the evaluator with the cell's energy weights, the objective's own value, placements tried, routing solves, work, and wall time split into building the models and solving them), the placements excluded, the model size (variables and constraints), the level, columns, flips, deterministic work and wall time of every placement that was routed and of each of its routing stages (each stage's wall time split into building its model and solving and extracting it; the placement's into the time in the solver and the rest), the stage that routed, each net's trunks and wire length, the wall time of the whole synthesis and the peak resident memory of the build's process. Wall time and memory depend on the machine; the model sizes and the work do not.
 
 ``sedge.enumerate`` finds a cell's optimum again without CP-SAT's search, as a check of the synthesiser. It lists every legal placement by its own backtracking over the devices of each row, under the placement model's rules (the mirror constraint and the boundary count included, the latter by its own count of each boundary), and computes each one's placement cost; tests compare the list with the placements that the placement model yields one exclusion at a time, for ``sedge_inv_1`` (8) and a pair of inverters, the boundary count with the model's on sampled placements of the AO21 of the tests, and the cost with the model's objective. It walks the placements as the build does: widths, then levels in cost order, leaving out a placement whose mirror image it has taken, and within a level the Metal1-and-poly stages of every placement before any Metal2 model, within the build's rounds; it keeps the least routed cost of the first placement cost that routes. It therefore proves the condition on which the build takes a strap as well as the optimum. The result is CONFIRMED where it equals the build's in objective, energy, width and routing stage, and DIFFERENT otherwise, so a build that took a strap while a placement of its level routes in Metal1 and poly is reported DIFFERENT.
 
@@ -308,7 +312,7 @@ In the clean-clone run of ``.ci/run`` for the landing that added HiGHS's proofs,
      - 166.5
      - cost 1,510,757,421,851, nothing cheaper
 
-The times include building each model and CP-SAT's solve of it, and the XOR's enumeration took 275 s; HiGHS proves the infeasible models at its root node. The stage, the three cells with the synthesiser's own solves for the comparison, took 399 s against the plan's 5 minutes; ``make test`` runs it beside pytest, and ``.ci/run`` prints its time.
+The times include building each model and CP-SAT's solve of it, and the XOR's enumeration took 275 s; HiGHS proves the infeasible models at its root node. The stage, the three cells with the synthesiser's own solves for the comparison, took 399 s against the plan's 5 minutes; ``make test`` runs it beside pytest, and ``.ci/run`` prints its time. Since the landing that solves each cell once a CI run, the enumerator compares with the solved cell of the build (``build/routed``) and solves no cell with the synthesiser, and ``tests/enumerated.py`` checks its records once it and pytest have ended: the inverter's two models by the branch within 5,000 nodes each, and the XOR's six models by HiGHS in the build's order.
 
 .. list-table::
    :header-rows: 1
@@ -330,6 +334,8 @@ The times include building each model and CP-SAT's solve of it, and the XOR's en
      - area: the narrowest that the columns allow, up to 2 sites more; energy: each placement's narrowest up to the locked area goal, or the narrowest plus one site
    * - routing objective
      - switching energy in 1e-12 fJ plus the wire length in 0.005 um grid steps
+
+The router is the package ``sedge.route``, in one file for each step: ``geometry`` (the rule values in grid units, the shapes and the spacing test between two shapes), ``strips`` (diffusion, gate lines, the contact choices of each strip and the placement model's terms), ``options`` (the choices of the routing model: trunk arrangements, gate contacts, links, jogs, straps and jumpers), ``conflicts`` (the conflict table: every rule stated between choices, and the least Metal1 area of each net) and ``solve`` (the ``Router``, which builds one placement's model from the choice and conflict steps, solves it and extracts the drawn cell). The choice and conflict steps are two parts of the ``Router`` whose docstrings state what each reads and fills; the enumerator reads the built model and its options, segments and jogs, and the cluster level of the plan is to reuse both steps. The split into these files changed no solve report, LEF or GDS: in builds of every cell before and after it, each cell's solve report (wall times and memory aside), LEF and GDS were equal.
 
 ``sedge.draw`` writes the cell on the PDK's layers, with every coordinate computed from the template and the rule table.
 
@@ -357,6 +363,157 @@ The times include building each model and CP-SAT's solve of it, and the XOR's en
      - 31/0
    * - prBoundary
      - 189/4
+
+Build benchmark and CI stages
+-----------------------------
+
+``python3 -m sedge bench CELL ...`` (``make bench`` for every cell) builds each listed cell from scratch into a folder of its own, by ``python3 -m sedge build`` in a process of its own, one cell at a time. For each cell it prints the objective, width and routing stage, the placements tried, the routing models built, the deterministic work of placement and of routing, the wall time to build the models and to solve them, with their sum (the synthesis: drawing, the checks and the LEF are not in it), the wall time of the whole process, and the process's peak resident memory as its parent measures it; then the totals. ``--compare`` has every build solve the other objective as well, with a row for each. ``--reports FOLDER`` prints the table from a build's solve reports and solves nothing. CI prints that table after its cells stage, so its wall times are those of the parallel build and its peak memory is what each build process recorded of itself. The bench fails on an unknown cell, a build that fails and a missing or garbled solve report.
+
+The targets on the project's 8-core machine are ``sedge_xor2_1`` under 40 s of wall time on one core, no build above 2 GB resident, and the cells stage of CI under 4 minutes; the pytest stage is to stay under 4 minutes. The bench prints the first two with their figures and "met" or "missed". A missed target does not fail it, and no limit of the solver is raised to meet one.
+
+In ``make bench`` of the landing that added the benchmark, run on the project's 8-core machine beside one other build process (the same cells built by the code before the landing, for the comparison below), every cell's solve report gave the same model sizes, work, widths and layouts as before the landing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - sites, stage
+     - placements
+     - routing models
+     - work (place + route)
+     - build s
+     - solve s
+     - wall s
+     - process s
+     - peak MB
+   * - sedge_inv_1
+     - 3, plain
+     - 2
+     - 2
+     - 0.0000 + 0.0109
+     - 0.2
+     - 0.1
+     - 0.3
+     - 3.0
+     - 205
+   * - sedge_buf_2
+     - 5, plain
+     - 1
+     - 1
+     - 0.0003 + 0.1375
+     - 0.4
+     - 1.3
+     - 1.7
+     - 4.5
+     - 214
+   * - sedge_tie_1
+     - 4, plain
+     - 4
+     - 4
+     - 0.0006 + 0.0041
+     - 0.6
+     - 0.4
+     - 1.0
+     - 3.6
+     - 209
+   * - sedge_tap_1
+     - 3
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - 2.5
+     - 196
+   * - sedge_fill_1
+     - 1
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - 2.5
+     - 195
+   * - sedge_xor2_1
+     - 8, metal2
+     - 1
+     - 6
+     - 0.0858 + 3.0782
+     - 14.1
+     - 58.1
+     - 72.2
+     - 76.6
+     - 382
+   * - sedge_mux2_1
+     - 10, metal2
+     - 8
+     - 48
+     - 1.5097 + 13.9132
+     - 135.5
+     - 307.1
+     - 442.9
+     - 448.5
+     - 561
+   * - total
+     - -
+     - 16
+     - 61
+     - 1.5964 + 17.1439
+     - 150.8
+     - 367.0
+     - 518.1
+     - 541.2
+     - 561 (most)
+
+The XOR missed its target of 40 s: 58 of its 72 s are CP-SAT's solves of its six routing models (3.08 units of work), and 14 s building them. The multiplexer's 48 routing models took 307 s to solve and 136 s to build, and the cells stage of CI, which ends with the multiplexer's build, missed its target of 4 minutes (figures below). The code before the landing, built beside it, took 73.5 s for the XOR and 470.1 s for the multiplexer (611 MB), with the same work.
+
+CI builds the cells with one ``python3 -m sedge build`` process a cell, up to the number of cores (``make -j``), so each cell is solved once a run. The tests read the solved and drawn cells, their solve reports and the extracted netlists from ``build/`` (``make test`` depends on the build), and fail with the missing file named where one is absent; the tests that exercise the build itself use the small cells and the cases of ``tests/cases/``. The enumerator compares with the build's solved cell, and runs beside pytest in one process a cell. pytest runs in six processes, each with a temporary folder of its own under ``build/pytest``: ``tests/grouping.py`` deals the tests to the groups by their expected seconds (the mark ``seconds`` on each test that takes long), greatest first, each to the group with the least so far, so that every test runs in exactly one group.
+
+The stage times of ``.ci/run`` on a clean clone, on the project's 8-core machine, before this arrangement (the run of commit afeaf60, which built the cells one after another, built every cell again inside pytest and solved the XOR a third time for its enumeration test) and after it (the run of commit 2db74f2):
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - s, before (afeaf60)
+     - s, after (2db74f2)
+   * - install
+     - 3
+     - 3
+   * - cells
+     - 468
+     - 401
+   * - bench
+     - -
+     - 3
+   * - lib
+     - 173
+     - 202
+   * - verilog
+     - 3
+     - 3
+   * - block
+     - 62
+     - 69
+   * - test
+     - 1,558
+     - 467
+   * - within test: pytest
+     - 1,512
+     - 182
+   * - within test: enumerate, beside pytest
+     - 386
+     - 414
+   * - within test: signoff
+     - 46
+     - 48
+   * - whole run
+     - 2,267
+     - 1,148
+
+The pytest stage met its target of 4 minutes, with its six groups at 143 to 180 s. The cells stage missed its target of 4 minutes at 401 s: it ends with the multiplexer's build (390.5 s of synthesis in that run's table), while the other six cells were built within the XOR's 55 s. The XOR missed its 40 s in that build (54.6 s). The enumerator's three cells ran one after another in that run, and the XOR's enumeration took 337 s of the stage's 414 s beside pytest's six groups; since then ``make test`` runs one enumerator process a cell, and in a local ``make test`` of the landing (with the build already made) the enumerator stage took 309 s, the XOR's 305 s of it, beside pytest's 172 s.
 
 Timing and power views
 ----------------------

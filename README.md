@@ -30,6 +30,7 @@ covers each.
 
     make         # installs missing Python packages, builds the library views and the block
     make test    # pytest, then the sign-off run
+    make bench   # the build benchmark: every cell built again from scratch, one at a time
 
 The build needs Python 3.11 (`make` installs the packages of `requirements.txt` where they are
 missing), the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, and the `signoff` command, whose
