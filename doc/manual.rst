@@ -367,11 +367,11 @@ The router is the package ``sedge.route``, in one file for each step: ``geometry
 Build benchmark and CI stages
 -----------------------------
 
-``python3 -m sedge bench CELL ...`` (``make bench`` for every cell) builds each listed cell from scratch into a folder of its own, by ``python3 -m sedge build`` in a process of its own, one cell at a time. For each cell it prints the objective, width and routing stage, the placements tried, the routing models built, the deterministic work of placement and of routing, the wall time to build the models and to solve them, with their sum (the synthesis: drawing, the checks and the LEF are not in it), the wall time of the whole process, and the process's peak resident memory as its parent measures it; then the totals. ``--compare`` has every build solve the other objective as well, with a row for each. ``--reports FOLDER`` prints the table from a build's solve reports and solves nothing. CI prints that table after its cells stage, so its wall times are those of the parallel build and its peak memory is what each build process recorded of itself. The bench fails on an unknown cell, a build that fails and a missing or garbled solve report.
+``python3 -m sedge bench CELL ...`` (``make bench`` for every cell) builds each listed cell from scratch into a folder of its own, by ``python3 -m sedge build`` in a process of its own, one cell at a time. For each cell it prints the objective, width and routing stage, the placements tried, the routing models built, the deterministic work of placement and of routing, the wall time to build the models and to solve them, the wall time of the whole synthesis (placement and routing; drawing, the checks and the LEF are not in it), the wall time of the whole process, and the process's peak resident memory as its parent measures it; then the totals. ``--compare`` has every build solve the other objective as well, with a row for each. ``--reports FOLDER`` prints the table from a build's solve reports and solves nothing. CI prints that table after its cells stage, so its wall times are those of the parallel build and its peak memory is what each build process recorded of itself. The bench fails on an unknown cell, a build that fails and a missing or garbled solve report.
 
 The targets on the project's 8-core machine are ``sedge_xor2_1`` under 40 s of wall time on one core, no build above 2 GB resident, and the cells stage of CI under 4 minutes; the pytest stage is to stay under 4 minutes. The bench prints the first two with their figures and "met" or "missed". A missed target does not fail it, and no limit of the solver is raised to meet one.
 
-In ``make bench`` of the landing that added the benchmark, run on the project's 8-core machine beside one other build process (the same cells built by the code before the landing, for the comparison below), every cell's solve report gave the same model sizes, work, widths and layouts as before the landing:
+The table below is from ``make bench`` of the landing that added the benchmark, run on the project's 8-core machine beside one other build process (the same cells built by the code before the landing, for the comparison below). A build of every cell by the landing's code and one by the code before it gave equal solve reports (wall times and memory aside), LEFs and GDS.
 
 .. list-table::
    :header-rows: 1

@@ -42,8 +42,8 @@ itself: a layout that the model cannot express is missed by both.
 """
 import argparse
 import contextlib
-import json
 import itertools
+import json
 import os
 import sys
 import time
