@@ -30,3 +30,28 @@ def test_bad_group_fails(spec):
 
 def test_group_within_its_count():
     assert parse("0/1") == (0, 1) and parse("5/6") == (5, 6)
+
+
+def collected(*options, seed):
+    """Node ids that pytest collects from the test suite, in a process with the given hash seed."""
+    import os
+    import subprocess
+    import sys
+
+    from sedge import ROOT
+
+    result = subprocess.run([sys.executable, "-m", "pytest", "--collect-only", "-q", "-p", "no:cacheprovider",
+                             *options, "tests"], cwd=ROOT, capture_output=True, text=True,
+                            env={**os.environ, "PYTHONHASHSEED": str(seed)})
+    assert result.returncode == 0, result.stdout + result.stderr
+    return [line for line in result.stdout.splitlines() if "::" in line]
+
+
+@pytest.mark.seconds(20)
+def test_groups_of_the_suite_partition_it_across_processes():
+    # make test runs each group in a process of its own, with its own string hashing; the groups
+    # must still hold every test of the suite exactly once
+    whole = collected(seed=0)
+    groups = [collected("--group", f"{index}/6", seed=index + 1) for index in range(6)]
+    dealt = [node for group in groups for node in group]
+    assert sorted(dealt) == sorted(whole) and len(set(dealt)) == len(dealt) and all(groups)
