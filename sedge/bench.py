@@ -63,10 +63,15 @@ def read_report(path):
     return report
 
 
+def peak_of(report, peak_mb):
+    """The peak memory of a cell's build: the process's as its parent measured it (peak_mb), the
+    report's own figure otherwise; None for a report without one (a tap or filler)."""
+    return report.get("peak_memory_mb") if peak_mb is None else peak_mb
+
+
 def rows(report, process_s=None, peak_mb=None):
-    """The table's rows of one cell: its own objective first, then the other where it was solved.
-    peak_mb is the process's peak as its parent measured it, the report's own figure otherwise."""
-    peak = report.get("peak_memory_mb") if peak_mb is None else peak_mb
+    """The table's rows of one cell: its own objective first, then the other where it was solved."""
+    peak = peak_of(report, peak_mb)
     process = "-" if process_s is None else f"{process_s:.1f}"
     if "objectives" not in report:
         return [[report["cell"], "-", str(report["sites"]), "-", "-", "-", "-", "-", "-", "-", "-", process,
@@ -113,7 +118,7 @@ def targets(entries):
             limit = WALL_TARGETS_S[name]
             found.append(f"target: {name} under {limit:.0f} s of wall time: {wall:.1f} s, "
                          f"{'met' if wall < limit else 'missed'}")
-    peaks = [(report.get("peak_memory_mb") if peak_mb is None else peak_mb, report["cell"]) for report, _, peak_mb in entries]
+    peaks = [(peak_of(report, peak_mb), report["cell"]) for report, _, peak_mb in entries]
     peaks = [item for item in peaks if item[0] is not None]
     if peaks:
         peak, name = max(peaks)
