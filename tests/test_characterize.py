@@ -398,6 +398,13 @@ def test_simulation_error_fails(tmp_path):
         run(deck, tmp_path, models(typical(), root=pdk())[2])
 
 
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    (tmp_path / "bin").mkdir()
+    monkeypatch.setenv("PATH", str(tmp_path / "bin"))
+    with pytest.raises(SpiceError, match="ngspice is not on PATH"):
+        run("* nothing\n.end\n", tmp_path / "deck", tmp_path / "psp103.osdi")
+
+
 def test_measurement_that_never_printed_fails(tmp_path):
     library, section, osdi = models(typical(), root=pdk())
     deck = Deck(load_cell(INVERTER), typical(), CASES / f"{INVERTER}.spice", library, section)

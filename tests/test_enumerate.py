@@ -1,7 +1,7 @@
 """The enumerator: its placement list and costs against the placement model, its search on tiny
-models whose optimum is counted out in the test, HiGHS's proof of a claimed optimum with weights as
-large as the XOR's, the choice of method by size, the node limits of both methods, its levels, and
-its optimum of three library cells against the solver's."""
+models whose optimum is counted out in the test, its narrowing of a maximum, HiGHS's proof of a
+claimed optimum with weights as large as the XOR's, the choice of method by size, the node limits
+of both methods, its levels, and its optimum of three library cells against the solver's."""
 import itertools
 from dataclasses import dataclass
 
@@ -149,6 +149,41 @@ def test_a_model_it_cannot_read_fails():
     model.Add(z != 3)
     with pytest.raises(EnumerationError, match="not one interval"):
         Table(model.Proto())
+
+
+def maximum_model(reverse=False):
+    """t = max(x + 1, y) with x in 2..9, y in 4..6 and t in 0..7."""
+    model = cp_model.CpModel()
+    x, y, t = model.NewIntVar(2, 9, "x"), model.NewIntVar(4, 6, "y"), model.NewIntVar(0, 7, "t")
+    expressions = [x + 1, y]
+    model.AddMaxEquality(t, expressions[::-1] if reverse else expressions)
+    return model, x.Index(), y.Index(), t.Index()
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_a_maximum_narrows_its_target_and_expressions_in_both_orders(reverse):
+    # The target is at least y's least, 4, over x + 1's 3, and at most the greater most, 10,
+    # which its own 7 undercuts. Each expression is then at most 7, so x falls to 6.
+    model, x, y, t = maximum_model(reverse)
+    search = Search(Table(model.Proto()), [], 100)
+    assert search.propagate(list(range(len(search.low))))
+    assert [(search.low[index], search.high[index]) for index in (t, x, y)] == [(4, 7), (2, 6), (4, 6)]
+
+
+def test_a_scaled_maximum_target_fails():
+    model, _, _, _ = maximum_model()
+    model.Proto().constraints[0].lin_max.target.coeffs[0] = 2
+    with pytest.raises(EnumerationError, match="a maximum whose target is scaled is not read"):
+        Search(Table(model.Proto()), [], 100).run()
+
+
+def test_a_maximum_target_of_two_variables_fails():
+    model, x, _, _ = maximum_model()
+    target = model.Proto().constraints[0].lin_max.target
+    target.vars.append(x)
+    target.coeffs.append(1)
+    with pytest.raises(EnumerationError, match="target is not one variable"):
+        Search(Table(model.Proto()), [], 100).run()
 
 
 # levels
