@@ -241,7 +241,55 @@ def test_strap_nets_must_be_signal_nets(template):
                 Router(cell, place(cell), template, stage=stage, weights=even(cell))
 
 
+# pins
+
+def pinned_pair(template, index):
+    """The two inverters with B three columns right of A and Z's NMOS and PMOS strips on either
+    side of B's gate, routed with A's trunk on track 4, its pin on the given Metal2 track, and Z's
+    trunk on track 5 with the lowest PMOS bar; None where that does not route."""
+    cell = load_cell("two_inv", CASES)
+    placement = Placement({"MN0": 0, "MP0": 0, "MN1": 3, "MP1": 3},
+                          {"MN0": False, "MP0": False, "MN1": True, "MP1": False}, 4, 0, 0.0)
+    router = Router(cell, placement, template, least_sites(cell, placement, template))
+    g, model = router.g, router.model
+    least_area = router.least_area
+
+    def pinned():
+        least_area()
+        trunk, = [segment for segment in router.segments if segment.net == "A"]
+        model.Add(trunk.tracks[4] == 1)
+        model.Add(router.pins["A"] == g.metal2_offset + g.metal2_pitch * index)
+        strip, = [terminal for terminal in router.terminals if terminal.net == "Z" and terminal.kind == "p"]
+        options = [option for option in router.place_options(strip) if option.track == 5]
+        lowest = min(option.shapes[0].y_lo for option in options)
+        model.Add(sum(option.literal for option in options if option.shapes[0].y_lo == lowest) == 1)
+
+    router.least_area = pinned
+    return router.solve(ROUTE_LIMIT)[0]
+
+
+def test_pin_pad_keeps_clear_of_metal_past_the_trunk_places(template):
+    # Z's PMOS bar starts 0.18 um above A's trunk on track 4, so the trunk may pass it, but A's
+    # pin pad is 0.21 um tall and comes within 0.155 um. The pin may sit on any Metal2 track, so
+    # its trunk runs out past the columns that A itself reaches.
+    check_spacing(pinned_pair(template, 3), template)
+    # a pad over Z's PMOS bar, and one whose trunk runs into Z's NMOS bar a column further on
+    assert pinned_pair(template, 4) is None
+    assert pinned_pair(template, 5) is None
+
+
 # cases that stopped the build before
+
+@pytest.mark.seconds(12)
+def test_and4_builds(template):
+    # its pin pad of A came 0.155 um from the bar of s3, past the reach of A's trunk places, and
+    # the spacing check after the solve stopped the build
+    cell = load_cell("and4", CASES)
+    _, routed, _ = synthesise(cell, template, "area")
+    check_spacing(routed, template)
+    check_area(routed, cell, template)
+    assert (routed.sites, routed.stage) == (8, "plain")
+
 
 @pytest.mark.seconds(51)
 def test_chain_objective_equals_evaluated_cost(template):

@@ -251,7 +251,11 @@ class Conflicts:
             xs.append(point[2])
         for centre, _ in segment.pads:
             if isinstance(centre, int):
-                xs.extend((centre + self.shift - self.slack, centre + self.shift))
+                low = high = centre
+            else:
+                # a pin may take any Metal2 track of the cell, and its trunk runs out to the pad
+                low, high = self.margin["m1"] + g.pad[0] // 2, self.width - self.margin["m1"] - g.pad[0] // 2
+            xs.extend((low + self.shift - self.slack, high + self.shift))
         segment.first = min(max(positions) for positions in sure)[:2]
         segment.last = max(min(positions) for positions in sure)[:2]
         extent = g.metal2_pitch + g.pad[0]
