@@ -14,7 +14,7 @@ from sedge import cost as costs
 from sedge import draw, lef
 from sedge.cdl import CellError, load_cell
 from sedge.logic import check_function, check_paths
-from sedge.place import OBJECTIVES, Placement, SolveError, mirrored, place
+from sedge.place import OBJECTIVES, Placement, SolveError, mirrored, place, unshared
 from sedge.route import (EXTRA_SITES, ROUTE_LIMIT, STAGES, Geometry, Routed, Router, Shape, least_sites,
                          placement_terms, spacing)
 from sedge.rules import RuleError
@@ -29,7 +29,9 @@ ROUNDS = 20
 
 def synthesise(cell, template, objective="area", weights=None, rounds=ROUNDS, bound=None):
     """Place and route. Placements are listed in the order of their placement cost, each excluded
-    with its mirror image once listed, and taken level by level. A level is the placements whose
+    with every flip of its unshared devices (its class) and the mirror image of that class once
+    listed, and taken level by level. The routing model of a placement offers both orders of each
+    unshared device, so a round counts an arrangement and not one of its flips. A level is the placements whose
     first placement term is equal: one column count at one width for "area", one energy estimate
     over the widths up to the bound for "energy". The plain and spread stages of every placement
     of a level run before any Metal2 model of it is built. The first placement that routes is
@@ -46,8 +48,8 @@ def synthesise(cell, template, objective="area", weights=None, rounds=ROUNDS, bo
     placements than the rounds left, and none of those that the rounds allow routes in Metal1, no
     Metal2 model is built and SolveError names the level and its count.
 
-    Returns the placement, the routed cell and the record of every placement tried, with the
-    routing stages that it went through."""
+    Returns the placement with the flips that routed, the routed cell and the record of every
+    placement tried, with its unshared devices and the routing stages that it went through."""
     if objective not in OBJECTIVES:
         raise SolveError(f"{cell.name}: objective {objective!r} is not one of {', '.join(OBJECTIVES)}")
     geometry = Geometry(template)
@@ -79,6 +81,8 @@ def synthesise(cell, template, objective="area", weights=None, rounds=ROUNDS, bo
                                         "route_solve_s": round(router.solve_s, 3),
                                         "routed": routed is not None})
                 if routed is not None:
+                    tried["stages"][-1]["orders"] = {name: "other" if flipped != placement.flips[name] else "listed"
+                                                     for name, flipped in sorted(routed.flips.items())}
                     found.append((placement, routed, stage))
                     break
         return found
@@ -132,6 +136,7 @@ def synthesise(cell, template, objective="area", weights=None, rounds=ROUNDS, bo
             taken = []
             for placement, wall, widths in level[:left]:
                 entry = {"level": key, "columns": placement.count, "placement": [list(item) for item in placement.key()],
+                         "unshared": unshared(cell, placement.columns),
                          "place_objective": list(placement.objective),
                          "place_model": placement.size, "place_work": round(placement.work, 4),
                          "place_wall_s": round(wall, 3), "place_solve_s": round(placement.solve_s, 3),
@@ -161,7 +166,7 @@ def synthesise(cell, template, objective="area", weights=None, rounds=ROUNDS, bo
                           [sites] if least_sites(cell, placement, template) <= sites else None,
                           lambda key, sites=sites: f"{key} columns at {sites} sites")
             if best is not None:
-                return best[0], best[1], record
+                return as_routed(best[0], best[1]), best[1], record
         raise SolveError(f"{cell.name}: no placement routes within {EXTRA_SITES} sites of the narrowest "
                          f"({narrowest}), trying {rounds} placements at each width")
     bound = narrowest + 1 if bound is None else bound
@@ -173,7 +178,7 @@ def synthesise(cell, template, objective="area", weights=None, rounds=ROUNDS, bo
     if best is None:
         raise SolveError(f"{cell.name}: no placement of the energy objective routes within {bound} sites, "
                          f"trying {rounds} placements")
-    return best[0], best[1], record
+    return as_routed(best[0], best[1]), best[1], record
 
 
 def kept(routed):
@@ -205,10 +210,17 @@ def width_bound(name, template, limits=LIMITS):
 
 
 def exclusions(cell, placement):
-    """The keys that exclude a placement and its mirror image, in a fixed order. The placement
-    model's search follows the order of its exclusions, so an order that followed Python's string
-    hashing (a set) would change the placements tried from one process to the next."""
-    return list(dict.fromkeys((placement.key(), mirrored(cell, placement).key())))
+    """The keys that exclude a placement's class and the mirror image of that class, in a fixed
+    order. A class is the placement with every flip of its unshared devices, which its routing
+    model offers. The placement model's search follows the order of its exclusions, so an order that
+    followed Python's string hashing (a set) would change the placements tried from one process to
+    the next."""
+    return list(dict.fromkeys((placement.class_key(cell), mirrored(cell, placement).class_key(cell))))
+
+
+def as_routed(placement, routed):
+    """The placement with the flips that its routing chose for its unshared devices."""
+    return dataclasses.replace(placement, flips={**placement.flips, **routed.flips})
 
 
 def check_cost(routed, cell, weights, geometry):

@@ -7,8 +7,10 @@ columns only between used ones, the lesser rank in the first column of a mirror 
 for the nets crossing each column boundary), and each gets the placement cost that sedge.place
 minimises, computed here from its columns and flips. The placements are walked as the build
 walks them: level by level (a level is the placements of one first placement term) in cost
-order, a placement whose mirror image was already taken being left out, the Metal1-and-poly
-stages of a level before any Metal2 model, until a level holds a routable placement. The first
+order, one placement of each class (its columns and the flips of the devices that share a strip,
+since the routing model offers both orders of an unshared device), a placement whose class or its
+mirror image was already taken being left out, the Metal1-and-poly stages of a level before any
+Metal2 model, until a level holds a routable placement. The first
 placement cost of that level that routes is routed whole, and its least routed cost is the
 optimum.
 
@@ -896,10 +898,10 @@ def describe_placement(key):
 
 
 def choices(router, cell):
-    """The literals of the routing model's choices, net by net in the cell's net order: each net's
-    trunk arrangements and tracks, its strips' and gate contacts' options, its pin and its jogs.
-    The model's other variables (positions, and literals that follow them) are left to the
-    integer program of each complete choice."""
+    """The literals of the routing model's choices: the order of each unshared device first, then
+    net by net in the cell's net order each net's trunk arrangements and tracks, its strips' and
+    gate contacts' options, its pin and its jogs. The model's other variables (positions, and
+    literals that follow them) are left to the integer program of each complete choice."""
     by_net = {net: [] for net in cell.nets()}
     for option in router.options:
         by_net[option.net].append(option.literal.Index())
@@ -911,7 +913,8 @@ def choices(router, cell):
     for jog in router.jogs:
         by_net[jog.net].append(jog.active.Index())
         by_net[jog.net].extend(literal.Index() for literal in jog.pairs.values())
-    return list(dict.fromkeys(variable for net in cell.nets() for variable in by_net[net]))
+    orders = [literal.Index() for literal in router.orders.values()]
+    return list(dict.fromkeys(orders + [variable for net in cell.nets() for variable in by_net[net]]))
 
 
 # the enumeration
@@ -1059,8 +1062,9 @@ class Enumeration:
     def walk(self, objective, widths_of, describe, max_count=None):
         """The build's search: levels (placements of one first placement term) in cost order,
         each with the Metal1-and-poly stages of every placement before any Metal2 model, within
-        the build's count of rounds. A placement whose mirror image was taken is left out, as the
-        build's cuts leave it out. The best result, or None."""
+        the build's count of rounds. One placement of each class (columns and the flips of the
+        devices that share a strip) is listed, and a placement whose class or its mirror image was
+        taken is left out, as the build's cuts leave it out. The best result, or None."""
         metal2 = bool(self.cell.source.get("metal2"))
         tried, left = set(), self.rounds
         # levels come in cost order, so a level is a run of equal first terms; each is listed
@@ -1070,9 +1074,9 @@ class Enumeration:
             placements = [placement for _, group in run for placement in group]
             listed = []
             for placement in placements:
-                if placement.key() in tried:
+                if placement.class_key(self.cell) in tried:
                     continue
-                tried.update((placement.key(), mirrored(self.cell, placement).key()))
+                tried.update((placement.class_key(self.cell), mirrored(self.cell, placement).class_key(self.cell)))
                 listed.append(placement)
             fitting = [(placement, widths_of(placement)) for placement in listed]
             fitting = [(placement, widths) for placement, widths in fitting if widths]

@@ -52,6 +52,14 @@ class Placement:
     def key(self):
         return tuple(sorted((name, self.columns[name], self.flips[name]) for name in self.columns))
 
+    def class_key(self, cell):
+        """The key of the placement's class: every device's column, and the flips of the devices
+        that share a strip. An unshared device's flip stands as None, since the routing model
+        offers both of its orders."""
+        alone = set(unshared(cell, self.columns))
+        return tuple(sorted((name, self.columns[name], None if name in alone else self.flips[name])
+                            for name in self.columns))
+
     def left(self, device):
         return device.source if self.flips[device.name] else device.drain
 
@@ -314,6 +322,16 @@ def interchangeable(devices):
     return list(classes.values())
 
 
+def unshared(cell: Cell, columns):
+    """Devices, in schematic order, with no device of their own row in the column on either side:
+    their neighbours stand across a diffusion break or at the cell edge, so they share no strip
+    and their flip only exchanges the nets of their own two strips."""
+    taken = {(device.kind, columns[device.name]) for device in cell.devices}
+    return [device.name for device in cell.devices
+            if (device.kind, columns[device.name] - 1) not in taken
+            and (device.kind, columns[device.name] + 1) not in taken]
+
+
 def mirrored(cell: Cell, placement: Placement):
     """The placement read from the right, which routes exactly as the placement does because the
     Metal2 grid is symmetric in a whole-site cell. Interchangeable devices are put back in
@@ -328,6 +346,20 @@ def mirrored(cell: Cell, placement: Placement):
     return Placement(columns, flips, placement.count, placement.objective, 0.0, placement.size)
 
 
+def mirror_partner(cell: Cell, placement: Placement, offered):
+    """Where the placement's class is its own mirror image, the offered device of least rank (then
+    schematic order) and the device that the mirror puts in its column; None otherwise."""
+    if not offered or mirrored(cell, placement).class_key(cell) != placement.class_key(cell):
+        return None
+    groups = interchangeable(cell.devices)
+    rank = {device.name: index for index, same in enumerate(groups) for device in same}
+    order = {device.name: index for index, device in enumerate(cell.devices)}
+    device = min(offered, key=lambda name: (rank[name], order[name]))
+    column = placement.count - 1 - placement.columns[device]
+    partner = next(other.name for other in groups[rank[device]] if placement.columns[other.name] == column)
+    return device, partner
+
+
 def _below(model, count, position):
     inside = model.NewBoolVar("")
     model.Add(count >= position + 1).OnlyEnforceIf(inside)
@@ -339,6 +371,8 @@ def _differs(model, column, value, flip, flipped):
     differs = model.NewBoolVar("")
     model.Add(column != value).OnlyEnforceIf(differs)
     model.Add(column == value).OnlyEnforceIf(differs.Not())
+    if flipped is None:
+        return [differs]
     return [differs, flip.Not() if flipped else flip]
 
 

@@ -20,10 +20,12 @@ def record(name):
 
 
 def test_inverter_confirmed():
-    # both of its routing models searched by the branch over choices
+    # One class in one column, both devices unshared: a single routing model, with MP0 in both
+    # orders and MN0 in its listed one (the column is its own mirror image), searched by the
+    # branch over choices. Listed flip by flip it was two models of 2,843 and 841 nodes.
     found = record("sedge_inv_1")
     assert found["result"] == "CONFIRMED" and found["stage"] == "plain"
-    assert [item["method"] for item in found["models"]] == ["branch", "branch"]
+    assert found["placements"] == 1 and [item["method"] for item in found["models"]] == ["branch"]
     assert all(0 < item["nodes"] <= 5000 for item in found["models"])
 
 

@@ -217,19 +217,18 @@ def stubbed(monkeypatch, template, name, results, bound=None):
 
 
 def test_the_cheapest_placement_cost_that_does_not_route_is_passed_over(monkeypatch, template):
-    # The inverter's least energy level holds its four placements in one column, two of them the
-    # mirror images of the other two, which are left out. Neither of the two routes here, at 3
-    # or 4 sites, so the next level, in two columns, is routed and its cheaper routed placement
-    # kept.
+    # The inverter's least energy level holds its four placements in one column, which are one
+    # class (the flips of its two unshared devices), so only the first is routed. It does not
+    # route here, at 3 or 4 sites, so the next level, in two columns, is routed: its four
+    # placements are one class too.
     enumeration, ordered, routed = stubbed(monkeypatch, template, "sedge_inv_1", {
-        (0, 0): None, (0, 1): None, (0, 2): (10, 3, 11), (0, 3): (10, 3, 11),
+        (0, 0): None, (0, 1): (10, 3, 11), (0, 2): (10, 3, 11), (0, 3): (10, 3, 11),
         (1, 0): (900, 4, 901), (1, 1): (800, 4, 805)}, bound=4)
     assert [len(placements) for _, placements in ordered] == [4, 4]
     assert ordered[0][0][1:] == (1, 1) and ordered[1][0][1:] == (2, 2)
     placement, drawn, _ = enumeration.run()
-    assert drawn.energy == 800 and placement.key() == ordered[1][1][1].key()
-    assert routed[:4] == [(0, 0), (0, 0), (0, 1), (0, 1)] and not {(0, 2), (0, 3)} & set(routed)
-    assert {(1, 0), (1, 1)} <= set(routed)
+    assert drawn.energy == 900 and placement.key() == ordered[1][1][0].key()
+    assert routed == [(0, 0), (0, 0), (1, 0)]
 
 
 @pytest.mark.parametrize("first, second", [((900, 4, 901), (800, 4, 805)), ((800, 4, 805), (900, 4, 901))])

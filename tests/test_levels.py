@@ -27,21 +27,25 @@ def stages_of(record):
 
 # Metal1 before Metal2 over a level
 
-@pytest.mark.seconds(50)
-def test_ao21_takes_metal1_where_its_level_holds_a_metal1_route(template):
-    # At 7 sites the AO21's 5-column level begins with 20 placements that route in no stage, and
-    # its 21st routes in the plain stage, the first of five of one placement cost. Straps are
-    # allowed on every net, and no Metal2 model is built.
+def class_of(entry):
+    """The class key of a placement of a build's record: its columns and the flips of the devices
+    that share a strip."""
+    alone = set(entry["unshared"])
+    return tuple((name, column, None if name in alone else flipped) for name, column, flipped in entry["placement"])
+
+
+@pytest.mark.seconds(25)
+def test_ao21_builds_at_seven_sites_within_the_rounds_in_metal1(template):
+    # Listed flip by flip, the first 20 placements of the 5-column level at 7 sites were five
+    # arrangements, each four times by the flips of the output inverter, and the build stopped
+    # there. Listed by class, the sixth placement routes in the plain stage.
     cell = load_cell("ao21", CASES)
-    placement, routed, record = synthesise(cell, template, "area", rounds=25)
+    placement, routed, record = synthesise(cell, template, "area")
     assert (routed.sites, placement.count) == (7, 5)
     assert routed.stage in ("plain", "spread")
     assert all(stage != "metal2" for _, _, stage, _ in stages_of(record))
-    level = [entry for entry in record if entry["level"] == 5 and entry["widths"]
-             and entry["widths"][0]["sites"] == 7]
-    assert len(level) == 25
-    assert not any(stage["routed"] for entry in level[:20] for stage in entry["widths"][0]["stages"])
-    assert level[20]["widths"][0]["stages"][-1]["routed"]
+    classes = [class_of(entry) for entry in record]
+    assert len(record) <= 20 and len(set(classes)) == len(classes)
 
 
 @pytest.mark.seconds(10)
@@ -71,41 +75,41 @@ def metal2_only(self, limit):
 
 
 def strap_then_metal1(self, limit):
-    """Routing replaced in the test: the first placement seen routes only with a strap, the third
+    """Routing replaced in the test: the first placement seen routes only with a strap, the second
     only in the plain stage, and no other routes."""
     from sedge.route import Routed
     CALLS.append((self.placement.key(), self.wanted, self.stage))
     seen = list(dict.fromkeys(key for key, _, _ in CALLS))
     index = seen.index(self.placement.key())
-    if (index, self.stage) in ((0, "metal2"), (2, "plain")):
+    if (index, self.stage) in ((0, "metal2"), (1, "plain")):
         return (Routed(self.cell.name, 0.005, 0, self.wanted, [], {}, {}, 2, 0.0, {}, 1, self.stage),
                 {"variables": 1, "constraints": 1}, 0.0)
     return None, {"variables": 1, "constraints": 1}, 0.0
 
 
-@pytest.mark.seconds(13)
+@pytest.mark.seconds(5)
 def test_a_strap_is_not_taken_where_the_level_routes_in_metal1(template, monkeypatch):
     # the multiplexer's first energy level: its first placement would route with a strap, its
-    # third in Metal1, and the build takes the third without building a Metal2 model
+    # second in Metal1, and the build takes the second without building a Metal2 model
     monkeypatch.setattr(Router, "solve", strap_then_metal1)
     CALLS[:] = []
     placement, routed, record = synthesise(load_cell("sedge_mux2_1"), template, "energy", bound=10)
     keys = list(dict.fromkeys(key for key, _, _ in CALLS))
-    assert routed.stage == "plain" and placement.key() == keys[2]
-    assert all(stage != "metal2" for _, _, stage in CALLS) and len(keys) == len(record) == 8
+    assert routed.stage == "plain" and placement.key() == keys[1]
+    assert all(stage != "metal2" for _, _, stage in CALLS) and len(keys) == len(record) == 2
 
 
-@pytest.mark.seconds(13)
+@pytest.mark.seconds(5)
 def test_every_metal1_model_of_a_level_comes_before_its_metal2_models(template, monkeypatch):
-    # the multiplexer's first energy level holds eight placements of one cost, each tried at 9
+    # the multiplexer's first energy level holds two arrangements of one cost, each tried at 9
     # and 10 sites
     monkeypatch.setattr(Router, "solve", metal2_only)
     CALLS[:] = []
     _, routed, record = synthesise(load_cell("sedge_mux2_1"), template, "energy", bound=10)
-    assert routed.stage == "metal2" and len(record) == 8
+    assert routed.stage == "metal2" and len(record) == 2
     stages = [stage for _, _, stage in CALLS]
-    assert stages == ["plain", "spread"] * 16 + ["metal2"] * 16
-    assert len({key for key, _, _ in CALLS}) == 8
+    assert stages == ["plain", "spread"] * 4 + ["metal2"] * 4
+    assert len({key for key, _, _ in CALLS}) == 2
 
 
 # ties by constraints, and steps that prove
@@ -152,7 +156,8 @@ def feasible(cell, terms, key):
     built = placement_model(cell, terms)
     for name, column, flipped in key:
         built.model.Add(built.column[name] == column)
-        built.model.Add(built.flip[name] == int(flipped))
+        if flipped is not None:
+            built.model.Add(built.flip[name] == int(flipped))
     solver = cp_model.CpSolver()
     solver.parameters.num_workers = 1
     status = solver.Solve(built.model)

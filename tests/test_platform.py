@@ -148,7 +148,9 @@ def test_missing_track_layer_fails(generated):
 
 def test_pin_without_a_pad_fails(generated):
     # the inverter's input pad cut to one wire width
-    text = LEF.read_text().replace("RECT 0.575 1.155 0.865 1.365 ;", "RECT 0.575 1.180 0.865 1.340 ;", 1)
+    pad = "RECT 0.575 1.575 0.865 1.785 ;"
+    assert pad in LEF.read_text()
+    text = LEF.read_text().replace(pad, "RECT 0.575 1.600 0.865 1.760 ;", 1)
     with pytest.raises(PlatformError, match=r"sedge_inv_1/A \(Metal1\)"):
         platform.check_tracks((generated / "make_tracks.tcl").read_text(), text, load_template())
 

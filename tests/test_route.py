@@ -246,7 +246,8 @@ def test_strap_nets_must_be_signal_nets(template):
 def pinned_pair(template, index):
     """The two inverters with B three columns right of A and Z's NMOS and PMOS strips on either
     side of B's gate, routed with A's trunk on track 4, its pin on the given Metal2 track, and Z's
-    trunk on track 5 with the lowest PMOS bar; None where that does not route."""
+    trunk on track 5 with the lowest PMOS bar, every device in its listed order; None where that
+    does not route."""
     cell = load_cell("two_inv", CASES)
     placement = Placement({"MN0": 0, "MP0": 0, "MN1": 3, "MP1": 3},
                           {"MN0": False, "MP0": False, "MN1": True, "MP1": False}, 4, 0, 0.0)
@@ -256,10 +257,13 @@ def pinned_pair(template, index):
 
     def pinned():
         least_area()
+        for literal in router.orders.values():
+            model.Add(literal == 0)
         trunk, = [segment for segment in router.segments if segment.net == "A"]
         model.Add(trunk.tracks[4] == 1)
         model.Add(router.pins["A"] == g.metal2_offset + g.metal2_pitch * index)
-        strip, = [terminal for terminal in router.terminals if terminal.net == "Z" and terminal.kind == "p"]
+        strip, = [terminal for terminal in router.terminals
+                  if terminal.net == "Z" and terminal.kind == "p" and terminal.when == ("MP1", False)]
         options = [option for option in router.place_options(strip) if option.track == 5]
         lowest = min(option.shapes[0].y_lo for option in options)
         model.Add(sum(option.literal for option in options if option.shapes[0].y_lo == lowest) == 1)
@@ -309,13 +313,22 @@ def test_identical_fingers_place_within_the_limit(template):
     assert routed is not None and routed.sites == 10
 
 
-def test_rounds_limit_stops(template):
-    # the inverter's first placement cost holds two placements, a single column and its flip
+def routes_every_model(self, limit):
+    """Routing replaced in the test: every model routes, at one cost."""
+    return (Routed(self.cell.name, 0.005, 0, self.wanted, [], {}, {}, 2, 0.0, {}, 1, self.stage),
+            {"variables": 1, "constraints": 1}, 0.0)
+
+
+def test_rounds_limit_stops(template, monkeypatch):
     with pytest.raises(SolveError, match="no placement routes"):
         synthesise(load_cell("sedge_inv_1"), template, rounds=0)
+    assert synthesise(load_cell("sedge_inv_1"), template, rounds=1)[1].sites == 3
+    # the multiplexer's first energy level holds two arrangements of one placement cost
+    monkeypatch.setattr(Router, "solve", routes_every_model)
+    cell = load_cell("sedge_mux2_1")
     with pytest.raises(SolveError, match="rounds end inside the placement cost"):
-        synthesise(load_cell("sedge_inv_1"), template, rounds=1)
-    assert synthesise(load_cell("sedge_inv_1"), template, rounds=2)[1].sites == 3
+        synthesise(cell, template, "energy", rounds=1, bound=10)
+    assert len(synthesise(cell, template, "energy", rounds=2, bound=10)[2]) == 2
 
 
 # the library cells keep their widths
@@ -354,16 +367,15 @@ def test_solve_report(built):
 
 def test_multiplexer_report(built):
     # The transmission-gate multiplexer's energy solve within its 10-site goal: the first level
-    # holds eight placements of one cost, every one proved unroutable at 9 and 10 sites in the
-    # plain and spread stages before any Metal2 model; in the Metal2 stage the fifth routes at
-    # 10 on straps of the nets that its source allows, and the three after it are routed too and
-    # do not route.
+    # holds two arrangements of one cost, both proved unroutable at 9 and 10 sites in the plain
+    # and spread stages before any Metal2 model; in the Metal2 stage the first does not route
+    # and the second routes at 10 on straps of the nets that its source allows.
     report = json.loads((built / "solve" / "sedge_mux2_1.json").read_text())
     assert report["objective"] == "energy" and report["sites"] == 10 and report["stage"] == "metal2"
     rounds = report["rounds"]
-    assert [[tried["sites"] for tried in item["widths"]] for item in rounds] == [[9, 10]] * 8
+    assert [[tried["sites"] for tried in item["widths"]] for item in rounds] == [[9, 10]] * 2
     routed = [[tried["stages"][-1]["routed"] for tried in item["widths"]] for item in rounds]
-    assert routed == [[False, False]] * 4 + [[False, True]] + [[False, False]] * 3
+    assert routed == [[False, False], [False, True]]
     assert all(item["place_objective"] == rounds[0]["place_objective"] for item in rounds)
     for item in rounds:
         for tried in item["widths"]:
@@ -431,3 +443,4 @@ def test_wire_length_counts_metal2_and_refuses_a_bad_wire(geometry):
     wide = Shape("m1", "X", 200, 201 + g.wire, 100, 300, (), "bar")
     with pytest.raises(ValueError, match="not a wire"):
         wire_length(flat([wide]), g.wire)
+

@@ -81,7 +81,8 @@ class Conflicts:
         for index, (shape, option) in enumerate(placed):
             for other, other_option in placed[index + 1:bisect.bisect_right(starts, shape.x_hi + reach)]:
                 if option is not None and other_option is not None and (option is other_option or (
-                        option.place is not None and option.place is other_option.place)):
+                        option.place is not None and option.place is other_option.place)
+                        or self.exclusive(option, other_option)):
                     continue
                 apart = self.spacing(shape, other)
                 if apart is None or self.joined(shape, option, other, other_option):
@@ -244,7 +245,16 @@ class Conflicts:
         for place in segment.covers:
             if id(place) in optional:
                 runs.setdefault(self.joinable[place[1]][0], []).extend(spans[id(place)])
-        sure = [positions for key, positions in spans.items() if key not in optional] + list(runs.values())
+        # and one that covers a net's strips in both orders of a device reaches one of the two
+        orders = {}
+        for place in segment.covers:
+            if isinstance(place, Terminal) and place.when is not None and place is not segment.implied:
+                optional.add(id(place))
+                orders.setdefault((place.when[0], place.net), {})[place.when[1]] = spans[id(place)]
+        either = [found[False] + found[True] for found in orders.values() if len(found) == 2]
+        sure = [positions for key, positions in spans.items() if key not in optional] + list(runs.values()) + either
+        if not sure:
+            raise SolveError(f"{self.cell.name}: a trunk of {segment.net} reaches no place in every order")
         if segment.reaches is not None:
             point = (segment.reaches, 0, self.nominal[segment.reaches])
             sure.append([point])

@@ -42,6 +42,7 @@ class Routed:
     size: dict = field(default_factory=dict)
     energy: int = 0       # the energy part of the objective, in weight units (sedge.weights)
     stage: str = ""       # the routing stage whose model gave the solution
+    flips: dict = field(default_factory=dict)   # routed flip of each unshared device whose order was offered
 
 
 class Geometry:

@@ -26,6 +26,7 @@ class Segment:
     hull: tuple = (0, 0)
     pin: object = None
     reaches: int | None = None    # anchor that the trunk surely reaches, toward its jog
+    implied: object = None        # the split strip, held wherever the arrangement is chosen
     pads: list = field(default_factory=list)   # (x, literal) of Via1 pads taller than the trunk
 
 
@@ -152,14 +153,73 @@ class Choices:
         return found
 
     def needs_trunk(self, net):
-        places = len(self.net_terminals(net)) + len(self.gate_columns.get(net, []))
+        # the two strips that hold a net in the two orders of one device are one place
+        strips = {terminal.when[0] if terminal.when else id(terminal) for terminal in self.net_terminals(net)}
+        places = len(strips) + len(self.gate_columns.get(net, []))
         return places > 1 or net in self.cell.ports
 
-    def add_exactly_one(self, options):
+    def add_exactly_one(self, options, terminal=None):
         for option in options:
             option.literal = self.model.NewBoolVar("")
             self.options.append(option)
-        self.model.AddExactlyOne(option.literal for option in options)
+        if terminal is not None:
+            self.places[id(terminal)] = options
+        if terminal is None or terminal.when is None:
+            self.model.AddExactlyOne(option.literal for option in options)
+        else:
+            self.hold(sum(option.literal for option in options), terminal)
+
+    # the orders of unshared devices
+
+    def present(self, terminal):
+        """The literal under which a strip holds its terminal's net, or None where it always does."""
+        if terminal is None or terminal.when is None:
+            return None
+        name, other = terminal.when
+        return self.orders[name] if other else self.orders[name].Not()
+
+    def hold(self, used, terminal):
+        """One choice of a place: used is 1 where the strip holds the terminal's net, else 0."""
+        if terminal is None or terminal.when is None:
+            self.model.Add(used == 1)
+            return
+        name, other = terminal.when
+        if other:
+            self.model.Add(used == self.orders[name])
+        else:
+            self.model.Add(used + self.orders[name] == 1)
+
+    def one_net_a_strip(self):
+        """Exactly one contact choice on each strip of an offered device, whichever net it holds.
+        The order literals imply this already; stated, it makes a group for the enumerator's bound."""
+        by_strip = {}
+        for terminal in self.terminals:
+            if terminal.when is not None and id(terminal) in self.places:
+                by_strip.setdefault((terminal.when[0], terminal.x), []).extend(self.places[id(terminal)])
+        for options in by_strip.values():
+            self.model.AddExactlyOne(option.literal for option in options)
+
+    def mirror_image(self):
+        """Where the placement's class is its own mirror image, the model would hold each layout and
+        its mirror image; it keeps at least one of the two. The offered device of least rank keeps
+        its listed order where the mirror leaves it in its column. Where the mirror moves it to the
+        column of an interchangeable partner, it takes its other order only where the partner's
+        order comes, in the mirror image, to its listed one."""
+        if self.mirror is None:
+            return
+        device, partner = self.mirror
+        if device == partner:
+            self.model.Add(self.orders[device] == 0)
+        elif self.placement.flips[device] == self.placement.flips[partner]:
+            self.model.AddImplication(self.orders[device], self.orders[partner].Not())
+        else:
+            self.model.AddImplication(self.orders[device], self.orders[partner])
+
+    def exclusive(self, option, other):
+        """Choices of strips that hold their nets in opposite orders of one device."""
+        one, two = option.place, other.place
+        return (isinstance(one, Terminal) and isinstance(two, Terminal) and one.when is not None
+                and two.when is not None and one.when[0] == two.when[0] and one.when[1] != two.when[1])
 
     def trunks(self, net):
         model = self.model
@@ -193,6 +253,10 @@ class Choices:
             for segment in parts:
                 self.segment(segment, topology)
             if isinstance(split, Terminal):
+                if split.when is not None:
+                    model.AddImplication(topology, self.present(split))
+                    for segment in parts:
+                        segment.implied = split
                 self.link(net, parts, split)
             elif split is not None and split[0] == "strap":
                 self.strap(net, parts, split[1], topology)
@@ -367,8 +431,9 @@ class Choices:
                 options = self.place_options(place)
                 seen[id(options)] = (place, options)
                 if isinstance(place, Terminal):
-                    model.Add(segment.left <= self.at(place.ref, place.x)).OnlyEnforceIf(segment.active)
-                    model.Add(segment.right >= self.at(place.ref, place.x)).OnlyEnforceIf(segment.active)
+                    enforce = [segment.active] + [literal for literal in [self.present(place)] if literal is not None]
+                    model.Add(segment.left <= self.at(place.ref, place.x)).OnlyEnforceIf(enforce)
+                    model.Add(segment.right >= self.at(place.ref, place.x)).OnlyEnforceIf(enforce)
                 else:
                     for option in options:
                         model.Add(segment.left <= self.at(option.ref, option.x)).OnlyEnforceIf([option.literal, segment.active])
@@ -385,7 +450,7 @@ class Choices:
                 model.Add(used + sum(jumpers) >= 1)
                 runs.setdefault(run, []).append(used)
             else:
-                model.Add(used == 1)
+                self.hold(used, place if isinstance(place, Terminal) else None)
         # a jumpered run still needs one contact
         for uses in runs.values():
             model.Add(sum(uses) >= 1)

@@ -5,11 +5,11 @@ import time
 from ortools.sat.python import cp_model
 
 from sedge.cdl import Cell
-from sedge.place import Placement, SolveError, model_size, run_solver
+from sedge.place import Placement, SolveError, mirror_partner, model_size, run_solver, unshared
 from sedge.route.conflicts import Conflicts
 from sedge.route.geometry import Geometry, Routed, Shape
 from sedge.route.options import Choices
-from sedge.route.strips import diffusion, diffusion_regions, gate_lines, strip_options
+from sedge.route.strips import both_orders, diffusion, diffusion_regions, gate_lines, strip_options
 from sedge.template import Template
 from sedge.weights import Weights, counted_run, make_weights
 
@@ -47,6 +47,13 @@ class Router(Choices, Conflicts):
         poly, self.gate_columns, self.spans = gate_lines(cell, placement, g, self.x)
         self.fixed = activ + poly
         self.model = cp_model.CpModel()
+        # both orders of each unshared device's strip nets, the other one where its literal is true
+        devices = {device.name: device for device in cell.devices}
+        self.offered = [name for name in unshared(cell, placement.columns)
+                        if devices[name].drain != devices[name].source]
+        self.orders = {name: self.model.NewBoolVar(f"order_{name}") for name in self.offered}
+        self.terminals = both_orders(cell, placement, g, self.x, self.terminals, self.offered)
+        self.mirror = mirror_partner(cell, placement, self.offered)
         # wall times of building the model and of solving and extracting it, set by solve()
         self.build_s = self.solve_s = 0.0
         self.options = []
@@ -78,15 +85,17 @@ class Router(Choices, Conflicts):
         if self.weights is None:
             self.weights = make_weights(self.cell, g.unit)
         self.columns()
+        self.mirror_image()
         for terminal in self.terminals:
             if terminal.rail:
-                self.add_exactly_one(strip_options(g, terminal, [None]))
+                self.add_exactly_one(strip_options(g, terminal, [None]), terminal)
         for net in self.signal_nets():
             if self.needs_trunk(net):
                 self.trunks(net)
             else:
-                terminal, = self.net_terminals(net)
-                self.add_exactly_one(strip_options(g, terminal, [None]))
+                for terminal in self.net_terminals(net):
+                    self.add_exactly_one(strip_options(g, terminal, [None]), terminal)
+        self.one_net_a_strip()
         self.forbid_outside()
         self.conflicts()
         self.least_area()
@@ -200,8 +209,9 @@ class Router(Choices, Conflicts):
                 low, high = sorted((g.tracks[one], g.tracks[two]))
                 x = value(jog.x)
                 shapes.append(Shape("m1", jog.net, x - g.wire // 2, x + g.wire // 2, low - g.wire // 2, high + g.wire // 2, (), "link"))
+        flips = {name: self.placement.flips[name] != boolean(literal) for name, literal in self.orders.items()}
         return Routed(self.cell.name, g.unit, self.width, self.sites, shapes, trunks, pins, objective, work, size, energy,
-                      self.stage)
+                      self.stage, flips)
 
 
 def least_sites(cell: Cell, placement: Placement, template: Template):

@@ -1,6 +1,6 @@
 """Routing, step two: the cell's diffusion and gate lines at a placement, the contact choices of
 each diffusion strip, and the placement model's terms that follow from them."""
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from sedge.cdl import Cell
 from sedge.place import Placement, PlacementTerms, SolveError
@@ -81,6 +81,9 @@ class Terminal:
     ref: int            # anchor that the strip follows
     width: int          # narrowest finger on the strip
     rail: bool
+    # (device, other) where the strip holds this net only in one order of an unshared device:
+    # the listed order where other is False, the other order where it is True
+    when: tuple | None = None
 
 
 def diffusion(cell: Cell, placement: Placement, g: Geometry, x):
@@ -119,6 +122,29 @@ def diffusion(cell: Cell, placement: Placement, g: Geometry, x):
                 raise SolveError(f"{cell.name}: {net} reaches the wrong diffusion row")
             terminals.append(Terminal(net, kind, side, ref, size, net in rails))
     return shapes, terminals
+
+
+def both_orders(cell: Cell, placement: Placement, g: Geometry, x, terminals, offered):
+    """The strips of each offered (unshared) device in both orders. Each of its two terminals holds
+    its listed net in the listed order only, and a copy of it holds the device's other net in the
+    other order."""
+    devices = {device.name: device for device in cell.devices}
+    rails = {cell.power, cell.ground}
+    found = []
+    for terminal in terminals:
+        owner = None
+        for name in offered:
+            device = devices[name]
+            k = placement.columns[name]
+            if device.kind == terminal.kind and terminal.x in (x[k] - g.half_pitch, x[k] + g.half_pitch):
+                owner = device
+        if owner is None:
+            found.append(terminal)
+            continue
+        other = owner.source if terminal.net == owner.drain else owner.drain
+        found.append(replace(terminal, when=(owner.name, False)))
+        found.append(replace(terminal, net=other, rail=other in rails, when=(owner.name, True)))
+    return found
 
 
 def diffusion_regions(cell: Cell, placement: Placement, g: Geometry):
