@@ -444,3 +444,12 @@ def test_wire_length_counts_metal2_and_refuses_a_bad_wire(geometry):
     with pytest.raises(ValueError, match="not a wire"):
         wire_length(flat([wide]), g.wire)
 
+
+@pytest.mark.parametrize("name", ["sedge_xor2_1", "sedge_mux2_1"])
+def test_no_pin_stands_on_the_metal2_track_of_a_strap(solved, name):
+    # a pin under its cell's own strap leaves the block's router no access point (DRT-0073)
+    _, _, routed = solved(name)
+    straps = [(shape.x_lo, shape.x_hi) for shape in routed.shapes if shape.role == "m2_strap"]
+    assert straps
+    for net, (x, _) in routed.pins.items():
+        assert not any(low <= x <= high for low, high in straps), net

@@ -129,6 +129,14 @@ class Conflicts:
 
         for literals in self.metal2_straps.values():
             model.AddAtMostOne(literals)
+        # A pin's Via1 landing under a strap has no Metal2 of its own for the block's router to
+        # reach it by, so no pin stands on a Metal2 track that holds a strap.
+        for index, literals in self.metal2_straps.items():
+            for track in self.pin_tracks.values():
+                below = model.NewBoolVar("")
+                for literal in literals:
+                    model.Add(track <= index - 1).OnlyEnforceIf([literal, below])
+                    model.Add(track >= index + 1).OnlyEnforceIf([literal, below.Not()])
 
         # jogs against the Metal1 beside their gap, other nets' trunks, and each other
         by_gap = {}

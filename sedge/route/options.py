@@ -460,6 +460,7 @@ class Choices:
         g, model = self.g, self.model
         half = g.pad[0] // 2
         index = model.NewIntVar(0, self.span // g.metal2_pitch, f"{net}_metal2")
+        self.pin_tracks[net] = index
         centre = model.NewIntVar(0, self.span, f"{net}_pin")
         model.Add(centre == g.metal2_offset + g.metal2_pitch * index)
         model.Add(centre - half >= self.margin["m1"])

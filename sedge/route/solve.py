@@ -73,6 +73,7 @@ class Router(Choices, Conflicts):
                              f"which are not signal nets of the cell")
         self.gate_net = {k: net for net, columns in self.gate_columns.items() for k in columns}
         self.pins = {}
+        self.pin_tracks = {}
         # the spacing test's results, by the fields of the two shapes that it reads
         self.spacings = {}
         self.margin = {"m1": g.m1_space // 2, "poly": g.poly_space // 2, "cont": 0,
