@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The findings of the first review of the plan, held before any design work, are R1 to R15, and those of the reviews of later changes to the plan are R16 to R24. The table holds those that the design has acted on. The cases of a second review, S1 to S3, were found by reading the plan and the specification, and none of them was simulated. S4 and S6 were found by routing the multiplexer in probe runs, S5 by the routed check of ``signoff run`` on the central-cells block with the multiplexer in it, and S7 by a probe enumerator that was not committed.
+The findings of the first review of the plan, held before any design work, are R1 to R15, and those of the reviews of later changes to the plan are R16 to R29. The table holds those that the design has acted on. The cases of a second review, S1 to S3, were found by reading the plan and the specification, and none of them was simulated. S4 and S6 were found by routing the multiplexer in probe runs, S5 by the routed check of ``signoff run`` on the central-cells block with the multiplexer in it, S7 by a probe enumerator that was not committed, S8 by building a textbook AND4 of the tests, and S9 by the block flow of the landing that added the flip classes.
 
 A finding is covered when the test or run in its row exists and runs in ``make test``. It is not covered yet when the part that its test needs is not built, and the rows of ``signoff/pending`` that stand for that part are named. An open finding has no agreed fix.
 
@@ -85,7 +85,7 @@ A finding is covered when the test or run in its row exists and runs in ``make t
      - With split trunks (217 choices a net) and contact counts (3^6 by 2^3), one placement of the XOR has about 1.3e20 routing candidates. An enumerator that routes only the solver's placement and its equals finds, after a cut, a cheaper placement that does not route as its placement optimum.
      - high
      - Exhaustive branch-and-bound over nets in a fixed order with the shared conflict table and a limit on search nodes, and placements taken level by level in cost order as the solver's cuts take them. The solver routes every placement of the level at which one routes, as the enumerator does (``synthesise`` in ``sedge.build``).
-     - ``make test`` runs the enumerator on ``sedge_inv_1``, ``sedge_tie_1`` and ``sedge_xor2_1``. ``tests/test_enumerate.py``: the inverter's cheapest placement made unroutable (its routing replaced in the test) passes to the next level and leaves out the mirror image there; the least of two routed placements of a level in both orders; one node past the limit fails.
+     - ``make test`` runs the enumerator on ``sedge_inv_1``, ``sedge_tie_1`` and ``sedge_xor2_1``. ``tests/test_enumerate.py``: the inverter's cheapest placement made unroutable (its routing replaced in the test) passes to the next level, whose four placements are one class routed once; the least of two routed placements of a level in both orders; one node past the limit fails.
      - covered. The node limit is now one for each routing model and each method (R21)
    * - R13. Relaxation alone rejects the tie cell.
      - ``sedge_tie_1``. HI and LO drive each other's keepers and no gate sits on a rail, so relaxation leaves both held while they drive gates.
@@ -115,8 +115,8 @@ A finding is covered when the test or run in its row exists and runs in ``make t
      - Every placement that the cut loop tries routed in Metal1 before any Metal2 model: the XOR visits up to 20 placements at 7 and 8 sites, each with up to five models. Tried placement by placement instead, the stages took a textbook AO21 (8 devices, straps allowed) to a Metal2 strap on its 9th placement, while its 10th placement of the same column count routed in Metal1 at the same width.
      - high
      - The Metal1-first order runs over one level only: one column count at one width for ``area``, one energy estimate over the widths up to the bound for ``energy``. The placements of a level are counted before any of them is routed. Where the rounds end before every placement of the level has failed in Metal1, no Metal2 model is built and the build stops with the cell, the level and its count. The build also stops where the rounds end inside the placement cost that routes first.
-     - ``tests/test_levels.py``: the AO21 of ``tests/cases/solver/ao21``, straps allowed, whose 5-column level at 7 sites begins with 20 placements that route in no stage, routes in the plain stage on the 21st with 25 rounds and no Metal2 model built; with routing replaced in the test, the multiplexer's first level, whose first placement routes only with a strap and third only in Metal1, takes the third and builds no Metal2 model; the bare transmission-gate pair stops with the message when its level holds one placement more than the rounds left and takes its strap when the level fits; with routing replaced in the test, every Metal1 model of the multiplexer's first level comes before its first Metal2 model. ``tests/test_enumerate.py``: the tie cell stops with three rounds and agrees with the enumerator at four. The solve reports of the XOR (one placement, six models) and the multiplexer.
-     - covered. In the placement order of this fix no placement before the AO21's Metal1 route routes with a strap either, so the real cell no longer shows a strap taken before a Metal1 route; the replaced routing stands in for it. With the build's 20 rounds the AO21's level holds more than 20 placements and its first Metal1 route is the 21st, so its area build stops; it is not a library cell
+     - ``tests/test_levels.py``: the AO21 of ``tests/cases/solver/ao21``, straps allowed, whose 5-column level at 7 sites, listed by class (R25), routes in the plain stage within the build's 20 rounds with no Metal2 model built; with routing replaced in the test, the multiplexer's first level, whose first placement routes only with a strap and second only in Metal1, takes the second and builds no Metal2 model; the bare transmission-gate pair stops with the message when its level holds one placement more than the rounds left and takes its strap when the level fits; with routing replaced in the test, every Metal1 model of the multiplexer's first level comes before its first Metal2 model. ``tests/test_enumerate.py``: the tie cell stops with three rounds and agrees with the enumerator at four. The solve reports of the XOR (one placement, six models) and the multiplexer.
+     - covered. In the placement order of this fix no placement before the AO21's Metal1 route routes with a strap either, so the real cell no longer shows a strap taken before a Metal1 route; the replaced routing stands in for it. Listed flip by flip, the AO21's first Metal1 route was the 21st placement of its level and its area build stopped on the rounds; listed by class it is the sixth
    * - R21. The enumerator's branch spends its budget before HiGHS starts.
      - The branch over choices gave up on the XOR's 7-site spread model at 20,000 nodes after 1,043 s, and HiGHS then proved the model in 12 s. The enumerator stage would take 17.6 minutes against its 5 minutes, and the run would pass 60 minutes. A bound of C - 1 on an objective of about 1.5e12 also lies inside HiGHS's tolerances.
      - high
@@ -141,6 +141,24 @@ A finding is covered when the test or run in its row exists and runs in ``make t
      - None in the enumerator. The manual states that it confirms the search within the router's model and not the model, and that the XOR's routing models are proved by HiGHS's branch and cut rather than by the project's own branch; its report names the method of every model.
      - not covered: a model that forbids a legal layout is found only by routing other topologies beside drawn cells, which no CI check does.
      - open
+   * - R25. Holding an unshared device unflipped charges the boundary count for the wrong strip.
+     - ``sedge_mux2_1`` at 7 columns: the transmission-gate pair in columns 0 and 1, a break, MN4 and MP4 in column 3, MN0 in 4, MP0 in 5, MN3 and MP3 in 6. MP4 held unflipped puts its VDD strap (2 tracks) at the boundary that four nets cross, beside the VSS strap of MN0's 0.55 um finger (2 tracks), so 8 tracks are needed against 7 and the arrangement is refused before routing. Flipped, X stands there and blocks one track. The reviewer counted 125 of the multiplexer's 4,608 arrangements up to 8 columns lost this way.
+     - medium
+     - The placement model keeps every flip, so the count is taken at the flip that it lists. The routing model offers both orders of each unshared device (no device of its row in the column on either side) under one literal, and the cut excludes the placement's class, its columns and the flips of its shared devices, with the mirror image of that class. The build and the enumerator list, cut and route by the same rule.
+     - ``tests/test_flips.py``: the arrangement is feasible in the placement model with MP4 flipped, with either flip of MN3, and infeasible with MP4 unflipped, and the enumerator lists it with MP4 flipped only. A placement of the AO21 whose listed flip of MP2 does not route at 7 sites routes in the other order, and its model with the order held at the listed flip is infeasible.
+     - covered
+   * - R26. A symmetric arrangement puts both mirror images in one routing model.
+     - ``sedge_inv_1``, one column with both devices unshared. With both orders of both devices offered, its one routing model holds four flip pairs, two of them mirror images of the other two at equal cost, and the enumerator's branch would need about twice its 3,684 nodes.
+     - medium
+     - Where a class is its own mirror image, the offered device of least rank (then schematic order) keeps its listed flip if the mirror leaves it in its column. If the mirror moves it to the column of an interchangeable device instead, it takes its other order only where that device's order comes to its listed one in the mirror image, so every layout or its mirror image stays in the model.
+     - The enumerator's record of ``make test``, which ``tests/enumerated.py`` checks: the inverter is one routing model, proved by the branch in 3,609 nodes (two models of 2,843 and 841 nodes, 3,684 in all, when listed flip by flip). ``tests/test_flips.py``: the inverter's model with MN0 in its other order is infeasible; the split inverter of ``tests/cases/solver/split_inv``, whose mirror trades two interchangeable NMOS fingers, allows exactly three of the four order pairs of the fingers, and its optimum is equal with and without the rule for equal and unequal listed flips.
+     - covered
+   * - R28. The mirror cut names a flip that the placement model never yields.
+     - ``mirrored()`` flips every device. With unshared devices held unflipped, the key of a placement's mirror image holds a flip that is never listed, so the cut excludes nothing, and in ``sedge_buf_2`` within 4 columns 6 of 28 arrangements would be listed twice.
+     - low
+     - The cut excludes a placement's class and the class of its mirror image, which is again a class (``exclusions`` of ``sedge.build``).
+     - ``tests/test_flips.py``: no two placements listed for ``sedge_buf_2`` within 4 columns, all of them, or for the first 30 of the AO21 share a class or a mirrored class, and the buffer's list equals the enumerator's. ``tests/test_levels.py``: the AO21 builds at 7 sites within the build's 20 rounds with no Metal2 model built, and no two of its listed placements share a class.
+     - covered
    * - S1. The study energy leaves out the charge that transmission-gate cells draw through their inputs.
      - ``sedge_mux2_1`` as a plain transmission-gate multiplexer, with S = 0 and A0 rising. The A0 source charges the internal node and the output load through the open gate, and VDD delivers almost nothing, while a PDK cell charges the same load from its counted supply. The energy ratio can meet 0.8 with no lower total energy, the transmission-gate XORs of the compressor gain over static CMOS in the same way, and the ideal source hides the heavier input load from the delay. This affects the rows ``mux2_energy_vs_kit``, ``cmp42_energy_vs_kit`` and ``cmp42_mux_vs_cmos_energy``.
      - high
@@ -163,7 +181,7 @@ A finding is covered when the test or run in its row exists and runs in ``make t
      - ``sedge_mux2_1`` as a select inverter, a cross-coupled transmission-gate pair and two output inverters, 10 devices in at least 7 columns. The placer's first placements, three gate pairs and four lone devices, did not route at 10 sites, with or without Metal2 straps on A0 and A1. The arrangement with every gate pair in its own column between diffusion breaks needs a column empty in both rows, which the placer never made.
      - high
      - The placer may leave a column empty in both rows between two used ones, and after the column count it takes the fewest gate lines, so that its first placements hold every gate pair in one column with the groups between breaks. ``cells/sedge_mux2_1.toml`` allows straps on the nets of a routed 10-site solution that a probe run found with straps on every net: A1, mux and mux_n.
-     - ``make`` builds the cell at 10 sites (its solve report of the energy objective: the first two placements proved unroutable at 9 and 10 sites, the third routed at 10; the area solve beside it proves 20 placements unroutable at 9 sites), ``tests/test_route.py`` reads that report, and ``tests/test_solver.py`` checks the placement of the groups between empty columns and that an empty column never stands at an end or beside another.
+     - ``make`` builds the cell at 10 sites (its solve report of the energy objective, listed by class: both arrangements of its first level proved unroutable in Metal1 and poly at 9 and 10 sites, and the second routed at 10 with straps; the area solve beside it proves 20 placements unroutable at 9 sites), ``tests/test_route.py`` reads that report, and ``tests/test_solver.py`` checks the placement of the groups between empty columns and that an empty column never stands at an end or beside another.
      - covered
    * - S5. Metal2 of a cell comes within M2.b of a power via on a rail.
      - ``sedge_mux2_1`` routed at 9 sites with straps whose Via1s stood on tracks 1 and 7, in the central-cells block. Where a Metal4 stripe of the power grid crosses the rails, a via stack puts a Metal2 pad 0.29 um tall on the rail. The pad came 0.13 um from the end of the A0 strap, under the 0.21 um of M2.b. The block's detailed router logged no violation, and the cell's own checks see no rail via.
@@ -182,4 +200,16 @@ A finding is covered when the test or run in its row exists and runs in ``make t
      - high
      - The search branches on each net's choices only, and the positions of each complete choice are solved by an integer program over the same table (HiGHS through SciPy) and checked in whole numbers. That finishes ``sedge_inv_1`` in 2,843 nodes. A model of more than 500 variables, every model of the XOR among them, is proved by HiGHS as one integer program over the whole table instead (R21).
      - ``make test`` runs the enumerator on ``sedge_inv_1``, ``sedge_tie_1`` and ``sedge_xor2_1``, which confirms the XOR; ``tests/test_enumerate.py`` checks the integer program of a complete choice against every assignment counted out on a small model, with both signs of each weight. ``tests/enumerated.py``, which ``make test`` runs once the enumerator has ended, checks from the enumerator's records that the XOR is confirmed with its six models proved by HiGHS in the build's order.
+     - covered
+   * - S8. A trunk runs out to its pin past the shapes that it is held clear of.
+     - The textbook AND4 of ``tests/cases/solver/and4`` (a NAND4 of 0.64 um NMOS and 0.84 um PMOS fingers and an output inverter of two 0.74 um and two 1.12 um fingers, area objective, no straps). The build stopped in its spacing check after the solve: ``pin_pad of A and bar of s3 are closer than their spacing rule near x = 1.825 um``. A trunk was held clear only of shapes within the span of its places and fixed Metal2 pads, while the pin's centre is a choice of the model; A's trunk ran out to a pin past that span, and the 0.21 um pad came 0.155 um from the bar of s3.
+     - high
+     - The span within which a trunk that may carry its net's pin is held clear of other nets' Metal1 covers every Metal2 track that the pin may take.
+     - ``tests/test_route.py``: two inverters, with A's pin held on chosen Metal2 tracks beside the bars of Z, an ordinary net, route on one track and pass the spacing check, and are infeasible with the pad over Z's PMOS bar and with the trunk run into Z's NMOS bar (before the fix the model routed the pad over the bar and the spacing check refused it). The AND4 builds at 8 sites in the plain stage.
+     - covered
+   * - S9. A pin under its cell's own Metal2 strap has no access point in a block.
+     - The central-cells block with ``sedge_mux2_1`` rebuilt in the flip-class change. At equal cost the multiplexer's A1 pin moved to the Via1 pad of its own A1 strap on track 2, under the strap's Metal2, and OpenROAD stopped global routing with ``DRT-0073 No access point for mux2_1_0/A1``. The layout before had its pin on the strap's other pad, also under the strap, where the pin's Metal1 island held a trunk long enough for another access point.
+     - high
+     - No pin stands on the Metal2 track of a strap of its cell.
+     - ``tests/test_route.py``: no pin of ``sedge_xor2_1`` or ``sedge_mux2_1`` stands on the Metal2 track of a strap; the build of the landing before the fix, whose multiplexer had A1 under its strap, fails it. The routed check of ``signoff run`` on the block.
      - covered

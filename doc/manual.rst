@@ -212,6 +212,8 @@ Synthesiser
 
 Placement assigns every device a column and an orientation in a CP-SAT model. A column holds at most one PMOS, in the upper diffusion row, and one NMOS, in the lower row, and the two share a column only when their gates are the same net. Devices in adjacent columns of a row share diffusion, so their touching terminals must be on one net, and a diffusion break is made by leaving a column empty in that row. A column empty in both rows is a break between two groups that share no diffusion, such as the multiplexer's select inverter, transmission gates and output inverters. It costs the same width as the break, so it stands only between two columns in use, never at an end of the cell and never next to another empty column. The model has three terms, solved in turn, each to a proved optimum with the ones before it fixed: the number of columns (empty ones included), the number of columns in use (the fewest gate lines, so that each PMOS shares its column with the NMOS of its gate where it can) and the energy estimate. The energy estimate is every diffusion region's energy at the least distance of the columns, a strip shared by two neighbours counted once, plus one column pitch of each signal net's Metal1 trunk for every column that the net spans, all with the net's weight (below). The ``area`` objective solves the columns, the gate lines and the estimate in that order; the ``energy`` objective solves the estimate first, with the columns bounded so that the width stays within the cell's bound, then the columns and the gate lines. Every step of the multiplexer is proved with up to 20 placements excluded, in both objectives (``tests/test_levels.py``). The first step of the 24-device transmission-gate full adder of ``tests/cases/solver/fa_tgate`` ends unproved at the placement limit of 20 units, a listed miss of the tests, and the library's full adder is to be solved on clusters. In probe runs of the area objective it ended unproved with the boundary count below, without it, without the mirror constraint and without both. Placements equal in all three terms are told apart by constraints, never by a term of the objective, because proving the least of a fine-grained order term means visiting every placement of equal cost. Devices that could swap places without changing the layout (same type, gate, terminals and size) take their columns in schematic order, so the solver need not rule out their permutations. A placement and its mirror image cost the same, so the device of least schematic rank (an interchangeable device taking the rank of the first of its kind) in the first column ranks no higher than the one in the last column. This keeps one placement of each mirror pair whose end columns hold devices of different rank; a single column and its flipped copy both stay, and the build's cuts exclude the second. The inverter thus has 8 placements where it had 12.
 
+A device with no device of its own row in the column on either side, so that its neighbours stand across a diffusion break or at the cell edge, shares no strip, and its flip only exchanges the nets of its own two strips. The placement model keeps every flip, so its boundary count is taken at the flip that it lists, while the routing model of the placement offers both orders of each such unshared device under one literal. A class is a placement's columns with the flips of its shared devices, and the build's cut excludes the listed placement's class and the mirror image of that class, so a level's rounds count arrangements and not their flips. Listed flip by flip, the textbook AO21 of the tests gave each of its first five arrangements four times (its output inverter's two flips), and its build stopped on the rounds; listed by class it routes on its sixth placement. The multiplexer's first energy level holds two classes where it held eight placements. Where a class is its own mirror image, as the inverter's single column is, one routing model would hold a layout and its mirror image, so the offered device of least rank keeps its listed flip; where the mirror moves that device to the column of an interchangeable one instead (``tests/cases/solver/split_inv``), the device may take its other order only where the order of that interchangeable device comes, in the mirror image, to the device's listed order. Either way every layout or its mirror image stays in the model, and a test checks that the optimum is the same with and without the rule.
+
 Every signal net with terminals on both sides of the strip between two columns crosses that strip on a track of its own, since Metal2 runs only vertically. The placement model counts these nets at every such boundary and bounds the count by the tracks that the strip's NMOS and PMOS Metal1 leave free, so that a placement whose densest boundary needs more tracks than the row holds is never handed to the router. A net with a terminal on the strip itself is not counted, since its own Metal1 does not block it, and neither is a net whose gate lines stand in both columns, which a poly jumper may carry. The tracks that a strip blocks are the fewest over every contact choice that the router offers it, tested with the router's own spacing rule: one for a signal strip in either row, for a VSS strap one on an NMOS finger of 0.72 um or more and two below, for a VDD strap two on the library's PMOS fingers (0.84 to 1.12 um). A shared strip is drawn on the narrower of its two fingers, so each device carries the least figure of the fingers of its row that are no wider than its own, and the strip takes the larger of its two devices' figures. A gate contact is not counted at the boundary: it stands at its column, and in the spread stage a jog between the column and the strip lets a trunk change track there. The enumerator refuses the same placements by its own count.
 
 Routing takes one placement at one width and solves its geometry in a second CP-SAT model. Every shape follows an anchor: a column centre, or a strip that two neighbouring columns share. Anchors are at least half a contacted pitch apart, and the model may spread them into the width that is left over. The choices of the model are these.
@@ -233,19 +235,21 @@ Routing takes one placement at one width and solves its geometry in a second CP-
    * - GatPoly jumper
      - along a run of neighbouring gate columns of one net, on a gap track, after which the run needs one gate contact. Any other net's jumper would cross the gate lines between its ends, and the router refuses it
    * - pin
-     - a Via1 pad on a trunk of the port's net, centred on a Metal2 track
+     - a Via1 pad on a trunk of the port's net, centred on a Metal2 track that holds no strap of the cell
+   * - order of an unshared device
+     - its listed flip or the other, which exchanges the nets of its two strips
 
-A terminal reaches its trunk by a vertical bar from its strip or a drop from its gate contact, so whether a track can pass over a diffusion row follows from the drawn strips of each finger. Over a one-contact NMOS signal strip track 1 is free, and over a one-contact PMOS signal strip tracks 6 and 7 are free. A second PMOS contact takes track 6, and a third takes track 7. Track 2 passes over a one-contact VSS strap only on an NMOS finger of 0.72 um or more, so the 0.55 um pull-downs of ``sedge_xor2_1`` block it. A VDD strap blocks tracks 6 and 7 on every PMOS finger.
+The strips of an unshared device are offered twice, once with each net, each copy held only in its own order, and exactly one contact choice stands on each strip whichever net it holds. A pin's Via1 landing under a Metal2 strap of the cell leaves the block's router no Metal2 to reach it by (in the central-cells block, OpenROAD stopped with DRT-0073 on the multiplexer's A1), so no pin stands on the Metal2 track of a strap. A terminal reaches its trunk by a vertical bar from its strip or a drop from its gate contact, so whether a track can pass over a diffusion row follows from the drawn strips of each finger. Over a one-contact NMOS signal strip track 1 is free, and over a one-contact PMOS signal strip tracks 6 and 7 are free. A second PMOS contact takes track 6, and a third takes track 7. Track 2 passes over a one-contact VSS strap only on an NMOS finger of 0.72 um or more, so the 0.55 um pull-downs of ``sedge_xor2_1`` block it. A VDD strap blocks tracks 6 and 7 on every PMOS finger.
 
-Two shapes exclude each other, or force their anchors apart, only when they can come closer than the spacing rule of their layers (M1.b, Gat.b, Cnt.b, and Gat.d from GatPoly off its own device to other diffusion). The pairs are found among shapes near each other in x, so the model grows with the columns and tracks and not with the square of all shapes. Shapes of one net that do not touch keep the same distance, because the PDK's deck checks notches too, unless they both cross the band of the trunk that joins them. The Metal1 of every net, its strips included, meets M1.d, with its area counted from a lower bound that leaves out every overlap. An inner node of a series stack, whose Metal1 is one strip, therefore holds two contacts. A Metal2 strap leaves its net two Metal1 islands, one on each trunk, and each island meets M1.d on its own by the same bound. Signal Metal1 keeps M1.b from the rails, and every layer keeps half of its spacing from the cell edges, so abutted cells meet the rules. After the solve, ``sedge build`` checks the spacing of every pair of drawn shapes of different nets and the M1.d area of every merged net, and the drawing closes each net's Metal1 by half of M1.b to fill the notch that a taller pad leaves beside a bar of its own net.
+Two shapes exclude each other, or force their anchors apart, only when they can come closer than the spacing rule of their layers (M1.b, Gat.b, Cnt.b, and Gat.d from GatPoly off its own device to other diffusion). The pairs are found among shapes near each other in x, so the model grows with the columns and tracks and not with the square of all shapes. A trunk is held clear of every shape within the reach of its places, its Metal2 pads and, for a trunk that may carry its net's pin, every Metal2 track that the pin may take, since the trunk runs out to the pin's pad. Shapes of one net that do not touch keep the same distance, because the PDK's deck checks notches too, unless they both cross the band of the trunk that joins them. The Metal1 of every net, its strips included, meets M1.d, with its area counted from a lower bound that leaves out every overlap. An inner node of a series stack, whose Metal1 is one strip, therefore holds two contacts. A Metal2 strap leaves its net two Metal1 islands, one on each trunk, and each island meets M1.d on its own by the same bound. Signal Metal1 keeps M1.b from the rails, and every layer keeps half of its spacing from the cell edges, so abutted cells meet the rules. After the solve, ``sedge build`` checks the spacing of every pair of drawn shapes of different nets and the M1.d area of every merged net, and the drawing closes each net's Metal1 by half of M1.b to fill the notch that a taller pad leaves beside a bar of its own net.
 
 The routing model's objective is the switching energy of the cell, from ``sedge.weights``: for every signal net, its energy weight times the capacitance of its diffusion regions and of its wire. A diffusion region is counted with its area, gate edge and other perimeter, which grow with the distance of the anchors that a spread opens; a wire shape of Metal1, Metal2 or GatPoly (trunks, strips' bars, drops, links, straps, jumpers, gate stubs and the gate lines off the diffusion) as a strip of its drawn width along its run, less its end caps on the metals. Each weight times each coefficient is rounded once to a whole number of 1e-12 fJ per grid step or per grid step squared, so CP-SAT works on whole numbers, and the wire length in grid steps is added as a small term that settles nets of no weight (the tie cell's). The width is not a term: each routing model has a fixed width, and the search below chooses the width.
 
 ``sedge build`` solves each cell with the objective that ``CELL.toml`` names, and ``sedge build --compare`` solves the other one as well and reports both side by side; the drawing is the cell's own objective's either way. ``area`` is the objective of an area-driven synthesiser: the narrowest width at which a placement routes, then the capacitance of every signal net with one weight for all, VDD squared over two, in placement and in routing alike. No activity figure enters an area solve, so a cell whose activity cannot be evaluated (the bare transmission-gate pair of the tests, driven only where its two selects are complementary) is still solved. ``energy`` takes placements in the order of the energy estimate, with the width bounded by the cell's locked area goal (or the narrowest width plus one site where it has none), routes each at every width from its narrowest up to the bound, and keeps the least energy, then the narrower width. Every library cell states the energy objective. On the NAND of the tests at 4 sites the two objectives route one placement differently, and each solution is the least of its own objective by the evaluator.
 
-The placements are taken level by level. A level is the placements whose first term is equal: one column count at one width for ``area``, one energy estimate over the widths up to the bound for ``energy``. The placements of a level are listed, in cost order and each excluded with its mirror image, before any of them is routed, and a level that holds more than the rounds left is known before its routing starts. The plain and spread stages of every placement of the level run before any Metal2 model of it is built, so a strap is taken only where Metal1 and poly are proved infeasible on the whole level. The first placement that routes in a pass is joined by the rest of its placement cost, and the least routed cost of those is kept. If a level holds more placements than the rounds left and none of those that the rounds allow routes in Metal1, the build stops with the cell, the level and its count and builds no Metal2 model; it also stops where the rounds end inside the placement cost that routes first, because its least routed placement is then not known.
+The placements are taken level by level. A level is the placements whose first term is equal: one column count at one width for ``area``, one energy estimate over the widths up to the bound for ``energy``. The placements of a level are listed, in cost order and each excluded with its class and that class's mirror image, before any of them is routed, and a level that holds more than the rounds left is known before its routing starts. The plain and spread stages of every placement of the level run before any Metal2 model of it is built, so a strap is taken only where Metal1 and poly are proved infeasible on the whole level. The first placement that routes in a pass is joined by the rest of its placement cost, and the least routed cost of those is kept. If a level holds more placements than the rounds left and none of those that the rounds allow routes in Metal1, the build stops with the cell, the level and its count and builds no Metal2 model; it also stops where the rounds end inside the placement cost that routes first, because its least routed placement is then not known.
 
-A placement is routed in three stages, each tried only when the one before is proved infeasible, because each multiplies the size of the model: trunks linked on their own strips only (plain), then also by jogs (spread), then also by Metal2 straps on the Metal2 tracks that ``[metal2]`` of ``CELL.toml`` lists (metal2). Its ``nets`` key, where given, names the only nets that may take a strap, which keeps the model small. A strap's Metal2 keeps 0.355 um from the centre of each rail, half the Metal2 pad of a power via on the rail plus M2.b, because a block's power grid drops a via stack onto the rails wherever a stripe crosses them; its Via1s therefore stand on tracks 2 to 6. A name that is not a signal net of the cell stops the build. Every placement listed is excluded with its mirror image, which routes the same because the Metal2 grid is symmetric in a whole-site cell, and placement is solved again for the next. A placement routed counts one round, whichever passes it goes through. With the area objective every width is tried with up to 20 placements before the next width, starting from the narrowest that the first placement's columns allow; with the energy objective up to 20 placements are tried in all. Both models run with one worker, a fixed seed and a deterministic-time limit, and the exclusions are listed in a fixed order, so a layout is the same on every machine and in every process. A solve that ends short of a proved optimum or proved infeasibility stops the build, as does a cell that no width up to two sites past the narrowest routes. The objective that the routing solver reports, and its energy part, must also equal the cost that ``sedge.cost`` computes from the drawn shapes with the objective's own weights (the diffusion regions from KLayout's polygon operations on the Activ and gate shapes), or the build stops, for every objective solved.
+A placement is routed in three stages, each tried only when the one before is proved infeasible, because each multiplies the size of the model: trunks linked on their own strips only (plain), then also by jogs (spread), then also by Metal2 straps on the Metal2 tracks that ``[metal2]`` of ``CELL.toml`` lists (metal2). Its ``nets`` key, where given, names the only nets that may take a strap, which keeps the model small. A strap's Metal2 keeps 0.355 um from the centre of each rail, half the Metal2 pad of a power via on the rail plus M2.b, because a block's power grid drops a via stack onto the rails wherever a stripe crosses them; its Via1s therefore stand on tracks 2 to 6. A name that is not a signal net of the cell stops the build. Every placement listed is excluded with its class and the mirror image of that class, which routes the same because the Metal2 grid is symmetric in a whole-site cell, and placement is solved again for the next. A placement routed counts one round, whichever passes it goes through. With the area objective every width is tried with up to 20 placements before the next width, starting from the narrowest that the first placement's columns allow; with the energy objective up to 20 placements are tried in all. Both models run with one worker, a fixed seed and a deterministic-time limit, and the exclusions are listed in a fixed order, so a layout is the same on every machine and in every process. A solve that ends short of a proved optimum or proved infeasibility stops the build, as does a cell that no width up to two sites past the narrowest routes. The objective that the routing solver reports, and its energy part, must also equal the cost that ``sedge.cost`` computes from the drawn shapes with the objective's own weights (the diffusion regions from KLayout's polygon operations on the Activ and gate shapes), or the build stops, for every objective solved.
 
 ``sedge.activity`` gives every net its transition probability: the probability that it differs between two independent input vectors with each bit at 0.5. A net that the switch-level evaluator finds at 0 or 1 in every input state gets it exactly from the truth table, as 2 p (1 - p), where p is the share of states in which it is 1. A net that is held in some states, such as the inner node of a series stack, keeps the value that it last had. For such a net the changes are counted along a seeded sequence of 4096 input states, taken as a ring, so the held node of a two-input NAND comes out at 0.337 where its Markov chain gives 1/3. Cells of more than five inputs are refused, as are a floating output, a fight and a net that is held in every state. The weight of a net is its probability times VDD squared over two, at 1.2 V. ``python3 -m sedge activity CELL`` prints both, and the solve report records the probabilities. The objective weights every net's capacitance by it.
 
@@ -253,17 +257,17 @@ A placement is routed in three stages, each tried only when the one before is pr
 
 ``net_capacitance`` of ``sedge.cost`` reads a routed cell's shapes. Each diffusion region between and beside the gates takes the net of its contacts, or, without a contact, the terminal that its device's other region leaves, and is counted with its area, perimeter and gate edge. Metal1, Metal2 and the GatPoly off the diffusion are wire. For every net of ``sedge_xor2_1`` the diffusion figure equals, within 1 % in the test, the one that the areas and perimeters of Magic's extraction of the drawn GDS give. The solve report records each net's capacitance by part and the weighted capacitance, the sum over nets of transition probability times capacitance, in fF; times VDD squared over two it is the switching energy of a random input change. These figures merge each net's shapes as an extraction does. The objective counts each wire shape on its own instead, so that its terms stay linear, and its weighted capacitance (the energy part of the objective over VDD squared over two) comes out lower: 0.444 against 0.503 fF for ``sedge_inv_1``, 2.098 against 2.366 fF for ``sedge_xor2_1`` in the build of the landing that added the energy objective. Contact and Via1 pads are not wire in the objective.
 
-The build prints, and ``build/solve/CELL.json`` records, the width, the objective, the result of each objective solved (width, energy and weighted capacitance by the evaluator with the cell's energy weights, the objective's own value, placements tried, routing solves, work, and wall time split into building the models and solving them), the placements excluded, the model size (variables and constraints), the level, columns, flips, deterministic work and wall time of every placement that was routed and of each of its routing stages (each stage's wall time split into building its model and solving and extracting it; the placement's into the time in the solver and the rest), the stage that routed, each net's trunks and wire length, the wall time of the whole synthesis and the peak resident memory of the build's process. Wall time and memory depend on the machine; the model sizes and the work do not.
+The build prints, and ``build/solve/CELL.json`` records, the width, the objective, the result of each objective solved (width, energy and weighted capacitance by the evaluator with the cell's energy weights, the objective's own value, placements tried, routing solves, work, and wall time split into building the models and solving them), the placements excluded, the model size (variables and constraints), the level, columns, listed flips, unshared devices, deterministic work and wall time of every placement that was routed and of each of its routing stages (with the order of each unshared device, listed or other, in the stage that routed) (each stage's wall time split into building its model and solving and extracting it; the placement's into the time in the solver and the rest), the stage that routed, each net's trunks and wire length, the wall time of the whole synthesis and the peak resident memory of the build's process. Wall time and memory depend on the machine; the model sizes and the work do not.
 
-``sedge.enumerate`` finds a cell's optimum again without CP-SAT's search, as a check of the synthesiser. It lists every legal placement by its own backtracking over the devices of each row, under the placement model's rules (the mirror constraint and the boundary count included, the latter by its own count of each boundary), and computes each one's placement cost; tests compare the list with the placements that the placement model yields one exclusion at a time, for ``sedge_inv_1`` (8) and a pair of inverters, the boundary count with the model's on sampled placements of the AO21 of the tests, and the cost with the model's objective. It walks the placements as the build does: widths, then levels in cost order, leaving out a placement whose mirror image it has taken, and within a level the Metal1-and-poly stages of every placement before any Metal2 model, within the build's rounds; it keeps the least routed cost of the first placement cost that routes. It therefore proves the condition on which the build takes a strap as well as the optimum. The result is CONFIRMED where it equals the build's in objective, energy, width and routing stage, and DIFFERENT otherwise, so a build that took a strap while a placement of its level routes in Metal1 and poly is reported DIFFERENT.
+``sedge.enumerate`` finds a cell's optimum again without CP-SAT's search, as a check of the synthesiser. It lists every legal placement by its own backtracking over the devices of each row, under the placement model's rules (the mirror constraint and the boundary count included, the latter by its own count of each boundary), and computes each one's placement cost; tests compare the list with the placements that the placement model yields one exclusion at a time, for ``sedge_inv_1`` (8) and a pair of inverters, the boundary count with the model's on sampled placements of the AO21 of the tests, and the cost with the model's objective. It walks the placements as the build does: widths, then levels in cost order, listing the first placement of each class and leaving out a placement whose class, or its mirror image, it has taken, and within a level the Metal1-and-poly stages of every placement before any Metal2 model, within the build's rounds; it keeps the least routed cost of the first placement cost that routes. It therefore proves the condition on which the build takes a strap as well as the optimum. The result is CONFIRMED where it equals the build's in objective, energy, width and routing stage, and DIFFERENT otherwise, so a build that took a strap while a placement of its level routes in Metal1 and poly is reported DIFFERENT.
 
-Each routing model is the table of variables and constraints that the router builds, read from the model's proto, and is proved by one of two methods, chosen by its size. A model of at most 500 variables is searched by the branch over its choices: each net's trunk arrangement and tracks, strip and gate-contact options, pin and jogs, in the cell's net order, true before false, with every constraint's bounds narrowed after each step, and a node dropped at a conflict or where the least cost that the bounds allow, each exactly-one group at its cheapest open literal, reaches the best complete solution. The positions that a complete choice leaves open (anchors, trunk ends, jog and pin positions, and the literals that only follow them) are solved by an integer program over the same table with HiGHS, through SciPy's binding, and a second program then asks, with the exact bound below, for a solution one unit cheaper; where HiGHS finds one it is taken and the question asked again, until HiGHS proves that none exists. The branch stops with a failure past 5,000 nodes on one model, and never hands a model on to the other method. A model of more than 500 variables is solved by CP-SAT as the build solves it, and HiGHS proves CP-SAT's answer as one integer program over the whole table: a model that CP-SAT finds infeasible must be proved infeasible, and where CP-SAT's solution costs C, that solution must meet every constraint of the table in whole numbers and have the evaluator's cost C, and the table with the objective at most C - 1 must be proved infeasible. HiGHS runs single-threaded, with no gap and no time limit, and fails past 20,000 branch-and-bound nodes on one program. A solution that HiGHS finds where CP-SAT found none, or one cheaper than C, is reported DIFFERENT.
+Each routing model is the table of variables and constraints that the router builds, read from the model's proto, and is proved by one of two methods, chosen by its size. A model of at most 500 variables is searched by the branch over its choices: the order of each unshared device, then each net's trunk arrangement and tracks, strip and gate-contact options, pin and jogs, in the cell's net order, true before false, with every constraint's bounds narrowed after each step, and a node dropped at a conflict or where the least cost that the bounds allow, each exactly-one group at its cheapest open literal, reaches the best complete solution. The positions that a complete choice leaves open (anchors, trunk ends, jog and pin positions, and the literals that only follow them) are solved by an integer program over the same table with HiGHS, through SciPy's binding, and a second program then asks, with the exact bound below, for a solution one unit cheaper; where HiGHS finds one it is taken and the question asked again, until HiGHS proves that none exists. The branch stops with a failure past 5,000 nodes on one model, and never hands a model on to the other method. A model of more than 500 variables is solved by CP-SAT as the build solves it, and HiGHS proves CP-SAT's answer as one integer program over the whole table: a model that CP-SAT finds infeasible must be proved infeasible, and where CP-SAT's solution costs C, that solution must meet every constraint of the table in whole numbers and have the evaluator's cost C, and the table with the objective at most C - 1 must be proved infeasible. HiGHS runs single-threaded, with no gap and no time limit, and fails past 20,000 branch-and-bound nodes on one program. A solution that HiGHS finds where CP-SAT found none, or one cheaper than C, is reported DIFFERENT.
 
 The objective's coefficients reach about 1.5e12, and one unit of such a row lies far inside HiGHS's tolerances: with the bound C - 1 written as one row, HiGHS took solutions of cost C and more as meeting it on 38 of 40 small tables with coefficients of that size (a probe run), and a test holds one of them. The bound is therefore written exactly. The objective's coefficients are split into digits of base 4096, each digit position gets a row of its own with a slack digit and a whole carry to the next, and the rows sum to the objective plus a slack of at least zero equal to C - 1. Every such row has whole coefficients of at most 4096, so a whole point that breaks one breaks it by at least 1/4096 of its largest coefficient, over 2,000 times HiGHS's feasibility tolerance of 1e-7, and no whole point of cost C or more meets them all. The objective is also given as the one row, which the digit rows imply in whole numbers, so that HiGHS's bound propagation sees the bound whole; it removes no solution, since its tolerance can only let more through. On the XOR's 8-site Metal2 model the digit rows alone took HiGHS 715 s and both together 110 s (probe runs, with other runs beside them). Every solution that HiGHS gives is rounded and checked against the table and the bound in whole numbers, and one that fails is a failure, not a result.
 
 The report prints, for every routing model in the build's order, the placement, the width, the stage, the method, the variables, the nodes (the branch's or HiGHS's), the wall time and the cost, or infeasible, and then the totals. The enumerator shares no code with the CP-SAT model beyond the schematic reader, the router's table and the cost evaluator. It therefore confirms the search within the router's model, and not the model: a legal layout that the model cannot express is missed by both (finding R24), and the kit's DRC and LVS of every drawn cell check the model's geometry instead. The placements are enumerated exhaustively for every cell. The small cells' routing models are proved by the project's own branch over choices, and every routing model of ``sedge_xor2_1`` (836 to 9,415 variables) by HiGHS's branch and cut, not by the project's own branch.
 
-In the clean-clone run of ``.ci/run`` for the landing that added HiGHS's proofs, with the enumerator beside pytest, ``sedge_inv_1`` was confirmed by the branch over choices in 2,843 and 841 nodes on the two placements of its first placement cost (32 s), and ``sedge_tie_1`` in 1,116 nodes over the four placements of its least level (14 s). ``sedge_xor2_1`` was confirmed on its one placement of least energy estimate, every model by HiGHS:
+Since the flip classes, ``sedge_inv_1`` is one routing model, with MP0 in both orders, which the branch over choices proved in 3,609 nodes in the local ``make test`` of the landing that added them; ``sedge_tie_1`` (1,116 nodes) and ``sedge_xor2_1`` have no unshared device and were confirmed as before. In the clean-clone run of ``.ci/run`` for the landing that added HiGHS's proofs, with the enumerator beside pytest, ``sedge_inv_1`` was confirmed by the branch over choices in 2,843 and 841 nodes on the two placements of its first placement cost (32 s), and ``sedge_tie_1`` in 1,116 nodes over the four placements of its least level (14 s). ``sedge_xor2_1`` was confirmed on its one placement of least energy estimate, every model by HiGHS:
 
 .. list-table::
    :header-rows: 1
@@ -312,7 +316,7 @@ In the clean-clone run of ``.ci/run`` for the landing that added HiGHS's proofs,
      - 166.5
      - cost 1,510,757,421,851, nothing cheaper
 
-The times include building each model and CP-SAT's solve of it, and the XOR's enumeration took 275 s; HiGHS proves the infeasible models at its root node. The stage, the three cells with the synthesiser's own solves for the comparison, took 399 s against the plan's 5 minutes; ``make test`` runs it beside pytest, and ``.ci/run`` prints its time. Since the landing that solves each cell once a CI run, the enumerator compares with the solved cell of the build (``build/routed``) and solves no cell with the synthesiser, and ``tests/enumerated.py`` checks its records once it and pytest have ended: the inverter's two models by the branch within 5,000 nodes each, and the XOR's six models by HiGHS in the build's order.
+The times include building each model and CP-SAT's solve of it, and the XOR's enumeration took 275 s; HiGHS proves the infeasible models at its root node. The stage, the three cells with the synthesiser's own solves for the comparison, took 399 s against the plan's 5 minutes; ``make test`` runs it beside pytest, and ``.ci/run`` prints its time. Since the landing that solves each cell once a CI run, the enumerator compares with the solved cell of the build (``build/routed``) and solves no cell with the synthesiser, and ``tests/enumerated.py`` checks its records once it and pytest have ended: the inverter's one model by the branch within 5,000 nodes, and the XOR's six models by HiGHS in the build's order.
 
 .. list-table::
    :header-rows: 1
@@ -468,6 +472,68 @@ The table below is from ``make bench`` of the landing that added the benchmark, 
      - 561 (most)
 
 The XOR missed its target of 40 s: 58 of its 72 s are CP-SAT's solves of its six routing models (3.08 units of work), and 14 s building them. The multiplexer's 48 routing models took 307 s to solve and 136 s to build, and the cells stage of CI, which ends with the multiplexer's build, missed its target of 4 minutes (figures below). The code before the landing, built beside it, took 73.5 s for the XOR and 470.1 s for the multiplexer (611 MB), with the same work.
+
+The flip classes (section "Synthesiser") changed the rows below. Both columns are ``make bench`` runs on the project's 8-core machine, the code before the landing that added them (commit 72d154d) and its own code side by side. The other cells' placements, models and work are unchanged, and every cell kept its width and stage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - placements
+     - routing models
+     - work (place + route)
+     - build s + solve s
+     - peak MB
+   * - sedge_inv_1, before
+     - 2
+     - 2
+     - 0.0000 + 0.0109
+     - 0.1 + 0.1
+     - 206
+   * - sedge_inv_1, after
+     - 1
+     - 1
+     - 0.0000 + 0.0143
+     - 0.2 + 0.1
+     - 207
+   * - sedge_buf_2, before
+     - 1
+     - 1
+     - 0.0003 + 0.1375
+     - 0.2 + 0.8
+     - 214
+   * - sedge_buf_2, after
+     - 1
+     - 1
+     - 0.0003 + 0.0410
+     - 0.5 + 0.8
+     - 213
+   * - sedge_xor2_1, before
+     - 1
+     - 6
+     - 0.0858 + 3.0782
+     - 8.8 + 39.9
+     - 384
+   * - sedge_xor2_1, after
+     - 1
+     - 6
+     - 0.0858 + 3.1130
+     - 9.6 + 37.1
+     - 397
+   * - sedge_mux2_1, before
+     - 8
+     - 48
+     - 1.5097 + 13.9132
+     - 103.2 + 212.1
+     - 563
+   * - sedge_mux2_1, after
+     - 2
+     - 12
+     - 0.3702 + 7.0911
+     - 37.0 + 127.4
+     - 511
+
+The inverter's one routing model holds both orders of MP0 (182 variables before, 270 after). The buffer's and the XOR's models grew with the two router fixes of the same landing, the trunk held clear over every Metal2 track of its pin and no pin on a strap's track: the XOR's 8-site Metal2 model from 9,415 to 10,535 variables, and its weighted capacitance from 2.0983 to 2.1042 fF, since its pins A and X had stood on a strap's track. The XOR missed its 40 s again (46.6 s).
 
 CI builds the cells with one ``python3 -m sedge build`` process a cell, up to the number of cores (``make -j``), so each cell is solved once a run. The tests read the solved and drawn cells, their solve reports and the extracted netlists from ``build/`` (``make test`` depends on the build), and fail with the missing file named where one is absent; the tests that exercise the build itself use the small cells and the cases of ``tests/cases/``. The enumerator compares with the build's solved cell, and runs beside pytest in one process a cell. pytest runs in six processes, each with a temporary folder of its own under ``build/pytest``: ``tests/grouping.py`` deals the tests to the groups by their expected seconds (the mark ``seconds`` on each test that takes long), greatest first, each to the group with the least so far, so that every test runs in exactly one group.
 

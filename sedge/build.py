@@ -31,9 +31,9 @@ def synthesise(cell, template, objective="area", weights=None, rounds=ROUNDS, bo
     """Place and route. Placements are listed in the order of their placement cost, each excluded
     with every flip of its unshared devices (its class) and the mirror image of that class once
     listed, and taken level by level. The routing model of a placement offers both orders of each
-    unshared device, so a round counts an arrangement and not one of its flips. A level is the placements whose
-    first placement term is equal: one column count at one width for "area", one energy estimate
-    over the widths up to the bound for "energy". The plain and spread stages of every placement
+    unshared device, so a round counts an arrangement and not one of its flips. A level is the
+    placements whose first placement term is equal: one column count at one width for "area", one
+    energy estimate over the widths up to the bound for "energy". The plain and spread stages of every placement
     of a level run before any Metal2 model of it is built. The first placement that routes is
     joined by the rest of its placement cost, and the least routed of those is kept. A placement
     routed counts one round, whichever passes it goes through.
