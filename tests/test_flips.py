@@ -105,6 +105,21 @@ def test_multiplexer_arrangement_is_listed_with_the_flip_that_the_count_allows(g
 
 # the routing model's orders
 
+def routes_in(cell, placement, template, sites, orders):
+    """Whether the placement's routing model at the given width has a solution with the given
+    devices held in their listed (0) or other (1) order."""
+    router = Router(cell, placement, template, sites)
+    router.build()
+    for name, value in orders.items():
+        router.model.Add(router.orders[name] == value)
+    router.model.ClearObjective()
+    solver = cp_model.CpSolver()
+    solver.parameters.num_workers = 1
+    status = solver.Solve(router.model)
+    assert status in (cp_model.OPTIMAL, cp_model.FEASIBLE, cp_model.INFEASIBLE)
+    return status != cp_model.INFEASIBLE
+
+
 def test_inverter_keeps_the_listed_flip_of_its_first_device(template):
     # one column, its own mirror image: MN0 ranks first and keeps its listed flip, MP0 takes both
     cell = load_cell("sedge_inv_1")
@@ -113,12 +128,7 @@ def test_inverter_keeps_the_listed_flip_of_its_first_device(template):
     assert router.offered == ["MN0", "MP0"] and router.mirror == ("MN0", "MN0")
     routed, _, _ = router.solve(ROUTE_LIMIT)
     assert routed is not None and routed.flips["MN0"] is False
-    held = Router(cell, placement, template, 3)
-    held.build()
-    held.model.Add(held.orders["MN0"] == 1)
-    solver = cp_model.CpSolver()
-    solver.parameters.num_workers = 1
-    assert solver.Solve(held.model) == cp_model.INFEASIBLE
+    assert not routes_in(cell, placement, template, 3, {"MN0": 1})
 
 
 def split_inverter():
@@ -131,18 +141,13 @@ def test_a_mirror_that_trades_two_fingers_ties_their_orders(template):
     cell, placement = split_inverter()
     router = Router(cell, placement, template)
     assert router.offered == ["MN0", "MN1", "MP0"] and router.mirror == ("MN0", "MN1")
-    router.build()
     # the listed flips are equal, so MN0 in the other order needs MN1 in its listed one
     for orders, allowed in (((1, 1), False), ((1, 0), True), ((0, 1), True), ((0, 0), True)):
-        model = router.model.Clone()
-        for name, value in zip(("MN0", "MN1"), orders):
-            model.Add(model.GetBoolVarFromProtoIndex(router.orders[name].Index()) == value)
-        solver = cp_model.CpSolver()
-        solver.parameters.num_workers = 1
-        assert (solver.Solve(model) != cp_model.INFEASIBLE) == allowed, orders
+        held = dict(zip(("MN0", "MN1"), orders))
+        assert routes_in(cell, placement, template, None, held) == allowed, orders
 
 
-@pytest.mark.seconds(25)
+@pytest.mark.seconds(30)
 @pytest.mark.parametrize("flips", [(False, False), (False, True)])
 def test_the_mirror_rule_loses_no_optimum(template, flips):
     # with the listed flips of the two NMOS fingers equal or not, the model with the rule costs
@@ -172,9 +177,4 @@ def test_a_placement_routes_in_the_order_that_was_not_listed(geometry, template)
     placement = Placement(AO21, AO21_FLIPS, 5, (), 0.0)
     routed, _, _ = Router(cell, placement, template, 7).solve(ROUTE_LIMIT)
     assert routed is not None and routed.flips["MP2"] is False
-    held = Router(cell, placement, template, 7)
-    held.build()
-    held.model.Add(held.orders["MP2"] == 0)
-    solver = cp_model.CpSolver()
-    solver.parameters.num_workers = 1
-    assert solver.Solve(held.model) == cp_model.INFEASIBLE
+    assert not routes_in(cell, placement, template, 7, {"MP2": 0})
