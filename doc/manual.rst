@@ -267,7 +267,7 @@ The objective's coefficients reach about 1.5e12, and one unit of such a row lies
 
 The report prints, for every routing model in the build's order, the placement, the width, the stage, the method, the variables, the nodes (the branch's or HiGHS's), the wall time and the cost, or infeasible, and then the totals. The enumerator shares no code with the CP-SAT model beyond the schematic reader, the router's table and the cost evaluator. It therefore confirms the search within the router's model, and not the model: a legal layout that the model cannot express is missed by both (finding R24), and the kit's DRC and LVS of every drawn cell check the model's geometry instead. The placements are enumerated exhaustively for every cell. The small cells' routing models are proved by the project's own branch over choices, and every routing model of ``sedge_xor2_1`` (836 to 9,415 variables) by HiGHS's branch and cut, not by the project's own branch.
 
-Since the flip classes, ``sedge_inv_1`` is one routing model, with MP0 in both orders, which the branch over choices proved in 3,609 nodes in the local ``make test`` of the landing that added them; ``sedge_tie_1`` (1,116 nodes) and ``sedge_xor2_1`` have no unshared device and were confirmed as before. In the clean-clone run of ``.ci/run`` for the landing that added HiGHS's proofs, with the enumerator beside pytest, ``sedge_inv_1`` was confirmed by the branch over choices in 2,843 and 841 nodes on the two placements of its first placement cost (32 s), and ``sedge_tie_1`` in 1,116 nodes over the four placements of its least level (14 s). ``sedge_xor2_1`` was confirmed on its one placement of least energy estimate, every model by HiGHS:
+Since the flip classes, ``sedge_inv_1`` is one routing model, with MP0 in both orders, which the branch over choices proved in 3,609 nodes (72 s beside pytest) in the clean-clone run of ``.ci/run`` of commit 7b1a22b; ``sedge_tie_1`` (1,116 nodes) and ``sedge_xor2_1`` have no unshared device and were confirmed as before, the XOR's 8-site Metal2 model (10,535 variables since the two router fixes of that landing) in 1,335 HiGHS nodes and 304 s. In the clean-clone run of ``.ci/run`` for the landing that added HiGHS's proofs, with the enumerator beside pytest, ``sedge_inv_1`` was confirmed by the branch over choices in 2,843 and 841 nodes on the two placements of its first placement cost (32 s), and ``sedge_tie_1`` in 1,116 nodes over the four placements of its least level (14 s). ``sedge_xor2_1`` was confirmed on its one placement of least energy estimate, every model by HiGHS:
 
 .. list-table::
    :header-rows: 1
@@ -578,6 +578,8 @@ The stage times of ``.ci/run`` on a clean clone, on the project's 8-core machine
    * - whole run
      - 2,267
      - 1,148
+
+In the clean-clone run of commit 7b1a22b, with the flip classes, the cells stage took 189 s (the multiplexer's two classes in place of eight placements), lib 193 s, block 61 s and test 520 s, of which pytest took 227 s and the enumerator 476 s beside it (the XOR's six models 471 s) and signoff 41 s; the stages added up to 972 s.
 
 The pytest stage met its target of 4 minutes, with its six groups at 143 to 180 s. The cells stage missed its target of 4 minutes at 401 s: it ends with the multiplexer's build (390.5 s of synthesis in that run's table), while the other six cells were built within the XOR's 55 s. The XOR missed its 40 s in that build (54.6 s). The enumerator's three cells ran one after another in that run, and the XOR's enumeration took 337 s of the stage's 414 s beside pytest's six groups; since then ``make test`` runs one enumerator process a cell, and in a local ``make test`` of the landing (with the build already made) the enumerator stage took 309 s, the XOR's 305 s of it, beside pytest's 172 s.
 
