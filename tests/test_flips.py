@@ -5,9 +5,11 @@ from sedge import ROOT
 from sedge.build import exclusions
 from sedge.cdl import load_cell
 from sedge.enumerate import legal_placements
-from sedge.place import Placement, mirrored, place, placement_model, unshared
+from sedge.place import Placement, mirrored, place, unshared
 from sedge.route import ROUTE_LIMIT, Router, placement_terms
 from sedge.weights import objective_weights
+
+from held import held_placement
 
 CASES = ROOT / "tests/cases/solver"
 
@@ -19,23 +21,6 @@ def terms_of(cell, geometry, objective):
 def orbit(cell, placement):
     """A placement's class with the mirror image of that class."""
     return frozenset((placement.class_key(cell), mirrored(cell, placement).class_key(cell)))
-
-
-def solve_fixed(cell, terms, columns, flips=None):
-    """The placement model with the given columns (and flips) held: the flips it takes, or None
-    where it has no solution."""
-    built = placement_model(cell, terms)
-    for name, column in columns.items():
-        built.model.Add(built.column[name] == column)
-    for name, flipped in (flips or {}).items():
-        built.model.Add(built.flip[name] == int(flipped))
-    solver = cp_model.CpSolver()
-    solver.parameters.num_workers = 1
-    status = solver.Solve(built.model)
-    assert status in (cp_model.OPTIMAL, cp_model.FEASIBLE, cp_model.INFEASIBLE)
-    if status == cp_model.INFEASIBLE:
-        return None
-    return {name: bool(solver.Value(variable)) for name, variable in built.flip.items()}
 
 
 # classes
@@ -94,11 +79,11 @@ def test_multiplexer_arrangement_is_listed_with_the_flip_that_the_count_allows(g
     cell = load_cell("sedge_mux2_1")
     terms = terms_of(cell, geometry, "energy")
     assert unshared(cell, R25) == ["MN3", "MP4"]
-    flips = solve_fixed(cell, terms, R25)
+    flips = held_placement(cell, terms, R25)
     assert flips is not None and flips["MP4"]
-    assert solve_fixed(cell, terms, R25, {"MP4": False}) is None
-    assert solve_fixed(cell, terms, R25, {"MP4": True, "MN3": False}) is not None
-    assert solve_fixed(cell, terms, R25, {"MP4": True, "MN3": True}) is not None
+    assert held_placement(cell, terms, R25, {"MP4": False}) is None
+    assert held_placement(cell, terms, R25, {"MP4": True, "MN3": False}) is not None
+    assert held_placement(cell, terms, R25, {"MP4": True, "MN3": True}) is not None
     listed = [flips for columns, flips in legal_placements(cell, max_count=7, terms=terms) if columns == R25]
     assert listed and all(flips["MP4"] for flips in listed)
 
@@ -173,7 +158,7 @@ def test_a_placement_routes_in_the_order_that_was_not_listed(geometry, template)
     # MP2 stands alone in the first column of the PMOS row. Listed flipped, as the placement model
     # allows, it does not route at 7 sites in the plain stage; in its other order it does.
     cell = load_cell("ao21", CASES)
-    assert solve_fixed(cell, terms_of(cell, geometry, "area"), AO21, AO21_FLIPS) is not None
+    assert held_placement(cell, terms_of(cell, geometry, "area"), AO21, AO21_FLIPS) is not None
     placement = Placement(AO21, AO21_FLIPS, 5, (), 0.0)
     routed, _, _ = Router(cell, placement, template, 7).solve(ROUTE_LIMIT)
     assert routed is not None and routed.flips["MP2"] is False

@@ -1,7 +1,6 @@
 import random
 
 import pytest
-from ortools.sat.python import cp_model
 
 from sedge import ROOT
 from sedge.build import build_cell, exclusions, synthesise
@@ -9,9 +8,11 @@ from sedge.cdl import load_cell
 from sedge.cost import cost, energy
 from sedge.enumerate import legal_placements, room_left
 from sedge.logic import LogicError
-from sedge.place import Placement, PlacementTerms, SolveError, interchangeable, place, placement_model
+from sedge.place import Placement, PlacementTerms, SolveError, interchangeable, place
 from sedge.route import ROUTE_LIMIT, Router, placement_terms, strip_blocks
 from sedge.weights import objective_weights
+
+from held import held_placement
 
 CASES = ROOT / "tests/cases/solver"
 
@@ -153,16 +154,9 @@ def test_mirror_image_is_kept_out_by_rank(geometry):
 # the boundary count
 
 def feasible(cell, terms, key):
-    built = placement_model(cell, terms)
-    for name, column, flipped in key:
-        built.model.Add(built.column[name] == column)
-        if flipped is not None:
-            built.model.Add(built.flip[name] == int(flipped))
-    solver = cp_model.CpSolver()
-    solver.parameters.num_workers = 1
-    status = solver.Solve(built.model)
-    assert status in (cp_model.OPTIMAL, cp_model.FEASIBLE, cp_model.INFEASIBLE)
-    return status != cp_model.INFEASIBLE
+    columns = {name: column for name, column, _ in key}
+    flips = {name: flipped for name, _, flipped in key if flipped is not None}
+    return held_placement(cell, terms, columns, flips) is not None
 
 
 def test_strip_blocks_follow_the_finger(geometry):
