@@ -60,7 +60,7 @@ from scipy.sparse import coo_matrix
 from sedge import cost as costs
 from sedge.build import BUILD, EXTRA_SITES, ROUNDS, column_bound, kept, load_solved, width_bound
 from sedge.cdl import CellError
-from sedge.place import OBJECTIVES, Placement, SolveError, interchangeable, mirrored, run_solver
+from sedge.place import OBJECTIVES, Placement, SolveError, interchangeable, mirrored, ranks, run_solver
 from sedge.route import ROUTE_LIMIT, STAGES, Geometry, Router, least_sites, placement_terms
 from sedge.template import load_template
 from sedge.weights import objective_weights
@@ -97,7 +97,7 @@ def legal_placements(cell, max_count=None, count=None, terms=None):
     for same in interchangeable(devices):
         for first, second in zip(same, same[1:]):
             before[second.name] = first.name
-    rank = {device.name: index for index, same in enumerate(interchangeable(devices)) for device in same}
+    rank = ranks(devices)
     order = rows["n"] + rows["p"]
     columns, flips = {}, {}
     taken = {"n": {}, "p": {}}       # column: device, in each row

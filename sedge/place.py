@@ -216,7 +216,7 @@ def placement_model(cell: Cell, terms: PlacementTerms | None = None):
     # A placement and its mirror image cost the same. The device of least rank in the first
     # column ranks no higher than the one in the last, which keeps one of each pair apart from
     # those whose two end columns hold devices of one rank.
-    rank = {device.name: index for index, same in enumerate(interchangeable(devices)) for device in same}
+    rank = ranks(devices)
     for device in devices:
         last = model.NewBoolVar("")
         model.Add(column[device.name] == count - 1).OnlyEnforceIf(last)
@@ -332,6 +332,12 @@ def unshared(cell: Cell, columns):
             and (device.kind, columns[device.name] + 1) not in taken]
 
 
+def ranks(devices):
+    """Each device's schematic rank, an interchangeable device taking the rank of the first of its
+    kind (the index of its group in interchangeable)."""
+    return {device.name: index for index, same in enumerate(interchangeable(devices)) for device in same}
+
+
 def mirrored(cell: Cell, placement: Placement):
     """The placement read from the right, which routes exactly as the placement does because the
     Metal2 grid is symmetric in a whole-site cell. Interchangeable devices are put back in
@@ -352,7 +358,7 @@ def mirror_partner(cell: Cell, placement: Placement, offered):
     if not offered or mirrored(cell, placement).class_key(cell) != placement.class_key(cell):
         return None
     groups = interchangeable(cell.devices)
-    rank = {device.name: index for index, same in enumerate(groups) for device in same}
+    rank = ranks(cell.devices)
     order = {device.name: index for index, device in enumerate(cell.devices)}
     device = min(offered, key=lambda name: (rank[name], order[name]))
     column = placement.count - 1 - placement.columns[device]
