@@ -5,7 +5,7 @@ from sedge import ROOT
 from sedge.build import exclusions
 from sedge.cdl import load_cell
 from sedge.enumerate import legal_placements
-from sedge.place import Placement, mirrored, place, unshared
+from sedge.place import Placement, mirror_partner, mirrored, place, unshared
 from sedge.route import ROUTE_LIMIT, Router, placement_terms
 from sedge.weights import objective_weights
 
@@ -163,3 +163,21 @@ def test_a_placement_routes_in_the_order_that_was_not_listed(geometry, template)
     routed, _, _ = Router(cell, placement, template, 7).solve(ROUTE_LIMIT)
     assert routed is not None and routed.flips["MP2"] is False
     assert not routes_in(cell, placement, template, 7, {"MP2": 0})
+
+
+def test_the_mirror_rule_takes_the_device_of_least_rank_in_both_orders(tmp_path):
+    # with MP0 first in the schematic it ranks first and stays in its own column, so it keeps its
+    # listed flip; with the NMOS fingers first, MN0 ranks first and trades places with MN1
+    _, placement = split_inverter()
+    lines = (CASES / "split_inv.cdl").read_text().splitlines(keepends=True)
+    devices = [line for line in lines if line.startswith("M")]
+    reordered = [line for line in lines if not line.startswith("M")]
+    reordered[-1:-1] = [devices[2], devices[0], devices[1]]
+    (tmp_path / "split_inv.cdl").write_text("".join(reordered))
+    (tmp_path / "split_inv.toml").write_text((CASES / "split_inv.toml").read_text())
+    offered = ["MN0", "MN1", "MP0"]
+    assert mirror_partner(load_cell("split_inv", CASES), placement, offered) == ("MN0", "MN1")
+    assert mirror_partner(load_cell("split_inv", tmp_path), placement, offered) == ("MP0", "MP0")
+    # a class that is not its own mirror image has no partner
+    shifted = Placement({"MN0": 0, "MP0": 1, "MN1": 3}, placement.flips, 4, (), 0.0)
+    assert mirror_partner(load_cell("split_inv", CASES), shifted, offered) is None

@@ -1,6 +1,7 @@
 import json
 
 import pytest
+from ortools.sat.python import cp_model
 
 from sedge import ROOT, draw
 from sedge.build import check_area, check_spacing, synthesise
@@ -453,3 +454,31 @@ def test_no_pin_stands_on_the_metal2_track_of_a_strap(solved, name):
     assert straps
     for net, (x, _) in routed.pins.items():
         assert not any(low <= x <= high for low, high in straps), net
+
+
+def pin_beside_a_strap(template, pin_track):
+    """The bare pair at 5 sites in the Metal2 stage, with a strap on Metal2 track 1 and the pin of
+    SN held on the given Metal2 track: whether the model has a solution."""
+    cell = load_cell("tg_pair", CASES)
+    router = Router(cell, place(cell), template, 5, "metal2", weights=even(cell))
+    least_area = router.least_area
+
+    def held():
+        least_area()
+        router.model.Add(sum(router.metal2_straps[1]) == 1)
+        router.model.Add(router.pin_tracks["SN"] == pin_track)
+
+    router.least_area = held
+    router.build()
+    router.model.ClearObjective()
+    solver = cp_model.CpSolver()
+    solver.parameters.num_workers = 1
+    status = solver.Solve(router.model)
+    assert status in (cp_model.OPTIMAL, cp_model.FEASIBLE, cp_model.INFEASIBLE)
+    return status != cp_model.INFEASIBLE
+
+
+@pytest.mark.seconds(8)
+def test_a_pin_one_metal2_track_from_a_strap_is_kept_and_one_on_it_refused(template):
+    assert pin_beside_a_strap(template, 2)
+    assert not pin_beside_a_strap(template, 1)
