@@ -261,12 +261,12 @@ class Conflicts:
                 orders.setdefault((place.when[0], place.net), {})[place.when[1]] = spans[id(place)]
         either = [found[False] + found[True] for found in orders.values() if len(found) == 2]
         sure = [positions for key, positions in spans.items() if key not in optional] + list(runs.values()) + either
-        if not sure:
-            raise SolveError(f"{self.cell.name}: a trunk of {segment.net} reaches no place in every order")
         if segment.reaches is not None:
             point = (segment.reaches, 0, self.nominal[segment.reaches])
             sure.append([point])
             xs.append(point[2])
+        if not sure:
+            raise SolveError(f"{self.cell.name}: a trunk of {segment.net} reaches no place in every order")
         for centre, _ in segment.pads:
             if isinstance(centre, int):
                 low = high = centre
