@@ -1,5 +1,4 @@
 import pytest
-from ortools.sat.python import cp_model
 
 from sedge import ROOT
 from sedge.build import exclusions
@@ -9,7 +8,7 @@ from sedge.place import Placement, mirror_partner, mirrored, place, unshared
 from sedge.route import ROUTE_LIMIT, Router, placement_terms
 from sedge.weights import objective_weights
 
-from held import held_placement
+from held import held_placement, solve
 
 CASES = ROOT / "tests/cases/solver"
 
@@ -98,11 +97,7 @@ def routes_in(cell, placement, template, sites, orders):
     for name, value in orders.items():
         router.model.Add(router.orders[name] == value)
     router.model.ClearObjective()
-    solver = cp_model.CpSolver()
-    solver.parameters.num_workers = 1
-    status = solver.Solve(router.model)
-    assert status in (cp_model.OPTIMAL, cp_model.FEASIBLE, cp_model.INFEASIBLE)
-    return status != cp_model.INFEASIBLE
+    return solve(router.model) is not None
 
 
 def test_inverter_keeps_the_listed_flip_of_its_first_device(template):

@@ -1,7 +1,6 @@
 import json
 
 import pytest
-from ortools.sat.python import cp_model
 
 from sedge import ROOT, draw
 from sedge.build import check_area, check_spacing, synthesise
@@ -11,6 +10,8 @@ from sedge.place import PLACE_LIMIT, Placement, SolveError, place
 from sedge.weights import make_weights, objective_weights
 from sedge.route import (ROUTE_LIMIT, Geometry, Option, Routed, Router, Shape, free_tracks, least_sites,
                          near_rail_vias)
+
+from held import solve
 
 CASES = ROOT / "tests/cases/solver"
 
@@ -471,11 +472,7 @@ def pin_beside_a_strap(template, pin_track):
     router.least_area = held
     router.build()
     router.model.ClearObjective()
-    solver = cp_model.CpSolver()
-    solver.parameters.num_workers = 1
-    status = solver.Solve(router.model)
-    assert status in (cp_model.OPTIMAL, cp_model.FEASIBLE, cp_model.INFEASIBLE)
-    return status != cp_model.INFEASIBLE
+    return solve(router.model) is not None
 
 
 @pytest.mark.seconds(8)
