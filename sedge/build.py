@@ -27,7 +27,7 @@ BUILD = ROOT / "build"
 ROUNDS = 20
 
 
-def synthesise(cell, template, objective="area", weights=None, rounds=ROUNDS, bound=None):
+def synthesise(cell, template, objective="area", weights=None, rounds=ROUNDS, bound=None, blocks=None, frame=None):
     """Place and route. Placements are listed in the order of their placement cost, each excluded
     with every flip of its unshared devices (its class) and the mirror image of that class once
     listed, and taken level by level. The routing model of a placement offers both orders of each
@@ -48,6 +48,10 @@ def synthesise(cell, template, objective="area", weights=None, rounds=ROUNDS, bo
     placements than the rounds left, and none of those that the rounds allow routes in Metal1, no
     Metal2 model is built and SolveError names the level and its count.
 
+    A cell on clusters passes its solved clusters as blocks, which the placement model keeps
+    whole, and a frame (sedge.route.Frame, or a function of the placement that gives one) that
+    fixes their wiring in every routing model.
+
     Returns the placement with the flips that routed, the routed cell and the record of every
     placement tried, with its unshared devices and the routing stages that it went through."""
     if objective not in OBJECTIVES:
@@ -56,10 +60,10 @@ def synthesise(cell, template, objective="area", weights=None, rounds=ROUNDS, bo
     weights = weights or objective_weights(cell, objective, geometry.unit)
     terms = placement_terms(cell, geometry, weights)
     record = []
-    first = place(cell, objective="area", terms=terms)
+    first = place(cell, objective="area", terms=terms, blocks=blocks)
     if first is None:
         raise SolveError(f"{cell.name}: no placement exists")
-    narrowest = least_sites(cell, first, template)
+    narrowest = least_sites(cell, first, template, frame)
     metal2 = bool(cell.source.get("metal2"))
 
     def attempt(entry, placement, widths, stages):
@@ -73,16 +77,19 @@ def synthesise(cell, template, objective="area", weights=None, rounds=ROUNDS, bo
                 entry["widths"].append(tried)
             for stage in stages:
                 begin = time.perf_counter()
-                router = Router(cell, placement, template, sites, stage, weights)
+                router = Router(cell, placement, template, sites, stage, weights, frame)
                 routed, size, work = router.solve(ROUTE_LIMIT)
                 tried["stages"].append({"stage": stage, "route_model": size, "route_work": round(work, 4),
                                         "route_wall_s": round(time.perf_counter() - begin, 3),
                                         "route_build_s": round(router.build_s, 3),
                                         "route_solve_s": round(router.solve_s, 3),
                                         "routed": routed is not None})
+                if router.frame.mirrors:
+                    tried["stages"][-1]["orientations"] = [mirror.name for mirror in router.frame.mirrors]
                 if routed is not None:
                     tried["stages"][-1]["orders"] = {name: "other" if flipped != placement.flips[name] else "listed"
                                                      for name, flipped in sorted(routed.flips.items())}
+                    tried["stages"][-1]["turned"] = sorted(name for name in routed.columns)
                     found.append((placement, routed, stage))
                     break
         return found
@@ -116,11 +123,14 @@ def synthesise(cell, template, objective="area", weights=None, rounds=ROUNDS, bo
                     (placement, wall), waiting = waiting, None
                 else:
                     begin = time.perf_counter()
-                    placement = place(cell, excluded, terms=terms, objective=objective, **options)
+                    placement = place(cell, excluded, terms=terms, objective=objective, blocks=blocks, **options)
                     wall = time.perf_counter() - begin
                     if placement is None:
                         break
                     excluded.extend(exclusions(cell, placement))
+                    # and the same order with every cluster that its routing model offers turned
+                    for variant in getattr(frame, "variants", lambda _: [])(placement):
+                        excluded.extend(exclusions(cell, variant))
                 if level and placement.objective[0] != level[0][0].objective[0]:
                     waiting = (placement, wall)
                     break
@@ -163,7 +173,7 @@ def synthesise(cell, template, objective="area", weights=None, rounds=ROUNDS, bo
     if objective == "area":
         for sites in range(narrowest, narrowest + EXTRA_SITES + 1):
             best = search(lambda placement, sites=sites:
-                          [sites] if least_sites(cell, placement, template) <= sites else None,
+                          [sites] if least_sites(cell, placement, template, frame) <= sites else None,
                           lambda key, sites=sites: f"{key} columns at {sites} sites")
             if best is not None:
                 return as_routed(best[0], best[1]), best[1], record
@@ -172,9 +182,9 @@ def synthesise(cell, template, objective="area", weights=None, rounds=ROUNDS, bo
     bound = narrowest + 1 if bound is None else bound
     if bound < narrowest:
         raise SolveError(f"{cell.name}: the width bound of {bound} sites is under the narrowest placement's {narrowest}")
-    best = search(lambda placement: list(range(least_sites(cell, placement, template), bound + 1)),
+    best = search(lambda placement: list(range(least_sites(cell, placement, template, frame), bound + 1)),
                   lambda key: f"energy estimate {key} up to {bound} sites",
-                  max_count=column_bound(cell, first, template, bound))
+                  max_count=column_bound(cell, first, template, bound, frame))
     if best is None:
         raise SolveError(f"{cell.name}: no placement of the energy objective routes within {bound} sites, "
                          f"trying {rounds} placements")
@@ -187,10 +197,10 @@ def kept(routed):
     return routed.energy, routed.sites, routed.objective
 
 
-def column_bound(cell, narrowest, template, bound):
+def column_bound(cell, narrowest, template, bound, frame=None):
     """The most columns that fit a width bound in sites, counted from the narrowest placement's
     width. A placement whose own ends make it wider still is routed at no width and excluded."""
-    router = Router(cell, narrowest, template)
+    router = Router(cell, narrowest, template, frame=frame)
     router.columns()
     spare = bound * router.g.site - (router.width - router.slack)
     return narrowest.count + max(0, spare) // router.g.pitch
@@ -219,8 +229,10 @@ def exclusions(cell, placement):
 
 
 def as_routed(placement, routed):
-    """The placement with the flips that its routing chose for its unshared devices."""
-    return dataclasses.replace(placement, flips={**placement.flips, **routed.flips})
+    """The placement with the flips that its routing chose for its unshared devices, and the
+    columns and flips of every cluster that it drew in the other orientation."""
+    return dataclasses.replace(placement, columns={**placement.columns, **routed.columns},
+                               flips={**placement.flips, **routed.flips})
 
 
 def check_cost(routed, cell, weights, geometry):
@@ -310,10 +322,15 @@ def build_cell(name, template, build=BUILD, cells=ROOT / "cells", compare=False)
     else:
         energy_weights = make_weights(cell, geometry.unit)
         bound = width_bound(name, template)
-        solved = {}
+        solved, levels = {}, None
         for objective in [item for item in OBJECTIVES if compare or item == cell.objective]:
             weights = objective_weights(cell, objective, geometry.unit)
-            solved[objective] = synthesise(cell, template, objective, weights, bound=bound)
+            if "clusters" in cell.source:
+                from sedge.cluster import synthesise_clusters
+                *solved[objective], found = synthesise_clusters(cell, template, objective, weights, bound)
+                levels = found if objective == cell.objective else levels
+            else:
+                solved[objective] = synthesise(cell, template, objective, weights, bound=bound)
             check_cost(solved[objective][1], cell, weights, geometry)
         placement, routed, record = solved[cell.objective]
         check_spacing(routed, template)
@@ -341,6 +358,8 @@ def build_cell(name, template, build=BUILD, cells=ROOT / "cells", compare=False)
                   "objectives": {objective: side_by_side(cell, energy_weights, *value)
                                  for objective, value in solved.items()},
                   "width_bound_sites": bound}
+        if levels is not None:
+            report["levels"] = levels
     layout = draw.draw(routed, template, cell.ports, cell.power, cell.ground, tap=kind == "tap")
     gds = build / "gds" / f"{name}.gds"
     draw.write_gds(layout, gds)
@@ -394,7 +413,12 @@ def summary(report):
                       f"{value['placements_tried']} placements, work {value['place_work']} + {value['route_work']} "
                       f"in {value['route_solves']} routing solves, {value['wall_s']} s"
                       for objective, value in report["objectives"].items())
-    return (f"{report['cell']}: {report['objective']} objective, {report['sites']} sites; "
+    clustered = ""
+    if "levels" in report:
+        levels = report["levels"]
+        clustered = (f"{len(levels['clusters'])} clusters of {len(levels['types'])} types, "
+                     f"{len(report['rounds'])} cell placements tried; ")
+    return (f"{report['cell']}: {report['objective']} objective, {report['sites']} sites; {clustered}"
             f"placement {place_model['variables']} variables, {place_model['constraints']} constraints; "
             f"routing {route_model['variables']} variables, {route_model['constraints']} constraints; "
             f"{sides}; peak memory {report['peak_memory_mb']} MB")

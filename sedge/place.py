@@ -40,6 +40,21 @@ class PlacementTerms:
 
 
 @dataclass
+class Block:
+    """A solved cluster as the cell's placement sees it: each device's column and flip inside it,
+    its count of columns, the tracks that its own wiring and strips leave free at each of its
+    inner column boundaries, and its internal nets."""
+    name: str
+    columns: dict
+    flips: dict
+    width: int
+    free: list
+    internal: frozenset
+    held: frozenset = frozenset()   # devices whose flips the block keeps, where its wiring is fixed
+    joined: frozenset = frozenset()  # external nets whose places in the block its fixed wiring joins
+
+
+@dataclass
 class Placement:
     columns: dict          # device name: column
     flips: dict            # device name: True where the source is on the left
@@ -67,11 +82,13 @@ class Placement:
         return device.drain if self.flips[device.name] else device.source
 
 
-def run_solver(model, limit, what):
+def run_solver(model, limit, what, probing=None):
     solver = cp_model.CpSolver()
     solver.parameters.num_workers = 1
     solver.parameters.random_seed = SEED
     solver.parameters.max_deterministic_time = limit
+    if probing is not None:
+        solver.parameters.cp_model_probing_level = probing
     status = solver.Solve(model)
     if status not in (cp_model.OPTIMAL, cp_model.INFEASIBLE):
         raise SolveError(f"{what}: the solver ended {solver.StatusName(status)} within its deterministic limit "
@@ -80,7 +97,7 @@ def run_solver(model, limit, what):
 
 
 def place(cell: Cell, exclude=(), limit=PLACE_LIMIT, objective="area", terms: PlacementTerms | None = None,
-          max_count=None):
+          max_count=None, blocks=None):
     """The least placement, or None when every placement is excluded. Its terms are solved in
     turn, each to a proved optimum with the ones before fixed: for "area" the columns, then the
     gate lines, then the energy estimate; for "energy" the energy estimate with at most max_count
@@ -88,10 +105,11 @@ def place(cell: Cell, exclude=(), limit=PLACE_LIMIT, objective="area", terms: Pl
     by constraints alone (interchangeable devices in schematic order, and the device of least
     schematic rank in the first column rather than the last), never by a term of the objective.
     Without terms the estimate is the columns that the signal nets span, unweighted, and no
-    boundary is counted."""
+    boundary is counted. With blocks (solved clusters) the devices of each block keep their
+    columns and flips inside it, read from either end."""
     if objective not in OBJECTIVES:
         raise SolveError(f"{cell.name}: objective {objective!r} is not one of {', '.join(OBJECTIVES)}")
-    built = placement_model(cell, terms)
+    built = placement_model(cell, terms, blocks)
     model, column, flip, count = built.model, built.column, built.flip, built.count
     for placement in exclude:
         model.AddBoolOr([literal for name, col, flipped in placement
@@ -104,7 +122,8 @@ def place(cell: Cell, exclude=(), limit=PLACE_LIMIT, objective="area", terms: Pl
     for step in steps:
         model.Minimize(step)
         begin = time.perf_counter()
-        solver, status = run_solver(model, limit, f"{cell.name}: placement")
+        # the presolve's probing of a cell on clusters took longer than its search
+        solver, status = run_solver(model, limit, f"{cell.name}: placement", 0 if blocks else None)
         solving += time.perf_counter() - begin
         work += solver.deterministic_time
         if status == cp_model.INFEASIBLE:
@@ -126,11 +145,14 @@ class PlacementModel:
     estimate: object
 
 
-def placement_model(cell: Cell, terms: PlacementTerms | None = None):
+def placement_model(cell: Cell, terms: PlacementTerms | None = None, blocks=None):
     """The placement model's variables and constraints, with its three terms as expressions."""
     devices = cell.devices
     rows = {kind: [device for device in devices if device.kind == kind] for kind in ("n", "p")}
     span = max(1, 2 * max(len(row) for row in rows.values()))
+    if blocks:
+        # the blocks end to end with a break between every two
+        span = sum(block.width for block in blocks) + len(blocks) - 1
     model = cp_model.CpModel()
     column = {device.name: model.NewIntVar(0, span - 1, f"col_{device.name}") for device in devices}
     flip = {device.name: model.NewBoolVar(f"flip_{device.name}") for device in devices}
@@ -178,7 +200,7 @@ def placement_model(cell: Cell, terms: PlacementTerms | None = None):
 
     # Interchangeable devices take their columns in schematic order. Without this the solver
     # has to rule out every permutation of identical fingers before it can prove the optimum.
-    for same in interchangeable(devices):
+    for same in [] if blocks else interchangeable(devices):
         for first, second in zip(same, same[1:]):
             model.Add(column[first.name] < column[second.name])
 
@@ -224,8 +246,9 @@ def placement_model(cell: Cell, terms: PlacementTerms | None = None):
         model.AddBoolOr([last.Not()] + [at[other.name][0] for other in devices
                                         if rank[other.name] <= rank[device.name]])
 
+    placed = _blocks(model, cell, column, flip, span, blocks) if blocks else None
     if terms is not None and terms.tracks:
-        _boundaries(model, cell, column, flip, at, span, terms)
+        _boundaries(model, cell, column, flip, at, span, terms, placed, blocks)
 
     # the columns each signal net spans, an estimate of its wire
     for net in cell.nets():
@@ -250,13 +273,83 @@ def terminal_position(column, flipped, terminal):
     return 2 * column - 1 + 2 * on_right
 
 
-def _boundaries(model, cell, column, flip, at, span, terms):
+def _blocks(model, cell, column, flip, span, blocks):
+    """Each block's devices keep their columns inside it, read from its start column (orientation
+    false) or from its last (true), and a device that it holds (Block.held) keeps its flip
+    (inverted where the block is read from its last column). Blocks do not overlap, and
+    neighbours in a row from two blocks share a strip only on a rail. Returns, for each block,
+    the literals of its start and orientation: {(block, start, mirrored): literal}."""
+    devices = {device.name: device for device in cell.devices}
+    owner = {name: block for block in blocks for name in block.columns}
+    if set(owner) != set(devices):
+        raise SolveError(f"{cell.name}: the blocks do not hold every device exactly once")
+    placed, intervals = {}, []
+    for block in blocks:
+        start = model.NewIntVar(0, span - block.width, f"start_{block.name}")
+        mirrored = model.NewBoolVar(f"mirror_{block.name}")
+        intervals.append(model.NewFixedSizeIntervalVar(start, block.width, ""))
+        for name, local in block.columns.items():
+            model.Add(column[name] == start + local).OnlyEnforceIf(mirrored.Not())
+            model.Add(column[name] == start + block.width - 1 - local).OnlyEnforceIf(mirrored)
+            # a device with no fixed wiring on a strip leaves the block's wiring as it is in
+            # either flip, which the strips it shares in the block hold where it has to
+            if name not in block.held:
+                continue
+            model.Add(flip[name] == int(block.flips[name])).OnlyEnforceIf(mirrored.Not())
+            model.Add(flip[name] == 1 - int(block.flips[name])).OnlyEnforceIf(mirrored)
+        for position in range(span - block.width + 1):
+            here = model.NewBoolVar("")
+            model.Add(start == position).OnlyEnforceIf(here)
+            model.Add(start != position).OnlyEnforceIf(here.Not())
+            for side in (False, True):
+                both = model.NewBoolVar("")
+                model.AddBoolAnd([here, mirrored if side else mirrored.Not()]).OnlyEnforceIf(both)
+                model.AddBoolOr([here.Not(), mirrored.Not() if side else mirrored, both])
+                placed[block.name, position, side] = both
+    model.AddNoOverlap(intervals)
+
+    rails = {cell.power, cell.ground}
+
+    def sides(device, flipped):
+        return (device.source, device.drain) if flipped else (device.drain, device.source)
+
+    for first in cell.devices:
+        for second in cell.devices:
+            if first.kind != second.kind or owner[first.name] is owner[second.name]:
+                continue
+            for flip_first in (False, True):
+                for flip_second in (False, True):
+                    touching = sides(first, flip_first)[1]
+                    if touching == sides(second, flip_second)[0] and touching not in rails:
+                        next_to = model.NewBoolVar("")
+                        model.Add(column[second.name] == column[first.name] + 1).OnlyEnforceIf(next_to)
+                        model.Add(column[second.name] != column[first.name] + 1).OnlyEnforceIf(next_to.Not())
+                        model.AddBoolOr([next_to.Not(),
+                                         flip[first.name] if not flip_first else flip[first.name].Not(),
+                                         flip[second.name] if not flip_second else flip[second.name].Not()])
+    return placed
+
+
+def _boundaries(model, cell, column, flip, at, span, terms, placed=None, blocks=None):
     """Every signal net with terminals on both sides of the strip between two columns crosses it
     on a track of its own. The nets counted there, less those with a terminal on the strip itself
     and those whose gate lines stand in both columns (a poly jumper may carry them), are at most
-    the tracks that the strip's NMOS and PMOS Metal1 leave free."""
+    the tracks that the strip's NMOS and PMOS Metal1 leave free.
+
+    With blocks (placed, from _blocks), an internal net is wired inside its block and is not
+    counted. At a boundary inside a block the nets counted, less those that the block's own wiring
+    joins (Block.joined), are at most the tracks that its wiring and the rail straps there leave
+    free (Block.free); elsewhere the strips' blocked tracks are charged as above."""
     devices = cell.devices
     rails = (cell.power, cell.ground)
+    blocks = {block.name: block for block in blocks or []}
+    internal = set().union(*(block.internal for block in blocks.values())) if blocks else set()
+    inner = {}
+    for (name, start, side), literal in (placed or {}).items():
+        block = blocks[name]
+        for local in range(block.width - 1):
+            k = start + (block.width - 2 - local if side else local)
+            inner.setdefault(k, []).append((literal, block.free[local], block.joined))
     terminals = {}
     for device in devices:
         for terminal in ("gate", "drain", "source"):
@@ -271,9 +364,9 @@ def _boundaries(model, cell, column, flip, at, span, terms):
                 model.Add(position == boundary).OnlyEnforceIf(literal)
                 model.Add(position != boundary).OnlyEnforceIf(literal.Not())
                 facing[device.name, terminal] = literal
-        crossing = []
+        crossing = {}
         for net, places in terminals.items():
-            if net in rails:
+            if net in rails or net in internal:
                 continue
             left, right = model.NewBoolVar(""), model.NewBoolVar("")
             for device, terminal in places:
@@ -296,7 +389,7 @@ def _boundaries(model, cell, column, flip, at, span, terms):
                 model.Add(jumper == 0)
             counted = model.NewBoolVar("")
             model.AddBoolOr([left.Not(), right.Not(), on_strip, jumper, counted])
-            crossing.append(counted)
+            crossing[net] = counted
         blocked = []
         for kind in ("n", "p"):
             most = model.NewIntVar(0, terms.tracks, "")
@@ -310,7 +403,16 @@ def _boundaries(model, cell, column, flip, at, span, terms):
                     if value:
                         model.Add(most >= value).OnlyEnforceIf(facing[device.name, terminal])
             blocked.append(most)
-        model.Add(sum(crossing) + sum(blocked) <= terms.tracks)
+        within = inner.get(k, [])
+        if within:
+            between = model.NewBoolVar("")
+            model.AddBoolOr([literal for literal, _, _ in within] + [between])
+            # inside a block, a net that its wiring joins crosses on that wiring
+            for literal, free, joined in within:
+                model.Add(sum(counted for net, counted in crossing.items() if net not in joined) <= free).OnlyEnforceIf(literal)
+            model.Add(sum(crossing.values()) + sum(blocked) <= terms.tracks).OnlyEnforceIf(between)
+        else:
+            model.Add(sum(crossing.values()) + sum(blocked) <= terms.tracks)
 
 
 def interchangeable(devices):
@@ -325,11 +427,29 @@ def interchangeable(devices):
 def unshared(cell: Cell, columns):
     """Devices, in schematic order, with no device of their own row in the column on either side:
     their neighbours stand across a diffusion break or at the cell edge, so they share no strip
-    and their flip only exchanges the nets of their own two strips."""
+    and their flip only exchanges the nets of their own two strips. In a cell on clusters a
+    device with an internal net on a strip is left out, since its cluster's wiring is fixed, and
+    so is every device that the source's "held" list names (sedge.cluster sets it)."""
     taken = {(device.kind, columns[device.name]) for device in cell.devices}
+    internal = internal_nets(cell)
+    held = set(cell.source.get("held", []))
     return [device.name for device in cell.devices
             if (device.kind, columns[device.name] - 1) not in taken
-            and (device.kind, columns[device.name] + 1) not in taken]
+            and (device.kind, columns[device.name] + 1) not in taken
+            and device.drain not in internal and device.source not in internal and device.name not in held]
+
+
+def internal_nets(cell: Cell):
+    """Nets whose terminals all lie in one cluster of the cell's source (none without clusters)."""
+    clusters = cell.source.get("clusters") or {}
+    owner = {name: cluster for cluster, names in clusters.items() for name in names}
+    found = {}
+    for device in cell.devices:
+        for net in (device.drain, device.gate, device.source):
+            found.setdefault(net, set()).add(owner.get(device.name))
+    rails = {cell.power, cell.ground} if cell.ports else set()
+    return {net for net, owners in found.items()
+            if len(owners) == 1 and None not in owners and net not in cell.ports and net not in rails}
 
 
 def ranks(devices):

@@ -5,7 +5,7 @@ import bisect
 
 from sedge.place import SolveError
 from sedge.route.geometry import Shape, near_rail_vias, spacing
-from sedge.route.strips import Terminal
+from sedge.route.strips import Terminal, when_of
 
 
 class Conflicts:
@@ -94,6 +94,7 @@ class Conflicts:
             self.reach(segment)
         metal = [(shape, option) for option in self.options for shape in option.shapes
                  if shape.layer == "m1" and shape.ref_lo is not None]
+        metal += [(shape, None) for shape in self.frame.wiring if shape.layer == "m1"]
         bands = {track: Shape("m1", "", 0, 0, y - g.wire // 2, y + g.wire // 2) for track, y in g.tracks.items()}
         pads = {track: Shape("m1", "", 0, 0, y - g.pad[1] // 2, y + g.pad[1] // 2) for track, y in g.tracks.items()}
         for segment in self.segments:
@@ -137,6 +138,19 @@ class Conflicts:
                 for literal in literals:
                     model.Add(track <= index - 1).OnlyEnforceIf([literal, below])
                     model.Add(track >= index + 1).OnlyEnforceIf([literal, below.Not()])
+
+        # nor on the Metal2 track of a strap that a cluster drew
+        drawn = [(shape, None) for shape in self.frame.wiring if shape.layer == "m2"]
+        drawn += [(shape, option) for option in self.version_options for shape in option.shapes if shape.layer == "m2"]
+        for shape, option in drawn:
+            middle = (shape.x_lo + shape.x_hi) // 2
+            for centre in self.pins.values():
+                self.one_side([option.literal] if option is not None else [],
+                              lambda enforce, shape=shape, middle=middle, centre=centre: model.Add(
+                                  centre + g.metal2_pitch <= self.at(shape.ref_lo, middle)).OnlyEnforceIf(enforce),
+                              lambda enforce, shape=shape, middle=middle, centre=centre: model.Add(
+                                  centre >= self.at(shape.ref_lo, middle) + g.metal2_pitch).OnlyEnforceIf(enforce),
+                              True, True)
 
         # jogs against the Metal1 beside their gap, other nets' trunks, and each other
         by_gap = {}
@@ -218,7 +232,7 @@ class Conflicts:
                     else:
                         near[key] = model.NewBoolVar("")
                         model.AddMaxEquality(near[key], [items[index][0] for index in indices])
-                enforce = [near[key], option.literal]
+                enforce = [near[key]] + ([option.literal] if option is not None else [])
                 if shape.ref_hi <= jog.gap:
                     model.Add(jog.x - half >= self.at(shape.ref_hi, shape.x_hi) + apart).OnlyEnforceIf(enforce)
                 else:
@@ -256,9 +270,10 @@ class Conflicts:
         # and one that covers a net's strips in both orders of a device reaches one of the two
         orders = {}
         for place in segment.covers:
-            if isinstance(place, Terminal) and place.when is not None and place is not segment.implied:
+            when = when_of(place)
+            if when is not None and place is not segment.implied:
                 optional.add(id(place))
-                orders.setdefault((place.when[0], place.net), {})[place.when[1]] = spans[id(place)]
+                orders.setdefault((when[0], segment.net), {}).setdefault(when[1], []).extend(spans[id(place)])
         either = [found[False] + found[True] for found in orders.values() if len(found) == 2]
         sure = [positions for key, positions in spans.items() if key not in optional] + list(runs.values()) + either
         if segment.reaches is not None:
@@ -338,8 +353,11 @@ class Conflicts:
     def least_area(self):
         """Every net's Metal1 meets M1.d, counted without the overlaps of its shapes."""
         g, model = self.g, self.model
-        for net in self.signal_nets():
-            terms = [option.area * option.literal for option in self.options if option.net == net and option.area]
+        for net in self.routed_nets():
+            if net in self.frame.outward:
+                continue
+            terms = [self.frame.areas.get(net, 0)]
+            terms += [option.area * option.literal for option in self.options if option.net == net and option.area]
             terms += [(segment.right - segment.left) * g.wire + g.wire * g.wire * segment.active
                       for segment in self.segments if segment.net == net]
             model.Add(sum(terms) >= g.least_area)

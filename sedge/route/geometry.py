@@ -43,6 +43,8 @@ class Routed:
     energy: int = 0       # the energy part of the objective, in weight units (sedge.weights)
     stage: str = ""       # the routing stage whose model gave the solution
     flips: dict = field(default_factory=dict)   # routed flip of each unshared device whose order was offered
+    anchors: list = field(default_factory=list)  # x of each anchor: column k is 2k, the strip after it 2k + 1
+    columns: dict = field(default_factory=dict)  # routed column of each device of a cluster drawn in its other orientation
 
 
 class Geometry:

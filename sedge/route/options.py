@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 
 from sedge.place import SolveError
 from sedge.route.geometry import Geometry, Shape, tag
-from sedge.route.strips import Option, Terminal, strip_options, vertical
+from sedge.route.strips import Option, Piece, Terminal, strip_options, vertical, when_of
 
 
 @dataclass
@@ -85,9 +85,10 @@ class Choices:
         a contacted pitch from both gates."""
         g, model = self.g, self.model
         last = len(self.nominal) - 1
-        low = min(shape.x_lo - self.nominal[shape.ref_lo] - self.margin[shape.layer] for shape in self.fixed if shape.ref_lo == 0)
+        shapes = self.fixed + [shape for option in self.version_options for shape in option.shapes]
+        low = min(shape.x_lo - self.nominal[shape.ref_lo] - self.margin[shape.layer] for shape in shapes if shape.ref_lo == 0)
         self.edge_right = max(shape.x_hi - self.nominal[shape.ref_hi] + self.margin[shape.layer]
-                              for shape in self.fixed if shape.ref_hi == last)
+                              for shape in shapes if shape.ref_hi == last)
         narrow = self.nominal[last] - low + self.edge_right
         self.least_sites = max(1, math.ceil(narrow / g.site))
         self.sites = self.least_sites if self.wanted is None else self.wanted
@@ -104,6 +105,10 @@ class Choices:
             model.Add(self.anchor[2 * k + 1] - self.anchor[2 * k] >= g.half_pitch)
             model.Add(self.anchor[2 * k + 2] - self.anchor[2 * k + 1] >= g.pitch - g.half_pitch)
         model.Add(self.anchor[last] + self.edge_right <= self.width)
+        # a solved cluster keeps the distances of its own anchors
+        for group in self.frame.rigid:
+            for ref in group[1:]:
+                model.Add(self.anchor[ref] - self.anchor[group[0]] == self.nominal[ref] - self.nominal[group[0]])
 
     def at(self, ref, nominal):
         """Model expression of a nominal x that follows an anchor."""
@@ -113,6 +118,11 @@ class Choices:
 
     def signal_nets(self):
         return [net for net in self.cell.nets() if net not in self.rails]
+
+    def routed_nets(self):
+        """The signal nets that the model routes: all of them, or those that the frame names."""
+        nets = self.signal_nets()
+        return nets if self.frame.nets is None else [net for net in nets if net in self.frame.nets]
 
     def net_terminals(self, net):
         return [terminal for terminal in self.terminals if terminal.net == net]
@@ -130,8 +140,14 @@ class Choices:
     def topologies(self, net):
         """Split of every trunk arrangement of a net: None for one trunk, a strip whose bar links
         two trunks, or ("gap", anchor) for a link in the gap after that anchor."""
+        if self.frame.pieces is not None:
+            # the trunks join in the gap after an anchor
+            anchors = sorted({piece.anchor for piece in self.pieces.get(net, [])}
+                             | {place.ref if isinstance(place, Terminal) else 2 * place[1] for place in self.loose(net)})
+            spread = [("gap", gap) for gap in range(anchors[0], anchors[-1])] if self.stage != "plain" and anchors else []
+            return [None] + spread
         strips = sorted(self.net_terminals(net), key=lambda terminal: terminal.x)
-        columns = self.gate_columns.get(net, [])
+        columns = self.gate_columns.get(net, []) + [place[1] for place in self.version_gates.get(net, [])]
         xs = sorted([terminal.x for terminal in strips] + [self.x[k] for k in columns])
         found = [None]
         # a link stands on a strip with terminals of the net on both sides
@@ -145,18 +161,39 @@ class Choices:
         # or on a Metal2 strap that the cell's source allows, between a trunk for the NMOS side
         # and one for the PMOS side, with the gate contacts on either
         kinds = {strip.kind for strip in strips}
-        for index in self.strap_tracks if net in self.strap_nets else []:
+        # a strap past the cell edge is never chosen, so none is offered there
+        inside = [index for index in self.strap_tracks
+                  if self.margin["m1"] + self.g.pad[0] // 2 <= self.g.metal2_offset + self.g.metal2_pitch * index
+                  <= self.width - self.margin["m1"] - self.g.pad[0] // 2]
+        for index in inside if net in self.strap_nets else []:
             for gates in ("n", "p"):
                 sides = kinds | ({gates} if columns else set())
                 if sides == {"n", "p"}:
                     found.append(("strap", index, gates))
         return found
 
+    def loose(self, net):
+        """A net's strips and gate columns that no piece of it holds, on the cell's level."""
+        held = [piece.refs for piece in self.pieces.get(net, [])]
+
+        def free(ref):
+            return not any(low <= ref <= high for low, high in held)
+
+        places = [terminal for terminal in self.net_terminals(net) if free(terminal.ref)]
+        places += [("column", k) for k in self.gate_columns.get(net, []) if free(2 * k)]
+        return places + [place for place in self.version_gates.get(net, []) if free(2 * place[1])]
+
     def needs_trunk(self, net):
+        if self.frame.pieces is not None:
+            places = {id(piece) if piece.when is None else piece.when[0] for piece in self.pieces.get(net, [])}
+            places |= {place.when[0] if isinstance(place, Terminal) and place.when else
+                       (place[2] if isinstance(place, tuple) and len(place) == 4 else id(place)) for place in self.loose(net)}
+            return len(places) > 1 or net in self.cell.ports
         # the two strips that hold a net in the two orders of one device are one place
-        strips = {terminal.when[0] if terminal.when else id(terminal) for terminal in self.net_terminals(net)}
-        places = len(strips) + len(self.gate_columns.get(net, []))
-        return places > 1 or net in self.cell.ports
+        strips = {terminal.when[0] if terminal.when and terminal.when[0] not in self.versions else id(terminal)
+                  for terminal in self.net_terminals(net)}
+        places = len(strips) + len(self.gate_columns.get(net, [])) + len(self.version_gates.get(net, []))
+        return places > 1 or net in self.cell.ports or net in self.frame.outward
 
     def add_exactly_one(self, options, terminal=None):
         for option in options:
@@ -172,18 +209,20 @@ class Choices:
     # the orders of unshared devices
 
     def present(self, terminal):
-        """The literal under which a strip holds its terminal's net, or None where it always does."""
-        if terminal is None or terminal.when is None:
+        """The literal under which a place holds its net, or None where it always does."""
+        when = when_of(terminal)
+        if when is None:
             return None
-        name, other = terminal.when
+        name, other = when
         return self.orders[name] if other else self.orders[name].Not()
 
     def hold(self, used, terminal):
-        """One choice of a place: used is 1 where the strip holds the terminal's net, else 0."""
-        if terminal is None or terminal.when is None:
+        """One choice of a place: used is 1 where the place holds its net, else 0."""
+        when = when_of(terminal)
+        if when is None:
             self.model.Add(used == 1)
             return
-        name, other = terminal.when
+        name, other = when
         if other:
             self.model.Add(used == self.orders[name])
         else:
@@ -192,12 +231,18 @@ class Choices:
     def one_net_a_strip(self):
         """Exactly one contact choice on each strip of an offered device, whichever net it holds.
         The order literals imply this already; stated, it makes a group for the enumerator's bound."""
-        by_strip = {}
+        by_strip, unrouted = {}, set()
         for terminal in self.terminals:
-            if terminal.when is not None and id(terminal) in self.places:
+            if terminal.when is None or terminal.when[0] in self.versions:
+                continue
+            if id(terminal) in self.places:
                 by_strip.setdefault((terminal.when[0], terminal.x), []).extend(self.places[id(terminal)])
-        for options in by_strip.values():
-            self.model.AddExactlyOne(option.literal for option in options)
+            else:
+                # a net that a cluster leaves to its cell has no choices here
+                unrouted.add((terminal.when[0], terminal.x))
+        for strip, options in by_strip.items():
+            if strip not in unrouted:
+                self.model.AddExactlyOne(option.literal for option in options)
 
     def mirror_image(self):
         """Where the placement's class is its own mirror image, the model would hold each layout and
@@ -216,19 +261,24 @@ class Choices:
             self.model.AddImplication(self.orders[device], self.orders[partner])
 
     def exclusive(self, option, other):
-        """Choices of strips that hold their nets in opposite orders of one device."""
-        one, two = option.place, other.place
-        return (isinstance(one, Terminal) and isinstance(two, Terminal) and one.when is not None
-                and two.when is not None and one.when[0] == two.when[0] and one.when[1] != two.when[1])
+        """Choices that stand in opposite orders of one device, or opposite orientations of one
+        cluster."""
+        one, two = when_of(option), when_of(other)
+        return one is not None and two is not None and one[0] == two[0] and one[1] != two[1]
 
     def trunks(self, net):
         model = self.model
         strips = self.net_terminals(net)
-        places = strips + [("column", k) for k in self.gate_columns.get(net, [])]
-        for run in self.runs(net):
-            self.jumper(net, run)
+        places = strips + [("column", k) for k in self.gate_columns.get(net, [])] + self.version_gates.get(net, [])
+        if self.frame.pieces is not None:
+            places = list(self.pieces.get(net, [])) + self.loose(net)
+        else:
+            for run in self.runs(net):
+                self.jumper(net, run)
 
         def anchor_of(place):
+            if isinstance(place, Piece):
+                return place.anchor
             return place.ref if isinstance(place, Terminal) else 2 * place[1]
 
         choices = []
@@ -395,19 +445,31 @@ class Choices:
     def place_options(self, place):
         """Choices of one place, made once and shared by every arrangement that holds it: a strip's
         contact count and track, or a gate contact's track, shift and trunk track."""
-        key = id(place) if isinstance(place, Terminal) else place
+        key = id(place) if isinstance(place, (Terminal, Piece)) else place
         if key in self.places:
             return self.places[key]
         g = self.g
-        if isinstance(place, Terminal):
+        if isinstance(place, Piece):
+            # on the piece's own track, or by a drop from the end of its trunk
+            options = []
+            for track, x, ref in place.ends:
+                for to in g.tracks:
+                    low, high = sorted((g.tracks[track], g.tracks[to]))
+                    shapes = [] if to == track else [vertical(g, place.net, x, low - g.wire // 2, high + g.wire // 2, "drop", ref)]
+                    area = 0 if to == track else (high - low) * g.wire
+                    options.append(Option(place.net, shapes, high - low, area, x, ref, to))
+        elif isinstance(place, Terminal):
             options = strip_options(g, place, list(g.tracks))
         else:
             columns, fixed = ([place[1]], None) if place[0] == "column" else (list(place[1]), place[2])
-            net = self.gate_net[columns[0]]
+            if len(place) == 4:
+                net, spans = self.version_net[place], {place[1]: self.version_spans[place]}
+            else:
+                net, spans = self.gate_net[columns[0]], self.spans
             options = []
             for k in columns:
                 for contact_track in ([fixed] if fixed is not None else g.contact_tracks):
-                    stub = None if fixed is not None else gate_stub(g, net, self.x[k], self.spans[k], contact_track, 2 * k)
+                    stub = None if fixed is not None else gate_stub(g, net, self.x[k], spans[k], contact_track, 2 * k)
                     for shift in (-g.contact_shift, 0, g.contact_shift):
                         centre = self.x[k] + shift
                         for track in g.tracks:
@@ -450,7 +512,7 @@ class Choices:
                 model.Add(used + sum(jumpers) >= 1)
                 runs.setdefault(run, []).append(used)
             else:
-                self.hold(used, place if isinstance(place, Terminal) else None)
+                self.hold(used, place)
         # a jumpered run still needs one contact
         for uses in runs.values():
             model.Add(sum(uses) >= 1)

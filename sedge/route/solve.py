@@ -1,6 +1,8 @@
 """Routing, step five: the model of one placement built from the choice and conflict steps, its
 objective, the solve, and the drawn cell extracted from a solution."""
+import dataclasses
 import time
+from dataclasses import dataclass, field
 
 from ortools.sat.python import cp_model
 
@@ -9,7 +11,7 @@ from sedge.place import Placement, SolveError, mirror_partner, model_size, run_s
 from sedge.route.conflicts import Conflicts
 from sedge.route.geometry import Geometry, Routed, Shape
 from sedge.route.options import Choices
-from sedge.route.strips import both_orders, diffusion, diffusion_regions, gate_lines, strip_options
+from sedge.route.strips import Option, both_orders, diffusion, diffusion_regions, gate_lines, strip_options
 from sedge.template import Template
 from sedge.weights import Weights, counted_run, make_weights
 
@@ -23,14 +25,53 @@ EXTRA_SITES = 2
 STAGES = ("plain", "spread", "metal2")
 
 
+@dataclass
+class Frame:
+    """What a cell on clusters fixes in its routing model: the anchors' nominal positions (a
+    cluster's columns stand as its own solution placed them), the internal wiring of every
+    cluster as shapes that follow the anchors, the groups of anchors whose distances are held at
+    their nominal ones, and the nets that the model routes. length is the wire length of the fixed
+    wiring, a constant of the objective. A cluster solved alone routes every net, with no wiring
+    fixed, and its external nets are outward: each takes a trunk even from a single place, so that
+    its strips and gate lines keep a way out past the internal wiring, and meets no Metal1 area of
+    its own there."""
+    nominal: list | None = None
+    wiring: list = field(default_factory=list)
+    rigid: list = field(default_factory=list)
+    nets: set | None = None
+    length: int = 0
+    outward: set = field(default_factory=set)
+    mirrors: list = field(default_factory=list)
+    # the cell's level: each external net's fixed wiring in its clusters (sedge.route.Piece), which
+    # its trunks join instead of its strips and gate lines, and the Metal1 area of that wiring
+    pieces: list | None = None
+    areas: dict = field(default_factory=dict)
+
+
+@dataclass
+class Mirror:
+    """A cluster that the routing model offers in both orientations: its devices, first column and
+    count of columns, and its wiring and its external nets' pieces in the listed orientation (False)
+    and the other (True)."""
+    name: str
+    devices: list
+    start: int
+    width: int
+    wiring: dict
+    pieces: dict = field(default_factory=dict)
+
+
 class Router(Choices, Conflicts):
     """The trunk-and-drop model of one placement. Shapes are built at nominal positions, with
-    column k centred at k pitches, and each follows its anchor in the model."""
+    column k centred at k pitches unless a frame places them, and each follows its anchor in the
+    model. frame is a Frame, or a function of the placement that gives one."""
 
     def __init__(self, cell: Cell, placement: Placement, template: Template, sites=None, stage="plain",
-                 weights: Weights | None = None):
+                 weights: Weights | None = None, frame=None):
         if stage not in STAGES:
             raise SolveError(f"{cell.name}: no routing stage {stage!r}")
+        frame = frame(placement) if callable(frame) else frame
+        self.frame = frame or Frame()
         self.cell = cell
         self.stage = stage
         metal2 = stage == "metal2"
@@ -41,16 +82,22 @@ class Router(Choices, Conflicts):
         self.weights = weights
         self.rails = {cell.power, cell.ground}
         self.count = placement.count
-        self.x = [k * g.pitch for k in range(self.count)]
         self.nominal = [(r // 2) * g.pitch + (r % 2) * g.half_pitch for r in range(2 * self.count - 1)]
-        activ, self.terminals = diffusion(cell, placement, g, self.x)
+        if self.frame.nominal is not None:
+            if len(self.frame.nominal) != len(self.nominal):
+                raise SolveError(f"{cell.name}: the frame places {len(self.frame.nominal)} anchors, "
+                                 f"not {len(self.nominal)}")
+            self.nominal = list(self.frame.nominal)
+        self.x = self.nominal[0::2]
+        activ, self.terminals = diffusion(cell, placement, g, self.x, self.nominal)
         poly, self.gate_columns, self.spans = gate_lines(cell, placement, g, self.x)
-        self.fixed = activ + poly
+        self.fixed = activ + poly + list(self.frame.wiring)
         self.model = cp_model.CpModel()
         # both orders of each unshared device's strip nets, the other one where its literal is true
         devices = {device.name: device for device in cell.devices}
+        turned = {name for mirror in self.frame.mirrors for name in mirror.devices}
         self.offered = [name for name in unshared(cell, placement.columns)
-                        if devices[name].drain != devices[name].source]
+                        if devices[name].drain != devices[name].source and name not in turned]
         self.orders = {name: self.model.NewBoolVar(f"order_{name}") for name in self.offered}
         self.terminals = both_orders(cell, placement, g, self.x, self.terminals, self.offered)
         self.mirror = mirror_partner(cell, placement, self.offered)
@@ -71,6 +118,14 @@ class Router(Choices, Conflicts):
         if not self.strap_nets <= signal:
             raise SolveError(f"{cell.name}: [metal2] nets names {sorted(self.strap_nets - signal)}, "
                              f"which are not signal nets of the cell")
+        # both orientations of each cluster that the frame offers, the other one where its literal is true
+        self.versions, self.version_options = {}, []
+        self.version_gates, self.version_net, self.version_spans = {}, {}, {}
+        self.pieces = {}
+        for piece in self.frame.pieces or []:
+            self.pieces.setdefault(piece.net, []).append(piece)
+        for mirror in self.frame.mirrors:
+            self.orientations(mirror)
         self.gate_net = {k: net for net, columns in self.gate_columns.items() for k in columns}
         self.pins = {}
         self.pin_tracks = {}
@@ -79,10 +134,62 @@ class Router(Choices, Conflicts):
         self.margin = {"m1": g.m1_space // 2, "poly": g.poly_space // 2, "cont": 0,
                        "activ": g.activ_space - g.activ_space // 2, "m2": g.u(template.rules.value("M2.b")) // 2, "via1": 0}
 
+    def orientations(self, mirror):
+        """A cluster's diffusion, gate lines, wiring, strips and gate columns in its listed and its
+        other orientation, each standing only where the orientation literal says so."""
+        g, model, placement = self.g, self.model, self.placement
+        key = f"@{mirror.name}"
+        other = model.NewBoolVar(f"mirror_{mirror.name}")
+        listed = model.NewBoolVar("")
+        model.Add(listed + other == 1)
+        self.orders[key] = other
+        self.versions[key] = mirror
+        members = set(mirror.devices)
+        columns = list(range(mirror.start, mirror.start + mirror.width))
+        refs = set(range(2 * mirror.start, 2 * (mirror.start + mirror.width) - 1))
+        lines = {2 * k for k in columns}
+        turned = Placement({**placement.columns,
+                            **{name: 2 * mirror.start + mirror.width - 1 - placement.columns[name] for name in members}},
+                           {**placement.flips, **{name: not placement.flips[name] for name in members}},
+                           placement.count, placement.objective, 0.0)
+
+        def own(shape):
+            return ((shape.layer == "activ" and shape.net in members)
+                    or (shape.layer == "poly" and shape.role in ("gate", "endcap") and shape.ref_lo in lines))
+
+        listed_shapes = [shape for shape in self.fixed if own(shape)]
+        self.fixed = [shape for shape in self.fixed if not own(shape)]
+        listed_strips = [terminal for terminal in self.terminals if terminal.ref in refs]
+        self.terminals = [terminal for terminal in self.terminals if terminal.ref not in refs]
+        listed_gates = {}
+        for net in list(self.gate_columns):
+            listed_gates[net] = [k for k in self.gate_columns[net] if k in columns]
+            self.gate_columns[net] = [k for k in self.gate_columns[net] if k not in columns]
+        activ, strips = diffusion(self.cell, turned, g, self.x, self.nominal)
+        poly, gates, spans = gate_lines(self.cell, turned, g, self.x)
+        other_shapes = [shape for shape in activ + poly if own(shape)]
+        other_strips = [terminal for terminal in strips if terminal.ref in refs]
+        for version, literal, shapes, found, by_net, span_of in (
+                (False, listed, listed_shapes, listed_strips, listed_gates, self.spans),
+                (True, other, other_shapes, other_strips, gates, spans)):
+            self.version_options.append(Option("", shapes + list(mirror.wiring[version]), 0, 0, literal=literal,
+                                               when=(key, version)))
+            self.terminals.extend(dataclasses.replace(terminal, when=(key, version)) for terminal in found)
+            for piece in mirror.pieces.get(version, []):
+                self.pieces.setdefault(piece.net, []).append(dataclasses.replace(piece, when=(key, version)))
+            for net, ks in by_net.items():
+                for k in ks:
+                    if k in columns:
+                        place = ("column", k, key, version)
+                        self.version_gates.setdefault(net, []).append(place)
+                        self.version_net[place] = net
+                        self.version_spans[place] = span_of[k]
+
     def build(self):
         if self.options:
             raise SolveError(f"{self.cell.name}: a routing model is built once")
         g, model = self.g, self.model
+        self.options.extend(self.version_options)
         if self.weights is None:
             self.weights = make_weights(self.cell, g.unit)
         self.columns()
@@ -90,10 +197,10 @@ class Router(Choices, Conflicts):
         for terminal in self.terminals:
             if terminal.rail:
                 self.add_exactly_one(strip_options(g, terminal, [None]), terminal)
-        for net in self.signal_nets():
+        for net in self.routed_nets():
             if self.needs_trunk(net):
                 self.trunks(net)
-            else:
+            elif self.frame.pieces is None:
                 for terminal in self.net_terminals(net):
                     self.add_exactly_one(strip_options(g, terminal, [None]), terminal)
         self.one_net_a_strip()
@@ -104,6 +211,7 @@ class Router(Choices, Conflicts):
         wire = sum(option.cost * option.literal for option in self.options if option.cost)
         wire += sum(segment.right - segment.left for segment in self.segments)
         wire += sum(length * literal for _, literal, length in self.jog_cost)
+        wire += self.frame.length
         self.energy = self.energy_expression()
         self.objective = self.energy + wire
         model.Minimize(self.objective)
@@ -210,14 +318,22 @@ class Router(Choices, Conflicts):
                 low, high = sorted((g.tracks[one], g.tracks[two]))
                 x = value(jog.x)
                 shapes.append(Shape("m1", jog.net, x - g.wire // 2, x + g.wire // 2, low - g.wire // 2, high + g.wire // 2, (), "link"))
-        flips = {name: self.placement.flips[name] != boolean(literal) for name, literal in self.orders.items()}
+        flips, columns = {}, {}
+        for name, literal in self.orders.items():
+            if name not in self.versions:
+                flips[name] = self.placement.flips[name] != boolean(literal)
+            elif boolean(literal):
+                mirror = self.versions[name]
+                for device in mirror.devices:
+                    columns[device] = 2 * mirror.start + mirror.width - 1 - self.placement.columns[device]
+                    flips[device] = not self.placement.flips[device]
         return Routed(self.cell.name, g.unit, self.width, self.sites, shapes, trunks, pins, objective, work, size, energy,
-                      self.stage, flips)
+                      self.stage, flips, anchor, columns)
 
 
-def least_sites(cell: Cell, placement: Placement, template: Template):
+def least_sites(cell: Cell, placement: Placement, template: Template, frame=None):
     """Narrowest whole-site width that a placement's columns allow."""
-    router = Router(cell, placement, template)
+    router = Router(cell, placement, template, frame=frame)
     router.columns()
     return router.least_sites
 

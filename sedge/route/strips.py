@@ -86,9 +86,10 @@ class Terminal:
     when: tuple | None = None
 
 
-def diffusion(cell: Cell, placement: Placement, g: Geometry, x):
+def diffusion(cell: Cell, placement: Placement, g: Geometry, x, nominal=None):
     """Activ of every device and the strips between and beside the gates. Shapes follow anchors:
-    column k is anchor 2k and a strip shared by columns k and k + 1 is anchor 2k + 1."""
+    column k is anchor 2k and a strip shared by columns k and k + 1 is anchor 2k + 1, at
+    nominal[2k + 1] where nominal is given and half a contacted pitch past column k otherwise."""
     for device in cell.devices:
         if g.u(device.width) > (g.n_max if device.kind == "n" else g.p_max):
             raise SolveError(f"{cell.name}: {device.name} is wider than the {device.kind.upper()}MOS row")
@@ -103,7 +104,8 @@ def diffusion(cell: Cell, placement: Placement, g: Geometry, x):
         for first, second in zip(row, row[1:]):
             i, j = placement.columns[first.name], placement.columns[second.name]
             if j == i + 1:
-                ends[first.name][1] = ends[second.name][0] = (2 * i + 1, x[i] + g.half_pitch)
+                strip = nominal[2 * i + 1] if nominal is not None else x[i] + g.half_pitch
+                ends[first.name][1] = ends[second.name][0] = (2 * i + 1, strip)
         slots = {}
         for device in row:
             low, high = finger_span(g, kind, g.u(device.width))
@@ -276,6 +278,32 @@ class Option:
     track: int | None = None
     literal: object = None
     place: object = None
+    when: tuple | None = None     # (key, other) of a cluster orientation that the shapes belong to
+
+
+@dataclass(eq=False)
+class Piece:
+    """An external net's wiring inside one cluster, where the cluster's own solve joins more than
+    one place of the net, fixed with it. A trunk of the cell joins it at one end of one of its
+    trunks (track, nominal x, anchor), on that track or by a drop."""
+    net: str
+    anchor: int
+    ends: list
+    when: tuple | None = None
+    refs: tuple = (0, 0)        # first and last anchor of the cluster, whose places of the net it holds
+
+
+def when_of(item):
+    """(key, other) under which a place or choice stands, or None where it always does: a strip of
+    an unshared device's order or of a cluster's orientation, a gate column of a cluster's
+    orientation ("column", k, key, other), or a choice of either."""
+    if isinstance(item, Option):
+        return item.when if item.when is not None else when_of(item.place)
+    if isinstance(item, (Terminal, Piece)):
+        return item.when
+    if isinstance(item, tuple) and len(item) == 4:
+        return item[2], item[3]
+    return None
 
 
 def vertical(g: Geometry, net, x, low, high, role, ref):

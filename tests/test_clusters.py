@@ -1,0 +1,370 @@
+import dataclasses
+import shutil
+
+import pytest
+
+from sedge import ROOT
+from sedge.build import as_routed, build_cell, check_area, check_cost, check_spacing, synthesise
+from sedge.build import main as build_main
+from sedge.cdl import CellError, load_cell
+from sedge.cluster import (arranger, blocks_of, boundaries, cluster_lists, clusters_of, densest, gaps, joined, merged, orientation,
+                           solve_kinds, subcell, synthesise_clusters)
+from sedge.place import Block, Placement, SolveError, place
+from sedge.route import ROUTE_LIMIT, Router, placement_terms
+from sedge.weights import objective_weights
+
+CASES = ROOT / "tests/cases/solver"
+
+
+def with_clusters(name, listed):
+    cell = load_cell(name, CASES)
+    cell.source = {**cell.source, "clusters": listed}
+    return cell
+
+
+def write_case(folder, name, table):
+    """A copy of a solver case in folder, its [clusters] table replaced by the given text."""
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(CASES / f"{name}.cdl", folder)
+    source = (CASES / f"{name}.toml").read_text().split("[clusters]")[0]
+    (folder / f"{name}.toml").write_text(source.rstrip() + "\n\n" + table)
+    return folder
+
+
+# cluster lists
+
+@pytest.mark.parametrize("listed, named", [
+    ({"a_inverter": ["MN0", "MP0"], "b_inverter": ["MP1"]}, "MN1"),
+    ({"a_inverter": ["MN0", "MP0", "MN1"], "b_inverter": ["MN1", "MP1"]}, "MN1"),
+    ({"a_inverter": ["MN0", "MP0", "MN0"], "b_inverter": ["MN1", "MP1"]}, "MN0"),
+    ({"a_inverter": ["MN0", "MP0", "MN7"], "b_inverter": ["MN1", "MP1"]}, "MN7")],
+    ids=["left out", "in two clusters", "twice in one cluster", "not in the schematic"])
+def test_a_cluster_list_names_the_device_that_it_gets_wrong(listed, named):
+    with pytest.raises(CellError, match=rf"\b{named}\b"):
+        cluster_lists(with_clusters("two_inv", listed))
+
+
+@pytest.mark.parametrize("listed, message", [
+    ({"a_inverter": "MN0", "b_inverter": ["MN1", "MP1", "MP0"]}, "cluster a_inverter is not a list"),
+    ({"a_inverter": [], "b_inverter": ["MN0", "MP0", "MN1", "MP1"]}, "cluster a_inverter is not a list"),
+    ({"a_inverter": [0, 1], "b_inverter": ["MN1", "MP1"]}, "cluster a_inverter is not a list"),
+    ({"a_inverter": {"MN0": 0}, "b_inverter": ["MN1", "MP1"]}, "cluster a_inverter is not a list"),
+    (["MN0", "MP0", "MN1", "MP1"], "lists no cluster"),
+    ({}, "lists no cluster")], ids=["name", "empty list", "numbers", "table", "bare list", "empty table"])
+def test_a_garbled_cluster_table_is_refused(listed, message):
+    with pytest.raises(CellError, match=f"two_inv: .*{message}"):
+        cluster_lists(with_clusters("two_inv", listed))
+
+
+def test_a_device_left_out_of_the_clusters_stops_the_build(template, tmp_path):
+    cells = write_case(tmp_path / "cells", "two_inv", '[clusters]\na_inverter = ["MN0", "MP0"]\nb_inverter = ["MP1"]\n')
+    build = tmp_path / "build"
+    with pytest.raises(CellError, match=r"\bMN1\b"):
+        build_cell("two_inv", template, build=build, cells=cells)
+    with pytest.raises(SystemExit, match=r"sedge build: two_inv: .*\bMN1\b"):
+        build_main(["two_inv", "--out", str(build), "--cells", str(cells)])
+    assert not build.exists()
+
+
+def test_an_empty_cluster_table_stops_the_build(template, tmp_path):
+    cells = write_case(tmp_path / "cells", "two_inv", "[clusters]\n")
+    with pytest.raises(CellError, match="lists no cluster"):
+        build_cell("two_inv", template, build=tmp_path / "build", cells=cells)
+
+
+# cluster types
+
+def test_clusters_that_differ_in_net_names_alone_share_a_type():
+    first, second = clusters_of(load_cell("two_buf", CASES))
+    assert (first.kind, second.kind) == ("a_buffer", "a_buffer")
+    assert (first.internal, second.internal) == ({"n1"}, {"n2"})
+    assert first.nets == {"VDD": "VDD", "VSS": "VSS", "n1": "n1", "A": "A", "Y": "Y"}
+    assert second.nets == {"VDD": "VDD", "VSS": "VSS", "n1": "n2", "A": "B", "Y": "Z"}
+
+
+def test_a_shared_type_places_each_cluster_on_its_own_devices():
+    clusters = clusters_of(load_cell("two_buf", CASES))
+    columns = {"MN0": 0, "MP0": 0, "MN1": 1, "MP1": 1}
+    flips = {"MN0": False, "MP0": False, "MN1": True, "MP1": True}
+    cell = load_cell("two_buf", CASES)
+    devices = [device for device in cell.devices if device.name in columns]
+    solved = {"a_buffer": {"placement": Placement(columns, flips, 2, (), 0.0), "capacity": [3], "devices": devices}}
+    first, second = blocks_of(clusters, solved)
+    assert first.columns == columns
+    assert second.columns == {"MN2": 0, "MP2": 0, "MN3": 1, "MP3": 1}
+    assert second.flips == {"MN2": False, "MP2": False, "MN3": True, "MP3": True}
+    assert (second.width, second.free, second.internal) == (2, [3], {"n2"})
+
+
+def test_a_device_width_makes_a_type_of_its_own():
+    cell = load_cell("two_buf", CASES)
+    cell.devices = [dataclasses.replace(device, width=1.0) if device.name == "MP3" else device for device in cell.devices]
+    assert [cluster.kind for cluster in clusters_of(cell)] == ["a_buffer", "b_buffer"]
+
+
+def test_an_internal_net_makes_a_type_of_its_own():
+    cell = load_cell("two_buf", CASES)
+    # n2 made a port, so the second buffer's middle net leaves its cluster
+    cell.ports.insert(-2, "n2")
+    cell.directions["n2"] = "output"
+    first, second = clusters_of(cell)
+    assert (first.internal, second.internal) == ({"n1"}, frozenset())
+    assert second.kind == "b_buffer"
+
+
+# two levels
+
+@pytest.fixture(scope="module")
+def clustered(template, geometry):
+    """The and-or cell solved on its clusters, with the result of every cluster type kept."""
+    cell = load_cell("ao21_clustered", CASES)
+    weights = objective_weights(cell, "area", geometry.unit)
+    kept = {}
+
+    def keep(*arguments):
+        kept.update(solve_kinds(*arguments))
+        return kept
+
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr("sedge.cluster.solve_kinds", keep)
+        placement, routed, _, report = synthesise_clusters(cell, template, "area", weights)
+    return cell, weights, placement, routed, report, kept
+
+
+@pytest.mark.seconds(10)
+def test_two_clusters_route_and_pass_the_checks(clustered, template, geometry):
+    cell, weights, placement, routed, report, _ = clustered
+    check_spacing(routed, template)
+    check_area(routed, cell, template)
+    check_cost(routed, cell, weights, geometry)
+    assert {shape.net for shape in routed.shapes if shape.role == "trunk"} >= {"stack", "pull", "x_n"}
+
+    assert report["clusters"]["aoi"]["internal"] == ["pull", "stack"]
+    assert report["clusters"]["output"]["devices"] == ["MN3", "MP3"]
+    assert set(report["types"]) == {"aoi", "output"}
+    found = report["boundaries"]
+    assert len(found) == placement.count - 1
+    assert all(len(item["nets"]) <= item["free_tracks"] for item in found)
+    least = min(item["free_tracks"] - len(item["nets"]) for item in found)
+    densest_boundary = report["densest_boundary"]
+    assert densest_boundary["free_tracks"] - densest_boundary["nets"] == least
+    assert 0 <= densest_boundary["boundary"] < placement.count - 1
+
+
+@pytest.mark.seconds(6)
+def test_a_buffer_and_an_inverter_route_on_clusters(template, geometry):
+    cell = load_cell("buf_inv", CASES)
+    _, routed, _, report = synthesise_clusters(cell, template, "area", objective_weights(cell, "area", geometry.unit))
+    check_spacing(routed, template)
+    check_area(routed, cell, template)
+    assert set(report["clusters"]) == {"buffer", "inverter"}
+
+
+# the boundary count
+
+def straddle_blocks(free):
+    """The two fingers of A an empty column apart, and the inverter of B on its own."""
+    return [Block("fingers", {"MN0": 0, "MP0": 0, "MN2": 2, "MP2": 2},
+                  {"MN0": False, "MP0": False, "MN2": False, "MP2": False}, 3, free, frozenset()),
+            Block("inverter", {"MN1": 0, "MP1": 0}, {"MN1": False, "MP1": False}, 1, [], frozenset())]
+
+
+@pytest.mark.parametrize("short", [0, 1])
+def test_a_boundary_inside_a_cluster_one_track_short_is_refused(geometry, short):
+    cell = load_cell("straddle", CASES)
+    terms = placement_terms(cell, geometry, objective_weights(cell, "area", geometry.unit))
+    free = [1, 1]
+    free[short] = 0
+    assert place(cell, terms=terms, blocks=straddle_blocks(free)) is None
+
+    blocks = straddle_blocks([1, 1])
+    placement = place(cell, terms=terms, blocks=blocks)
+    assert placement is not None
+    assert densest(boundaries(cell, placement, blocks, terms))[1:] == (1, 1)
+
+
+def test_no_routing_model_is_built_for_a_refused_cluster(template, monkeypatch):
+    def refuse(*arguments, **options):
+        raise AssertionError("a routing model was built")
+
+    monkeypatch.setattr(Router, "build", refuse)
+    monkeypatch.setattr(Router, "solve", refuse)
+    cell = load_cell("straddle", CASES)
+    with pytest.raises(SolveError, match="straddle: no placement exists"):
+        synthesise(cell, template, "area", blocks=straddle_blocks([1, 0]))
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["listed", "reversed"])
+def test_densest_takes_the_boundary_with_least_to_spare(order):
+    roomy = (0, ["A1"], 5)
+    tight = (2, ["A1", "B1", "x_n"], 4)
+    assert densest([roomy, tight][::order]) == (2, 3, 4)
+
+    fewer = (1, ["A1"], 2)
+    more = (3, ["A1", "B1"], 3)
+    assert densest([fewer, more][::order]) == (3, 2, 3)
+
+
+@pytest.mark.parametrize("found, error", [([], ValueError), ([(0, ["A1"])], IndexError)],
+                         ids=["empty", "no free count"])
+def test_densest_of_a_garbled_boundary_list_raises(found, error):
+    with pytest.raises(error):
+        densest(found)
+
+
+# free intervals
+
+def in_cell(cell, placement, routed, block, solved):
+    """Where a cluster's own x lands in the cell: a function of x, the x of the cluster's own outline
+    in the cell, and the anchors of its inner boundaries."""
+    start, mirrored = orientation(cell, block, placement)
+    local = solved["routed"].anchors
+    origin = routed.anchors[2 * start]
+
+    def move(x):
+        return origin + (local[-1] - x if mirrored else x - local[0])
+
+    outline = sorted((move(0), move(solved["routed"].width)))
+    inner = [routed.anchors[2 * (start + k) + 1] for k in range(block.width - 1)]
+    return move, outline, inner
+
+
+@pytest.mark.seconds(10)
+def test_a_trunk_over_a_cluster_keeps_to_its_free_intervals(clustered, template, geometry):
+    cell, _, placement, routed, _, kept = clustered
+    clusters = clusters_of(cell)
+    blocks = blocks_of(clusters, kept, joined(cell, clusters, kept, geometry))
+    internal = set().union(*(cluster.internal for cluster in clusters))
+    crossings = []
+    for cluster, block in zip(clusters, blocks):
+        solved = kept[cluster.kind]
+        move, (left_edge, right_edge), inner = in_cell(cell, placement, routed, block, solved)
+        free = {track: [tuple(sorted((move(low), move(high)))) for low, high in spans]
+                for track, spans in solved["free"].items()}
+        for net, segments in routed.trunks.items():
+            if net in internal:
+                continue
+            for track, left, right in segments:
+                low, high = max(left, left_edge), min(right, right_edge)
+                if low > high:
+                    continue
+                # a net of the cluster's own may run over its own wiring there
+                if net not in cluster.nets.values():
+                    assert any(start <= low and high <= end for start, end in free[track]), (net, track)
+                if any(left < x < right for x in inner):
+                    crossings.append((cluster, net, track, left, right, free))
+    assert crossings
+
+    # the crossing trunk moved onto the cluster's own trunk
+    cluster, net, track, left, right, free = crossings[0]
+    y = geometry.tracks[track]
+    trunk = next(shape for shape in routed.shapes if shape.role == "trunk" and shape.net == net
+                 and shape.y_lo < y < shape.y_hi and shape.x_lo < left < shape.x_hi)
+    wiring = next(shape for shape in routed.shapes if shape.role == "trunk" and shape.net in cluster.internal)
+    wiring_track = next(number for number, value in geometry.tracks.items() if wiring.y_lo < value < wiring.y_hi)
+    half = geometry.wire // 2
+    assert not any(start <= wiring.x_lo + half and wiring.x_hi - half <= end for start, end in free[wiring_track])
+    moved = dataclasses.replace(trunk, x_lo=wiring.x_lo, x_hi=wiring.x_hi, y_lo=wiring.y_lo, y_hi=wiring.y_hi)
+    edited = dataclasses.replace(routed, shapes=[moved if shape is trunk else shape for shape in routed.shapes])
+    check_spacing(routed, template)
+    with pytest.raises(SolveError, match=rf"\b{wiring.net}\b"):
+        check_spacing(edited, template)
+
+
+# spans
+
+@pytest.mark.parametrize("spans, expected", [
+    ([(0, 5), (3, 8)], [(0, 8)]),
+    ([(0, 5), (5, 9)], [(0, 9)]),
+    ([(6, 8), (0, 2)], [(0, 2), (6, 8)]),
+    ([(0, 10), (2, 4)], [(0, 10)]),
+    ([], [])], ids=["overlapping", "touching", "disjoint", "inside", "empty"])
+def test_merged(spans, expected):
+    assert merged(spans) == expected
+
+
+@pytest.mark.parametrize("spans, expected", [
+    ([(2, 4), (3, 6)], [(0, 2), (6, 10)]),
+    ([(2, 4), (4, 6)], [(0, 2), (6, 10)]),
+    ([(2, 4), (6, 8)], [(0, 2), (4, 6), (8, 10)]),
+    ([(-3, 2), (8, 14)], [(2, 8)]),
+    ([(0, 10)], []),
+    ([], [(0, 10)])], ids=["overlapping", "touching", "disjoint", "past the ends", "covered", "empty"])
+def test_gaps(spans, expected):
+    assert gaps(spans, 0, 10) == expected
+
+
+# both orientations of a cluster
+
+@pytest.fixture(scope="module")
+def spaced(template, geometry):
+    """The buffer and inverter solved on their clusters, which a break keeps apart."""
+    cell = load_cell("buf_inv", CASES)
+    weights = objective_weights(cell, "area", geometry.unit)
+    kept = {}
+
+    def keep(*arguments):
+        kept.update(solve_kinds(*arguments))
+        return kept
+
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr("sedge.cluster.solve_kinds", keep)
+        placement, routed, record, _ = synthesise_clusters(cell, template, "area", weights)
+    clusters = clusters_of(cell)
+    blocks = blocks_of(clusters, kept, joined(cell, clusters, kept, geometry))
+    return cell, weights, placement, routed, record, blocks, arranger(cell, clusters, kept, blocks, geometry)
+
+
+@pytest.mark.seconds(8)
+def test_a_cluster_routes_in_its_other_orientation_where_only_that_one_routes(spaced, template, geometry):
+    # The inverter stands between a break and the cell edge, so the routing model offers it in
+    # both orientations (the buffer was solved with its columns spread and is offered as listed
+    # only). Listed, the inverter's Y strip stands between X's piece and its gate, and the
+    # placement that routes does so with the inverter turned.
+    cell, weights, placement, routed, record, blocks, arrange = spaced
+    entry, stage = next((entry, stage) for entry in record for tried in entry["widths"] for stage in tried["stages"]
+                        if stage["routed"] and stage.get("turned"))
+    assert stage["orientations"] == ["inverter"] and stage["turned"] == ["MN2", "MP2"]
+    listed = Placement({name: column for name, column, _ in entry["placement"]},
+                       {name: flipped for name, _, flipped in entry["placement"]}, placement.count, (), 0.0)
+    inverter = next(block for block in blocks if block.name == "inverter")
+    assert orientation(cell, inverter, listed)[1] != orientation(cell, inverter, placement)[1]
+    held = dataclasses.replace(cell, source={**cell.source, "held": sorted(name for block in blocks for name in block.held)})
+    found = {}
+    for other in (False, True):
+        router = Router(held, listed, template, routed.sites, routed.stage, weights, arrange(listed))
+        router.model.Add(router.orders["@inverter"] == int(other))
+        found[other] = router.solve(ROUTE_LIMIT)[0]
+    assert found[False] is None and found[True] is not None
+    assert as_routed(listed, found[True]) == dataclasses.replace(listed, columns=placement.columns, flips=placement.flips)
+    check_spacing(found[True], template)
+    check_area(found[True], cell, template)
+    check_cost(found[True], cell, weights, geometry)
+
+
+def test_the_cut_takes_every_offered_cluster_turned(spaced):
+    cell, _, placement, _, _, blocks, arrange = spaced
+    offered = arrange(placement).mirrors
+    variants = arrange.variants(placement)
+    assert offered and len(variants) == 2 ** len(offered) - 1
+    for variant in variants:
+        turned = [block.name for block in blocks
+                  if orientation(cell, block, variant)[1] != orientation(cell, block, placement)[1]]
+        assert turned and set(turned) <= {mirror.name for mirror in offered}
+
+
+# the full adder's cluster list
+
+def test_the_full_adder_clusters_are_its_three_multiplexer_stages():
+    cell = load_cell("sedge_fa_1")
+    clusters = {cluster.name: cluster for cluster in clusters_of(cell)}
+    assert sorted(clusters) == ["carry", "propagate", "sum"]
+    assert {name: sorted(cluster.internal) for name, cluster in clusters.items()} == {
+        "propagate": ["b_n"], "sum": ["ps_n", "s_n"], "carry": ["co_n", "pc_n"]}
+    assert sorted(name for cluster in clusters.values() for name in cluster.devices) == sorted(
+        device.name for device in cell.devices)
+    for cluster in clusters.values():
+        part = subcell(cell, cluster.name, cluster.devices)
+        assert part.ports == ["VDD", "VSS"] and [device.name for device in part.devices] == cluster.devices
+        # straps on its own nets of the cell's list only
+        assert set(part.source["metal2"]["nets"]) <= set(cell.source["metal2"]["nets"])
