@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The findings of the first review of the plan, held before any design work, are R1 to R15, and those of the reviews of later changes to the plan are R16 to R29. The table holds those that the design has acted on. The cases of a second review, S1 to S3, were found by reading the plan and the specification, and none of them was simulated. S4 and S6 were found by routing the multiplexer in probe runs, S5 by the routed check of ``signoff run`` on the central-cells block with the multiplexer in it, S7 by a probe enumerator that was not committed, S8 by building a textbook AND4 of the tests, and S9 by the block flow of the landing that added the flip classes.
+The findings of the first review of the plan, held before any design work, are R1 to R15, and those of the reviews of later changes to the plan are R16 to R29. The table holds those that the design has acted on. The cases of a second review, S1 to S3, were found by reading the plan and the specification, and none of them was simulated. S4 and S6 were found by routing the multiplexer in probe runs, S5 by the routed check of ``signoff run`` on the central-cells block with the multiplexer in it, S7 by a probe enumerator that was not committed, S8 by building a textbook AND4 of the tests, S9 by the block flow of the landing that added the flip classes, S10 by a test of the cluster change that routes a buffer and an inverter on clusters, and S11 and S12 by probe runs of that change on the full adder.
 
 A finding is covered when the test or run in its row exists and runs in ``make test``. It is not covered yet when the part that its test needs is not built, and the rows of ``signoff/pending`` that stand for that part are named. An open finding has no agreed fix.
 
@@ -105,6 +105,24 @@ A finding is covered when the test or run in its row exists and runs in ``make t
      - Jumpers carry gate nets only. The router takes every track freedom from the drawn strips of each finger. A jog in a spread gap, or a Metal2 strap that ``CELL.toml`` allows, links two trunks of a net.
      - ``tests/test_route.py``: track 2 over a one-contact VSS strap is free on a 0.74 um finger and blocked on a 0.55 um one, track 1 over a one-contact NMOS signal strip and tracks 6 and 7 over a one-contact PMOS signal strip are free, and a second contact blocks track 1 and track 6 (track 7 only at the third). The freedoms come from the spacing test that the router states between shapes. For the pair, ``tests/cases/solver/tg_pair`` is proved unroutable in every stage at its least width of 4 sites, where a strap would have to land on track 1 or 7 (S5), and at 5 sites it is proved unroutable in the plain and spread stages and routes in the Metal2 stage with a strap on A0 only. A placement that puts both devices of one transmission gate in a column is refused for its split poly line, and a poly jumper on a data net, or on a select whose run the other select's line interrupts, is refused.
      - covered. ``sedge_mux2_1``, the first cell that holds a pair, routes at 10 sites with A1 on a strap
+   * - R16. Whole-width free tracks cannot carry the adder's nets between clusters.
+     - ``sedge_fa_1`` on clusters that each keep a set of whole-width tracks free. A port is reached only from a free track and trunks on one track must not overlap, so one free track serves two of a cluster's nets and two tracks serve four. The propagate cluster of the reviewed plan has six nets that leave it (A, nA, B, nB, P and nP), as has each XOR stage of the compressor, so the cell model is infeasible for every order. Rail straps cross tracks 1 and 7 and one-contact strips sit on tracks 2 and 5, so only tracks 3, 4 and 6 could ever be kept free over a cluster with an inverter.
+     - high
+     - No track is kept free over a whole cluster. A cluster type is solved with its external nets routed outward (S10). Its solution fixes the wiring of its internal nets and of every external net that it holds at more than one place (a piece), and records the free intervals of each track and a free-track count at each inner column boundary. The cell is routed by the single-cell trunk-and-drop model with the clusters' anchors held at their solved distances, their fixed wiring as obstacles and only the external nets as choices. A cell trunk joins a piece at one end of one of the piece's trunks, on that track or by a Metal1 drop.
+     - The build of ``sedge_fa_1`` in CI, and ``tests/test_clusters.py`` (cluster lists that leave out a device or name one twice).
+     - covered for the cluster lists. Not covered yet for the cells on clusters (``library:cell:sedge_fa_1`` and ``library:cell:sedge_cmp42_1``)
+   * - R17. Impossible free-track sets can never be proved infeasible.
+     - A variant asked to keep track 1 free over a cluster with a VSS strap. The set constrains routing only, so the loop must refute placements one per round (about 190 for the sum multiplexer at three columns, each through three routing stages), and the build ends at the round limit unproved.
+     - high
+     - No free-track sets (R16), and each cluster type is solved once. Inside a cluster the boundary count of the cell's placement model is bounded by the free-track count that the type's solution leaves at that boundary, with internal nets not counted, so a placement that needs more tracks inside a cluster than its wiring leaves is refused before any routing model is built.
+     - The solve report of ``sedge_fa_1``, which lists each cluster type with one solve, and the boundary-count tests of ``tests/test_clusters.py``.
+     - covered for the boundary count. Not covered yet for the solve report of the full adder (``library:cell:sedge_fa_1``)
+   * - R18. Variant solves overrun the CI budget.
+     - 29 track sets for each of about ten cluster types make about 300 solves. The static XOR of ``sedge_cmp42cmos_1`` takes 75 to 105 s a solve, which gives 36 to 51 minutes in one process and a run of 77 minutes or more on 8 cores.
+     - high
+     - One solve per cluster type, each in a spawned process of its own with one CP-SAT worker, and up to as many types solved at once as there are cores. The ``levels`` entry of the solve report gives the work, wall time and peak memory of each type and the wall time of each level.
+     - The cells stage time that ``.ci/run`` prints, and the bench table of the closing note.
+     - not covered yet (the cells on clusters, ``library:cell:sedge_fa_1``, ``library:cell:sedge_cmp42_1`` and ``study:cell:sedge_cmp42cmos_1``)
    * - R19. Fixing the column count first hides the least-energy placements.
      - ``sedge_xor2_1`` at 8 sites. A diffusion break costs exactly one column pitch, so five columns with a break and six without are both 3.57 um wide. Columns first hides the six-column rows from the energy solve, while the area solve sees them as tie-breaks, so the area-only solve can report less energy than the energy-weighted one. A fine-grained order term among ties also has to be proved least, which means visiting every placement of equal cost.
      - medium
@@ -152,6 +170,12 @@ A finding is covered when the test or run in its row exists and runs in ``make t
      - medium
      - Where a class is its own mirror image, the offered device of least rank (then schematic order) keeps its listed flip if the mirror leaves it in its column. If the mirror moves it to the column of an interchangeable device instead, it takes its other order only where that device's order comes to its listed one in the mirror image, so every layout or its mirror image stays in the model.
      - The enumerator's record of ``make test``, which ``tests/enumerated.py`` checks: the inverter is one routing model, proved by the branch in 3,609 nodes (two models of 2,843 and 841 nodes, 3,684 in all, when listed flip by flip). ``tests/test_flips.py``: the inverter's model with MN0 in its other order is infeasible; the split inverter of ``tests/cases/solver/split_inv``, whose mirror trades two interchangeable NMOS fingers, allows exactly three of the four order pairs of the fingers, and its optimum is equal with and without the rule for equal and unequal listed flips.
+     - covered
+   * - R27. A cluster's mirror moves its external terminals.
+     - The sum cluster of the transmission-gate adder spans three columns. Mirroring it moves the CI and ci_n strips and the p and p_n lines by two columns, so the estimate and the edge tracks differ between the two orientations, and an order held at its worse orientation waits behind orders of higher estimate.
+     - medium
+     - The placement model gives each cluster a start column and an orientation, and takes the estimate and the boundary count at the orientation that it lists. A cluster with no device of another cluster in the column on either side (a break or the cell edge), whose solved anchors stand at the same distances read from either end, is offered in both orientations in the routing model under one literal. The cut excludes the order with every nonempty set of such clusters turned (``variants`` of the routing frame).
+     - ``tests/test_clusters.py``: in ``tests/cases/solver/buf_inv`` the output inverter, between a break and the cell edge, routes only turned, its listed orientation is proved unroutable and the turned one passes the spacing, area and cost checks; the cut's variants turn every nonempty set of the offered clusters.
      - covered
    * - R28. The mirror cut names a flip that the placement model never yields.
      - ``mirrored()`` flips every device. With unshared devices held unflipped, the key of a placement's mirror image holds a flip that is never listed, so the cut excludes nothing, and in ``sedge_buf_2`` within 4 columns 6 of 28 arrangements would be listed twice.
@@ -213,3 +237,21 @@ A finding is covered when the test or run in its row exists and runs in ``make t
      - No pin stands on the Metal2 track of a strap of its cell.
      - ``tests/test_route.py``: no pin of ``sedge_xor2_1`` or ``sedge_mux2_1`` stands on the Metal2 track of a strap; the build of the landing before the fix, whose multiplexer had A1 under its strap, fails it. The routed check of ``signoff run`` on the block.
      - covered
+   * - S10. A cluster solved for its internal nets alone leaves an external gate contact no room.
+     - The buffer and output inverter of ``tests/cases/solver/buf_inv`` on two clusters, with n1 inside the buffer. Solved with its internal net n1 routed and its external nets left to the cell, the buffer's wiring left the gate contact of its input A no room.
+     - high
+     - A cluster type routes its external nets outward. Each takes a trunk even from a single place in the cluster, and its Metal1 there is not held to M1.d, so every strip and gate line of an external net keeps a way out past the internal wiring.
+     - ``tests/test_clusters.py::test_a_buffer_and_an_inverter_route_on_clusters``.
+     - covered
+   * - S11. A cross-coupled pair's fixed wiring leaves its selects no way across it.
+     - ``sedge_fa_1`` on nine clusters, each transmission-gate pair bare. The pair, solved alone with straps on p and b_n, joins B, b_n and p over the whole pair on tracks 2 to 6, and one track (7) stays free at its output strip. A select whose other terminals stand on the far side of the pair must reach that track from its gate contact on track 3 or 4, through the pair's own wiring, and cannot, so every placement of the cell's first levels was refuted in Metal1. The boundary count passes them, because it counts free tracks and not the way to them.
+     - high
+     - none agreed. Keeping the inverter of a pair's select in the pair's cluster joins both selects inside it (the seven-cluster probe), which then blocked the external nets at the cell's level instead.
+     - the probe runs of the cluster change, named in the manual (section "The full adder on clusters")
+     - open (``library:cell:sedge_fa_1``)
+   * - S12. A cluster of a pair and its inverters costs minutes to solve.
+     - A transmission-gate pair with the inverter of its select (6 devices) takes 7 to 8 minutes as a cluster type, its two placements of least estimate each proved unroutable at 6 sites and routed at 7 sites in Metal2 in 146 to 169 s. With its data inverters or its output inverter as well (8 to 10 devices), the propagate type stopped on its rounds after 25 minutes, and the sum and carry types had not finished. The budget's 3 minutes for the full adder and the plan's 4 minutes for the cells stage cannot both hold.
+     - high
+     - none agreed
+     - the probe runs of the cluster change, named in the manual (section "The full adder on clusters")
+     - open (``library:cell:sedge_fa_1``)

@@ -210,7 +210,7 @@ The tap is 3 sites wide. Its well tie sits in a hole of the PMOS-row implant, wh
 Synthesiser
 -----------
 
-Placement assigns every device a column and an orientation in a CP-SAT model. A column holds at most one PMOS, in the upper diffusion row, and one NMOS, in the lower row, and the two share a column only when their gates are the same net. Devices in adjacent columns of a row share diffusion, so their touching terminals must be on one net, and a diffusion break is made by leaving a column empty in that row. A column empty in both rows is a break between two groups that share no diffusion, such as the multiplexer's select inverter, transmission gates and output inverters. It costs the same width as the break, so it stands only between two columns in use, never at an end of the cell and never next to another empty column. The model has three terms, solved in turn, each to a proved optimum with the ones before it fixed: the number of columns (empty ones included), the number of columns in use (the fewest gate lines, so that each PMOS shares its column with the NMOS of its gate where it can) and the energy estimate. The energy estimate is every diffusion region's energy at the least distance of the columns, a strip shared by two neighbours counted once, plus one column pitch of each signal net's Metal1 trunk for every column that the net spans, all with the net's weight (below). The ``area`` objective solves the columns, the gate lines and the estimate in that order; the ``energy`` objective solves the estimate first, with the columns bounded so that the width stays within the cell's bound, then the columns and the gate lines. Every step of the multiplexer is proved with up to 20 placements excluded, in both objectives (``tests/test_levels.py``). The first step of the 24-device transmission-gate full adder of ``tests/cases/solver/fa_tgate`` ends unproved at the placement limit of 20 units, a listed miss of the tests, and the library's full adder is to be solved on clusters. In probe runs of the area objective it ended unproved with the boundary count below, without it, without the mirror constraint and without both. Placements equal in all three terms are told apart by constraints, never by a term of the objective, because proving the least of a fine-grained order term means visiting every placement of equal cost. Devices that could swap places without changing the layout (same type, gate, terminals and size) take their columns in schematic order, so the solver need not rule out their permutations. A placement and its mirror image cost the same, so the device of least schematic rank (an interchangeable device taking the rank of the first of its kind) in the first column ranks no higher than the one in the last column. This keeps one placement of each mirror pair whose end columns hold devices of different rank; a single column and its flipped copy both stay, and the build's cuts exclude the second. The inverter thus has 8 placements where it had 12.
+Placement assigns every device a column and an orientation in a CP-SAT model. A column holds at most one PMOS, in the upper diffusion row, and one NMOS, in the lower row, and the two share a column only when their gates are the same net. Devices in adjacent columns of a row share diffusion, so their touching terminals must be on one net, and a diffusion break is made by leaving a column empty in that row. A column empty in both rows is a break between two groups that share no diffusion, such as the multiplexer's select inverter, transmission gates and output inverters. It costs the same width as the break, so it stands only between two columns in use, never at an end of the cell and never next to another empty column. The model has three terms, solved in turn, each to a proved optimum with the ones before it fixed: the number of columns (empty ones included), the number of columns in use (the fewest gate lines, so that each PMOS shares its column with the NMOS of its gate where it can) and the energy estimate. The energy estimate is every diffusion region's energy at the least distance of the columns, a strip shared by two neighbours counted once, plus one column pitch of each signal net's Metal1 trunk for every column that the net spans, all with the net's weight (below). The ``area`` objective solves the columns, the gate lines and the estimate in that order; the ``energy`` objective solves the estimate first, with the columns bounded so that the width stays within the cell's bound, then the columns and the gate lines. Every step of the multiplexer is proved with up to 20 placements excluded, in both objectives (``tests/test_levels.py``). The first step of the 24-device transmission-gate full adder of ``tests/cases/solver/fa_tgate`` ends unproved at the placement limit of 20 units, a listed miss of the tests, and the library's full adder is to be solved on clusters (section "Clusters"). In probe runs of the area objective it ended unproved with the boundary count below, without it, without the mirror constraint and without both. Placements equal in all three terms are told apart by constraints, never by a term of the objective, because proving the least of a fine-grained order term means visiting every placement of equal cost. Devices that could swap places without changing the layout (same type, gate, terminals and size) take their columns in schematic order, so the solver need not rule out their permutations. A placement and its mirror image cost the same, so the device of least schematic rank (an interchangeable device taking the rank of the first of its kind) in the first column ranks no higher than the one in the last column. This keeps one placement of each mirror pair whose end columns hold devices of different rank; a single column and its flipped copy both stay, and the build's cuts exclude the second. The inverter thus has 8 placements where it had 12.
 
 A device with no device of its own row in the column on either side, so that its neighbours stand across a diffusion break or at the cell edge, shares no strip, and its flip only exchanges the nets of its own two strips. The placement model keeps every flip, so its boundary count is taken at the flip that it lists, while the routing model of the placement offers both orders of each such unshared device under one literal. A class is a placement's columns with the flips of its shared devices, and the build's cut excludes the listed placement's class and the mirror image of that class, so a level's rounds count arrangements and not their flips. Listed flip by flip, the textbook AO21 of the tests gave each of its first five arrangements four times (its output inverter's two flips), and its build stopped on the rounds; listed by class it routes on its sixth placement. The multiplexer's first energy level holds two classes where it held eight placements. Where a class is its own mirror image, as the inverter's single column is, one routing model would hold a layout and its mirror image, so the offered device of least rank keeps its listed flip; where the mirror moves that device to the column of an interchangeable one instead (``tests/cases/solver/split_inv``), the device may take its other order only where the order of that interchangeable device comes, in the mirror image, to the device's listed order. Either way every layout or its mirror image stays in the model, and a test checks that the optimum is the same with and without the rule.
 
@@ -259,15 +259,7 @@ A placement is routed in three stages, each tried only when the one before is pr
 
 The build prints, and ``build/solve/CELL.json`` records, the width, the objective, the result of each objective solved (width, energy and weighted capacitance by the evaluator with the cell's energy weights, the objective's own value, placements tried, routing solves, work, and wall time split into building the models and solving them), the placements excluded, the model size (variables and constraints), the level, columns, listed flips, unshared devices, deterministic work and wall time of every placement that was routed and of each of its routing stages (with the order of each unshared device, listed or other, in the stage that routed) (each stage's wall time split into building its model and solving and extracting it; the placement's into the time in the solver and the rest), the stage that routed, each net's trunks and wire length, the wall time of the whole synthesis and the peak resident memory of the build's process. Wall time and memory depend on the machine; the model sizes and the work do not.
 
-``sedge.enumerate`` finds a cell's optimum again without CP-SAT's search, as a check of the synthesiser. It lists every legal placement by its own backtracking over the devices of each row, under the placement model's rules (the mirror constraint and the boundary count included, the latter by its own count of each boundary), and computes each one's placement cost; tests compare the list with the placements that the placement model yields one exclusion at a time, for ``sedge_inv_1`` (8) and a pair of inverters, the boundary count with the model's on sampled placements of the AO21 of the tests, and the cost with the model's objective. It walks the placements as the build does: widths, then levels in cost order, listing the first placement of each class and leaving out a placement whose class, or its mirror image, it has taken, and within a level the Metal1-and-poly stages of every placement before any Metal2 model, within the build's rounds; it keeps the least routed cost of the first placement cost that routes. It therefore proves the condition on which the build takes a strap as well as the optimum. The result is CONFIRMED where it equals the build's in objective, energy, width and routing stage, and DIFFERENT otherwise, so a build that took a strap while a placement of its level routes in Metal1 and poly is reported DIFFERENT.
-
-Each routing model is the table of variables and constraints that the router builds, read from the model's proto, and is proved by one of two methods, chosen by its size. A model of at most 500 variables is searched by the branch over its choices: the order of each unshared device, then each net's trunk arrangement and tracks, strip and gate-contact options, pin and jogs, in the cell's net order, true before false, with every constraint's bounds narrowed after each step, and a node dropped at a conflict or where the least cost that the bounds allow, each exactly-one group at its cheapest open literal, reaches the best complete solution. The positions that a complete choice leaves open (anchors, trunk ends, jog and pin positions, and the literals that only follow them) are solved by an integer program over the same table with HiGHS, through SciPy's binding, and a second program then asks, with the exact bound below, for a solution one unit cheaper; where HiGHS finds one it is taken and the question asked again, until HiGHS proves that none exists. The branch stops with a failure past 5,000 nodes on one model, and never hands a model on to the other method. A model of more than 500 variables is solved by CP-SAT as the build solves it, and HiGHS proves CP-SAT's answer as one integer program over the whole table: a model that CP-SAT finds infeasible must be proved infeasible, and where CP-SAT's solution costs C, that solution must meet every constraint of the table in whole numbers and have the evaluator's cost C, and the table with the objective at most C - 1 must be proved infeasible. HiGHS runs single-threaded, with no gap and no time limit, and fails past 20,000 branch-and-bound nodes on one program. A solution that HiGHS finds where CP-SAT found none, or one cheaper than C, is reported DIFFERENT.
-
-The objective's coefficients reach about 1.5e12, and one unit of such a row lies far inside HiGHS's tolerances: with the bound C - 1 written as one row, HiGHS took solutions of cost C and more as meeting it on 38 of 40 small tables with coefficients of that size (a probe run), and a test holds one of them. The bound is therefore written exactly. The objective's coefficients are split into digits of base 4096, each digit position gets a row of its own with a slack digit and a whole carry to the next, and the rows sum to the objective plus a slack of at least zero equal to C - 1. Every such row has whole coefficients of at most 4096, so a whole point that breaks one breaks it by at least 1/4096 of its largest coefficient, over 2,000 times HiGHS's feasibility tolerance of 1e-7, and no whole point of cost C or more meets them all. The objective is also given as the one row, which the digit rows imply in whole numbers, so that HiGHS's bound propagation sees the bound whole; it removes no solution, since its tolerance can only let more through. On the XOR's 8-site Metal2 model the digit rows alone took HiGHS 715 s and both together 110 s (probe runs, with other runs beside them). Every solution that HiGHS gives is rounded and checked against the table and the bound in whole numbers, and one that fails is a failure, not a result.
-
-The report prints, for every routing model in the build's order, the placement, the width, the stage, the method, the variables, the nodes (the branch's or HiGHS's), the wall time and the cost, or infeasible, and then the totals. The enumerator shares no code with the CP-SAT model beyond the schematic reader, the router's table and the cost evaluator. It therefore confirms the search within the router's model, and not the model: a legal layout that the model cannot express is missed by both (finding R24), and the kit's DRC and LVS of every drawn cell check the model's geometry instead. The placements are enumerated exhaustively for every cell. The small cells' routing models are proved by the project's own branch over choices, and every routing model of ``sedge_xor2_1`` (836 to 9,415 variables) by HiGHS's branch and cut, not by the project's own branch.
-
-Since the flip classes, ``sedge_inv_1`` is one routing model, with MP0 in both orders, which the branch over choices proved in 3,609 nodes (72 s beside pytest) in the clean-clone run of ``.ci/run`` of commit 7b1a22b; ``sedge_tie_1`` (1,116 nodes) and ``sedge_xor2_1`` have no unshared device and were confirmed as before, the XOR's 8-site Metal2 model (10,535 variables since the two router fixes of that landing) in 1,335 HiGHS nodes and 304 s. In the clean-clone run of ``.ci/run`` for the landing that added HiGHS's proofs, with the enumerator beside pytest, ``sedge_inv_1`` was confirmed by the branch over choices in 2,843 and 841 nodes on the two placements of its first placement cost (32 s), and ``sedge_tie_1`` in 1,116 nodes over the four placements of its least level (14 s). ``sedge_xor2_1`` was confirmed on its one placement of least energy estimate, every model by HiGHS:
+The solver settings of the synthesiser are these.
 
 .. list-table::
    :header-rows: 1
@@ -339,7 +331,7 @@ The times include building each model and CP-SAT's solve of it, and the XOR's en
    * - routing objective
      - switching energy in 1e-12 fJ plus the wire length in 0.005 um grid steps
 
-The router is the package ``sedge.route``, in one file for each step: ``geometry`` (the rule values in grid units, the shapes and the spacing test between two shapes), ``strips`` (diffusion, gate lines, the contact choices of each strip and the placement model's terms), ``options`` (the choices of the routing model: trunk arrangements, gate contacts, links, jogs, straps and jumpers), ``conflicts`` (the conflict table: every rule stated between choices, and the least Metal1 area of each net) and ``solve`` (the ``Router``, which builds one placement's model from the choice and conflict steps, solves it and extracts the drawn cell). The choice and conflict steps are two parts of the ``Router`` whose docstrings state what each reads and fills; the enumerator reads the built model and its options, segments and jogs, and the cluster level of the plan is to reuse both steps. The split into these files changed no solve report, LEF or GDS: in builds of every cell before and after it, each cell's solve report (wall times and memory aside), LEF and GDS were equal.
+The router is the package ``sedge.route``, in one file for each step: ``geometry`` (the rule values in grid units, the shapes and the spacing test between two shapes), ``strips`` (diffusion, gate lines, the contact choices of each strip and the placement model's terms), ``options`` (the choices of the routing model: trunk arrangements, gate contacts, links, jogs, straps and jumpers), ``conflicts`` (the conflict table: every rule stated between choices, and the least Metal1 area of each net) and ``solve`` (the ``Router``, which builds one placement's model from the choice and conflict steps, solves it and extracts the drawn cell). The choice and conflict steps are two parts of the ``Router`` whose docstrings state what each reads and fills; the enumerator reads the built model and its options, segments and jogs, and the cell level of a cell on clusters builds both steps on a routing frame. The split into these files changed no solve report, LEF or GDS: in builds of every cell before and after it, each cell's solve report (wall times and memory aside), LEF and GDS were equal.
 
 ``sedge.draw`` writes the cell on the PDK's layers, with every coordinate computed from the template and the rule table.
 
@@ -367,6 +359,77 @@ The router is the package ``sedge.route``, in one file for each step: ``geometry
      - 31/0
    * - prBoundary
      - 189/4
+
+Clusters
+~~~~~~~~
+
+A cell whose ``CELL.toml`` has a ``[clusters]`` table is solved on clusters, in two levels. Each cluster type is first placed and routed alone. The cell is then placed with every cluster kept whole and routed for the nets that pass between clusters, with the clusters' wiring fixed. No cell of the library is solved this way yet (section "The full adder on clusters" below).
+
+The table names each cluster with the list of its devices (``sum = ["MN2", "MP2", ...]``), and every device of the schematic must be in exactly one cluster. A table that is empty or not a table stops the build. So does a cluster that is not a list of device names, a name that is not a device of the schematic, a device named twice and a device in no cluster, and the message names the cluster or device. A net is internal when all its terminals lie in one cluster and it is not a port. Every other signal net is external.
+
+Two clusters are of one type when their devices, in schematic order, have the same kinds, widths and lengths and the same nets, each net named by its order of first use and marked internal alike. A type takes the name of its first cluster and is solved once, in a spawned process of its own with one CP-SAT worker. Up to as many types as the machine has cores are solved at once.
+
+A type is placed and routed by the synthesis above as a cell whose only ports are the rails, with the cell's objective and weights. Its external nets are routed outward. Each takes a trunk even where the cluster holds it at a single place, and its Metal1 in the cluster is not held to M1.d, so that every strip and gate line of an external net keeps a way out past the internal wiring. Without the outward trunks, the buffer of the buffer-and-inverter case of the tests, solved for its internal net alone, left no room for the gate contact of its input (finding S10 of the design review). A type may take a Metal2 strap on the nets of the cell's ``[metal2]`` list that it holds, on the tracks of that list.
+
+The solution of a type fixes the wiring of every internal net, and of every external net that the cluster holds at more than one place (strips of a row or gate columns). The fixed wiring of such an external net is a piece, which the cell's trunks join. An external net at a single place of a cluster is left to the cell's level. A device with fixed wiring on one of its strips is held, and keeps its flip in the cluster. The solution also records the intervals of each track that the fixed wiring leaves free for a trunk of another net, and at each inner column boundary the count of tracks that the fixed wiring and the rail straps there leave free, at the straps' best contact choice.
+
+The cell is placed by the placement model above with each cluster kept whole. Each cluster has a start column and an orientation, its devices stand at the columns of its solution read from either end, and its held devices keep their flips, inverted where the cluster is read from its last column. Clusters do not overlap, and neighbours in a row from two clusters share a strip only on a rail. The constraint that puts interchangeable devices in schematic order is left out, since the clusters fix their columns. The boundary count leaves out internal nets, and at a boundary inside a cluster it bounds the external nets that cross there by the cluster's free-track count instead of the tracks that the strips block. A net that the cluster joins is not counted there, because it crosses on the cluster's own wiring. A placement that needs more tracks inside a cluster than its wiring leaves is therefore refused before any routing model is built.
+
+The cell is routed by the trunk-and-drop router above with a routing frame. The frame holds the anchors of each cluster at the distances of its solution, sets its fixed wiring as obstacles that follow those anchors, and leaves only the external nets as choices. A cell trunk joins a piece at one end of one of the piece's trunks, on that track or by a Metal1 drop, and it reaches the other strips and gate columns of its net as in a single cell. The Metal1 of the pieces counts toward the M1.d bound of their nets, and the objective counts the fixed wiring with the cell's own. At this level the trunks of a net are linked only by jogs in the spread stage, and no GatPoly jumper is offered. There is no Metal2 stage, because every strap is drawn by its cluster. A device is offered in both orders only where it has no fixed wiring on a strip and its cluster is not offered in both orientations (below).
+
+A cluster with no device of another cluster in the column on either side (a break or the cell edge), whose solved anchors stand at the same distances read from either end, is offered in both orientations in the routing model under one literal (finding R27). Its diffusion, gate lines, fixed wiring, strips, gate columns and pieces are built for each orientation, and each stands only under its value of the literal. The cut that refutes a placement also excludes each placement that turns a nonempty set of these clusters, each with its class and mirror image, so a round counts an order of clusters and not its orientations. The placement model still takes the estimate and the boundary count at the orientation that it lists. A cluster of one column takes its orientation in a placement from the flips of its held devices.
+
+The full adder on clusters
+^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+``cells/sedge_fa_1.cdl`` is the transmission-gate full adder: p = A ? b_n : B is A ^ B, s_n = p ? CI : ci_n and co_n = p ? ci_n : a_n, and S and CO are driven from s_n and co_n by inverters of NMOS 0.74 and PMOS 1.12 um like the output stage of the PDK's _1 cells. Every other device is NMOS 0.55 and PMOS 0.84 um. Each cross-coupled pair has the inverter of its select beside it, so the sum and the carry pair each have an inverter of p of their own (ps_n, pc_n), 26 devices in all. ``CELL.toml`` lists three clusters: the propagate pair with the inverters of A and B, the sum pair with the inverters of CI and p and the S inverter, and the carry pair with its inverter of p and the CO inverter. The cell is not in the library yet (``library:cell:sedge_fa_1``), because no cluster list tried so far builds within the CI budget. The probe runs of the change that added the clusters, outside CI and on the machine of the budget, gave the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Clusters
+     - Result
+   * - six stages of the 24-device schematic (three input inverters, the propagate pair with the p inverter, the sum and carry pairs with their output inverters), internal nets alone routed in a cluster
+     - placed at 17 to 19 columns, 25 to 30 s a placement; every Metal1 model of the first levels infeasible at presolve, and with Metal2 on the data nets the cell's 22-site model had 204,789 variables and 3.76 million constraints, took 99 s to build, 1.96 GB, and was infeasible
+   * - nine stages of the 24-device schematic (each pair bare, each inverter alone)
+     - the pair type routed with two straps in 78 s at 4 sites; at the cell's level no select of a pair could reach the one track that the pair's fixed wiring leaves across it, and every placement of the first levels was refuted in Metal1
+   * - seven stages of the 26-device schematic (each pair with the inverter of its select)
+     - the three pair types routed with three straps each at 7 sites, the Metal2 solves taking 146 to 169 s and each type 7 to 8 min; at the cell's level the external nets A, B, a_n, ci_n, p and s_n were each unroutable alone on the first placement, blocked by the pieces' trunks
+   * - the three stages of ``CELL.toml``
+     - after 25 min the propagate type (8 devices) stopped on its rounds, 19 placements unroutable and the next level larger than the one round left; the sum and carry types had not finished
+
+The solve report of a cell on clusters has a ``levels`` entry. The rest of the report, its rounds and placements tried included, is that of the cell's level.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Key
+     - Contents
+   * - ``clusters``
+     - the type, devices and internal nets of each cluster
+   * - ``types``
+     - for each type, its columns, sites, placements tried and their rounds, routing stage, placement and routing work, routing solves, wall time of placement and routing (split into building and solving the models), peak memory of its process, the free intervals of each track in um from the cluster's origin (``free_um``) and the free-track count at each inner column boundary (``capacity``)
+   * - ``first_level_wall_s``, ``second_level_wall_s``
+     - wall time of the type solves, and of the placement and routing of the cell
+   * - ``densest_boundary``
+     - the boundary with the fewest tracks to spare (then the most nets), with its count of crossing nets and its free tracks
+   * - ``boundaries``
+     - every column boundary of the cell, with the external nets that cross it and the tracks free there
+
+Enumerator
+~~~~~~~~~~
+
+``sedge.enumerate`` finds a cell's optimum again without CP-SAT's search, as a check of the synthesiser. It lists every legal placement by its own backtracking over the devices of each row, under the placement model's rules (the mirror constraint and the boundary count included, the latter by its own count of each boundary), and computes each one's placement cost; tests compare the list with the placements that the placement model yields one exclusion at a time, for ``sedge_inv_1`` (8) and a pair of inverters, the boundary count with the model's on sampled placements of the AO21 of the tests, and the cost with the model's objective. It walks the placements as the build does: widths, then levels in cost order, listing the first placement of each class and leaving out a placement whose class, or its mirror image, it has taken, and within a level the Metal1-and-poly stages of every placement before any Metal2 model, within the build's rounds; it keeps the least routed cost of the first placement cost that routes. It therefore proves the condition on which the build takes a strap as well as the optimum. The result is CONFIRMED where it equals the build's in objective, energy, width and routing stage, and DIFFERENT otherwise, so a build that took a strap while a placement of its level routes in Metal1 and poly is reported DIFFERENT.
+
+Each routing model is the table of variables and constraints that the router builds, read from the model's proto, and is proved by one of two methods, chosen by its size. A model of at most 500 variables is searched by the branch over its choices: the order of each unshared device, then each net's trunk arrangement and tracks, strip and gate-contact options, pin and jogs, in the cell's net order, true before false, with every constraint's bounds narrowed after each step, and a node dropped at a conflict or where the least cost that the bounds allow, each exactly-one group at its cheapest open literal, reaches the best complete solution. The positions that a complete choice leaves open (anchors, trunk ends, jog and pin positions, and the literals that only follow them) are solved by an integer program over the same table with HiGHS, through SciPy's binding, and a second program then asks, with the exact bound below, for a solution one unit cheaper; where HiGHS finds one it is taken and the question asked again, until HiGHS proves that none exists. The branch stops with a failure past 5,000 nodes on one model, and never hands a model on to the other method. A model of more than 500 variables is solved by CP-SAT as the build solves it, and HiGHS proves CP-SAT's answer as one integer program over the whole table: a model that CP-SAT finds infeasible must be proved infeasible, and where CP-SAT's solution costs C, that solution must meet every constraint of the table in whole numbers and have the evaluator's cost C, and the table with the objective at most C - 1 must be proved infeasible. HiGHS runs single-threaded, with no gap and no time limit, and fails past 20,000 branch-and-bound nodes on one program. A solution that HiGHS finds where CP-SAT found none, or one cheaper than C, is reported DIFFERENT.
+
+The objective's coefficients reach about 1.5e12, and one unit of such a row lies far inside HiGHS's tolerances: with the bound C - 1 written as one row, HiGHS took solutions of cost C and more as meeting it on 38 of 40 small tables with coefficients of that size (a probe run), and a test holds one of them. The bound is therefore written exactly. The objective's coefficients are split into digits of base 4096, each digit position gets a row of its own with a slack digit and a whole carry to the next, and the rows sum to the objective plus a slack of at least zero equal to C - 1. Every such row has whole coefficients of at most 4096, so a whole point that breaks one breaks it by at least 1/4096 of its largest coefficient, over 2,000 times HiGHS's feasibility tolerance of 1e-7, and no whole point of cost C or more meets them all. The objective is also given as the one row, which the digit rows imply in whole numbers, so that HiGHS's bound propagation sees the bound whole; it removes no solution, since its tolerance can only let more through. On the XOR's 8-site Metal2 model the digit rows alone took HiGHS 715 s and both together 110 s (probe runs, with other runs beside them). Every solution that HiGHS gives is rounded and checked against the table and the bound in whole numbers, and one that fails is a failure, not a result.
+
+The report prints, for every routing model in the build's order, the placement, the width, the stage, the method, the variables, the nodes (the branch's or HiGHS's), the wall time and the cost, or infeasible, and then the totals. The enumerator shares no code with the CP-SAT model beyond the schematic reader, the router's table and the cost evaluator. It therefore confirms the search within the router's model, and not the model: a legal layout that the model cannot express is missed by both (finding R24), and the kit's DRC and LVS of every drawn cell check the model's geometry instead. The placements are enumerated exhaustively for every cell. The small cells' routing models are proved by the project's own branch over choices, and every routing model of ``sedge_xor2_1`` (836 to 9,415 variables) by HiGHS's branch and cut, not by the project's own branch.
+
+Since the flip classes, ``sedge_inv_1`` is one routing model, with MP0 in both orders, which the branch over choices proved in 3,609 nodes (72 s beside pytest) in the clean-clone run of ``.ci/run`` of commit 7b1a22b; ``sedge_tie_1`` (1,116 nodes) and ``sedge_xor2_1`` have no unshared device and were confirmed as before, the XOR's 8-site Metal2 model (10,535 variables since the two router fixes of that landing) in 1,335 HiGHS nodes and 304 s. In the clean-clone run of ``.ci/run`` for the landing that added HiGHS's proofs, with the enumerator beside pytest, ``sedge_inv_1`` was confirmed by the branch over choices in 2,843 and 841 nodes on the two placements of its first placement cost (32 s), and ``sedge_tie_1`` in 1,116 nodes over the four placements of its least level (14 s). ``sedge_xor2_1`` was confirmed on its one placement of least energy estimate, every model by HiGHS:
 
 Build benchmark and CI stages
 -----------------------------
