@@ -106,7 +106,7 @@ A finding is covered when the test or run in its row exists and runs in ``make t
      - ``tests/test_route.py``: track 2 over a one-contact VSS strap is free on a 0.74 um finger and blocked on a 0.55 um one, track 1 over a one-contact NMOS signal strip and tracks 6 and 7 over a one-contact PMOS signal strip are free, and a second contact blocks track 1 and track 6 (track 7 only at the third). The freedoms come from the spacing test that the router states between shapes. For the pair, ``tests/cases/solver/tg_pair`` is proved unroutable in every stage at its least width of 4 sites, where a strap would have to land on track 1 or 7 (S5), and at 5 sites it is proved unroutable in the plain and spread stages and routes in the Metal2 stage with a strap on A0 only. A placement that puts both devices of one transmission gate in a column is refused for its split poly line, and a poly jumper on a data net, or on a select whose run the other select's line interrupts, is refused.
      - covered. ``sedge_mux2_1``, the first cell that holds a pair, routes at 10 sites with A1 on a strap
    * - R16. Whole-width free tracks cannot carry the adder's nets between clusters.
-     - ``sedge_fa_1`` on clusters that each keep a set of whole-width tracks free. A port is reached only from a free track and trunks on one track must not overlap, so one free track serves two of a cluster's nets and two tracks serve four. The propagate cluster of the reviewed plan has six nets that leave it (A, nA, B, nB, P and nP), as has each XOR stage of the compressor, so the cell model is infeasible for every order. Rail straps cross tracks 1 and 7 and one-contact strips sit on tracks 2 and 5, so only tracks 3, 4 and 6 could ever be kept free over a cluster with an inverter.
+     - ``sedge_fa_1`` on clusters that each keep a set of whole-width tracks free. A port is reached only from a free track and trunks on one track must not overlap, so one free track serves two of a cluster's nets and two tracks serve four. The propagate cluster of the reviewed plan has six nets that leave it (A, nA, B, nB, P and nP), as has each XOR stage of the compressor, so by that count no order of the clusters can route. Rail straps cross tracks 1 and 7 and one-contact strips sit on tracks 2 and 5, so only tracks 3, 4 and 6 could ever be kept free over a cluster with an inverter.
      - high
      - No track is kept free over a whole cluster. A cluster type is solved with its external nets routed outward (S10). Its solution fixes the wiring of its internal nets and of every external net that it holds at more than one place (a piece), and records the free intervals of each track and a free-track count at each inner column boundary. The cell is routed by the single-cell trunk-and-drop model with the clusters' anchors held at their solved distances, their fixed wiring as obstacles and only the external nets as choices. A cell trunk joins a piece at one end of one of the piece's trunks, on that track or by a Metal1 drop.
      - The build of ``sedge_fa_1`` in CI, and ``tests/test_clusters.py`` (cluster lists that leave out a device or name one twice).

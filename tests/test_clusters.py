@@ -114,10 +114,10 @@ def test_an_internal_net_makes_a_type_of_its_own():
 
 # two levels
 
-@pytest.fixture(scope="module")
-def clustered(template, geometry):
-    """The and-or cell solved on its clusters, with the result of every cluster type kept."""
-    cell = load_cell("ao21_clustered", CASES)
+def on_clusters(name, template, geometry):
+    """A case solved on its clusters with the area objective: the cell, its weights, the result of
+    synthesise_clusters and the result of every cluster type."""
+    cell = load_cell(name, CASES)
     weights = objective_weights(cell, "area", geometry.unit)
     kept = {}
 
@@ -127,7 +127,14 @@ def clustered(template, geometry):
 
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr("sedge.cluster.solve_kinds", keep)
-        placement, routed, _, report = synthesise_clusters(cell, template, "area", weights)
+        solved = synthesise_clusters(cell, template, "area", weights)
+    return cell, weights, solved, kept
+
+
+@pytest.fixture(scope="module")
+def clustered(template, geometry):
+    """The and-or cell solved on its clusters, with the result of every cluster type kept."""
+    cell, weights, (placement, routed, _, report), kept = on_clusters("ao21_clustered", template, geometry)
     return cell, weights, placement, routed, report, kept
 
 
@@ -299,17 +306,7 @@ def test_gaps(spans, expected):
 @pytest.fixture(scope="module")
 def spaced(template, geometry):
     """The buffer and inverter solved on their clusters, which a break keeps apart."""
-    cell = load_cell("buf_inv", CASES)
-    weights = objective_weights(cell, "area", geometry.unit)
-    kept = {}
-
-    def keep(*arguments):
-        kept.update(solve_kinds(*arguments))
-        return kept
-
-    with pytest.MonkeyPatch.context() as patch:
-        patch.setattr("sedge.cluster.solve_kinds", keep)
-        placement, routed, record, _ = synthesise_clusters(cell, template, "area", weights)
+    cell, weights, (placement, routed, record, _), kept = on_clusters("buf_inv", template, geometry)
     clusters = clusters_of(cell)
     blocks = blocks_of(clusters, kept, joined(cell, clusters, kept, geometry))
     return cell, weights, placement, routed, record, blocks, arranger(cell, clusters, kept, blocks, geometry)
