@@ -1,8 +1,8 @@
 """Cells on clusters.
 
 A cell whose source lists clusters is solved in two levels. Each cluster type is placed and routed
-alone for its internal nets, in a process of its own, and the cell is then placed with every
-cluster kept whole and routed for its external nets, with the clusters' wiring fixed."""
+alone, in a process of its own, and the cell is then placed with every cluster kept whole and
+routed for its external nets, with the clusters' wiring fixed."""
 import concurrent.futures
 import dataclasses
 import itertools
@@ -105,9 +105,9 @@ def clusters_of(cell: Cell):
 # one cluster type, solved alone
 
 def solve_kind(cell: Cell, cluster: Cluster, objective, weights):
-    """Place and route one cluster type for its internal nets; its solution, the free tracks that
-    its wiring and strips leave, and the figures of its solve. Runs in a process of its own, which
-    loads the row template again."""
+    """Place and route one cluster type, its external nets outward; its solution, the free tracks
+    that its fixed wiring and rail straps leave, and the figures of its solve. Runs in a process of
+    its own, which loads the row template again."""
     from sedge.build import synthesise, work_of
     from sedge.template import load_template
 
@@ -255,20 +255,19 @@ def kind_devices(kind, first):
     return [by_name[name] for name in first.devices]
 
 
-def arranger(cell: Cell, clusters, solved, blocks, g: Geometry):
+def arranger(cell: Cell, clusters, solved, blocks, joins, g: Geometry):
     """The function that gives the routing frame (sedge.route.Frame) of a cell placement: the
     anchors of each cluster at the distances of its own solution, read from the right where the
-    placement mirrors it, its wiring moved with them, and the external nets to route.
+    placement mirrors it, its wiring (internal nets, and the nets of joins, from joined) moved with
+    them, and the external nets to route.
 
     A cluster with no device of another cluster in the column on either side (a break or the cell
-    edge) is offered in both orientations, where its solved anchors
-    stand at the same distances read from either end; its wiring is then given for each. The
+    edge) is offered in both orientations, where its solved anchors stand at the same distances
+    read from either end; its wiring is then given for each. The
     function's variants(placement) lists the placement with every nonempty set of those clusters
     turned, which the cut excludes with it."""
     internal = set().union(*(cluster.internal for cluster in clusters))
     external = {net for net in cell.nets() if net not in (cell.power, cell.ground) and net not in internal}
-
-    joins = joined(cell, clusters, solved, g)
 
     def arrange(placement):
         count = placement.count
@@ -331,7 +330,7 @@ def arranger(cell: Cell, clusters, solved, blocks, g: Geometry):
                     found.append(Shape(shape.layer, net, low, high, shape.y_lo, shape.y_hi, (), shape.role, left_of(low), ref_hi))
                 return found
 
-            def joined(turned):
+            def pieces_of(turned):
                 # each external net's trunks in the cluster, which the cell's trunks join at an end
                 found = []
                 for own, trunks in sorted(kind["routed"].trunks.items()):
@@ -358,17 +357,16 @@ def arranger(cell: Cell, clusters, solved, blocks, g: Geometry):
             if offered(cluster, block, start, taken, anchors):
                 mirrors.append(Mirror(cluster.name, list(block.columns), start, block.width,
                                       {False: shapes, True: drawn(not mirrored)},
-                                      {False: joined(mirrored), True: joined(not mirrored)}))
+                                      {False: pieces_of(mirrored), True: pieces_of(not mirrored)}))
             else:
                 wiring.extend(shapes)
-                pieces.extend(joined(mirrored))
+                pieces.extend(pieces_of(mirrored))
         area = {net: round(draw.region(found).area()) for net, found in areas.items()}
         return Frame(nominal, wiring, rigid, external, length, mirrors=mirrors, pieces=pieces, areas=area)
 
     def offered(cluster, block, start, taken, anchors):
         # isolated, and solved at the same distances read from either end
-        if any(taken.get(column, cluster.name) != cluster.name
-                                  for column in (start - 1, start + block.width)):
+        if any(taken.get(column, cluster.name) != cluster.name for column in (start - 1, start + block.width)):
             return False
         return all(anchors[ref] - anchors[0] == anchors[-1] - anchors[len(anchors) - 1 - ref]
                    for ref in range(len(anchors)))
@@ -467,7 +465,7 @@ def synthesise_clusters(cell: Cell, template, objective, weights, bound=None):
     first_level = time.perf_counter() - begin
     joins = joined(cell, clusters, solved, g)
     blocks = blocks_of(clusters, solved, joins)
-    arrange = arranger(cell, clusters, solved, blocks, g)
+    arrange = arranger(cell, clusters, solved, blocks, joins, g)
     # every strap is drawn by its cluster, so the cell's level has no Metal2 stage
     # and the devices with fixed wiring on a strip are held in their flips
     held = sorted(name for block in blocks for name in block.held)

@@ -161,7 +161,7 @@ def placement_model(cell: Cell, terms: PlacementTerms | None = None, blocks=None
         return (device.source, device.drain) if flipped else (device.drain, device.source)
 
     # one device a column in each row, and shared diffusion between neighbours
-    estimate = []
+    estimate, neighbours = [], {}
     for row in rows.values():
         if len(row) > 1:
             model.AddAllDifferent([column[device.name] for device in row])
@@ -169,7 +169,7 @@ def placement_model(cell: Cell, terms: PlacementTerms | None = None, blocks=None
             for second in row:
                 if first is second:
                     continue
-                next_to = model.NewBoolVar(f"next_{first.name}_{second.name}")
+                next_to = neighbours[first.name, second.name] = model.NewBoolVar(f"next_{first.name}_{second.name}")
                 model.Add(column[second.name] == column[first.name] + 1).OnlyEnforceIf(next_to)
                 model.Add(column[second.name] != column[first.name] + 1).OnlyEnforceIf(next_to.Not())
                 for net in sorted({first.drain, first.source} & {second.drain, second.source}):
@@ -246,7 +246,7 @@ def placement_model(cell: Cell, terms: PlacementTerms | None = None, blocks=None
         model.AddBoolOr([last.Not()] + [at[other.name][0] for other in devices
                                         if rank[other.name] <= rank[device.name]])
 
-    placed = _blocks(model, cell, column, flip, span, blocks) if blocks else None
+    placed = _blocks(model, cell, column, flip, span, blocks, neighbours) if blocks else None
     if terms is not None and terms.tracks:
         _boundaries(model, cell, column, flip, at, span, terms, placed, blocks)
 
@@ -273,11 +273,12 @@ def terminal_position(column, flipped, terminal):
     return 2 * column - 1 + 2 * on_right
 
 
-def _blocks(model, cell, column, flip, span, blocks):
+def _blocks(model, cell, column, flip, span, blocks, neighbours):
     """Each block's devices keep their columns inside it, read from its start column (orientation
     false) or from its last (true), and a device that it holds (Block.held) keeps its flip
     (inverted where the block is read from its last column). Blocks do not overlap, and
-    neighbours in a row from two blocks share a strip only on a rail. Returns, for each block,
+    neighbours in a row from two blocks (neighbours, the literals of placement_model) share a
+    strip only on a rail. Returns, for each block,
     the literals of its start and orientation: {(block, start, mirrored): literal}."""
     devices = {device.name: device for device in cell.devices}
     owner = {name: block for block in blocks for name in block.columns}
@@ -321,10 +322,7 @@ def _blocks(model, cell, column, flip, span, blocks):
                 for flip_second in (False, True):
                     touching = sides(first, flip_first)[1]
                     if touching == sides(second, flip_second)[0] and touching not in rails:
-                        next_to = model.NewBoolVar("")
-                        model.Add(column[second.name] == column[first.name] + 1).OnlyEnforceIf(next_to)
-                        model.Add(column[second.name] != column[first.name] + 1).OnlyEnforceIf(next_to.Not())
-                        model.AddBoolOr([next_to.Not(),
+                        model.AddBoolOr([neighbours[first.name, second.name].Not(),
                                          flip[first.name] if not flip_first else flip[first.name].Not(),
                                          flip[second.name] if not flip_second else flip[second.name].Not()])
     return placed
@@ -447,9 +445,7 @@ def internal_nets(cell: Cell):
     for device in cell.devices:
         for net in (device.drain, device.gate, device.source):
             found.setdefault(net, set()).add(owner.get(device.name))
-    rails = {cell.power, cell.ground} if cell.ports else set()
-    return {net for net, owners in found.items()
-            if len(owners) == 1 and None not in owners and net not in cell.ports and net not in rails}
+    return {net for net, owners in found.items() if len(owners) == 1 and None not in owners and net not in cell.ports}
 
 
 def ranks(devices):

@@ -308,8 +308,9 @@ def spaced(template, geometry):
     """The buffer and inverter solved on their clusters, which a break keeps apart."""
     cell, weights, (placement, routed, record, _), kept = on_clusters("buf_inv", template, geometry)
     clusters = clusters_of(cell)
-    blocks = blocks_of(clusters, kept, joined(cell, clusters, kept, geometry))
-    return cell, weights, placement, routed, record, blocks, arranger(cell, clusters, kept, blocks, geometry)
+    joins = joined(cell, clusters, kept, geometry)
+    blocks = blocks_of(clusters, kept, joins)
+    return cell, weights, placement, routed, record, blocks, arranger(cell, clusters, kept, blocks, joins, geometry)
 
 
 @pytest.mark.seconds(8)
