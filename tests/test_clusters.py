@@ -366,3 +366,21 @@ def test_the_full_adder_clusters_are_its_three_multiplexer_stages():
         assert part.ports == ["VDD", "VSS"] and [device.name for device in part.devices] == cluster.devices
         # straps on its own nets of the cell's list only
         assert set(part.source["metal2"]["nets"]) <= set(cell.source["metal2"]["nets"])
+
+
+def test_a_placement_that_breaks_a_cluster_has_no_orientation():
+    cell = load_cell("two_buf", CASES)
+    block = Block("a_buffer", {"MN0": 0, "MP0": 0, "MN1": 1, "MP1": 1},
+                  {"MN0": False, "MP0": False, "MN1": True, "MP1": True}, 2, [3], frozenset({"n1"}),
+                  frozenset({"MN0", "MP0", "MN1", "MP1"}))
+    flips = {"MN0": False, "MP0": False, "MN1": True, "MP1": True}
+    assert orientation(cell, block, Placement({"MN0": 4, "MP0": 4, "MN1": 5, "MP1": 5}, flips, 6, (), 0.0)) == (4, False)
+    assert orientation(cell, block, Placement({"MN0": 5, "MP0": 5, "MN1": 4, "MP1": 4}, flips, 6, (), 0.0)) == (4, True)
+    with pytest.raises(SolveError, match="does not keep cluster a_buffer whole"):
+        orientation(cell, block, Placement({"MN0": 4, "MP0": 4, "MN1": 6, "MP1": 6}, flips, 7, (), 0.0))
+    # one column: the held devices' flips give the orientation, and must agree
+    single = Block("inverter", {"MN0": 0, "MP0": 0}, {"MN0": False, "MP0": False}, 1, [], frozenset(),
+                   frozenset({"MN0", "MP0"}))
+    assert orientation(cell, single, Placement({"MN0": 2, "MP0": 2}, {"MN0": True, "MP0": True}, 3, (), 0.0)) == (2, True)
+    with pytest.raises(SolveError, match="flips only some"):
+        orientation(cell, single, Placement({"MN0": 2, "MP0": 2}, {"MN0": True, "MP0": False}, 3, (), 0.0))
