@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The findings of the first review of the plan, held before any design work, are R1 to R15, and those of the reviews of later changes to the plan are R16 to R29. The table holds those that the design has acted on. The cases of a second review, S1 to S3, were found by reading the plan and the specification, and none of them was simulated. S4 and S6 were found by routing the multiplexer in probe runs, S5 by the routed check of ``signoff run`` on the central-cells block with the multiplexer in it, S7 by a probe enumerator that was not committed, S8 by building a textbook AND4 of the tests, S9 by the block flow of the landing that added the flip classes, S10 by a test of the cluster change that routes a buffer and an inverter on clusters, and S11 and S12 by probe runs of that change on the full adder.
+The findings of the first review of the plan, held before any design work, are R1 to R15, and those of the reviews of later changes to the plan are R16 to R29. The table holds those that the design has acted on. The cases of a second review, S1 to S3, were found by reading the plan and the specification, and none of them was simulated. S4 and S6 were found by routing the multiplexer in probe runs, S5 by the routed check of ``signoff run`` on the central-cells block with the multiplexer in it, S7 by a probe enumerator that was not committed, S8 by building a textbook AND4 of the tests, S9 by the block flow of the landing that added the flip classes, S10 by a test of the cluster change that routes a buffer and an inverter on clusters, S11 and S12 by probe runs of that change on the full adder, and S13 and S14 by probe runs of the change that runs a cluster's external nets out to its outer strips, on the full adder and on the transmission-gate multiplexer of the tests on two clusters.
 
 A finding is covered when the test or run in its row exists and runs in ``make test``. It is not covered yet when the part that its test needs is not built, and the rows of ``signoff/pending`` that stand for that part are named. An open finding has no agreed fix.
 
@@ -244,10 +244,10 @@ A finding is covered when the test or run in its row exists and runs in ``make t
      - ``tests/test_clusters.py::test_a_buffer_and_an_inverter_route_on_clusters``.
      - covered
    * - S11. A cross-coupled pair's fixed wiring leaves its selects no way across it.
-     - ``sedge_fa_1`` on nine clusters, each transmission-gate pair bare. The pair, solved alone with straps on p and b_n, joins B, b_n and p over the whole pair on tracks 2 to 6, and one track (7) stays free at its output strip. A select whose other terminals stand on the far side of the pair must reach that track from its gate contact on track 3 or 4, through the pair's own wiring, and cannot, so every placement of the cell's first levels was refuted in Metal1. The boundary count passes them, because it counts free tracks and not the way to them.
+     - ``sedge_fa_1`` on nine clusters, each transmission-gate pair bare. The pair, solved alone with straps on p and b_n, joins B, b_n and p over the whole pair on tracks 2 to 6, and one track (7) stays free at its output strip. A select whose other terminals stand on the far side of the pair must reach that track from its gate contact on track 3 or 4, through the pair's own wiring, and cannot, so every placement of the cell's first levels was refuted in Metal1. The boundary count passes them, because it counts free tracks and not the way to them. With the fix below, ``tests/cases/solver/tg_mux_clustered`` (a bare pair and the inverter of its select as two clusters) still does not route: the pair's solve takes one select out to its left strip and the other to its right, and at the cell's level the select on the far side from the inverter was unroutable alone in each placement probed.
      - high
-     - none agreed. Keeping the inverter of a pair's select in the pair's cluster joins both selects inside it (the seven-cluster probe), which then blocked the external nets at the cell's level instead.
-     - the probe runs of the cluster change, named in the manual (section "The full adder on clusters")
+     - Partly fixed: each external net of a cluster type runs out to one of its outer strips (``reach_out`` of ``sedge.route.Router``), so the fixed wiring never walls a net in. The side is the type's cheapest. No fix agreed for a net that the cell needs on the other side: it would have to turn back past the pair on its one free track, and a trunk of the cell's level is linked to another only by a jog between its places.
+     - ``tests/test_clusters.py``: every external net of the and-or case's two types reaches an outer strip, and the and-or stage's solve with A1 held one unit inside both outer strips has no solution (at the strips, it has). ``test_a_pair_and_its_select_inverter_route_on_clusters`` is a listed miss.
      - open (``library:cell:sedge_fa_1``)
    * - S12. A cluster of a pair and its inverters costs minutes to solve.
      - A transmission-gate pair with the inverter of its select (6 devices) takes 7 to 8 minutes as a cluster type, its two placements of least estimate each proved unroutable at 6 sites and routed at 7 sites in Metal2 in 146 to 169 s. With its data inverters or its output inverter as well (8 to 10 devices), the propagate type stopped on its rounds after 25 minutes, and the sum and carry types had not finished. The budget's 3 minutes for the full adder and the plan's 4 minutes for the cells stage cannot both hold.
@@ -255,3 +255,15 @@ A finding is covered when the test or run in its row exists and runs in ``make t
      - none agreed
      - the probe runs of the cluster change, named in the manual (section "The full adder on clusters")
      - open (``library:cell:sedge_fa_1``)
+   * - S13. A cluster of one column is a wall at the cell's level.
+     - The ten clusters of ``sedge_fa_1`` (three bare pairs, seven inverters), each external net run out to an outer strip. A one-column inverter's output bar joins its two strips over tracks 2 to 5, and its rail straps block tracks 1 and 2 and 6 and 7 at its other strip (read from the solved type's shapes), so no track passes the inverter for a net of another, and its gate contact stands on track 3 or 4 beside the bar, where only a trunk over the rail strip reaches it. On the first cell placement of the energy objective A, a_n, ci_n and p were each unroutable alone, and on the second A, ci_n and p. With the inverters' wiring left to the cell's level (a probe, not landed), a_n and p were unroutable alone on the first placement and A and p on the second, and the build refuted 20 placements in 22 minutes.
+     - high
+     - none agreed. Every inverter must share a cluster with the stage whose nets pass it, which makes the clusters of S12.
+     - the probe runs of the change that runs external nets out, named in the manual (section "The full adder on clusters")
+     - open (``library:cell:sedge_fa_1``)
+   * - S14. A cluster's fixed wiring is refused where a trunk fills the space between two of its shapes of one net.
+     - The bare transmission-gate pair of ``sedge_fa_1`` and of ``tests/cases/solver/tg_mux_clustered``, solved with Metal2 straps. The solve draws a strap's Via1 pad 0.015 um from the bar of a strip of the same net, with the net's trunk across both. At the cell's level the two shapes were fixed wiring with no choice to tell that the trunk joins them, and the router held them apart by M1.b, so each pair's wiring alone was infeasible at the cell's level.
+     - high
+     - Shapes of one net in the fixed wiring of one cluster are not held apart at the cell's level. Their distances are held with the cluster's anchors, as its own solve drew them.
+     - ``tests/test_clusters.py::test_a_pairs_wiring_that_a_trunk_fills_between_stands_at_the_cell_level``: the pair's solution has two Metal1 shapes of one net closer than M1.b, and the cell's routing model with that wiring and no net to route is feasible. With the check of those pairs put back, it fails.
+     - covered

@@ -105,9 +105,9 @@ def clusters_of(cell: Cell):
 # one cluster type, solved alone
 
 def solve_kind(cell: Cell, cluster: Cluster, objective, weights):
-    """Place and route one cluster type, its external nets outward; its solution, the free tracks
-    that its fixed wiring and rail straps leave, and the figures of its solve. Runs in a process of
-    its own, which loads the row template again."""
+    """Place and route one cluster type, its external nets outward, each run out to an outer strip
+    of the cluster; its solution, the free tracks that its fixed wiring and rail straps leave, and
+    the figures of its solve. Runs in a process of its own, which loads the row template again."""
     from sedge.build import synthesise, work_of
     from sedge.template import load_template
 

@@ -2,6 +2,7 @@ import dataclasses
 import shutil
 
 import pytest
+from ortools.sat.python import cp_model
 
 from sedge import ROOT
 from sedge.build import as_routed, build_cell, check_area, check_cost, check_spacing, synthesise
@@ -9,8 +10,8 @@ from sedge.build import main as build_main
 from sedge.cdl import CellError, load_cell
 from sedge.cluster import (arranger, blocks_of, boundaries, cluster_lists, clusters_of, densest, gaps, joined, merged, orientation,
                            solve_kinds, subcell, synthesise_clusters)
-from sedge.place import Block, Placement, SolveError, place
-from sedge.route import ROUTE_LIMIT, Router, placement_terms
+from sedge.place import Block, Placement, SolveError, place, run_solver
+from sedge.route import ROUTE_LIMIT, Frame, Router, placement_terms, spacing
 from sedge.weights import objective_weights
 
 CASES = ROOT / "tests/cases/solver"
@@ -384,3 +385,109 @@ def test_a_placement_that_breaks_a_cluster_has_no_orientation():
     assert orientation(cell, single, Placement({"MN0": 2, "MP0": 2}, {"MN0": True, "MP0": True}, 3, (), 0.0)) == (2, True)
     with pytest.raises(SolveError, match="flips only some"):
         orientation(cell, single, Placement({"MN0": 2, "MP0": 2}, {"MN0": True, "MP0": False}, 3, (), 0.0))
+
+
+# reaching out
+
+def outer_strips(routed, geometry):
+    """The x of a type's two outer strip centres in its own solution."""
+    return routed.anchors[0] - geometry.half_pitch, routed.anchors[-1] + geometry.half_pitch
+
+
+@pytest.mark.seconds(10)
+def test_every_external_net_of_a_cluster_type_runs_out_to_an_outer_strip(clustered, geometry):
+    cell, _, _, _, _, kept = clustered
+    short = (geometry.m1_space + geometry.wire + 1) // 2
+    checked = 0
+    for cluster in clusters_of(cell):
+        if cluster.kind != cluster.name:
+            continue
+        routed = kept[cluster.kind]["routed"]
+        first, last = outer_strips(routed, geometry)
+        for net, trunks in routed.trunks.items():
+            assert all(first <= left and right <= last for _, left, right in trunks), (cluster.name, net)
+        for net in set(cluster.nets.values()) - cluster.internal - {cell.power, cell.ground}:
+            assert any(left <= first + short or right >= last - short for _, left, right in routed.trunks[net]), (cluster.name, net)
+            checked += 1
+    assert checked == 6
+
+
+@pytest.mark.seconds(10)
+def test_an_external_net_held_off_both_outer_strips_is_unroutable(clustered, template, geometry):
+    # A1 stands at one gate line of the and-or stage, so its trunk reaches the centre of an outer
+    # strip. With the trunk held at those centres the stage's solve stands; held one unit inside
+    # both, it has none.
+    cell, weights, _, _, _, kept = clustered
+    cluster = next(cluster for cluster in clusters_of(cell) if cluster.name == "aoi")
+    part = subcell(cell, cluster.name, cluster.devices)
+    solved = kept["aoi"]
+    outward = set(cluster.nets.values()) - cluster.internal - {cell.power, cell.ground}
+    found = {}
+    for inside in (0, 1):
+        router = Router(part, solved["placement"], template, solved["routed"].sites, solved["routed"].stage, weights,
+                        Frame(outward=outward))
+        router.build()
+        first = router.anchor[0] - geometry.half_pitch
+        last = router.anchor[-1] + geometry.half_pitch
+        for segment in [segment for segment in router.segments if segment.net == "A1"]:
+            router.model.Add(segment.left >= first + inside).OnlyEnforceIf(segment.active)
+            router.model.Add(segment.right <= last - inside).OnlyEnforceIf(segment.active)
+        found[inside] = run_solver(router.model, ROUTE_LIMIT, "held off")[1]
+    assert found == {0: cp_model.OPTIMAL, 1: cp_model.INFEASIBLE}
+
+
+@pytest.mark.seconds(20)
+def test_a_pairs_wiring_that_a_trunk_fills_between_stands_at_the_cell_level(template, geometry):
+    # The pair's solve draws shapes of one net closer in x than the Metal1 spacing, with a trunk
+    # of the net filling the space. Fixed at the cell's level, that wiring alone is routable.
+    cell = load_cell("tg_mux_clustered", CASES)
+    weights = objective_weights(cell, "area", geometry.unit)
+    clusters = clusters_of(cell)
+    solved = solve_kinds(cell, clusters, "area", weights)
+    metal = [shape for shape in solved["pair"]["routed"].shapes
+             if shape.layer == "m1" and shape.net not in (cell.power, cell.ground)]
+    close = [(one, two) for index, one in enumerate(metal) for two in metal[index + 1:]
+             if one.net == two.net and spacing(geometry, one, two) is not None
+             and 0 < max(two.x_lo - one.x_hi, one.x_lo - two.x_hi) < spacing(geometry, one, two)]
+    assert close
+    joins = joined(cell, clusters, solved, geometry)
+    blocks = blocks_of(clusters, solved, joins)
+    arrange = arranger(cell, clusters, solved, blocks, joins, geometry)
+    held = sorted(name for block in blocks for name in block.held)
+    whole = dataclasses.replace(cell, source={**{key: value for key, value in cell.source.items() if key != "metal2"}, "held": held})
+    placement = place(whole, terms=placement_terms(cell, geometry, weights), objective="area", blocks=blocks)
+    frame = arrange(placement)
+    assert any(shape.net == close[0][0].net for shape in frame.wiring)
+    router = Router(whole, placement, template, None, "plain", weights, dataclasses.replace(frame, nets=set()))
+    assert router.solve(ROUTE_LIMIT)[0] is not None
+
+
+@pytest.mark.seconds(25)
+@pytest.mark.xfail(strict=True, raises=SolveError, reason="listed miss (S11): the pair's solve takes one select out to "
+                   "each side, and the cell's level cannot bring the other one round the pair to the select inverter")
+def test_a_pair_and_its_select_inverter_route_on_clusters(template, geometry):
+    cell, weights, (placement, routed, _, _), _ = on_clusters("tg_mux_clustered", template, geometry)
+    check_spacing(routed, template)
+    check_area(routed, cell, template)
+    check_cost(routed, cell, weights, geometry)
+
+
+@pytest.mark.seconds(10)
+def test_a_join_along_a_pieces_trunk_counts_that_trunk_out_of_the_metal1_area(clustered, template, geometry):
+    # A cell trunk that joins a piece on the piece's own track may lie along the piece's trunk, so
+    # such a join takes that trunk's Metal1 back off the net's area; a drop adds its own run.
+    cell, weights, placement, _, _, kept = clustered
+    clusters = clusters_of(cell)
+    joins = joined(cell, clusters, kept, geometry)
+    blocks = blocks_of(clusters, kept, joins)
+    frame = arranger(cell, clusters, kept, blocks, joins, geometry)(placement)
+    piece = next(piece for piece in frame.pieces if piece.net == "x_n")
+    router = Router(cell, placement, template, None, "plain", weights, frame)
+    options = router.place_options(piece)
+    for index, (track, x, _) in enumerate(piece.ends):
+        low, high = sorted((x, piece.ends[index ^ 1][1]))
+        along = (high - low + geometry.wire) * geometry.wire
+        at = [option for option in options if option.x == x and option.track == track]
+        assert at and all(option.area == -along for option in at)
+        drops = [option for option in options if option.x == x and option.track != track]
+        assert all(option.area == abs(geometry.tracks[option.track] - geometry.tracks[track]) * geometry.wire for option in drops)

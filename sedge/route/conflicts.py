@@ -78,11 +78,25 @@ class Conflicts:
         starts = [shape.x_lo for shape, _ in placed]
         self.clauses = self.spreads = 0
         done = set()
+        # a cluster's fixed wiring was drawn legal by its own solve and keeps its distances, where
+        # the shapes of one net may stand closer than their spacing with a trunk filling the space
+        group = {ref: index for index, refs in enumerate(self.frame.rigid) for ref in refs}
+        wiring = {id(shape) for shape in self.frame.wiring}
+
+        def one_cluster(shape, other):
+            if id(shape) not in wiring or id(other) not in wiring or shape.net != other.net:
+                return False
+            first = {group.get(shape.ref_lo, ("alone", shape.ref_lo)), group.get(shape.ref_hi, ("alone", shape.ref_hi))}
+            return first == {group.get(other.ref_lo, ("alone", other.ref_lo)), group.get(other.ref_hi, ("alone", other.ref_hi))} \
+                and len(first) == 1
+
         for index, (shape, option) in enumerate(placed):
             for other, other_option in placed[index + 1:bisect.bisect_right(starts, shape.x_hi + reach)]:
                 if option is not None and other_option is not None and (option is other_option or (
                         option.place is not None and option.place is other_option.place)
                         or self.exclusive(option, other_option)):
+                    continue
+                if option is None and other_option is None and one_cluster(shape, other):
                     continue
                 apart = self.spacing(shape, other)
                 if apart is None or self.joined(shape, option, other, other_option):
@@ -289,6 +303,9 @@ class Conflicts:
                 # a pin may take any Metal2 track of the cell, and its trunk runs out to the pad
                 low, high = self.margin["m1"] + g.pad[0] // 2, self.width - self.margin["m1"] - g.pad[0] // 2
             xs.extend((low + self.shift - self.slack, high + self.shift))
+        if segment.net in self.frame.outward:
+            # and a cluster's external net runs out to one of its outer strips (reach_out)
+            xs.extend((self.nominal[0] - g.half_pitch, self.nominal[-1] + g.half_pitch))
         segment.first = min(max(positions) for positions in sure)[:2]
         segment.last = max(min(positions) for positions in sure)[:2]
         extent = g.metal2_pitch + g.pad[0]
@@ -350,8 +367,52 @@ class Conflicts:
                       lambda literals: model.Add(second.right + gap <= first.left).OnlyEnforceIf(literals),
                       first_left, second_left)
 
+    def reach_out(self):
+        """A cluster solved alone: each of its external nets has a trunk that runs out to one of
+        its outer strips, so that the cell's level finds a way to it there along the trunk's track,
+        and its trunks stay over its own columns and outer strips. The wiring of a net that the
+        cluster holds at more than one place stays fixed at the cell's level, so such a trunk
+        that holds no terminal on an outer strip stops short of the strip's centre by half the sum
+        of M1.b and the wire width, and two clusters that share the strip keep their trunks apart
+        on one track. A net is taken as held where either order of an unshared device would hold
+        it at more than one place, which only keeps more trunks short."""
+        if not self.frame.outward:
+            return
+        g, model = self.g, self.model
+        first, last = self.anchor[0] - g.half_pitch, self.anchor[-1] + g.half_pitch
+        short = (g.m1_space + g.wire + 1) // 2
+        outer = {"left": self.nominal[0] - g.half_pitch, "right": self.nominal[-1] + g.half_pitch}
+
+        def held(net):
+            places = {(terminal.kind, terminal.x) for terminal in self.net_terminals(net)}
+            return len(places) + len(self.gate_columns.get(net, [])) > 1
+
+        def apart(segment, side):
+            holds = any(isinstance(place, Terminal) and place.x == outer[side] for place in segment.covers)
+            return short if held(segment.net) and not holds else 0
+
+        for segment in self.segments:
+            model.Add(segment.left >= first + apart(segment, "left")).OnlyEnforceIf(segment.active)
+            model.Add(segment.right <= last - apart(segment, "right")).OnlyEnforceIf(segment.active)
+        for net in sorted(self.frame.outward):
+            reach = []
+            for segment in [segment for segment in self.segments if segment.net == net]:
+                for side in ("left", "right"):
+                    literal = model.NewBoolVar("")
+                    model.AddImplication(literal, segment.active)
+                    if side == "left":
+                        model.Add(segment.left <= first + apart(segment, "left")).OnlyEnforceIf(literal)
+                    else:
+                        model.Add(segment.right >= last - apart(segment, "right")).OnlyEnforceIf(literal)
+                    reach.append(literal)
+            if not reach:
+                raise SolveError(f"{self.cell.name}: the external net {net} has no trunk to reach out on")
+            model.AddBoolOr(reach)
+
     def least_area(self):
-        """Every net's Metal1 meets M1.d, counted without the overlaps of its shapes."""
+        """Every net's Metal1 meets M1.d, counted without the overlaps of its shapes. An external
+        net of a cluster solved alone meets it at the cell's level, with the wiring that joins its
+        pieces there."""
         g, model = self.g, self.model
         for net in self.routed_nets():
             if net in self.frame.outward:

@@ -450,13 +450,17 @@ class Choices:
             return self.places[key]
         g = self.g
         if isinstance(place, Piece):
-            # on the piece's own track, or by a drop from the end of its trunk
+            # on the piece's own track, or by a drop from the end of its trunk. A trunk of the cell
+            # that joins on the track may run along the piece's trunk, so the Metal1 area counts
+            # that piece trunk out where it does; the ends come in pairs, one pair a trunk
             options = []
-            for track, x, ref in place.ends:
+            for index, (track, x, ref) in enumerate(place.ends):
+                pair = place.ends[index - index % 2: index - index % 2 + 2]
+                along = (abs(pair[-1][1] - pair[0][1]) + g.wire) * g.wire
                 for to in g.tracks:
                     low, high = sorted((g.tracks[track], g.tracks[to]))
                     shapes = [] if to == track else [vertical(g, place.net, x, low - g.wire // 2, high + g.wire // 2, "drop", ref)]
-                    area = 0 if to == track else (high - low) * g.wire
+                    area = -along if to == track else (high - low) * g.wire
                     options.append(Option(place.net, shapes, high - low, area, x, ref, to))
         elif isinstance(place, Terminal):
             options = strip_options(g, place, list(g.tracks))

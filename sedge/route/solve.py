@@ -32,9 +32,9 @@ class Frame:
     cluster as shapes that follow the anchors, the groups of anchors whose distances are held at
     their nominal ones, and the nets that the model routes. length is the wire length of the fixed
     wiring, a constant of the objective. A cluster solved alone routes every net, with no wiring
-    fixed, and its external nets are outward: each takes a trunk even from a single place, so that
-    its strips and gate lines keep a way out past the internal wiring, and meets no Metal1 area of
-    its own there."""
+    fixed, and its external nets are outward: each takes a trunk even from a single place, which
+    runs out to one of the cluster's outer strips (Router.reach_out), so that its strips and gate
+    lines keep a way out past the internal wiring, and meets no Metal1 area of its own there."""
     nominal: list | None = None
     wiring: list = field(default_factory=list)
     rigid: list = field(default_factory=list)
@@ -207,6 +207,7 @@ class Router(Choices, Conflicts):
         self.forbid_outside()
         self.conflicts()
         self.least_area()
+        self.reach_out()
         # energy first; the wire length is a small term that settles nets of no weight
         wire = sum(option.cost * option.literal for option in self.options if option.cost)
         wire += sum(segment.right - segment.left for segment in self.segments)
