@@ -244,11 +244,11 @@ A finding is covered when the test or run in its row exists and runs in ``make t
      - ``tests/test_clusters.py::test_a_buffer_and_an_inverter_route_on_clusters``.
      - covered
    * - S11. A cross-coupled pair's fixed wiring leaves its selects no way across it.
-     - ``sedge_fa_1`` on nine clusters, each transmission-gate pair bare. The pair, solved alone with straps on p and b_n, joins B, b_n and p over the whole pair on tracks 2 to 6, and one track (7) stays free at its output strip. A select whose other terminals stand on the far side of the pair must reach that track from its gate contact on track 3 or 4, through the pair's own wiring, and cannot, so every placement of the cell's first levels was refuted in Metal1. The boundary count passes them, because it counts free tracks and not the way to them. With the fix below, ``tests/cases/solver/tg_mux_clustered`` (a bare pair and the inverter of its select as two clusters) still does not route: the pair's solve takes one select out to its left strip and the other to its right, and at the cell's level the select on the far side from the inverter was unroutable alone in each placement probed.
+     - ``sedge_fa_1`` on nine clusters, each transmission-gate pair bare. The pair, solved alone with straps on p and b_n, joins B, b_n and p over the whole pair on tracks 2 to 6, and one track (7) stays free at its output strip. A select whose other terminals stand on the far side of the pair must reach that track from its gate contact on track 3 or 4, through the pair's own wiring, and cannot, so every placement of the cell's first levels was refuted in Metal1. The boundary count passes them, because it counts free tracks and not the way to them. With each external net run out to an outer strip, ``tests/cases/solver/tg_mux_clustered`` (a bare pair and the inverter of its select as two clusters) still did not route: the pair's solve took one select out to its left strip and the other to its right, and the select on the far side from the inverter was unroutable alone in each placement probed.
      - high
-     - Partly fixed: each external net of a cluster type runs out to one of its outer strips (``reach_out`` of ``sedge.route.Router``), so the fixed wiring never walls a net in. The side is the type's cheapest. No fix agreed for a net that the cell needs on the other side: it would have to turn back past the pair on its one free track, and a trunk of the cell's level is linked to another only by a jog between its places.
-     - ``tests/test_clusters.py``: every external net of the and-or case's two types reaches an outer strip, and the and-or stage's solve with A1 held one unit inside both outer strips has no solution (at the strips, it has). ``test_a_pair_and_its_select_inverter_route_on_clusters`` is a listed miss.
-     - open (``library:cell:sedge_fa_1``)
+     - Each external net of a cluster type runs out to one of its outer strips (``reach_out`` of ``sedge.route.Router``), so the fixed wiring never walls a net in, and the nets at a single place that one other cluster holds together run out on one side (``together`` of ``sedge.cluster``). The full adder's lists fail for finding S13 and S12 instead.
+     - ``tests/test_clusters.py``: every external net of the and-or case's two types reaches an outer strip, and the and-or stage's solve with A1 held one unit inside both outer strips has no solution (at the strips, it has); the pair's selects reach one outer strip with the group and opposite ones without it; ``tg_mux_clustered`` routes on its clusters and passes the spacing, area and cost checks.
+     - covered
    * - S12. A cluster of a pair and its inverters costs minutes to solve.
      - A transmission-gate pair with the inverter of its select (6 devices) takes 7 to 8 minutes as a cluster type, its two placements of least estimate each proved unroutable at 6 sites and routed at 7 sites in Metal2 in 146 to 169 s. With its data inverters or its output inverter as well (8 to 10 devices), the propagate type stopped on its rounds after 25 minutes, and the sum and carry types had not finished. The budget's 3 minutes for the full adder and the plan's 4 minutes for the cells stage cannot both hold.
      - high
@@ -262,8 +262,8 @@ A finding is covered when the test or run in its row exists and runs in ``make t
      - the probe runs of the change that runs external nets out, named in the manual (section "The full adder on clusters")
      - open (``library:cell:sedge_fa_1``)
    * - S14. A cluster's fixed wiring is refused where a trunk fills the space between two of its shapes of one net.
-     - The bare transmission-gate pair of ``sedge_fa_1`` and of ``tests/cases/solver/tg_mux_clustered``, solved with Metal2 straps. The solve draws a strap's Via1 pad 0.015 um from the bar of a strip of the same net, with the net's trunk across both. At the cell's level the two shapes were fixed wiring with no choice to tell that the trunk joins them, and the router held them apart by M1.b, so each pair's wiring alone was infeasible at the cell's level.
+     - The bare transmission-gate pair of the ten-cluster probe of ``sedge_fa_1``, solved with Metal2 straps on b_n and p. The solve draws a strap's Via1 pad 0.015 um from the bar of a strip of the same net, with the net's trunk across both. At the cell's level the two shapes were fixed wiring with no choice to tell that the trunk joins them, and the router held them apart by M1.b, so each pair's wiring alone was infeasible at the cell's level.
      - high
      - Shapes of one net in the fixed wiring of one cluster are not held apart at the cell's level. Their distances are held with the cluster's anchors, as its own solve drew them.
-     - ``tests/test_clusters.py::test_a_pairs_wiring_that_a_trunk_fills_between_stands_at_the_cell_level``: the pair's solution has two Metal1 shapes of one net closer than M1.b, and the cell's routing model with that wiring and no net to route is feasible. With the check of those pairs put back, it fails.
+     - ``tests/test_clusters.py::test_fixed_shapes_of_one_net_in_one_cluster_may_stand_closer_than_their_spacing``: a bar and a Via1 pad 0.015 um apart in the pair of ``tg_mux_clustered`` stand there when they are of one net and one cluster, have no routing when they are of two nets, and stand together or M1.b apart when the pad follows the select inverter's anchor. With the check of such pairs put back, the first case fails.
      - covered

@@ -371,13 +371,13 @@ Two clusters are of one type when their devices, in schematic order, have the sa
 
 A type is placed and routed by the synthesis above as a cell whose only ports are the rails, with the cell's objective and weights. Its external nets are routed outward. Each takes a trunk even where the cluster holds it at a single place, and its Metal1 in the cluster is not held to M1.d, so that every strip and gate line of an external net keeps a way out past the internal wiring. Without the outward trunks, the buffer of the buffer-and-inverter case of the tests, solved for its internal net alone, left no room for the gate contact of its input (finding S10 of the design review). A type may take a Metal2 strap on the nets of the cell's ``[metal2]`` list that it holds, on the tracks of that list.
 
-Each external net of a type runs out to one of the type's two outer strips, the strips beyond its first and last columns: one of its trunks reaches the centre of the outer strip on the left or on the right, and no trunk of the type reaches past those centres. The wiring of a net that the cluster holds at more than one place stays fixed at the cell's level, so a trunk of such a net that holds no terminal on the outer strip stops short of the strip's centre by half the sum of M1.b and the wire width (0.17 um). Where two clusters share that strip at the cell's level, their trunks on one track therefore stand apart. The side is the one that the type's solve finds cheapest, and the cell's level does not choose it: a cell that needs an external net on the other side of a cluster must take it past the cluster on a free track. Before this rule, the bare transmission-gate pair of the full adder's probes joined its data and output nets over the whole pair and left its selects no way out (finding S11).
+Each external net of a type runs out to one of the type's two outer strips, the strips beyond its first and last columns: one of its trunks reaches the centre of the outer strip on the left or on the right, and no trunk of the type reaches past those centres. The wiring of a net that the cluster holds at more than one place stays fixed at the cell's level, so a trunk of such a net that holds no terminal on the outer strip stops short of the strip's centre by half the sum of M1.b and the wire width (0.17 um). Where two clusters share that strip at the cell's level, their trunks on one track therefore stand apart. The side is the one that the type's solve finds cheapest, and the cell's level does not choose it: a cell that needs an external net on the other side of a cluster must take it past the cluster on a free track. One rule ties the sides. Where some cluster of the type shares two or more nets with one other cluster, those of them that it holds at a single place each run out on one side, either one; the select inverter of a transmission-gate pair, which holds both selects, thus faces the side where the pair lets both out. Before these rules, the bare transmission-gate pair of the full adder's probes joined its data and output nets over the whole pair and left its selects no way out, and with the first rule alone the pair of ``tests/cases/solver/tg_mux_clustered`` took its selects to opposite sides, so that the one away from the select inverter could not reach it (finding S11).
 
 The solution of a type fixes the wiring of every internal net, and of every external net that the cluster holds at more than one place (strips of a row or gate columns). The fixed wiring of such an external net is a piece, which the cell's trunks join. An external net at a single place of a cluster is left to the cell's level. A device with fixed wiring on one of its strips is held, and keeps its flip in the cluster. The solution also records the intervals of each track that the fixed wiring leaves free for a trunk of another net, and at each inner column boundary the count of tracks that the fixed wiring and the rail straps there leave free, at the straps' best contact choice.
 
 The cell is placed by the placement model above with each cluster kept whole. Each cluster has a start column and an orientation, its devices stand at the columns of its solution read from either end, and its held devices keep their flips, inverted where the cluster is read from its last column. Clusters do not overlap, and neighbours in a row from two clusters share a strip only on a rail. The constraint that puts interchangeable devices in schematic order is left out, since the clusters fix their columns. The boundary count leaves out internal nets, and at a boundary inside a cluster it bounds the external nets that cross there by the cluster's free-track count instead of the tracks that the strips block. A net that the cluster joins is not counted there, because it crosses on the cluster's own wiring. A placement that needs more tracks inside a cluster than its wiring leaves is therefore refused before any routing model is built.
 
-The cell is routed by the trunk-and-drop router above with a routing frame. The frame holds the anchors of each cluster at the distances of its solution, sets its fixed wiring as obstacles that follow those anchors, and leaves only the external nets as choices. A cell trunk joins a piece at one end of one of the piece's trunks, on that track or by a Metal1 drop, and it reaches the other strips and gate columns of its net as in a single cell. The Metal1 of the pieces counts toward the M1.d bound of their nets. A cell trunk that joins a piece on the piece's own track may run along the piece's trunk, so where it joins that way the bound counts that trunk of the piece out. The objective counts the fixed wiring with the cell's own. The fixed wiring of one cluster is not checked against itself for spacing between shapes of one net: its solve drew such shapes closer than M1.b only where a trunk of the net fills the space between them, as at the Via1 pad of a strap beside a strip's bar, and the distances of its anchors are held (finding S14). Shapes of two clusters, or of two nets, are checked as any others. At this level the trunks of a net are linked only by jogs in the spread stage, and no GatPoly jumper is offered. There is no Metal2 stage, because every strap is drawn by its cluster. A device is offered in both orders only where it has no fixed wiring on a strip and its cluster is not offered in both orientations (below).
+The cell is routed by the trunk-and-drop router above with a routing frame. The frame holds the anchors of each cluster at the distances of its solution, sets its fixed wiring as obstacles that follow those anchors, and leaves only the external nets as choices. A cell trunk joins a piece at one end of one of the piece's trunks, on that track or by a Metal1 drop, and it reaches the other strips and gate columns of its net as in a single cell. The Metal1 of the pieces counts toward the M1.d bound of their nets. A cell trunk that joins a piece on the piece's own track may run along the piece's trunk, so where it joins that way the bound counts that trunk of the piece out. The objective counts the fixed wiring with the cell's own. The fixed wiring of one cluster is not checked against itself for spacing between shapes of one net: its solve drew such shapes closer than M1.b only within one choice or where a trunk of the net fills the space between them, as at the Via1 pad of a strap beside a strip's bar, and the distances of its anchors are held (finding S14). Shapes of two clusters, or of two nets, are checked as any others. At this level the trunks of a net are linked only by jogs in the spread stage, and no GatPoly jumper is offered. There is no Metal2 stage, because every strap is drawn by its cluster. A device is offered in both orders only where it has no fixed wiring on a strip and its cluster is not offered in both orientations (below).
 
 A cluster with no device of another cluster in the column on either side (a break or the cell edge), whose solved anchors stand at the same distances read from either end, is offered in both orientations in the routing model under one literal (finding R27). Its diffusion, gate lines, fixed wiring, strips, gate columns and pieces are built for each orientation, and each stands only under its value of the literal. The cut that refutes a placement also excludes each placement that turns a nonempty set of these clusters, each with its class and mirror image, so a round counts an order of clusters and not its orientations. The placement model still takes the estimate and the boundary count at the orientation that it lists. A cluster of one column takes its orientation in a placement from the flips of its held devices.
 

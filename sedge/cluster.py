@@ -104,7 +104,26 @@ def clusters_of(cell: Cell):
 
 # one cluster type, solved alone
 
-def solve_kind(cell: Cell, cluster: Cluster, objective, weights):
+def together(cell: Cell, clusters, kind):
+    """The groups of a type's nets (named as in its first cluster) that some cluster of the type
+    shares, two or more at once, with one other cluster."""
+    rails = {cell.power, cell.ground}
+    held = {cluster.name: {net for device in cell.devices if device.name in cluster.devices
+                           for net in (device.drain, device.gate, device.source)} - rails for cluster in clusters}
+    found = []
+    for cluster in clusters:
+        if cluster.kind != kind:
+            continue
+        named = {net: own for own, net in cluster.nets.items()}
+        for other in clusters:
+            shared = held[cluster.name] & held[other.name]
+            group = sorted(named[net] for net in shared)
+            if other is not cluster and len(group) > 1 and group not in found:
+                found.append(group)
+    return found
+
+
+def solve_kind(cell: Cell, cluster: Cluster, objective, weights, groups=()):
     """Place and route one cluster type, its external nets outward, each run out to an outer strip
     of the cluster; its solution, the free tracks that its fixed wiring and rail straps leave, and
     the figures of its solve. Runs in a process of its own, which loads the row template again."""
@@ -115,7 +134,8 @@ def solve_kind(cell: Cell, cluster: Cluster, objective, weights):
     template = load_template()
     part = subcell(cell, cluster.name, cluster.devices)
     outward = {net for net in part.nets() if net not in (cell.power, cell.ground) and net not in cluster.internal}
-    placement, routed, record = synthesise(part, template, objective, weights, frame=Frame(outward=outward))
+    placement, routed, record = synthesise(part, template, objective, weights,
+                                           frame=Frame(outward=outward, together=[list(group) for group in groups]))
     g = Geometry(template)
     free, capacity = free_tracks(part, placement, routed, g, cluster.internal)
     return {"cluster": cluster.name, "placement": placement, "routed": routed, "record": record, "devices": part.devices,
@@ -199,7 +219,8 @@ def solve_kinds(cell: Cell, clusters, objective, weights):
     workers = max(1, min(len(kinds), os.cpu_count() or 1))
     context = multiprocessing.get_context("spawn")
     with concurrent.futures.ProcessPoolExecutor(workers, mp_context=context, max_tasks_per_child=1) as pool:
-        jobs = {cluster.name: pool.submit(solve_kind, cell, cluster, objective, weights) for cluster in kinds}
+        jobs = {cluster.name: pool.submit(solve_kind, cell, cluster, objective, weights, together(cell, clusters, cluster.name))
+                for cluster in kinds}
         return {name: job.result() for name, job in jobs.items()}
 
 

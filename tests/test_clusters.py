@@ -8,10 +8,10 @@ from sedge import ROOT
 from sedge.build import as_routed, build_cell, check_area, check_cost, check_spacing, synthesise
 from sedge.build import main as build_main
 from sedge.cdl import CellError, load_cell
-from sedge.cluster import (arranger, blocks_of, boundaries, cluster_lists, clusters_of, densest, gaps, joined, merged, orientation,
-                           solve_kinds, subcell, synthesise_clusters)
+from sedge.cluster import (Cluster, arranger, blocks_of, boundaries, cluster_lists, clusters_of, densest, gaps, joined, merged, orientation,
+                           solve_kind, solve_kinds, subcell, synthesise_clusters, together)
 from sedge.place import Block, Placement, SolveError, place, run_solver
-from sedge.route import ROUTE_LIMIT, Frame, Router, placement_terms, spacing
+from sedge.route import ROUTE_LIMIT, Frame, Router, Shape, placement_terms, spacing
 from sedge.weights import objective_weights
 
 CASES = ROOT / "tests/cases/solver"
@@ -436,35 +436,57 @@ def test_an_external_net_held_off_both_outer_strips_is_unroutable(clustered, tem
     assert found == {0: cp_model.OPTIMAL, 1: cp_model.INFEASIBLE}
 
 
-@pytest.mark.seconds(20)
-def test_a_pairs_wiring_that_a_trunk_fills_between_stands_at_the_cell_level(template, geometry):
-    # The pair's solve draws shapes of one net closer in x than the Metal1 spacing, with a trunk
-    # of the net filling the space. Fixed at the cell's level, that wiring alone is routable.
+@pytest.fixture(scope="module")
+def multiplexer(template, geometry):
+    """The pair and select inverter solved on their clusters, and the cell's first placement."""
     cell = load_cell("tg_mux_clustered", CASES)
     weights = objective_weights(cell, "area", geometry.unit)
     clusters = clusters_of(cell)
     solved = solve_kinds(cell, clusters, "area", weights)
-    metal = [shape for shape in solved["pair"]["routed"].shapes
-             if shape.layer == "m1" and shape.net not in (cell.power, cell.ground)]
-    close = [(one, two) for index, one in enumerate(metal) for two in metal[index + 1:]
-             if one.net == two.net and spacing(geometry, one, two) is not None
-             and 0 < max(two.x_lo - one.x_hi, one.x_lo - two.x_hi) < spacing(geometry, one, two)]
-    assert close
     joins = joined(cell, clusters, solved, geometry)
     blocks = blocks_of(clusters, solved, joins)
     arrange = arranger(cell, clusters, solved, blocks, joins, geometry)
     held = sorted(name for block in blocks for name in block.held)
     whole = dataclasses.replace(cell, source={**{key: value for key, value in cell.source.items() if key != "metal2"}, "held": held})
     placement = place(whole, terms=placement_terms(cell, geometry, weights), objective="area", blocks=blocks)
-    frame = arrange(placement)
-    assert any(shape.net == close[0][0].net for shape in frame.wiring)
-    router = Router(whole, placement, template, None, "plain", weights, dataclasses.replace(frame, nets=set()))
-    assert router.solve(ROUTE_LIMIT)[0] is not None
+    return whole, weights, placement, arrange(placement)
 
 
-@pytest.mark.seconds(25)
-@pytest.mark.xfail(strict=True, raises=SolveError, reason="listed miss (S11): the pair's solve takes one select out to "
-                   "each side, and the cell's level cannot bring the other one round the pair to the select inverter")
+@pytest.mark.seconds(5)
+@pytest.mark.parametrize("second_net, second_cluster, gap", [
+    ("A0", "pair", 3), ("A1", "pair", None), ("A0", "select", "apart")],
+    ids=["one net, one cluster", "two nets", "two clusters"])
+def test_fixed_shapes_of_one_net_in_one_cluster_may_stand_closer_than_their_spacing(
+        multiplexer, template, geometry, second_net, second_cluster, gap):
+    # A strap's Via1 pad 0.015 um from a strip's bar of its own net, with the net's trunk across
+    # both, as a pair's solve draws them (finding S14): fixed at the cell's level, the two stand
+    # where they are. The same two shapes of two nets in one cluster, whose distances are held,
+    # have no routing; in two clusters the anchors move them together or M1.b apart.
+    cell, weights, placement, frame = multiplexer
+    pair = next(refs for refs in frame.rigid if len(refs) > 1)
+    select = next(ref for ref in range(len(frame.nominal)) if ref % 2 == 0 and all(ref not in refs for refs in frame.rigid))
+    y = geometry.tracks[4]
+    x = frame.nominal[pair[0]]
+    bar = Shape("m1", "A0", x - 16, x + 16, y - 16, y + 16, (), "bar", pair[0], pair[0])
+    ref = pair[0] if second_cluster == "pair" else select
+    # the second shape follows its own cluster's anchor, 3 grid units right of the bar
+    offset = x + 19 - frame.nominal[ref]
+    pad = Shape("m1", second_net, frame.nominal[ref] + offset, frame.nominal[ref] + offset + 58, y - 21, y + 21, (), "via_pad", ref, ref)
+    assert spacing(geometry, bar, pad) == geometry.m1_space
+    fixed = dataclasses.replace(frame, nets=set(), wiring=[bar, pad], mirrors=[], pieces=[])
+    routed = Router(cell, placement, template, None, "plain", weights, fixed).solve(ROUTE_LIMIT)[0]
+    if gap is None:
+        assert routed is None
+        return
+    drawn = {shape.role: shape for shape in routed.shapes if shape.role in ("bar", "via_pad")}
+    found = max(drawn["via_pad"].x_lo - drawn["bar"].x_hi, drawn["bar"].x_lo - drawn["via_pad"].x_hi)
+    if gap == "apart":
+        assert not 0 < found < geometry.m1_space
+    else:
+        assert found == gap
+
+
+@pytest.mark.seconds(15)
 def test_a_pair_and_its_select_inverter_route_on_clusters(template, geometry):
     cell, weights, (placement, routed, _, _), _ = on_clusters("tg_mux_clustered", template, geometry)
     check_spacing(routed, template)
@@ -491,3 +513,46 @@ def test_a_join_along_a_pieces_trunk_counts_that_trunk_out_of_the_metal1_area(cl
         assert at and all(option.area == -along for option in at)
         drops = [option for option in options if option.x == x and option.track != track]
         assert all(option.area == abs(geometry.tracks[option.track] - geometry.tracks[track]) * geometry.wire for option in drops)
+
+
+# nets that another cluster holds together
+
+def test_nets_that_one_other_cluster_holds_together_are_grouped():
+    cell = load_cell("tg_mux_clustered", CASES)
+    clusters = clusters_of(cell)
+    assert together(cell, clusters, "pair") == [["S", "s_n"]]
+    assert together(cell, clusters, "select") == [["S", "s_n"]]
+    cell = load_cell("ao21_clustered", CASES)
+    assert together(cell, clusters_of(cell), "aoi") == []
+
+
+def test_the_groups_of_a_shared_type_are_named_as_in_its_first_cluster():
+    # The two buffers share a type, and the second one's A and Y are B and Z; a cluster holding
+    # B and Z together with the second buffer groups the type's A and Y.
+    cell = load_cell("two_buf", CASES)
+    clusters = clusters_of(cell)
+    assert together(cell, clusters, "a_buffer") == []
+    extra = Cluster("both", [], "both", {}, frozenset())
+    cell.devices = cell.devices + [dataclasses.replace(cell.devices[0], name="MX0", drain="Z", gate="B", source="VSS")]
+    extra.devices = ["MX0"]
+    assert together(cell, clusters + [extra], "a_buffer") == [["A", "Y"]]
+
+
+def selects_out(solved, geometry):
+    routed = solved["routed"]
+    first, last = outer_strips(routed, geometry)
+    return {net: {side for _, left, right in routed.trunks[net] for side, reached in (("left", left <= first), ("right", right >= last))
+                  if reached} for net in ("S", "s_n")}
+
+
+@pytest.mark.seconds(25)
+def test_a_pairs_selects_run_out_on_the_side_of_the_cluster_that_holds_both(template, geometry):
+    # With the group of the select inverter, both selects reach one outer strip; without it, the
+    # pair's cheapest solve takes them to opposite strips, and the cell does not route (S11).
+    cell = load_cell("tg_mux_clustered", CASES)
+    weights = objective_weights(cell, "area", geometry.unit)
+    pair = next(cluster for cluster in clusters_of(cell) if cluster.name == "pair")
+    grouped = selects_out(solve_kind(cell, pair, "area", weights, [["S", "s_n"]]), geometry)
+    assert grouped["S"] & grouped["s_n"]
+    alone = selects_out(solve_kind(cell, pair, "area", weights), geometry)
+    assert not alone["S"] & alone["s_n"]

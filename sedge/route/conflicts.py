@@ -394,6 +394,7 @@ class Conflicts:
         for segment in self.segments:
             model.Add(segment.left >= first + apart(segment, "left")).OnlyEnforceIf(segment.active)
             model.Add(segment.right <= last - apart(segment, "right")).OnlyEnforceIf(segment.active)
+        sides = {}
         for net in sorted(self.frame.outward):
             reach = []
             for segment in [segment for segment in self.segments if segment.net == net]:
@@ -408,6 +409,16 @@ class Conflicts:
             if not reach:
                 raise SolveError(f"{self.cell.name}: the external net {net} has no trunk to reach out on")
             model.AddBoolOr(reach)
+            sides[net] = reach
+        # nets at one place each that another cluster holds together run out on one side
+        for group in self.frame.together:
+            loose = sorted(net for net in group if net in sides and not held(net))
+            if len(loose) < 2:
+                continue
+            left = model.NewBoolVar("")
+            for net in loose:
+                model.AddBoolOr(sides[net][0::2]).OnlyEnforceIf(left)
+                model.AddBoolOr(sides[net][1::2]).OnlyEnforceIf(left.Not())
 
     def least_area(self):
         """Every net's Metal1 meets M1.d, counted without the overlaps of its shapes. An external

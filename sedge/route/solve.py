@@ -41,6 +41,8 @@ class Frame:
     nets: set | None = None
     length: int = 0
     outward: set = field(default_factory=set)
+    # groups of external nets that one other cluster holds together, which run out on one side
+    together: list = field(default_factory=list)
     mirrors: list = field(default_factory=list)
     # the cell's level: each external net's fixed wiring in its clusters (sedge.route.Piece), which
     # its trunks join instead of its strips and gate lines, and the Metal1 area of that wiring
