@@ -246,8 +246,8 @@ A finding is covered when the test or run in its row exists and runs in ``make t
    * - S11. A cross-coupled pair's fixed wiring leaves its selects no way across it.
      - ``sedge_fa_1`` on nine clusters, each transmission-gate pair bare. The pair, solved alone with straps on p and b_n, joins B, b_n and p over the whole pair on tracks 2 to 6, and one track (7) stays free at its output strip. A select whose other terminals stand on the far side of the pair must reach that track from its gate contact on track 3 or 4, through the pair's own wiring, and cannot, so every placement of the cell's first levels was refuted in Metal1. The boundary count passes them, because it counts free tracks and not the way to them. With each external net run out to an outer strip, ``tests/cases/solver/tg_mux_clustered`` (a bare pair and the inverter of its select as two clusters) still did not route: the pair's solve took one select out to its left strip and the other to its right, and the select on the far side from the inverter was unroutable alone in each placement probed.
      - high
-     - Each external net of a cluster type runs out to one of its outer strips (``reach_out`` of ``sedge.route.Router``), so the fixed wiring never walls a net in, and the nets at a single place that one other cluster holds together run out on one side (``together`` of ``sedge.cluster``). The full adder's lists fail for finding S13 and S12 instead.
-     - ``tests/test_clusters.py``: every external net of the and-or case's two types reaches an outer strip, and the and-or stage's solve with A1 held one unit inside both outer strips has no solution (at the strips, it has); the pair's selects reach one outer strip with the group and opposite ones without it; ``tg_mux_clustered`` routes on its clusters and passes the spacing, area and cost checks.
+     - Each external net of a cluster type runs out to one of its outer strips (``reach_out`` of ``sedge.route.Router``), so the fixed wiring never walls a net in, and the nets at a single place that one other cluster holds together run out on one side (``together`` of ``sedge.cluster``), where the cell's placement keeps that cluster (``faces_of``). The full adder's lists fail for finding S13 and S12 instead.
+     - ``tests/test_clusters.py``: every external net of the and-or case's two types reaches an outer strip, and the and-or stage's solve with A1 held one unit inside both outer strips has no solution (at the strips, it has); the pair's selects reach one outer strip with the group and opposite ones without it; the pair faces its select inverter on that side, and the first ten placements keep it there for either side while some placement without the face does not; ``tg_mux_clustered`` routes on its clusters and passes the spacing, area and cost checks.
      - covered
    * - S12. A cluster of a pair and its inverters costs minutes to solve.
      - A transmission-gate pair with the inverter of its select (6 devices) takes 7 to 8 minutes as a cluster type, its two placements of least estimate each proved unroutable at 6 sites and routed at 7 sites in Metal2 in 146 to 169 s. With its data inverters or its output inverter as well (8 to 10 devices), the propagate type stopped on its rounds after 25 minutes, and the sum and carry types had not finished. The budget's 3 minutes for the full adder and the plan's 4 minutes for the cells stage cannot both hold.

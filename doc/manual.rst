@@ -377,6 +377,8 @@ The solution of a type fixes the wiring of every internal net, and of every exte
 
 The cell is placed by the placement model above with each cluster kept whole. Each cluster has a start column and an orientation, its devices stand at the columns of its solution read from either end, and its held devices keep their flips, inverted where the cluster is read from its last column. Clusters do not overlap, and neighbours in a row from two clusters share a strip only on a rail. The constraint that puts interchangeable devices in schematic order is left out, since the clusters fix their columns. The boundary count leaves out internal nets, and at a boundary inside a cluster it bounds the external nets that cross there by the cluster's free-track count instead of the tracks that the strips block. A net that the cluster joins is not counted there, because it crosses on the cluster's own wiring. A placement that needs more tracks inside a cluster than its wiring leaves is therefore refused before any routing model is built.
 
+Where another cluster holds two or more of a cluster's nets that the cluster holds at a single place each, and the cluster's solve ran them all out on one side, the placement keeps the other cluster on that side: left of it where the cluster stands as solved and the side is its left, right of it where the cluster is turned, and the other way round for the right side (``faces_of`` of ``sedge.cluster``). This narrows the placement model: the routing model would reach such a net from the other side only by a trunk that turns back past the cluster, which is not one of its choices. A cluster of one column faces nothing, since its orientation in a placement comes from its held devices and not from the model's orientation literal. The transmission-gate multiplexer of the tests, a pair and its select inverter on two clusters, routes on its first placement with this rule and on its second without it.
+
 The cell is routed by the trunk-and-drop router above with a routing frame. The frame holds the anchors of each cluster at the distances of its solution, sets its fixed wiring as obstacles that follow those anchors, and leaves only the external nets as choices. A cell trunk joins a piece at one end of one of the piece's trunks, on that track or by a Metal1 drop, and it reaches the other strips and gate columns of its net as in a single cell. The Metal1 of the pieces counts toward the M1.d bound of their nets. A cell trunk that joins a piece on the piece's own track may run along the piece's trunk, so where it joins that way the bound counts that trunk of the piece out. The objective counts the fixed wiring with the cell's own. The fixed wiring of one cluster is not checked against itself for spacing between shapes of one net: its solve drew such shapes closer than M1.b only within one choice or where a trunk of the net fills the space between them, as at the Via1 pad of a strap beside a strip's bar, and the distances of its anchors are held (finding S14). Shapes of two clusters, or of two nets, are checked as any others. At this level the trunks of a net are linked only by jogs in the spread stage, and no GatPoly jumper is offered. There is no Metal2 stage, because every strap is drawn by its cluster. A device is offered in both orders only where it has no fixed wiring on a strip and its cluster is not offered in both orientations (below).
 
 A cluster with no device of another cluster in the column on either side (a break or the cell edge), whose solved anchors stand at the same distances read from either end, is offered in both orientations in the routing model under one literal (finding R27). Its diffusion, gate lines, fixed wiring, strips, gate columns and pieces are built for each orientation, and each stands only under its value of the literal. The cut that refutes a placement also excludes each placement that turns a nonempty set of these clusters, each with its class and mirror image, so a round counts an order of clusters and not its orientations. The placement model still takes the estimate and the boundary count at the orientation that it lists. A cluster of one column takes its orientation in a placement from the flips of its held devices.

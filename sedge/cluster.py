@@ -251,7 +251,43 @@ def joins_of(part: Cell, placement, g: Geometry):
     return {net for net, spots in places.items() if len(spots) > 1 and net not in (part.power, part.ground)}
 
 
-def blocks_of(clusters, solved, joins=None):
+def faces_of(cell: Cell, clusters, solved, joins, g: Geometry):
+    """{cluster: ((other cluster, side), ...)}: the other clusters that hold two or more of a
+    cluster's nets at a single place each, which its type's solve ran out on one side (left or
+    right as the type stands), and which the cell's placement therefore keeps on that side. The
+    routing model reaches such a net only from that side, since a trunk that turned back past the
+    cluster is not one of its choices. Clusters of one column face nothing."""
+    rails = {cell.power, cell.ground}
+    short = (g.m1_space + g.wire + 1) // 2
+    nets = {cluster.name: {net for device in cell.devices if device.name in cluster.devices
+                           for net in (device.drain, device.gate, device.source)} - rails for cluster in clusters}
+    found = {}
+    for cluster in clusters:
+        kind = solved[cluster.kind]
+        routed = kind["routed"]
+        if kind["placement"].count < 2:
+            found[cluster.name] = ()
+            continue
+        first, last = routed.anchors[0] - g.half_pitch, routed.anchors[-1] + g.half_pitch
+        named = {net: own for own, net in cluster.nets.items()}
+        held = {cluster.nets[own] for own in joins.get(cluster.kind, set())}
+        faces = []
+        for other in clusters:
+            loose = sorted((nets[cluster.name] & nets[other.name]) - held - cluster.internal)
+            if other is cluster or len(loose) < 2:
+                continue
+            sides = {"left", "right"}
+            for net in loose:
+                trunks = routed.trunks.get(named[net], [])
+                sides &= ({"left"} if any(left <= first + short for _, left, _ in trunks) else set()) | \
+                         ({"right"} if any(right >= last - short for _, _, right in trunks) else set())
+            if len(sides) == 1:
+                faces.append((other.name, sides.pop()))
+        found[cluster.name] = tuple(faces)
+    return found
+
+
+def blocks_of(clusters, solved, joins=None, faces=None):
     """Each cluster as the cell's placement keeps it (sedge.place.Block), from its type's solution.
     A device with fixed wiring on a strip (an internal net, or a net of joins, from joined) keeps
     its flip in the block."""
@@ -266,7 +302,8 @@ def blocks_of(clusters, solved, joins=None):
         found.append(Block(cluster.name, {devices[name]: column for name, column in kind["placement"].columns.items()},
                            {devices[name]: flipped for name, flipped in kind["placement"].flips.items()},
                            kind["placement"].count, list(kind["capacity"]), cluster.internal, held,
-                           frozenset(cluster.nets[net] for net in (joins or {}).get(cluster.kind, set()))))
+                           frozenset(cluster.nets[net] for net in (joins or {}).get(cluster.kind, set())),
+                           (faces or {}).get(cluster.name, ())))
     return found
 
 
@@ -485,7 +522,7 @@ def synthesise_clusters(cell: Cell, template, objective, weights, bound=None):
     solved = solve_kinds(cell, clusters, objective, weights)
     first_level = time.perf_counter() - begin
     joins = joined(cell, clusters, solved, g)
-    blocks = blocks_of(clusters, solved, joins)
+    blocks = blocks_of(clusters, solved, joins, faces_of(cell, clusters, solved, joins, g))
     arrange = arranger(cell, clusters, solved, blocks, joins, g)
     # every strap is drawn by its cluster, so the cell's level has no Metal2 stage
     # and the devices with fixed wiring on a strip are held in their flips

@@ -52,6 +52,9 @@ class Block:
     internal: frozenset
     held: frozenset = frozenset()   # devices whose flips the block keeps, where its wiring is fixed
     joined: frozenset = frozenset()  # external nets whose places in the block its fixed wiring joins
+    # (other block, side): a block that holds together nets of this one that run out on one side
+    # of it, "left" or "right" as the block's own solution stands, and so stands on that side
+    faces: tuple = ()
 
 
 @dataclass
@@ -284,10 +287,12 @@ def _blocks(model, cell, column, flip, span, blocks, neighbours):
     owner = {name: block for block in blocks for name in block.columns}
     if set(owner) != set(devices):
         raise SolveError(f"{cell.name}: the blocks do not hold every device exactly once")
-    placed, intervals = {}, []
+    placed, intervals, handles = {}, [], {}
+    widths = {block.name: block.width for block in blocks}
     for block in blocks:
         start = model.NewIntVar(0, span - block.width, f"start_{block.name}")
         mirrored = model.NewBoolVar(f"mirror_{block.name}")
+        handles[block.name] = (start, mirrored)
         intervals.append(model.NewFixedSizeIntervalVar(start, block.width, ""))
         for name, local in block.columns.items():
             model.Add(column[name] == start + local).OnlyEnforceIf(mirrored.Not())
@@ -308,6 +313,20 @@ def _blocks(model, cell, column, flip, span, blocks, neighbours):
                 model.AddBoolOr([here.Not(), mirrored.Not() if side else mirrored, both])
                 placed[block.name, position, side] = both
     model.AddNoOverlap(intervals)
+    # a block that holds nets of another together stands on the side where they run out of it
+    for block in blocks:
+        start, turned = handles[block.name]
+        for other, side in block.faces:
+            other_start, _ = handles[other]
+            width, other_width = block.width, widths[other]
+            before = model.NewBoolVar("")
+            model.Add(other_start + other_width <= start).OnlyEnforceIf(before)
+            model.Add(start + width <= other_start).OnlyEnforceIf(before.Not())
+            # left as solved is left where the block is not turned
+            if side == "left":
+                model.Add(before == turned.Not())
+            else:
+                model.Add(before == turned)
 
     rails = {cell.power, cell.ground}
 

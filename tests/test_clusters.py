@@ -5,11 +5,11 @@ import pytest
 from ortools.sat.python import cp_model
 
 from sedge import ROOT
-from sedge.build import as_routed, build_cell, check_area, check_cost, check_spacing, synthesise
+from sedge.build import as_routed, build_cell, check_area, check_cost, check_spacing, exclusions, synthesise
 from sedge.build import main as build_main
 from sedge.cdl import CellError, load_cell
 from sedge.cluster import (Cluster, arranger, blocks_of, boundaries, cluster_lists, clusters_of, densest, gaps, joined, merged, orientation,
-                           solve_kind, solve_kinds, subcell, synthesise_clusters, together)
+                           faces_of, solve_kind, solve_kinds, subcell, synthesise_clusters, together)
 from sedge.place import Block, Placement, SolveError, place, run_solver
 from sedge.route import ROUTE_LIMIT, Frame, Router, Shape, placement_terms, spacing
 from sedge.weights import objective_weights
@@ -556,3 +556,50 @@ def test_a_pairs_selects_run_out_on_the_side_of_the_cluster_that_holds_both(temp
     assert grouped["S"] & grouped["s_n"]
     alone = selects_out(solve_kind(cell, pair, "area", weights), geometry)
     assert not alone["S"] & alone["s_n"]
+
+
+@pytest.fixture(scope="module")
+def multiplexer_types(template, geometry):
+    """The types of the multiplexer's two clusters, solved with the select group."""
+    cell = load_cell("tg_mux_clustered", CASES)
+    weights = objective_weights(cell, "area", geometry.unit)
+    clusters = clusters_of(cell)
+    return cell, weights, clusters, solve_kinds(cell, clusters, "area", weights)
+
+
+def test_a_pair_faces_its_select_inverter_on_the_side_where_its_selects_run_out(multiplexer_types, geometry):
+    cell, _, clusters, solved = multiplexer_types
+    joins = joined(cell, clusters, solved, geometry)
+    faces = faces_of(cell, clusters, solved, joins, geometry)
+    side = next(iter(selects_out(solved["pair"], geometry)["S"] & selects_out(solved["pair"], geometry)["s_n"]))
+    assert faces == {"pair": (("select", side),), "select": ()}
+
+
+@pytest.mark.seconds(10)
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_a_placement_keeps_a_faced_cluster_on_its_side(multiplexer_types, geometry, side):
+    # Each placement, of the first ten, has the select inverter left of the pair where the pair is
+    # read as solved and faces left, and right of it where the pair is turned; the other way
+    # round for a right face. Without the face, some placement breaks that, and more are listed.
+    cell, weights, clusters, solved = multiplexer_types
+    joins = joined(cell, clusters, solved, geometry)
+    terms = placement_terms(cell, geometry, weights)
+
+    def relations(faces):
+        blocks = blocks_of(clusters, solved, joins, faces)
+        held = sorted(name for block in blocks for name in block.held)
+        whole = dataclasses.replace(cell, source={**cell.source, "held": held})
+        found, excluded = [], []
+        for _ in range(10):
+            placement = place(whole, excluded, terms=terms, objective="area", blocks=blocks)
+            if placement is None:
+                break
+            excluded.extend(exclusions(whole, placement))
+            start, turned = orientation(whole, blocks[0], placement)
+            found.append((placement.columns["MN0"] < start) == ((side == "left") != turned))
+        return found
+
+    faced = relations({"pair": (("select", side),)})
+    assert faced and all(faced)
+    free = relations({})
+    assert len(free) > len(faced) and not all(free)
