@@ -410,6 +410,8 @@ The full adder on clusters
      - the pair type routed in 30 s at 4 sites in Metal2 with straps on b_n and p, the inverters in under a second; at the cell's level each pair's fixed wiring alone was infeasible until the fix of finding S14, and after it A, a_n, ci_n and p were each unroutable alone on the first placement: a one-column inverter lets no other net past it (finding S13)
    * - the same ten stages with the inverters' wiring left to the cell's level (not landed)
      - 20 placements refuted in 22 minutes; a_n and p unroutable alone on the first placement, A and p on the second
+   * - the same, with the selects of each pair run out on one side and the pair facing its select inverter there
+     - the pair type routed in 29 s at 4 sites in Metal2 (two free tracks at its inner boundary); p, with five places from the propagate pair to the sum pair, the only net unroutable alone on each of the first two placements, where the inverters of A and CO stood between them
 
 The solve report of a cell on clusters has a ``levels`` entry. The rest of the report, its rounds and placements tried included, is that of the cell's level.
 
