@@ -104,12 +104,17 @@ def clusters_of(cell: Cell):
 
 # one cluster type, solved alone
 
+def signal_nets(cell: Cell, clusters):
+    """{cluster: the signal nets of its devices}."""
+    rails = {cell.power, cell.ground}
+    return {cluster.name: {net for device in cell.devices if device.name in cluster.devices
+                           for net in (device.drain, device.gate, device.source)} - rails for cluster in clusters}
+
+
 def together(cell: Cell, clusters, kind):
     """The groups of a type's nets (named as in its first cluster) that some cluster of the type
     shares, two or more at once, with one other cluster."""
-    rails = {cell.power, cell.ground}
-    held = {cluster.name: {net for device in cell.devices if device.name in cluster.devices
-                           for net in (device.drain, device.gate, device.source)} - rails for cluster in clusters}
+    held = signal_nets(cell, clusters)
     found = []
     for cluster in clusters:
         if cluster.kind != kind:
@@ -257,10 +262,8 @@ def faces_of(cell: Cell, clusters, solved, joins, g: Geometry):
     right as the type stands), and which the cell's placement therefore keeps on that side. The
     routing model reaches such a net only from that side, since a trunk that turned back past the
     cluster is not one of its choices. Clusters of one column face nothing."""
-    rails = {cell.power, cell.ground}
-    short = (g.m1_space + g.wire + 1) // 2
-    nets = {cluster.name: {net for device in cell.devices if device.name in cluster.devices
-                           for net in (device.drain, device.gate, device.source)} - rails for cluster in clusters}
+    short = g.outer_short
+    nets = signal_nets(cell, clusters)
     found = {}
     for cluster in clusters:
         kind = solved[cluster.kind]
@@ -270,10 +273,10 @@ def faces_of(cell: Cell, clusters, solved, joins, g: Geometry):
             continue
         first, last = routed.anchors[0] - g.half_pitch, routed.anchors[-1] + g.half_pitch
         named = {net: own for own, net in cluster.nets.items()}
-        held = {cluster.nets[own] for own in joins.get(cluster.kind, set())}
+        fixed = {cluster.nets[own] for own in joins.get(cluster.kind, set())}
         faces = []
         for other in clusters:
-            loose = sorted((nets[cluster.name] & nets[other.name]) - held - cluster.internal)
+            loose = sorted((nets[cluster.name] & nets[other.name]) - fixed - cluster.internal)
             if other is cluster or len(loose) < 2:
                 continue
             sides = {"left", "right"}

@@ -398,6 +398,7 @@ def outer_strips(routed, geometry):
 def test_every_external_net_of_a_cluster_type_runs_out_to_an_outer_strip(clustered, geometry):
     cell, _, _, _, _, kept = clustered
     short = (geometry.m1_space + geometry.wire + 1) // 2
+    assert geometry.outer_short == short == 34
     checked = 0
     for cluster in clusters_of(cell):
         if cluster.kind != cluster.name:

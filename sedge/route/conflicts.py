@@ -380,7 +380,7 @@ class Conflicts:
             return
         g, model = self.g, self.model
         first, last = self.anchor[0] - g.half_pitch, self.anchor[-1] + g.half_pitch
-        short = (g.m1_space + g.wire + 1) // 2
+        short = g.outer_short
         outer = {"left": self.nominal[0] - g.half_pitch, "right": self.nominal[-1] + g.half_pitch}
 
         def held(net):

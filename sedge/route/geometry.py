@@ -97,6 +97,9 @@ class Geometry:
         self.m2_rail_clear = max(self.rail // 2, self.via // 2 + self.m2_endcap) + u(rules.value("M2.b"))
         # M1.d in grid units squared
         self.least_area = math.ceil(self.m1_area / self.unit ** 2 - 1e-6)
+        # how far short of an outer strip's centre a cluster's fixed trunk stops: half of M1.b
+        # and the wire width, so that two clusters' trunks that meet there on a track stand apart
+        self.outer_short = (self.m1_space + self.wire + 1) // 2
 
     def u(self, value):
         steps = value / self.template.rules.grid
