@@ -256,7 +256,7 @@ A finding is covered when the test or run in its row exists and runs in ``make t
      - the probe runs of the cluster change, named in the manual (section "The full adder on clusters")
      - open (``library:cell:sedge_fa_1``)
    * - S13. A cluster of one column is a wall at the cell's level.
-     - The ten clusters of ``sedge_fa_1`` (three bare pairs, seven inverters), each external net run out to an outer strip. A one-column inverter's output bar joins its two strips over tracks 2 to 5, and its rail straps block tracks 1 and 2 and 6 and 7 at its other strip (read from the solved type's shapes), so no track passes the inverter for a net of another, and its gate contact stands on track 3 or 4 beside the bar, where only a trunk over the rail strip reaches it. On the first cell placement of the energy objective A, a_n, ci_n and p were each unroutable alone, and on the second A, ci_n and p. With the inverters' wiring left to the cell's level (a probe, not landed), a_n and p were unroutable alone on the first placement and A and p on the second, and the build refuted 20 placements in 22 minutes. With that probe and the pairs' selects run out on the side of their select inverters, which the placement keeps there, p alone was unroutable on each of the first two placements: it has five places from the propagate pair to the sum pair, and the energy estimate put the inverters of A and CO between them.
+     - The ten clusters of ``sedge_fa_1`` (three bare pairs, seven inverters), each external net run out to an outer strip. A one-column inverter's output bar joins its two strips over tracks 2 to 5, and its rail straps block tracks 1 and 2 and 6 and 7 at its other strip (read from the solved type's shapes), so no track passes the inverter for a net of another, and its gate contact stands on track 3 or 4 beside the bar, where only a trunk over the rail strip reaches it. On the first cell placement of the energy objective A, a_n, ci_n and p were each unroutable alone, and on the second A, ci_n and p. With the inverters' wiring left to the cell's level (a probe, not landed), a_n and p were unroutable alone on the first placement and A and p on the second, and the build refuted 20 placements in 22 minutes. With that probe and the pairs' selects run out on the side of their select inverters, which the placement keeps there, p alone was unroutable on each of the first two placements: it has five places from the propagate pair to the sum pair, and the energy estimate put the inverters of A and CO between them. That build refuted 20 placements in 21 minutes.
      - high
      - none agreed. Every inverter must share a cluster with the stage whose nets pass it, which makes the clusters of S12.
      - the probe runs of the change that runs external nets out, named in the manual (section "The full adder on clusters")

@@ -411,7 +411,7 @@ The full adder on clusters
    * - the same ten stages with the inverters' wiring left to the cell's level (not landed)
      - 20 placements refuted in 22 minutes; a_n and p unroutable alone on the first placement, A and p on the second
    * - the same, with the selects of each pair run out on one side and the pair facing its select inverter there
-     - the pair type routed in 29 s at 4 sites in Metal2 (two free tracks at its inner boundary); p, with five places from the propagate pair to the sum pair, the only net unroutable alone on each of the first two placements, where the inverters of A and CO stood between them
+     - the pair type routed in 29 s at 4 sites in Metal2 (two free tracks at its inner boundary); p, with five places from the propagate pair to the sum pair, the only net unroutable alone on each of the first two placements, where the inverters of A and CO stood between them; the build refuted 20 placements in 21 minutes
 
 The solve report of a cell on clusters has a ``levels`` entry. The rest of the report, its rounds and placements tried included, is that of the cell's level.
 
