@@ -604,3 +604,39 @@ def test_a_placement_keeps_a_faced_cluster_on_its_side(multiplexer_types, geomet
     assert faced and all(faced)
     free = relations({})
     assert len(free) > len(faced) and not all(free)
+
+
+@pytest.mark.seconds(25)
+@pytest.mark.parametrize("net, side, expected", [
+    ("A2", "right", "none"), ("A2", "left", "routes"), ("B1", "left", "none"), ("B1", "right", "routes"),
+    ("A1", "left", "routes")])
+def test_a_trunk_run_out_past_its_places_keeps_clear_of_the_shapes_there(clustered, template, geometry, net, side, expected):
+    # The and-or stage's solve with one input's trunk sent to a given outer strip, which may lie
+    # beyond the span of the input's own places. Where a solution exists it passes the spacing
+    # check; A2 to the right and B1 to the left have none. Before the trunks' conflicts reached
+    # the outer strips, those two were solved with A2's trunk on x_n's bar and B1's trunk on A2's
+    # gate contact, and the spacing check refused them.
+    cell, weights, _, _, _, kept = clustered
+    cluster = next(cluster for cluster in clusters_of(cell) if cluster.name == "aoi")
+    part = subcell(cell, cluster.name, cluster.devices)
+    solved = kept["aoi"]
+    outward = set(cluster.nets.values()) - cluster.internal - {cell.power, cell.ground}
+    router = Router(part, solved["placement"], template, solved["routed"].sites, "spread", weights, Frame(outward=outward))
+    router.build()
+    segments = [segment for segment in router.segments if segment.net == net]
+    reach = []
+    for segment in segments:
+        literal = router.model.NewBoolVar("")
+        router.model.AddImplication(literal, segment.active)
+        if side == "left":
+            router.model.Add(segment.left <= router.anchor[0] - geometry.half_pitch).OnlyEnforceIf(literal)
+        else:
+            router.model.Add(segment.right >= router.anchor[-1] + geometry.half_pitch).OnlyEnforceIf(literal)
+        reach.append(literal)
+    router.model.AddBoolOr(reach)
+    solver, status = run_solver(router.model, ROUTE_LIMIT, "sent out")
+    assert status == (cp_model.INFEASIBLE if expected == "none" else cp_model.OPTIMAL)
+    if status == cp_model.OPTIMAL:
+        routed = router.extract(solver.Value, solver.BooleanValue, solver.Value(router.objective), solver.Value(router.energy),
+                                solver.deterministic_time, {})
+        check_spacing(routed, template)
