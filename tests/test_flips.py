@@ -75,7 +75,7 @@ def test_multiplexer_arrangement_is_listed_with_the_flip_that_the_count_allows(g
     # MP4 stands alone in its row. Unflipped, its VDD strap (2 tracks) would face the boundary
     # that four nets cross, beside MN0's 0.55 um VSS strap (2 tracks): 8 tracks against 7.
     # Flipped, X stands there and blocks one.
-    cell = load_cell("sedge_mux2_1")
+    cell = load_cell("tg_mux2", CASES)
     terms = terms_of(cell, geometry, "energy")
     assert unshared(cell, R25) == ["MN3", "MP4"]
     flips = held_placement(cell, terms, R25)

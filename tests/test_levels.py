@@ -90,11 +90,12 @@ def strap_then_metal1(self, limit):
 
 @pytest.mark.seconds(5)
 def test_a_strap_is_not_taken_where_the_level_routes_in_metal1(template, monkeypatch):
-    # the multiplexer's first energy level: its first placement would route with a strap, its
-    # second in Metal1, and the build takes the second without building a Metal2 model
+    # the first energy level of tg_mux2 (the multiplexer with its data pins on the pass gates):
+    # its first placement would route with a strap, its second in Metal1, and the build takes the
+    # second without building a Metal2 model
     monkeypatch.setattr(Router, "solve", strap_then_metal1)
     CALLS[:] = []
-    placement, routed, record = synthesise(load_cell("sedge_mux2_1"), template, "energy", bound=10)
+    placement, routed, record = synthesise(load_cell("tg_mux2", CASES), template, "energy", bound=10)
     keys = list(dict.fromkeys(key for key, _, _ in CALLS))
     assert routed.stage == "plain" and placement.key() == keys[1]
     assert all(stage != "metal2" for _, _, stage in CALLS) and len(keys) == len(record) == 2
@@ -102,11 +103,11 @@ def test_a_strap_is_not_taken_where_the_level_routes_in_metal1(template, monkeyp
 
 @pytest.mark.seconds(5)
 def test_every_metal1_model_of_a_level_comes_before_its_metal2_models(template, monkeypatch):
-    # the multiplexer's first energy level holds two arrangements of one cost, each tried at 9
-    # and 10 sites
+    # the first energy level of tg_mux2 holds two arrangements of one cost, each tried at 9 and 10
+    # sites
     monkeypatch.setattr(Router, "solve", metal2_only)
     CALLS[:] = []
-    _, routed, record = synthesise(load_cell("sedge_mux2_1"), template, "energy", bound=10)
+    _, routed, record = synthesise(load_cell("tg_mux2", CASES), template, "energy", bound=10)
     assert routed.stage == "metal2" and len(record) == 2
     stages = [stage for _, _, stage in CALLS]
     assert stages == ["plain", "spread"] * 4 + ["metal2"] * 4
@@ -118,7 +119,7 @@ def test_every_metal1_model_of_a_level_comes_before_its_metal2_models(template, 
 @pytest.mark.parametrize("objective", ["area", "energy"])
 @pytest.mark.seconds(18)
 def test_multiplexer_steps_prove_after_twenty_exclusions(template, geometry, objective):
-    cell = load_cell("sedge_mux2_1")
+    cell = load_cell("tg_mux2", CASES)
     terms = terms_of(cell, geometry, objective)
     excluded = []
     for _ in range(21):

@@ -325,9 +325,9 @@ def test_rounds_limit_stops(template, monkeypatch):
     with pytest.raises(SolveError, match="no placement routes"):
         synthesise(load_cell("sedge_inv_1"), template, rounds=0)
     assert synthesise(load_cell("sedge_inv_1"), template, rounds=1)[1].sites == 3
-    # the multiplexer's first energy level holds two arrangements of one placement cost
+    # the first energy level of tg_mux2 holds two arrangements of one placement cost
     monkeypatch.setattr(Router, "solve", routes_every_model)
-    cell = load_cell("sedge_mux2_1")
+    cell = load_cell("tg_mux2", CASES)
     with pytest.raises(SolveError, match="rounds end inside the placement cost"):
         synthesise(cell, template, "energy", rounds=1, bound=10)
     assert len(synthesise(cell, template, "energy", rounds=2, bound=10)[2]) == 2

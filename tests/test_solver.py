@@ -88,11 +88,11 @@ def test_empty_columns_stand_between_used_ones():
 
 
 def test_groups_stand_between_empty_columns():
-    # The multiplexer's select inverter, transmission-gate pair and output inverters share no
+    # The select inverter, transmission-gate pair and output inverters of tg_mux2 share no
     # diffusion. Its least count is 7 columns with or without empty ones; the placement holds
     # each gate pair in one column and leaves two columns between the groups empty, the select
     # inverter (first in the schematic) standing alone in the first column.
-    cell = load_cell("sedge_mux2_1")
+    cell = load_cell("tg_mux2", CASES)
     placement = place(cell)
     assert placement.count == 7
     by_column = {}
@@ -106,10 +106,11 @@ def test_groups_stand_between_empty_columns():
 
 PLACEMENTS = """
 import sys
+from sedge import ROOT
 from sedge.build import exclusions
 from sedge.cdl import load_cell
 from sedge.place import place
-cell, excluded = load_cell("sedge_mux2_1"), []
+cell, excluded = load_cell("tg_mux2", ROOT / "tests/cases/solver"), []
 for _ in range(8):
     placement = place(cell, excluded)
     print(placement.key())
@@ -120,7 +121,7 @@ for _ in range(8):
 @pytest.mark.seconds(8)
 def test_placements_tried_do_not_follow_string_hashing():
     # The placements that the build tries in turn, from two processes whose string hashing
-    # differs. Equal-cost placements of the multiplexer make the order of exclusions matter.
+    # differs. Equal-cost placements of tg_mux2 make the order of exclusions matter.
     runs = []
     for seed in ("0", "1"):
         result = subprocess.run([sys.executable, "-c", PLACEMENTS], cwd=ROOT, capture_output=True, text=True,
