@@ -1,8 +1,4 @@
-"""Select timing of sedge_mux2_1 with A0 and A1 held by cells, against the shipped Liberty.
-
-python3 benches/mux2_select.py deck   writes benches/mux2_select.sp
-python3 benches/mux2_select.py post   reads the run's log in $SIGNOFF_DIR and prints the figures
-"""
+"""Select timing of sedge_mux2_1 with A0 and A1 held by cells, against the shipped Liberty."""
 import argparse
 import csv
 import os

@@ -202,10 +202,10 @@ A finding is covered when the test or run in its row exists and runs in ``make t
      - ``internal_energy`` of ``sedge.characterize`` divides the energy, and ``tests/test_characterize.py`` checks it on made-up numbers for an event in which two outputs switch. One full-adder event and one compressor event tested against the total supply energy.
      - not covered yet (``sedge_fa_1`` and ``sedge_cmp42_1``, ``library:cell:sedge_fa_1`` and ``library:cell:sedge_cmp42_1``)
    * - S4. The transmission-gate multiplexer does not route at its 10-site goal.
-     - ``sedge_mux2_1`` as a select inverter, a cross-coupled transmission-gate pair and two output inverters, 10 devices in at least 7 columns. The placer's first placements, three gate pairs and four lone devices, did not route at 10 sites, with or without Metal2 straps on A0 and A1. The arrangement with every gate pair in its own column between diffusion breaks needs a column empty in both rows, which the placer never made.
+     - ``sedge_mux2_1`` as it was drawn then (now the case ``tg_mux2`` of the tests), a select inverter, a cross-coupled transmission-gate pair and two output inverters, 10 devices in at least 7 columns. The placer's first placements, three gate pairs and four lone devices, did not route at 10 sites, with or without Metal2 straps on A0 and A1. The arrangement with every gate pair in its own column between diffusion breaks needs a column empty in both rows, which the placer never made.
      - high
-     - The placer may leave a column empty in both rows between two used ones, and after the column count it takes the fewest gate lines, so that its first placements hold every gate pair in one column with the groups between breaks. ``cells/sedge_mux2_1.toml`` allows straps on the nets of a routed 10-site solution that a probe run found with straps on every net: A1, mux and mux_n.
-     - ``make`` builds the cell at 10 sites (its solve report of the energy objective, listed by class: both arrangements of its first level proved unroutable in Metal1 and poly at 9 and 10 sites, and the second routed at 10 with straps; the area solve beside it proves 20 placements unroutable at 9 sites), ``tests/test_route.py`` reads that report, and ``tests/test_solver.py`` checks the placement of the groups between empty columns and that an empty column never stands at an end or beside another.
+     - The placer may leave a column empty in both rows between two used ones, and after the column count it takes the fewest gate lines, so that its first placements hold every gate pair in one column with the groups between breaks. ``cells/sedge_mux2_1.toml`` allows straps on a0_n and a1_n, on Metal2 tracks 3 and 6, those of its routed 10-site solution.
+     - ``make`` builds the cell at 10 sites (its solve report: the six placements of its first two levels proved unroutable in every stage, and the second of the four of its third level routed at 10 sites on straps), ``tests/test_route.py`` reads that report, and ``tests/test_solver.py`` checks on ``tg_mux2`` the placement of the groups between empty columns and that an empty column never stands at an end or beside another.
      - covered
    * - S5. Metal2 of a cell comes within M2.b of a power via on a rail.
      - ``sedge_mux2_1`` routed at 9 sites with straps whose Via1s stood on tracks 1 and 7, in the central-cells block. Where a Metal4 stripe of the power grid crosses the rails, a via stack puts a Metal2 pad 0.29 um tall on the rail. The pad came 0.13 um from the end of the A0 strap, under the 0.21 um of M2.b. The block's detailed router logged no violation, and the cell's own checks see no rail via.
@@ -266,4 +266,10 @@ A finding is covered when the test or run in its row exists and runs in ``make t
      - high
      - Shapes of one net in the fixed wiring of one cluster are not held apart at the cell's level. Their distances are held with the cluster's anchors, as its own solve drew them.
      - ``tests/test_clusters.py::test_fixed_shapes_of_one_net_in_one_cluster_may_stand_closer_than_their_spacing``: a bar and a Via1 pad 0.015 um apart in the pair of ``tg_mux_clustered`` stand there when they are of one net and one cluster, have no routing when they are of two nets, and stand together or M1.b apart when the pad follows the select inverter's anchor. With the check of such pairs put back, the first case fails.
+     - covered
+   * - S15. Select arcs depend on the data pins' drivers.
+     - ``sedge_mux2_1``, data pins on its transmission gates, held by cells: S tables up to 38 % fast.
+     - high
+     - A0 and A1 drive only inverter gates.
+     - Bench ``mux2_select`` of ``signoff run``.
      - covered

@@ -176,7 +176,7 @@ Widths are the SIZE of the committed LEF, and areas are those widths times the 3
      - output stage as ``sg13g2_mux2_1``
      - 10
      - 16.128
-     - select inverter NMOS 0.55 and PMOS 0.84, two transmission gates of NMOS 0.55 and PMOS 0.84, inner inverter NMOS 0.55 and PMOS 0.84, output inverter NMOS 0.74 and PMOS 1.12
+     - select and data inverters NMOS 0.55 and PMOS 0.84, two transmission gates of NMOS 0.55 and PMOS 0.84, output inverter NMOS 0.74 and PMOS 1.12
    * - ``sedge_tap_1``
      - none
      - none
@@ -194,11 +194,13 @@ The areas of ``sedge_inv_1``, ``sedge_buf_2``, ``sedge_tie_1``, ``sedge_xor2_1``
 
 ``sedge_xor2_1`` has the static CMOS topology of ``sg13g2_xor2_1``, X = !(nor_ab | A & B), with the PDK cell's device widths. Its pull-up stack is ordered with the nor_ab device at VDD and the parallel A and B devices at X, so that both networks take the gate order B, A, nor_ab, B, A and the cell has five columns. In the PDK's order the PMOS network has no single chain of shared diffusion, and the cell needs six columns. Five columns fit in 7 sites, but the routing of the only five-column placement (and its mirror image) is proved infeasible at 7 sites in all three stages. At 8 sites it is proved infeasible without Metal2 and routes with one Metal2 strap, which joins the NMOS and PMOS parts of X because X and nor_ab each join an NMOS strip to a PMOS strip in different slots and the input trunks must cross them.
 
-``sedge_mux2_1`` is a full-swing transmission-gate multiplexer. A select inverter makes s_n from S, the transmission gate of A0 (NMOS on s_n, PMOS on S) or that of A1 (NMOS on S, PMOS on s_n) passes its input onto an inner node, mux, and two inverters drive X from mux, so that no input conducts to X. The gates are drawn cross-coupled: the PMOS of the A0 gate and the NMOS of the A1 gate stand on the S line, and the other two on s_n. The placement holds every gate pair in one column, in the order select inverter, an empty column, the transmission-gate pair, an empty column, inner inverter and output inverter, 7 columns in all. A0 and A1 alternate around the pair and must cross, which Metal1 and poly cannot do, so ``CELL.toml`` allows straps on A1, mux and mux_n, the nets of a routed 10-site solution that a probe run found with straps allowed on every net. With those three, the energy solve in the build of the landing that added the energy objective took placements in the order of its energy estimate, proved the first two unroutable at 9 and at 10 sites in all three stages, and routed the third at 10 sites on straps; the three further placements of the third one's placement cost did not route at either width (36 routing solves, 10.1 units of work, 175 s). The area solve of the same build proved 20 placements unroutable at 9 sites and routed the same placement, the third at 10 sites (78 routing solves, 15.6 units, 313 s). Probe runs of the landing that added the cell proved that placement unroutable at 10 sites with straps on A1 alone, on A1 with mux or with mux_n, and on A0 with mux and mux_n. In the CI run of the landing that ran the Metal1 stages over a whole level, the energy solve's first level held eight placements of one cost; all eight were proved unroutable at 9 and 10 sites in the plain and spread stages before any Metal2 model, and in the Metal2 stage the fifth routed at 10 sites with the energy of before (48 routing solves, 13.9 units of work, 386 s).
+``sedge_mux2_1`` is a full-swing transmission-gate multiplexer whose data pins drive only gates. Inverters make a0_n from A0, a1_n from A1 and s_n from S, the transmission gate of a0_n (NMOS on s_n, PMOS on S) or that of a1_n (NMOS on S, PMOS on s_n) passes its input onto mux_n, and the output inverter drives X from mux_n. No input pin reaches a diffusion, so the charge that mux_n takes when S switches comes from the cell's own inverters, and the select tables hold whatever cell drives A0 and A1 (finding S15 of the design review).
 
-The layout was found in probe runs of this landing, outside CI. With the placer of the landing before, which never left a column empty in both rows, none of the first 21 placements at 10 sites routed. With this landing's placer, a placement routed at 9 sites with straps on A0 and mux whose Via1s stood on tracks 1 and 7, and the routed check of the block then failed M2.b between a strap's end and the Metal2 pad of a rail's power via (finding S5 of the design review). With Metal2 kept clear of the rails and straps allowed on every net, one placement held a routed 10-site solution, unproved within 40 units, with straps on A1, mux and mux_n, the nets that ``CELL.toml`` now allows. Those probes took their placements in an order that followed Python's string hashing (finding S6), so which placement came where in them is not repeated by the build.
+The bench ``mux2_select`` of ``signoff run`` holds the cell to this. It times S to X at slews of 0.0186 and 0.0966 ns and loads of 1 and 23.4 fF, for both edges of S under both states of A0 and A1 that let S through, with the data pins held by stiff sources, by ``sedge_inv_1`` cells and by ``sedge_xor2_1`` cells that each feed one more XOR, as the group parities of the central-cells block do. ``benches/mux2_select.py post`` compares each of the 48 delays of a corner with the shipped Liberty of that corner, and the rows ``mux2_select_stiff``, ``mux2_select_inv`` and ``mux2_select_xor`` of ``signoff/sedge.toml`` bound the worst error of each holder, as a share of the arcs check's bar of 5 % or 2 ps, at 1. In the ``signoff sim`` run of the landing that made the data pins drive only gates, every delay lay within 0.26 % of its table at both corners, and the worst shares were 0.048 with inverters and 0.053 with XORs holding the pins, both at the slow corner. The stiff-source points repeat the characteriser's measurement in a deck of their own and agree with the tables within 0.02 ps.
 
-Every cell has Metal1 pins only. The pad of each signal pin covers a Metal2 track crossing where a Via1 lands legally. In the LEF the rails are USE POWER and USE GROUND with SHAPE ABUTMENT, all other Metal1, Via1 and Metal2 is OBS, the tap is CLASS CORE WELLTAP and the fill is CLASS CORE SPACER. ``sedge_xor2_1`` holds one Metal2 strap and ``sedge_mux2_1`` three, each of which takes its Metal2 track from block routing over the cell.
+The placement staggers the transmission gates. The PMOS of the a0_n gate stands alone on S, the NMOS of that gate shares the s_n line with the PMOS of the a1_n gate, and the NMOS of the a1_n gate stands alone on S, so that both rows run a0_n, mux_n and a1_n in one order. The columns hold the select inverter, the A0 inverter, those three, the A1 inverter and the output inverter, 7 columns at 10 sites. a0_n and a1_n each join an NMOS strip to a PMOS strip on a Metal2 strap, on tracks 3 and 6, the only nets and tracks on which ``CELL.toml`` allows straps (its comment gives the reason). In the build of the same landing the energy solve proved the six placements of its first two levels unroutable in every stage, tried the four staggered placements of its third level at 9 and 10 sites, and routed the second of them at 10 sites on straps (45 routing solves, 26.8 units of work, 514 s, 492 MB).
+
+Every cell has Metal1 pins only. The pad of each signal pin covers a Metal2 track crossing where a Via1 lands legally. In the LEF the rails are USE POWER and USE GROUND with SHAPE ABUTMENT, all other Metal1, Via1 and Metal2 is OBS, the tap is CLASS CORE WELLTAP and the fill is CLASS CORE SPACER. ``sedge_xor2_1`` holds one Metal2 strap and ``sedge_mux2_1`` two, each of which takes its Metal2 track from block routing over the cell.
 
 Taps
 ----
@@ -210,9 +212,9 @@ The tap is 3 sites wide. Its well tie sits in a hole of the PMOS-row implant, wh
 Synthesiser
 -----------
 
-Placement assigns every device a column and an orientation in a CP-SAT model. A column holds at most one PMOS, in the upper diffusion row, and one NMOS, in the lower row, and the two share a column only when their gates are the same net. Devices in adjacent columns of a row share diffusion, so their touching terminals must be on one net, and a diffusion break is made by leaving a column empty in that row. A column empty in both rows is a break between two groups that share no diffusion, such as the multiplexer's select inverter, transmission gates and output inverters. It costs the same width as the break, so it stands only between two columns in use, never at an end of the cell and never next to another empty column. The model has three terms, solved in turn, each to a proved optimum with the ones before it fixed: the number of columns (empty ones included), the number of columns in use (the fewest gate lines, so that each PMOS shares its column with the NMOS of its gate where it can) and the energy estimate. The energy estimate is every diffusion region's energy at the least distance of the columns, a strip shared by two neighbours counted once, plus one column pitch of each signal net's Metal1 trunk for every column that the net spans, all with the net's weight (below). The ``area`` objective solves the columns, the gate lines and the estimate in that order; the ``energy`` objective solves the estimate first, with the columns bounded so that the width stays within the cell's bound, then the columns and the gate lines. Every step of the multiplexer is proved with up to 20 placements excluded, in both objectives (``tests/test_levels.py``). The first step of the 24-device transmission-gate full adder of ``tests/cases/solver/fa_tgate`` ends unproved at the placement limit of 20 units, a listed miss of the tests, and the library's full adder is to be solved on clusters (section "Clusters"). In probe runs of the area objective it ended unproved with the boundary count below, without it, without the mirror constraint and without both. Placements equal in all three terms are told apart by constraints, never by a term of the objective, because proving the least of a fine-grained order term means visiting every placement of equal cost. Devices that could swap places without changing the layout (same type, gate, terminals and size) take their columns in schematic order, so the solver need not rule out their permutations. A placement and its mirror image cost the same, so the device of least schematic rank (an interchangeable device taking the rank of the first of its kind) in the first column ranks no higher than the one in the last column. This keeps one placement of each mirror pair whose end columns hold devices of different rank; a single column and its flipped copy both stay, and the build's cuts exclude the second. The inverter thus has 8 placements where it had 12.
+Placement assigns every device a column and an orientation in a CP-SAT model. A column holds at most one PMOS, in the upper diffusion row, and one NMOS, in the lower row, and the two share a column only when their gates are the same net. Devices in adjacent columns of a row share diffusion, so their touching terminals must be on one net, and a diffusion break is made by leaving a column empty in that row. A column empty in both rows is a break between two groups that share no diffusion, such as the select inverter, transmission gates and output inverters of ``tg_mux2``, the earlier schematic of the multiplexer kept as a case of the tests. It costs the same width as the break, so it stands only between two columns in use, never at an end of the cell and never next to another empty column. The model has three terms, solved in turn, each to a proved optimum with the ones before it fixed: the number of columns (empty ones included), the number of columns in use (the fewest gate lines, so that each PMOS shares its column with the NMOS of its gate where it can) and the energy estimate. The energy estimate is every diffusion region's energy at the least distance of the columns, a strip shared by two neighbours counted once, plus one column pitch of each signal net's Metal1 trunk for every column that the net spans, all with the net's weight (below). The ``area`` objective solves the columns, the gate lines and the estimate in that order; the ``energy`` objective solves the estimate first, with the columns bounded so that the width stays within the cell's bound, then the columns and the gate lines. Every step of ``tg_mux2`` is proved with up to 20 placements excluded, in both objectives (``tests/test_levels.py``). The first step of the 24-device transmission-gate full adder of ``tests/cases/solver/fa_tgate`` ends unproved at the placement limit of 20 units, a listed miss of the tests, and the library's full adder is to be solved on clusters (section "Clusters"). In probe runs of the area objective it ended unproved with the boundary count below, without it, without the mirror constraint and without both. Placements equal in all three terms are told apart by constraints, never by a term of the objective, because proving the least of a fine-grained order term means visiting every placement of equal cost. Devices that could swap places without changing the layout (same type, gate, terminals and size) take their columns in schematic order, so the solver need not rule out their permutations. A placement and its mirror image cost the same, so the device of least schematic rank (an interchangeable device taking the rank of the first of its kind) in the first column ranks no higher than the one in the last column. This keeps one placement of each mirror pair whose end columns hold devices of different rank; a single column and its flipped copy both stay, and the build's cuts exclude the second. The inverter thus has 8 placements where it had 12.
 
-A device with no device of its own row in the column on either side, so that its neighbours stand across a diffusion break or at the cell edge, shares no strip, and its flip only exchanges the nets of its own two strips. The placement model keeps every flip, so its boundary count is taken at the flip that it lists, while the routing model of the placement offers both orders of each such unshared device under one literal. A class is a placement's columns with the flips of its shared devices, and the build's cut excludes the listed placement's class and the mirror image of that class, so a level's rounds count arrangements and not their flips. Listed flip by flip, the textbook AO21 of the tests gave each of its first five arrangements four times (its output inverter's two flips), and its build stopped on the rounds; listed by class it routes on its sixth placement. The multiplexer's first energy level holds two classes where it held eight placements. Where a class is its own mirror image, as the inverter's single column is, one routing model would hold a layout and its mirror image, so the offered device of least rank keeps its listed flip; where the mirror moves that device to the column of an interchangeable one instead (``tests/cases/solver/split_inv``), the device may take its other order only where the order of that interchangeable device comes, in the mirror image, to the device's listed order. Either way every layout or its mirror image stays in the model, and a test checks that the optimum is the same with and without the rule.
+A device with no device of its own row in the column on either side, so that its neighbours stand across a diffusion break or at the cell edge, shares no strip, and its flip only exchanges the nets of its own two strips. The placement model keeps every flip, so its boundary count is taken at the flip that it lists, while the routing model of the placement offers both orders of each such unshared device under one literal. A class is a placement's columns with the flips of its shared devices, and the build's cut excludes the listed placement's class and the mirror image of that class, so a level's rounds count arrangements and not their flips. Listed flip by flip, the textbook AO21 of the tests gave each of its first five arrangements four times (its output inverter's two flips), and its build stopped on the rounds; listed by class it routes on its sixth placement. The first energy level of ``tg_mux2`` holds two classes where it held eight placements. Where a class is its own mirror image, as the inverter's single column is, one routing model would hold a layout and its mirror image, so the offered device of least rank keeps its listed flip; where the mirror moves that device to the column of an interchangeable one instead (``tests/cases/solver/split_inv``), the device may take its other order only where the order of that interchangeable device comes, in the mirror image, to the device's listed order. Either way every layout or its mirror image stays in the model, and a test checks that the optimum is the same with and without the rule.
 
 Every signal net with terminals on both sides of the strip between two columns crosses that strip on a track of its own, since Metal2 runs only vertically. The placement model counts these nets at every such boundary and bounds the count by the tracks that the strip's NMOS and PMOS Metal1 leave free, so that a placement whose densest boundary needs more tracks than the row holds is never handed to the router. A net with a terminal on the strip itself is not counted, since its own Metal1 does not block it, and neither is a net whose gate lines stand in both columns, which a poly jumper may carry. The tracks that a strip blocks are the fewest over every contact choice that the router offers it, tested with the router's own spacing rule: one for a signal strip in either row, for a VSS strap one on an NMOS finger of 0.72 um or more and two below, for a VDD strap two on the library's PMOS fingers (0.84 to 1.12 um). A shared strip is drawn on the narrower of its two fingers, so each device carries the least figure of the fingers of its row that are no wider than its own, and the strip takes the larger of its two devices' figures. A gate contact is not counted at the boundary: it stands at its column, and in the spread stage a jog between the column and the strip lets a trunk change track there. The enumerator refuses the same placements by its own count.
 
@@ -239,7 +241,7 @@ Routing takes one placement at one width and solves its geometry in a second CP-
    * - order of an unshared device
      - its listed flip or the other, which exchanges the nets of its two strips
 
-The strips of an unshared device are offered twice, once with each net, each copy held only in its own order, and exactly one contact choice stands on each strip whichever net it holds. A pin's Via1 landing under a Metal2 strap of the cell leaves the block's router no Metal2 to reach it by (in the central-cells block, OpenROAD stopped with DRT-0073 on the multiplexer's A1), so no pin stands on the Metal2 track of a strap. A terminal reaches its trunk by a vertical bar from its strip or a drop from its gate contact, so whether a track can pass over a diffusion row follows from the drawn strips of each finger. Over a one-contact NMOS signal strip track 1 is free, and over a one-contact PMOS signal strip tracks 6 and 7 are free. A second PMOS contact takes track 6, and a third takes track 7. Track 2 passes over a one-contact VSS strap only on an NMOS finger of 0.72 um or more, so the 0.55 um pull-downs of ``sedge_xor2_1`` block it. A VDD strap blocks tracks 6 and 7 on every PMOS finger.
+The strips of an unshared device are offered twice, once with each net, each copy held only in its own order, and exactly one contact choice stands on each strip whichever net it holds. A pin's Via1 landing under a Metal2 strap of the cell leaves the block's router no Metal2 to reach it by (in the central-cells block, OpenROAD stopped with DRT-0073 on A1 of the multiplexer as it was then drawn), so no pin stands on the Metal2 track of a strap. A terminal reaches its trunk by a vertical bar from its strip or a drop from its gate contact, so whether a track can pass over a diffusion row follows from the drawn strips of each finger. Over a one-contact NMOS signal strip track 1 is free, and over a one-contact PMOS signal strip tracks 6 and 7 are free. A second PMOS contact takes track 6, and a third takes track 7. Track 2 passes over a one-contact VSS strap only on an NMOS finger of 0.72 um or more, so the 0.55 um pull-downs of ``sedge_xor2_1`` block it. A VDD strap blocks tracks 6 and 7 on every PMOS finger.
 
 Two shapes exclude each other, or force their anchors apart, only when they can come closer than the spacing rule of their layers (M1.b, Gat.b, Cnt.b, and Gat.d from GatPoly off its own device to other diffusion). The pairs are found among shapes near each other in x, so the model grows with the columns and tracks and not with the square of all shapes. A trunk is held clear of every shape within the reach of its places, its Metal2 pads and, for a trunk that may carry its net's pin, every Metal2 track that the pin may take, since the trunk runs out to the pin's pad. Shapes of one net that do not touch keep the same distance, because the PDK's deck checks notches too, unless they both cross the band of the trunk that joins them. The Metal1 of every net, its strips included, meets M1.d, with its area counted from a lower bound that leaves out every overlap. An inner node of a series stack, whose Metal1 is one strip, therefore holds two contacts. A Metal2 strap leaves its net two Metal1 islands, one on each trunk, and each island meets M1.d on its own by the same bound. Signal Metal1 keeps M1.b from the rails, and every layer keeps half of its spacing from the cell edges, so abutted cells meet the rules. After the solve, ``sedge build`` checks the spacing of every pair of drawn shapes of different nets and the M1.d area of every merged net, and the drawing closes each net's Metal1 by half of M1.b to fill the notch that a taller pad leaves beside a bar of its own net.
 
@@ -712,7 +714,7 @@ Tie, tap and fill cells have no timing. The tie cell has its outputs' functions 
 
 The Verilog models in ``verilog/`` hold the stated function and a ``specify`` block. Each path delay is the typical table's value at a slew of 0.0966 ns and a load of 7.8 % of ``max_capacitance`` (0.0234 pF for ``sedge_inv_1``), which are points of every table. The models have no supply ports, like the PDK's.
 
-The figures below are read from the committed ``lib/sedge_typ_1p20V_25C.lib``, written by ``make lib`` in the landing that added the energy objective, which redrew every cell, beside the PDK's ``sg13g2_stdcell_typ_1p20V_25C.lib``, at a slew of 0.0966 ns and a load of 23.4 fF (inverter and XOR) or 46.8 fF (buffer). Energies are the internal power of the rising and the falling output. The XOR rows are the arcs from A, under each state of B. The multiplexer rows are the arc from A0 and the arcs from S under the two states of A0 and A1 that let S through, with the input capacitance of A0 or S. Rising, A0 charges the inner node and the inverter gate behind it through the open transmission gate from its own driver, which the energy columns, drawn from VDD, do not hold; the driver pays for that in the pin's 7.07 fF, 2.5 times the PDK cell's 2.82 fF (finding S1 of the design review).
+The figures below are read from the committed ``lib/sedge_typ_1p20V_25C.lib``, written by ``make lib`` in the landing that added the energy objective, which redrew every cell, and for ``sedge_mux2_1`` in the landing that made its data pins drive only gates, beside the PDK's ``sg13g2_stdcell_typ_1p20V_25C.lib``, at a slew of 0.0966 ns and a load of 23.4 fF (inverter and XOR) or 46.8 fF (buffer). Energies are the internal power of the rising and the falling output. The XOR rows are the arcs from A, under each state of B. The multiplexer rows are the arc from A0 and the arcs from S under the two states of A0 and A1 that let S through, with the input capacitance of A0 or S.
 
 .. list-table::
    :header-rows: 1
@@ -773,11 +775,11 @@ The figures below are read from the committed ``lib/sedge_typ_1p20V_25C.lib``, w
      - 5.18, 4.73
      - 184.8
    * - ``sedge_mux2_1``, A0 (S low)
-     - 166.1, 155.9
-     - 101.7, 77.6
-     - 7.07
-     - 0.08, 10.44
-     - 187.3
+     - 180.9, 184.2
+     - 105.2, 86.3
+     - 2.52
+     - 5.67, 9.98
+     - 230.3
    * - ``sg13g2_mux2_1``, A0
      - 182.6, 204.3
      - 106.8, 93.0
@@ -785,11 +787,11 @@ The figures below are read from the committed ``lib/sedge_typ_1p20V_25C.lib``, w
      - 8.81, 8.79
      - 246.3
    * - ``sedge_mux2_1``, S when A0 & !A1
-     - 171.8, 159.0
-     - 101.7, 77.7
-     - 5.06
-     - 7.90, 7.44
-     - 187.3
+     - 184.9, 184.1
+     - 105.2, 86.0
+     - 6.31
+     - 13.42, 7.79
+     - 230.3
    * - ``sg13g2_mux2_1``, S when A0 & !A1
      - 218.2, 238.0
      - 106.4, 88.4
@@ -797,11 +799,11 @@ The figures below are read from the committed ``lib/sedge_typ_1p20V_25C.lib``, w
      - 9.59, 9.78
      - 246.3
    * - ``sedge_mux2_1``, S when !A0 & A1
-     - 196.6, 188.6
-     - 101.7, 77.7
-     - 5.06
-     - 1.84, 16.03
-     - 187.3
+     - 162.0, 167.4
+     - 105.0, 86.2
+     - 6.31
+     - 3.29, 12.14
+     - 230.3
    * - ``sg13g2_mux2_1``, S when !A0 & A1
      - 183.3, 204.8
      - 106.6, 88.1

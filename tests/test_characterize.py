@@ -664,20 +664,16 @@ def test_pin_records_every_side_state(mux_pin):
 
 
 def test_mux_pin_capacitance_matches_device_sizes(mux_pin, extracted):
-    # With S low A0 drives mux through the open pass gate, with S high only its own diffusions.
-    # The hand figures take the drawn gate and diffusion sizes and the wiring capacitors of the
-    # extraction. The bound of 25 % leaves room for the bias dependence that they leave out and
-    # for coupling to nets that switch with A0, and still fails a halved or doubled figure.
+    # A0 drives only the gates of its own inverter, whatever S and A1 hold. The hand figure takes
+    # the drawn gate sizes and the wiring capacitors of the extraction. The bound of 25 % leaves
+    # room for the bias dependence that it leaves out and still fails a halved or doubled figure.
     netlist = extracted / "extracted" / f"{MUX}.spice"
-    (selected,) = [state for state in mux_pin["states"] if state["when"] == {"A1": 0, "S": 0}]
-    (deselected,) = [state for state in mux_pin["states"] if state["when"] == {"A1": 0, "S": 1}]
-    for state, nets in ((selected, {"A0", "mux"}), (deselected, {"A0"})):
-        terms = driven_capacitance(netlist, nets)
-        assert terms["wiring"] > 0 and terms["junction"] > 0
-        hand = sum(terms.values())
+    terms = driven_capacitance(netlist, {"A0"})
+    assert terms["gate"] > 0 and terms["wiring"] > 0 and terms["junction"] == 0
+    hand = sum(terms.values())
+    for state in mux_pin["states"]:
         for measured in (state["rise_capacitance"], state["fall_capacitance"]):
             assert abs(measured / hand - 1) < 0.25, (state["when"], measured, terms)
-    assert deselected["rise_capacitance"] < selected["rise_capacitance"] / 2
 
 
 def test_mux_without_netlist_fails(tmp_path):

@@ -368,27 +368,29 @@ def test_solve_report(built):
 
 
 def test_multiplexer_report(built):
-    # The transmission-gate multiplexer's energy solve within its 10-site goal: the first level
-    # holds two arrangements of one cost, both proved unroutable at 9 and 10 sites in the plain
-    # and spread stages before any Metal2 model; in the Metal2 stage the first does not route
-    # and the second routes at 10 on straps of the nets that its source allows.
+    # The transmission-gate multiplexer's energy solve within its 10-site goal: the six
+    # placements of the first two levels are proved unroutable at every width and stage, and of
+    # the four staggered ones of the third level, tried at 9 and 10 sites, the second routes at
+    # 10 on straps of the nets that its source allows and the others are proved unroutable.
     report = json.loads((built / "solve" / "sedge_mux2_1.json").read_text())
     assert report["objective"] == "energy" and report["sites"] == 10 and report["stage"] == "metal2"
     rounds = report["rounds"]
-    assert [[tried["sites"] for tried in item["widths"]] for item in rounds] == [[9, 10]] * 2
-    routed = [[tried["stages"][-1]["routed"] for tried in item["widths"]] for item in rounds]
-    assert routed == [[False, False], [False, True]]
-    assert all(item["place_objective"] == rounds[0]["place_objective"] for item in rounds)
+    assert [[tried["sites"] for tried in item["widths"]] for item in rounds] == \
+        [[10], [10], [9, 10], [10], [10], [10]] + [[9, 10]] * 4
+    routed = [[stage["routed"] for tried in item["widths"] for stage in tried["stages"]] for item in rounds]
+    assert [index for index, stages in enumerate(routed) if any(stages)] == [7]
+    assert routed[7] == [False] * 5 + [True]
     for item in rounds:
         for tried in item["widths"]:
             assert [stage["stage"] for stage in tried["stages"]] == ["plain", "spread", "metal2"]
+    assert len({tuple(item["place_objective"]) for item in rounds[6:]}) == 1
     stages = [stage for item in rounds for tried in item["widths"] for stage in tried["stages"]]
     # each figure is rounded to the millisecond
     assert report["wall_s"] > 0 and report["peak_memory_mb"] > 0
     assert report["wall_s"] >= sum(stage["route_wall_s"] for stage in stages) - 0.001 * len(stages)
     # a strap joins an NMOS-side trunk to a PMOS-side one, so each strap net has two trunks
     split = {net for net, trunks in report["trunks"].items() if len(trunks) == 2}
-    assert {"A1", "mux", "mux_n"} <= split
+    assert {"a0_n", "a1_n"} <= split
 
 
 def test_metal2_needs_the_source(template):
