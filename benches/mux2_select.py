@@ -10,22 +10,25 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from sedge.cdl import load_cell  # noqa: E402
+from sedge.characterize import DELAY_LEVEL, SLEW_HIGH, SLEW_LOW, loads  # noqa: E402
+from sedge.characterize import SLEWS as INDEX  # noqa: E402
 from sedge.liberty import LibertyError, lookup, read  # noqa: E402
 
 CELL = "sedge_mux2_1"
 DECK = ROOT / "benches/mux2_select.sp"
 LIBERTY = "lib/sedge_{corner}.lib"
 
-# table points: input slews (ns) and loads (pF) of the Liberty's index
-SLEWS = (0.0186, 0.0966)
-LOADS = (0.001, 0.0234)
+# the first two slews (ns) and loads (pF) of the characteriser's index
+SLEWS = INDEX[:2]
+LOADS = tuple(loads(load_cell(CELL).source["liberty"]["max_capacitance"])[:2])
 HOLDERS = ("stiff", "inv", "xor")
 # A0 and A1 in the two side states that let S through, with the Liberty's when
 STATES = {"01": ((0, 1), "!A0&A1"), "10": ((1, 0), "A0&!A1")}
 
-# S rises at FIRST_NS and falls at SECOND_NS; the ramp runs rail to rail, the slew is 20 to 80 %
+# S rises at FIRST_NS and falls at SECOND_NS, on a rail-to-rail ramp
 FIRST_NS, SECOND_NS, STOP_NS = 0.2, 2.6, 5.0
-SLEW_SHARE = 0.6
+SLEW_SHARE = SLEW_HIGH - SLEW_LOW
 MAX_STEP_PS = 5
 
 # the arcs check's bar: within 5 % or 2 ps of ngspice
@@ -116,8 +119,9 @@ def deck():
     for point in points():
         start = FIRST_NS if point.edge == "rise" else SECOND_NS
         at = f"td={number(start - 0.1)}n"
-        lines.append(f".meas tran {point.name} trig v(s{point.slew}) val='vdd/2' {at} {point.edge}=1 "
-                     f"targ v(x_{point.instance}) val='vdd/2' {at} {point.output}=1")
+        level = f"val='vdd*{DELAY_LEVEL}'"
+        lines.append(f".meas tran {point.name} trig v(s{point.slew}) {level} {at} {point.edge}=1 "
+                     f"targ v(x_{point.instance}) {level} {at} {point.output}=1")
     lines += ["", ".end", ""]
     return "\n".join(lines)
 
